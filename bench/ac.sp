@@ -1,0 +1,78 @@
+hadvane ac: locked centre, bandwidth, noise and supply rejection
+.param fref=2e6 tlock=40u
+.include spice/hadvane.spice
+
+vdd vdd 0 dc {vdd} ac 0
+vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.02u 0)
+
+vrefp refs_p 0 sin(0.9 0.1 {fref})
+vrefn refs_n 0 sin(0.9 -0.1 {fref})
+rrefp refs_p ref_p 1k
+rrefn refs_n ref_n 1k
+
+vsigp sigs_p 0 dc 0.9 ac 0
+vsign sigs_n 0 dc 0.9 ac 0
+rsigp sigs_p in_p 1k
+rsign sigs_n in_n 1k
+
+xdut in_p in_n ref_p ref_n out_p out_n vtune pd vdd 0 hadvane
+
+cloadp out_p 0 2p
+cloadn out_n 0 2p
+cvtune vtune 0 10p
+
+* holds vtune at the locked value for the small-signal runs
+vhold vhold 0 dc 0
+rhold vhold vtune 1e12
+
+.save v(vtune) v(xdut.vctl)
+.tran 5n {tlock} 0 5n
+
+.control
+run
+meas tran vlock avg v(vtune) from={tlock-4u} to={tlock}
+meas tran vctl_tran avg v(xdut.vctl) from={tlock-4u} to={tlock}
+if vlock < 0.05
+  echo "measurement failed: no locked tuning voltage"
+  quit 1
+end
+
+* small-signal runs at the locked state
+alter @vpd[pwl] = [ 0 0 1 0 ]
+alter rhold = 1
+alter vhold dc = $&vlock
+alter @vsigp[acmag] = 0.5
+alter @vsign[acmag] = 0.5
+alter @vsign[acphase] = 180
+op
+let vctl_op = v(xdut.vctl)
+echo "vtune_v = $&vlock"
+echo "note: vctl $&vctl_tran V locked, $&vctl_op V held"
+
+ac dec 4000 1.2e6 3.2e6
+let gain = mag(v(out_p) - v(out_n))
+let sine = @vrefp[sin]
+let fref = sine[2]
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gain
+wrdata fref.dat fref
+
+noise v(out_p, out_n) vsigp lin 401 1.8e6 2.2e6
+setplot noise2
+let noise = onoise_total * 1e6
+echo "noise_uv = $&noise"
+setplot ac1
+
+alter @vsigp[acmag] = 0
+alter @vsign[acmag] = 0
+alter @vdd[acmag] = 0.01
+ac lin 1 2e6 2e6
+let supply_gain = mag(v(out_p) - v(out_n)) / 0.01
+setplot ac1
+let signal_gain = mag(v(out_p) - v(out_n))
+meas ac gain_2m find signal_gain at=2e6
+let psrr = 20 * log10(gain_2m / ac2.supply_gain[0])
+echo "psrr_db = $&psrr"
+.endc
+.end

@@ -1,0 +1,56 @@
+Two-tone intermodulation of one integrator at the fast-corner overdrive
+.include spice/integrator.spice
+
+vsupply vdd 0 {vdd}
+vcm vcm 0 1.35
+
+* 2.9 uA per unit pair gives 0.26 V of overdrive at the fast corner, 3.05 uA is its 2 MHz lock
+iunit vdd isense 2.9u
+vsense isense vctl 0
+xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+fload vbp 0 vsense 0.55
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* 20 mV peak tones at 1.95 and 2.05 MHz, differential, on the output common mode
+vtone1 tone1 0 dc 0 sin(0 20m 1.95meg)
+vtone2 tones tone1 dc 0 sin(0 20m 2.05meg)
+einp inp 0 vol='(v(outp)+v(outn))/2+v(tones)/2'
+einn inn 0 vol='(v(outp)+v(outn))/2-v(tones)/2'
+
+xdut inp inn outp outn vcm vcm vctl vbp vdd 0 integrator
+cloadp outp 0 5.6p
+cloadn outn 0 5.6p
+
+.save v(outp) v(outn)
+
+.control
+let case = 0
+foreach iu 2.9e-6 3.05e-6
+  alter iunit dc = $iu
+  tran 2n 60u 0 5n
+  linearize v(outp) v(outn)
+  let vd = v(outp) - v(outn)
+  let win = time ge 40u
+  let nwin = mean(win)
+  * tone and product amplitudes over the last 20 us, exactly one period of 50 kHz
+  let a1 = 2*sqrt(mean(win*vd*cos(2*pi*1.95e6*time))^2 + mean(win*vd*sin(2*pi*1.95e6*time))^2)/nwin
+  let a2 = 2*sqrt(mean(win*vd*cos(2*pi*2.05e6*time))^2 + mean(win*vd*sin(2*pi*2.05e6*time))^2)/nwin
+  let p1 = 2*sqrt(mean(win*vd*cos(2*pi*1.85e6*time))^2 + mean(win*vd*sin(2*pi*1.85e6*time))^2)/nwin
+  let p2 = 2*sqrt(mean(win*vd*cos(2*pi*2.15e6*time))^2 + mean(win*vd*sin(2*pi*2.15e6*time))^2)/nwin
+  * the outputs integrate the current, so each line is weighted by its frequency
+  let r1 = p1*1.85/(a1*1.95)
+  let r2 = p2*2.15/(a2*2.05)
+  let im3 = r1
+  if r2 > r1
+    let im3 = r2
+  end
+  let im3_dbc = 20*log10(im3)
+  let case = case + 1
+  if case = 1
+    echo "im3_vov026_dbc = $&im3_dbc"
+  else
+    echo "im3_lock_dbc = $&im3_dbc"
+  end
+end
+.endc
+.end

@@ -1,0 +1,38 @@
+hadvane relock: reference held off from power-up, then restored
+.param fref=2e6 tref_on=30u tstop=75u
+.include spice/hadvane.spice
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vpd pd 0 pwl(0 0 1u {vdd} 2u {vdd} 2.02u 0)
+
+* the reference is absent until tref_on, then rises over 100 ns
+venv env 0 pwl(0 0 {tref_on} 0 {tref_on + 100n} 1)
+brefp refs_p 0 v = 0.9 + 0.1 * v(env) * sin(2 * pi * {fref} * time)
+brefn refs_n 0 v = 0.9 - 0.1 * v(env) * sin(2 * pi * {fref} * time)
+rrefp refs_p ref_p 1k
+rrefn refs_n ref_n 1k
+
+vsigp sigs_p 0 dc 0.9
+vsign sigs_n 0 dc 0.9
+rsigp sigs_p in_p 1k
+rsign sigs_n in_n 1k
+
+xdut in_p in_n ref_p ref_n out_p out_n vtune pd vdd 0 hadvane
+
+cloadp out_p 0 2p
+cloadn out_n 0 2p
+cvtune vtune 0 10p
+
+.options method=gear
+.save v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
+.tran 5n {tstop} 0 5n
+
+.control
+run
+let hp = v(xdut.hp_p) - v(xdut.hp_n)
+let refc = v(xdut.refc_p) - v(xdut.refc_n)
+set wr_singlescale
+set wr_vecnames
+wrdata relock.dat hp refc v(vtune)
+.endc
+.end

@@ -1,0 +1,214 @@
+"""Waveform measurements for the Hadvane benches."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of arrays keyed by the names asked for, plus "time".
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"waveform file {path} is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unreadable line") from None
+    if not header or header[0].lower() not in ("time", "frequency", "index"):
+        raise MeasureError(f"{path}: no header starting with the scale")
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    widths = {len(row) for row in rows}
+    if widths != {len(header)}:
+        raise MeasureError(f"{path}: rows do not match the header")
+    data = np.array(rows)
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    result = {"time": columns[header[0].lower()]}
+    for name in names:
+        if name.lower() not in columns:
+            raise MeasureError(f"{path}: no column {name}")
+        result[name] = columns[name.lower()]
+    if np.any(np.diff(result["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return result
+
+
+def resample(time, value, start, stop, step):
+    """Uniform samples of a waveform on [start, stop)."""
+    if start < time[0] or stop - step > time[-1] * (1 + 1e-12):
+        raise MeasureError(
+            f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    count = int(round((stop - start) / step))
+    grid = start + step * np.arange(count)
+    return grid, np.interp(grid, time, value)
+
+
+def tone(time, value, frequency, start, stop, step=2e-9):
+    """Peak amplitude and phase (rad) of one frequency over a window.
+
+    The window must hold a whole number of periods, so no leakage from
+    other tones whose periods also fit.
+    """
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasureError(f"window of {stop - start:g} s is not a whole number of periods of {frequency:g} Hz")
+    grid, samples = resample(time, value, start, stop, step)
+    phasor = 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+    return abs(phasor), float(np.angle(phasor))
+
+
+def gain_db(time, vin, vout, frequency, start, stop):
+    amplitude_in, _ = tone(time, vin, frequency, start, stop)
+    amplitude_out, _ = tone(time, vout, frequency, start, stop)
+    if amplitude_in <= 0:
+        raise MeasureError("no input tone")
+    return 20.0 * math.log10(amplitude_out / amplitude_in)
+
+
+def im3_dbc(time, vout, f1, f2, start, stop):
+    """Worse of the two third-order products against the weaker tone."""
+    low, _ = tone(time, vout, 2 * f1 - f2, start, stop)
+    high, _ = tone(time, vout, 2 * f2 - f1, start, stop)
+    tone1, _ = tone(time, vout, f1, start, stop)
+    tone2, _ = tone(time, vout, f2, start, stop)
+    carrier = min(tone1, tone2)
+    if carrier <= 0:
+        raise MeasureError("no tone at the output")
+    return 20.0 * math.log10(max(low, high) / carrier)
+
+
+def rms_of_tone(time, value, frequency, start, stop):
+    amplitude, _ = tone(time, value, frequency, start, stop)
+    return amplitude / math.sqrt(2.0)
+
+
+def mean_power(time, vdd, current, start, stop):
+    """Mean of vdd * current over the window (current drawn from the supply, positive)."""
+    grid, supply = resample(time, vdd, start, stop, 1e-9)
+    _, drawn = resample(time, current, start, stop, 1e-9)
+    return float(np.mean(supply * drawn))
+
+
+def moving_average(time, value, width, step=1e-9):
+    """Uniform samples of a waveform averaged over a sliding window of the given width."""
+    grid, samples = resample(time, value, time[0], time[-1], step)
+    taps = max(1, int(round(width / step)))
+    if taps > len(samples):
+        raise MeasureError("averaging window longer than the run")
+    kernel = np.ones(taps) / taps
+    averaged = np.convolve(samples, kernel, mode="valid")
+    return grid[taps - 1:], averaged
+
+
+def rising_crossings(time, value):
+    """Times at which a waveform crosses zero going up, by linear interpolation."""
+    below = value[:-1] < 0
+    above = value[1:] >= 0
+    index = np.nonzero(below & above)[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def phase_lead(time, reference, signal, frequency):
+    """Phase in degrees by which signal leads reference, once per reference period.
+
+    Returns the reference crossing times and the lead at each, wrapped to
+    (-180, 180].
+    """
+    ref_times = rising_crossings(time, reference)
+    sig_times = rising_crossings(time, signal)
+    if len(ref_times) < 2 or len(sig_times) < 2:
+        raise MeasureError("too few zero crossings to measure phase")
+    period = 1.0 / frequency
+    times, leads = [], []
+    for when in ref_times:
+        later = sig_times[sig_times >= when - period / 2]
+        if len(later) == 0:
+            break
+        nearest = later[0]
+        lead = -360.0 * (nearest - when) / period
+        lead = (lead + 180.0) % 360.0 - 180.0
+        times.append(when)
+        leads.append(lead)
+    return np.array(times), np.array(leads)
+
+
+def settle_time(times, values, target, band, start):
+    """First time from which every value after it stays within target +- band.
+
+    Measured from start. Fails if the last value is outside the band.
+    """
+    times = np.asarray(times)
+    values = np.asarray(values)
+    keep = times >= start
+    times, values = times[keep], values[keep]
+    if len(values) == 0:
+        raise MeasureError("nothing to judge after the start time")
+    outside = np.nonzero(np.abs(values - target) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(values) - 1:
+        raise MeasureError("never settled within the band")
+    return float(times[last + 1] - start)
+
+
+def overshoot_pct(times, values, before, after_start, after_stop):
+    """Overshoot of a step, in percent of the step, beyond the final value.
+
+    The initial value is the mean before the step, the final one the mean
+    of the last tenth of the record.
+    """
+    times = np.asarray(times)
+    values = np.asarray(values)
+    initial_part = values[times < before]
+    tail = values[(times >= after_stop - 0.1 * (after_stop - after_start)) & (times <= after_stop)]
+    window = values[(times >= after_start) & (times <= after_stop)]
+    if len(initial_part) == 0 or len(tail) == 0 or len(window) == 0:
+        raise MeasureError("step record too short")
+    initial = float(np.mean(initial_part[-max(1, len(initial_part) // 10):]))
+    final = float(np.mean(tail))
+    step = final - initial
+    if step == 0:
+        raise MeasureError("no step seen")
+    if step > 0:
+        peak = float(np.max(window)) - final
+    else:
+        peak = final - float(np.min(window))
+    return max(0.0, 100.0 * peak / abs(step))
+
+
+def env_path(name):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return os.path.join(folder, name)
+
+
+def emit(name, value):
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}")
+
+
+def run(main):
+    """Run a post script; any measurement error fails it with a non-zero exit."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,21 @@
+import measure
+
+# 10 us holds 21 periods of 2.1 MHz and 20 of the 2 MHz reference
+START, STOP = 45e-6, 55e-6
+FSIG, FREF = 2.1e6, 2.0e6
+
+
+def main():
+    data = measure.read_wrdata(measure.env_path("function.dat"), ["vin", "vout", "v(vdd)", "idd", "v(vtune)"])
+    time = data["time"]
+    measure.emit("gain_db", measure.gain_db(time, data["vin"], data["vout"], FSIG, START, STOP))
+    power = measure.mean_power(time, data["v(vdd)"], data["idd"], START, STOP)
+    measure.emit("power_mw", power * 1e3)
+    feedthrough = measure.rms_of_tone(time, data["vout"], FREF, START, STOP)
+    measure.emit("feedthrough_uv", feedthrough * 1e6)
+    _, vtune = measure.resample(time, data["v(vtune)"], START, STOP, 1e-9)
+    measure.emit("vtune_v", float(vtune.mean()))
+
+
+if __name__ == "__main__":
+    measure.run(main)

@@ -1,0 +1,115 @@
+.include integrator.spice
+.include mim.spice
+
+.subckt filter inp inn outp outn vcm vctl vbp vdd vss
+
+* input transconductor, two units, centre gain gm_in/2g = 1
+xgin_p0 x1n inp gsrc vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xgin_n0 x1p inn gsrc vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xgin_p1 x1n inp gsrc vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xgin_n1 x1p inn gsrc vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xgin_tail0 gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgin_tail1 gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* its own load units; the x1 integrator's common-mode loads sink the excess
+xgin_loadp0 x1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xgin_loadn0 x1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xgin_loadp1 x1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xgin_loadn1 x1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* resonator 1, terminated at x1 (source side)
+xint_x1 y1n y1p x1p x1n x1p x1n vctl vbp vdd vss integrator
+xint_y1 x1p x1n y1p y1n vcm vcm vctl vbp vdd vss integrator
+
+* resonator 2, terminated at x2 (load side)
+xint_x2 y2n y2p outp outn outp outn vctl vbp vdd vss integrator
+xint_y2 outp outn y2p y2n vcm vcm vctl vbp vdd vss integrator
+
+* coupling, k = 0.141 of the node total, 16 units
+xck_p10 x1p outp mim10
+xck_p1 x1p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xck_p2 x1p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xck_p3 x1p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xck_p4 x1p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xck_p5 x1p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xck_p6 x1p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xck_n10 x1n outn mim10
+xck_n1 x1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xck_n2 x1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xck_n3 x1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xck_n4 x1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xck_n5 x1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xck_n6 x1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* node capacitors in 53 fF units, node totals 1.0% above the replica's
+* x1 takes 87 units, less for the input transconductor's drains
+xcx1_p50 x1p vss mim50
+xcx1_p10a x1p vss mim10
+xcx1_p10b x1p vss mim10
+xcx1_p10c x1p vss mim10
+xcx1_p1 x1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_p2 x1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_p3 x1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_p4 x1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_p5 x1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_p6 x1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_p7 x1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_n50 x1n vss mim50
+xcx1_n10a x1n vss mim10
+xcx1_n10b x1n vss mim10
+xcx1_n10c x1n vss mim10
+xcx1_n1 x1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_n2 x1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_n3 x1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_n4 x1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_n5 x1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_n6 x1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx1_n7 x1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* y nodes take 105 units
+xcy1_p50a y1p vss mim50
+xcy1_p50b y1p vss mim50
+xcy1_p1 y1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy1_p2 y1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy1_p3 y1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy1_p4 y1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy1_p5 y1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy1_n50a y1n vss mim50
+xcy1_n50b y1n vss mim50
+xcy1_n1 y1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy1_n2 y1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy1_n3 y1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy1_n4 y1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy1_n5 y1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_p50a y2p vss mim50
+xcy2_p50b y2p vss mim50
+xcy2_p1 y2p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_p2 y2p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_p3 y2p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_p4 y2p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_p5 y2p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_n50a y2n vss mim50
+xcy2_n50b y2n vss mim50
+xcy2_n1 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_n2 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_n3 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_n4 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_n5 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* x2 is the output and takes 51 units, the next stage's 2 pF makes up the rest
+xcx2_p50 outp vss mim50
+xcx2_p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_n50 outn vss mim50
+xcx2_n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+cwire_inp inp vss 10f
+cwire_inn inn vss 10f
+cwire_gsrc gsrc vss 3f
+cwire_x1p x1p vss 20f
+cwire_x1n x1n vss 20f
+cwire_y1p y1p vss 15f
+cwire_y1n y1n vss 15f
+cwire_outp outp vss 20f
+cwire_outn outn vss 20f
+cwire_y2p y2p vss 15f
+cwire_y2n y2n vss 15f
+.ends filter

@@ -1,0 +1,85 @@
+* Terminated form: tie tp to outp and tn to outn. The termination pair is then a positive
+* differential conductance of one unit gm, so Q is 7 with the seven-unit pair.
+* Unterminated form: tie tp and tn both to vcm, the 1.35 V ground-referred level of the input
+* network. The termination pair then draws its current and loads the outputs, but adds no conductance.
+* outp rises with inp.
+
+.subckt integrator inp inn outp outn tp tn vctl vbp vdd vss
+
+* input pair, l from phase-error cancellation, w for 0.45 V overdrive at lock
+xinp0 outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinn0 outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinp1 outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinn1 outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinp2 outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinn2 outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinp3 outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinn3 outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinp4 outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinn4 outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinp5 outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinn5 outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinp6 outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xinn6 outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+
+* termination pair, one input unit a side
+xtermp outp tp srct vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+xtermn outn tn srct vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+
+* tail units, one per unit pair, wide for 0.1 V at the slow-corner current
+xtail0 src vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail1 src vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail2 src vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail3 src vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail4 src vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail5 src vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail6 src vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtailt srct vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* load units, 1.1 times the half-tail, long for output resistance, wide for headroom
+xloadp0 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadn0 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadp1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadn1 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadp2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadn2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadp3 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadn3 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadp4 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadn4 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadp5 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadn5 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadp6 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadn6 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadp7 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xloadn7 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* common-mode loads
+* The triode devices sense both outputs and sink the excess load current through cascodes.
+* Their drain voltage is set by a strong-inversion diode fed by one load unit, so the output
+* common mode follows the pair's gate-source voltage and the tail keeps about 0.15 to 0.2 V.
+xcmref cmref vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ load unit as reference
+xcmdiode cmref cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ narrow for strong inversion
+xcascp outp cmref cmsp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, near weak inversion
+xcascn outn cmref cmsn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsensepp cmsp outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long for a small triode conductance
+xsensepn cmsp outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsensenp cmsn outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsensenn cmsn outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+cwire_inp inp vss 5f
+cwire_inn inn vss 5f
+cwire_outp outp vss 10f
+cwire_outn outn vss 10f
+cwire_tp tp vss 3f
+cwire_tn tn vss 3f
+cwire_src src vss 3f
+cwire_srct srct vss 2f
+cwire_cmref cmref vss 2f
+cwire_cmsp cmsp vss 2f
+cwire_cmsn cmsn vss 2f
+cwire_vctl vctl vss 5f
+cwire_vbp vbp vss 5f
+
+.ends integrator

@@ -1,0 +1,88 @@
+.subckt loopamp inp inn out pd vbias vdd vss
+
+* loop filter values, to be tuned when the frequency lock is closed
+* input gm near 10 uS from 120 kOhm between the sources; with cc it puts the
+* lock loop's crossover near 60 kHz
+.param rdeg_length=130
+* rz 55 kOhm, zero near 60 kHz with cc
+.param rz_length=60
+* cc 48 pF on a square mim
+.param cc_side=155
+
+* bias diode, eight units for the 5 uA from the bias block
+xnb1 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb2 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb3 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb4 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb5 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb6 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb7 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb8 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input stage
+* four units a side, 2.5 uA, so the degeneration and not the tail limits the
+* current at the detector's full scale
+xntail_p1 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_p2 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_p3 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_p4 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n1 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n2 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n3 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n4 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 128 um2 a side for offset, long for drain headroom at the top of the input range
+xninp1 stage1 inp srcp vss sky130_fd_pr__nfet_01v8 w=3.2 l=20 ad=0.93 as=0.93 pd=7.98 ps=7.98
+xninp2 stage1 inp srcp vss sky130_fd_pr__nfet_01v8 w=3.2 l=20 ad=0.93 as=0.93 pd=7.98 ps=7.98
+xninn1 mirror inn srcn vss sky130_fd_pr__nfet_01v8 w=3.2 l=20 ad=0.93 as=0.93 pd=7.98 ps=7.98
+xninn2 mirror inn srcn vss sky130_fd_pr__nfet_01v8 w=3.2 l=20 ad=0.93 as=0.93 pd=7.98 ps=7.98
+* degeneration between the sources carries no dc current
+xrdeg srcp srcn vss sky130_fd_pr__res_high_po_0p35 l={rdeg_length}
+
+* mirror, large and degenerated, because pfet_01v8_lvt threshold mismatch
+* otherwise dominates the offset; 56 kOhm leaves drain room for the pair
+xpm1 mirror mirror mirror_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpm2 stage1 mirror stage1_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrm1 vdd mirror_src vss sky130_fd_pr__res_high_po_0p35 l=60
+xrm2 vdd stage1_src vss sky130_fd_pr__res_high_po_0p35 l=60
+
+* output stage
+* vsg matched to the mirror for zero systematic offset, short to keep its gate
+* small against rz
+xpout out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=2 ad=3.05 as=3.05 pd=21.58 ps=21.58
+* eight units, 5 uA
+xnsink1 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsink2 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsink3 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsink4 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsink5 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsink6 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsink7 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsink8 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* lag-lead network
+xcc zero out sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
+xrz stage1 zero vss sky130_fd_pr__res_high_po_0p35 l={rz_length}
+
+* power-down
+* pmos switches are pfet_01v8, because an off lvt device leaks more than
+* the input stage current when hot
+* minimum inverter
+xipd pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xind pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* small switches, the pmos one long for leakage
+xnbiasoff vbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpstageoff stage1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls vtune and its 10 pF to vss within tens of ns
+xnoutoff out pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+cwire_vbias vbias vss 10f
+cwire_srcp srcp vss 5f
+cwire_srcn srcn vss 5f
+cwire_stage1 stage1 vss 10f
+cwire_mirror mirror vss 5f
+cwire_stage1_src stage1_src vss 5f
+cwire_mirror_src mirror_src vss 5f
+cwire_zero zero vss 15f
+cwire_out out vss 20f
+cwire_pdb pdb vss 3f
+.ends loopamp
