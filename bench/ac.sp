@@ -1,5 +1,5 @@
 hadvane ac: locked centre, bandwidth, noise and supply rejection
-.param fref=2e6 tlock=40u
+.param fref=2e6
 .include spice/hadvane.spice
 
 vdd vdd 0 dc {vdd} ac 0
@@ -25,13 +25,14 @@ cvtune vtune 0 10p
 vhold vhold 0 dc 0
 rhold vhold vtune 1e12
 
-.save v(vtune) v(xdut.vctl)
-.tran 5n {tlock} 0 5n
 
 .control
-run
-meas tran vlock avg v(vtune) from={tlock-4u} to={tlock}
-meas tran vctl_tran avg v(xdut.vctl) from={tlock-4u} to={tlock}
+save v(vtune) v(xdut.vctl)
+tran 5n 40u 0 5n
+meas tran vlock avg v(vtune) from=36u to=40u
+meas tran vctl_tran avg v(xdut.vctl) from=36u to=40u
+set locked = $&vlock
+set locked_ctl = $&vctl_tran
 if vlock < 0.05
   echo "measurement failed: no locked tuning voltage"
   quit 1
@@ -44,10 +45,11 @@ alter vhold dc = $&vlock
 alter @vsigp[acmag] = 0.5
 alter @vsign[acmag] = 0.5
 alter @vsign[acphase] = 180
+save all
 op
 let vctl_op = v(xdut.vctl)
-echo "vtune_v = $&vlock"
-echo "note: vctl $&vctl_tran V locked, $&vctl_op V held"
+echo "vtune_v = $locked"
+echo "note: vctl $locked_ctl V locked, $&vctl_op V held"
 
 ac dec 4000 1.2e6 3.2e6
 let gain = mag(v(out_p) - v(out_n))
@@ -57,22 +59,21 @@ set wr_singlescale
 set wr_vecnames
 wrdata ac.dat gain
 wrdata fref.dat fref
+meas ac gain_2m find gain at=2e6
+set signal_2m = $&gain_2m
 
+* ngspice integrates a linear noise sweep to nan, so the spectrum is integrated in the post script
 noise v(out_p, out_n) vsigp lin 401 1.8e6 2.2e6
-setplot noise2
-let noise = onoise_total * 1e6
-echo "noise_uv = $&noise"
-setplot ac1
+setplot noise1
+let density = onoise_spectrum
+wrdata noise.dat density
 
 alter @vsigp[acmag] = 0
 alter @vsign[acmag] = 0
 alter @vdd[acmag] = 0.01
 ac lin 1 2e6 2e6
 let supply_gain = mag(v(out_p) - v(out_n)) / 0.01
-setplot ac1
-let signal_gain = mag(v(out_p) - v(out_n))
-meas ac gain_2m find signal_gain at=2e6
-let psrr = 20 * log10(gain_2m / ac2.supply_gain[0])
+let psrr = 20 * log10($signal_2m / supply_gain)
 echo "psrr_db = $&psrr"
 .endc
 .end

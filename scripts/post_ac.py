@@ -38,6 +38,18 @@ def centre_error_pct(centre, reference):
     return 100.0 * abs(centre - reference) / reference
 
 
+def integrated_rms(frequency, density):
+    """Rms over the sweep of a noise density in V/sqrt(Hz), by the trapezoid rule."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError("noise sweep too short or not increasing")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise measure.MeasureError("noise density is not finite and positive")
+    power = density ** 2
+    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+
+
 def main():
     data = measure.read_wrdata(measure.env_path("ac.dat"), ["gain"])
     reference = measure.read_wrdata(measure.env_path("fref.dat"), ["fref"])["fref"][0]
@@ -46,6 +58,8 @@ def main():
     measure.emit("f0_error_pct", centre_error_pct(centre, reference))
     measure.emit("bw_khz", (high - low) / 1e3)
     measure.emit("centre_mhz", centre / 1e6)
+    noise = measure.read_wrdata(measure.env_path("noise.dat"), ["density"])
+    measure.emit("noise_uv", integrated_rms(noise["time"], noise["density"]) * 1e6)
     measure.emit("peak_db", 20.0 * math.log10(float(np.max(data["gain"]))))
 
 

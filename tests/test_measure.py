@@ -143,3 +143,19 @@ def test_band_edges_fail_when_the_sweep_misses_an_edge():
     frequency = np.geomspace(1.95e6, 3.2e6, 400)
     with pytest.raises(measure.MeasureError):
         post_ac.band_edges(frequency, bandpass(frequency, 2.0e6, 400e3))
+
+
+def test_noise_integral_of_a_flat_density():
+    import post_ac
+
+    frequency = np.linspace(1.8e6, 2.2e6, 401)
+    density = np.full_like(frequency, 100e-9)
+    assert post_ac.integrated_rms(frequency, density) == pytest.approx(100e-9 * math.sqrt(400e3), rel=1e-9)
+
+
+def test_noise_integral_refuses_nan():
+    import post_ac
+
+    frequency = np.linspace(1.8e6, 2.2e6, 5)
+    with pytest.raises(measure.MeasureError):
+        post_ac.integrated_rms(frequency, np.array([1e-8, np.nan, 1e-8, 1e-8, 1e-8]))
