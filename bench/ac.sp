@@ -2,8 +2,8 @@ hadvane ac: locked centre, bandwidth, noise and supply rejection
 .param fref=2e6
 .include spice/hadvane.spice
 
-vdd vdd 0 dc {vdd} ac 0
-vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.02u 0)
+vdd vdd 0 pwl(0 0 1u {vdd}) ac 0
+vpd pd 0 pwl(0 0 1u {vdd} 2u {vdd} 2.02u 0)
 
 vrefp refs_p 0 sin(0.9 0.1 {fref})
 vrefn refs_n 0 sin(0.9 -0.1 {fref})
@@ -27,10 +27,12 @@ rhold vhold vtune 1e12
 
 
 .control
-save v(vtune) v(xdut.vctl)
+save v(vtune) v(xdut.vctl) v(vdd)
 tran 5n 40u 0 5n
 meas tran vlock avg v(vtune) from=36u to=40u
 meas tran vctl_tran avg v(xdut.vctl) from=36u to=40u
+meas tran vsupply find v(vdd) at=40u
+set supply = $&vsupply
 set locked = $&vlock
 set locked_ctl = $&vctl_tran
 if vlock < 0.05
@@ -40,6 +42,7 @@ end
 
 * small-signal runs at the locked state
 alter @vpd[pwl] = [ 0 0 1 0 ]
+alter @vdd[pwl] = [ 0 $supply 1 $supply ]
 alter rhold = 1
 alter vhold dc = $&vlock
 alter @vsigp[acmag] = 0.5
@@ -51,7 +54,7 @@ let vctl_op = v(xdut.vctl)
 echo "vtune_v = $locked"
 echo "note: vctl $locked_ctl V locked, $&vctl_op V held"
 
-ac dec 4000 1.2e6 3.2e6
+ac dec 1000 0.3e6 12e6
 let gain = mag(v(out_p) - v(out_n))
 let sine = @vrefp[sin]
 let fref = sine[2]

@@ -1,5 +1,5 @@
 hadvane filterac: main filter centre against the replica's 90-degree point at one bias
-.param vtune_set=0.39
+.param vtune_set=0.4
 .include spice/inputs.spice
 
 vdd vdd 0 dc {vdd}

@@ -1,9 +1,9 @@
 .subckt loopamp inp inn out pd vbias vdd vss
 
 * loop filter values, to be tuned when the frequency lock is closed
-* input gm near 10 uS from 120 kOhm between the sources; with cc it puts the
-* lock loop's crossover near 60 kHz
-.param rdeg_length=130
+* input gm near 1 uS from 1.2 MOhm between the sources; with cc it keeps the
+* lock loop's crossover below the replica's envelope pole at the fast corner
+.param rdeg_length=1300
 * rz 55 kOhm, zero near 60 kHz with cc
 .param rz_length=60
 * cc 48 pF on a square mim
@@ -70,10 +70,10 @@ xrz stage1 zero vss sky130_fd_pr__res_high_po_0p35 l={rz_length}
 xipd pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xind pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * small switches, the pmos one long for leakage
-xnbiasoff vbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpstageoff stage1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbiasoff vbias pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpstageoff stage1 pdbi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pulls vtune and its 10 pF to vss within tens of ns
-xnoutoff out pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnoutoff out pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 cwire_vbias vbias vss 10f
 cwire_srcp srcp vss 5f
@@ -85,4 +85,18 @@ cwire_mirror_src mirror_src vss 5f
 cwire_zero zero vss 15f
 cwire_out out vss 20f
 cwire_pdb pdb vss 3f
+* delayed release
+* the amplifier is released about 2 us after pd falls, once the bias block's start-up
+* surge has passed and the detector output is valid; pd rising still acts at once
+xdelay_res pdb delayed vss sky130_fd_pr__res_high_po_0p35 l=1100
+xdelay_cap delayed vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xdelay_reset delayed pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipdi pdi delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xindi pdi delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xipdbi pdbi pdi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xindbi pdbi pdi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cwire_delayed delayed vss 3f
+cwire_pdi pdi vss 3f
+cwire_pdbi pdbi vss 3f
+
 .ends loopamp
