@@ -6,10 +6,9 @@ loop amplifier open-loop response, offset, swing, slew and power-down
 * bias block feeding the amplifier, other outputs on diodes
 vsupply_bias vdd_bias 0 {vdd}
 vpd pd 0 pwl(0 0 72u 0 72.02u {vdd})
-xbias pd ib_vtoi ib_pdet vbias ib_cm vdd_bias 0 bias
+xbias pd ib_vtoi ib_pdet vbias vdd_bias 0 bias
 xload_vtoi ib_vtoi ib_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_pdet ib_pdet ib_pdet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_cm ib_cm ib_cm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * amplifier on its own supply, so its current is read alone
 vsupply vdd 0 {vdd}

@@ -5,23 +5,21 @@ vpd pdsource 0 pwl(0 0 1u {vdd} 2u {vdd} 2.02u 0)
 rpd pdsource pd 1k
 cpd pd 0 20f
 
-xbias pd ib_vtoi ib_pdet ib_loop ib_cm vdd 0 bias
+xbias pd ib_vtoi ib_pdet ib_loop vdd 0 bias
 
 * next-stage diodes
 vsense_vtoi ib_vtoi load_vtoi 0
 vsense_pdet ib_pdet load_pdet 0
 vsense_loop ib_loop load_loop 0
-vsense_cm ib_cm load_cm 0
 xload_vtoi load_vtoi load_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_pdet load_pdet load_pdet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_loop load_loop load_loop 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_cm load_cm load_cm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gear integration, because trapezoidal steps ring on the diode gate current by a few percent
 .options method=gear
 
 .control
-save time v(vdd) v(pd) i(vsupply) i(vsense_vtoi) i(vsense_pdet) i(vsense_loop) i(vsense_cm) v(ib_vtoi)
+save time v(vdd) v(pd) i(vsupply) i(vsense_vtoi) i(vsense_pdet) i(vsense_loop) v(ib_vtoi)
 tran 5n 25u
 
 * release instant at half supply
@@ -54,12 +52,10 @@ let n = length(time) - 1
 let ib_vtoi_ua = 1e6 * ivtoi[n]
 let ib_pdet_ua = 1e6 * i(vsense_pdet)[n]
 let ib_loop_ua = 1e6 * i(vsense_loop)[n]
-let ib_cm_ua = 1e6 * i(vsense_cm)[n]
 let bias_power_uw = -1e6 * i(vsupply)[n] * v(vdd)[n]
 echo "ib_vtoi_ua = $&ib_vtoi_ua"
 echo "ib_pdet_ua = $&ib_pdet_ua"
 echo "ib_loop_ua = $&ib_loop_ua"
-echo "ib_cm_ua = $&ib_cm_ua"
 echo "bias_power_uw = $&bias_power_uw"
 
 * leakage while powered down

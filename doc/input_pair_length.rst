@@ -90,9 +90,8 @@ lowers it by 7%, while the lead term, which is :math:`\lambda V_{ov}` here, does
 At L = 7 um a width of 0.77 um gives an overdrive of 0.449 V and a transconductance of
 10.3 uS per unit at 2.45 uA, which is 72 uS for the seven units of one side.
 
-Equation (14) balances the pair's own output conductance only. In the integrator the PMOS
-loads add about as much again (the loads are 48 um / 6 um for that reason), so the integrator
-keeps a small net lead. Measured on the schematic at tt with 5.3 uA per unit pair, an
-unterminated integrator loaded by a second one and by 5.6 pF per side has a dc gain of 52 and a
-phase error of +0.36 degree (lead) at 2 MHz. This was a hand AC run outside the testbenches,
-and it was not repeated with mismatch.
+Equation (14) balances the pair's own output conductance only. The integrator's PMOS loads
+are cascoded, so the pair's own output conductance dominates and the balance holds as
+computed. In a hand AC run at tt with 5.3 uA per unit pair (outside the testbenches, not
+repeated with mismatch), an unterminated integrator loaded by a second one and by 5.76 pF per
+side has a dc gain of 88 and a phase error of +0.01 degree at its unity-gain frequency.

@@ -1,4 +1,4 @@
-.subckt bias pd ib_vtoi ib_pdet ib_loop ib_cm vdd vss
+.subckt bias pd ib_vtoi ib_pdet ib_loop vdd vss
 
 * beta multiplier core, 2.5 uA a branch
 * pmos unit long for output resistance, wide for headroom at the pins
@@ -21,8 +21,6 @@ xod1 ib_pdet vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=
 xod2 ib_pdet vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xol1 ib_loop vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xol2 ib_loop vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoc1 ib_cm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoc2 ib_cm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * power-down
 * pmos switches are pfet_01v8, because an off lvt device leaks a large part
@@ -57,5 +55,4 @@ cwire_startmid startmid vss 2f
 cwire_ib_vtoi ib_vtoi vss 10f
 cwire_ib_pdet ib_pdet vss 10f
 cwire_ib_loop ib_loop vss 10f
-cwire_ib_cm ib_cm vss 10f
 .ends bias

@@ -6,7 +6,7 @@
 .include vtoi.spice
 
 .subckt hadvane in_p in_n ref_p ref_n out_p out_n vtune pd vdd vss
-xbias pd ib_vtoi ib_pdet ib_loop ib_cm vdd vss bias
+xbias pd ib_vtoi ib_pdet ib_loop vdd vss bias
 xinputs in_p in_n ref_p ref_n inb_p inb_n refc_p refc_n vcm vctl vbp vdd vss inputs
 xcore inb_p inb_n out_p out_n refc_p refc_n hp_p hp_n vcm vctl vbp vdd vss core
 xpdet refc_p refc_n hp_p hp_n err_p err_n ib_pdet vdd vss pdet

@@ -1,0 +1,164 @@
+Design failures
+===============
+
+Each entry is a failure met while the first transistor-level cut was built, with its cause
+and the fix. All runs are schematic runs (ngspice 45, kit models, estimated wire loads).
+
+Integrator
+----------
+
+Triode devices in the tail
+   Common-mode sensing by triode devices in the tail gave each stage a common-mode gain of
+   -(Vgs - Vt - Vs)/Vs, from -1.4 at tt to -8 at slow, so a resonator's common-mode loop
+   would latch. Found by analysis. Fix: the excess load current is sunk at the outputs,
+   under cascodes.
+
+Load units too short
+   The first load units (pfet_01v8_lvt 16/2) gave a dc gain of 21 and a phase lead of 2
+   degrees at 2 MHz. Fix: 48/6 load units.
+
+Shared cascode drain node
+   With both cascodes on one triode node the cascode output conductance was not
+   degenerated (0.71 uS a side). Fix: one triode pair for each side.
+
+Gain collapse at the top of the tuning range
+   The output common mode follows the pair's gate-source voltage and rose to 1.45 to 1.55 V
+   at high tail current, where the load units ran out of source-drain voltage. At tt the
+   integrator's dc gain fell from 45 at 4 uA per unit pair to 9 at 11.7 uA, and the
+   replica's Q fell to 1 or 2 at the ceiling. The detector then saw the high-pass node only
+   105 to 125 degrees ahead of the reference when the replica was far above it, not the 170
+   degrees of a Q of 7, and the lock could not come down from the top of the range. Fix:
+   each load unit has its own cascode (48/1) biased 60 to 90 mV above the load's saturation,
+   and the tail margin was cut to 20 to 50 mV. The dc gain at tt is now at least 49 from 1 to
+   16 uA per unit pair (hand AC runs).
+
+A fixed output common mode is not possible
+   The pair's gate-source voltage alone exceeds 1.3 V above about 12 uA at tt (the pair is
+   sized for 0.45 V of overdrive), so a common mode held at 1.2 to 1.3 V leaves no tail
+   voltage. Fix: none; the common mode still follows the pair's gate-source voltage, with a
+   smaller offset above it.
+
+Common-mode latch between coupled integrators
+   With the tail close to triode, one integrator's input common mode moved its output common
+   mode by up to 1.6 times, and two integrators in a loop latched (at slow a 0.1 uA
+   common-mode injection moved the common mode by 0.49 V). A one-integrator bench with its
+   inputs on its own outputs cannot show this. Fix: two feed units on vbp for each sense node
+   raise the sense transconductance 2.75 times; the common-mode gain is now at most 0.65.
+
+Slow corner stack
+   At ss, 1.62 V, 85 C the stack of pair, tail, load and cascode does not fit above about
+   9.5 uA per unit pair, where the 2.2 MHz lock needs about 11 uA. Wider loads (96/6, 96/3)
+   gained only 10 to 15 of dc gain. Not fixed; the slow rows stay open.
+
+V-to-I converter
+----------------
+
+Floor and slow ceiling
+   The first V-to-I gave a floor of 4 uA per unit pair and a slow-corner ceiling of only
+   9.5 uA, because its steering pair and tail ran out of headroom. Fix: steering pair 80/0.5,
+   mirror units 16/2, 8.5 um degeneration, a 105 um reference resistor and 13 steering units.
+
+Fast ceiling
+   The ceiling reaches 4.5 MHz at the fast corner against the 3.52 MHz aim, because the
+   steered current comes from a bias that is flat over corners while the lock current is
+   not. Not fixed.
+
+Phase detector
+--------------
+
+Amplitude-dependent limiter delay
+   With the full reference on the reference limiter and 15 mV on the high-pass limiter the
+   detector zero sat 0.88 degree off (tt). Fix: the reference is divided by 13 by MIM units
+   down to the lock amplitude of the high-pass node, so both limiters run at the same delay.
+
+Output poles too far apart
+   The second RC section loaded the first, which put the poles at 320 kHz and 1.15 MHz. Fix:
+   both sections retuned, now 386 kHz and 902 kHz.
+
+Output common mode at the edge of its window
+   160 kOhm loads gave vdd - 0.246 V at ss, -40 C, low R and C. Fix: 180 kOhm loads.
+
+Bias and loop amplifier
+-----------------------
+
+Bias current low
+   The first beta-multiplier resistor (res_high_po_0p69, l = 140 um) gave 3.0 uA instead of
+   5 uA. Fix: l = 105 um.
+
+Systematic offset of the loop amplifier
+   The output device's source-gate voltage did not match the degenerated mirror's, which left
+   0.51 mV of systematic offset. Fix: output device width matched (10.5 um).
+
+Leaky power-down switch
+   An off pfet_01v8_lvt switch on the first-stage output leaked 0.34 uA at fs, 85 C, which
+   gave -85 mV of offset. Fix: every PMOS switch and inverter is a pfet_01v8.
+
+Lock loop limit cycle
+   Closed for the first time, the loop oscillated: vtune moved by 0.2 V within a microsecond
+   and the detector output swung between its rails. The amplifier's gain above its zero
+   (gm1 Rz, about 2) times the detector-to-tuning gain (about 7) put the crossover near
+   1 MHz, beside the replica's envelope pole and the detector poles. Fix: a 48 pF Miller
+   capacitor with the zero near 60 kHz, and the input transconductance set by a resistor
+   between the two sources of separately biased input devices, which carries no dc current.
+
+Slew limited by one tail
+   With one 0.6 uA tail the amplifier slewed at 8 mV/us and the first lock took over 45 us.
+   Fix: four tail units a side, so the degeneration sets the current.
+
+Underdamped lock
+   With 120 kOhm between the sources the loop locked at tt but rang at about 200 kHz after a
+   1% reference step (overshoot 45 to 76% at tt, a sustained oscillation at fast), because
+   the gain above the zero still crossed over next to the envelope pole. A sweep of the
+   source resistor (130 to 1300 um) and of Rz (15 to 120 um) at tt and fast showed that the
+   zero must stay near 60 kHz and the input transconductance must fall by about ten. Fix:
+   1.2 MOhm between the sources. Overshoot is now 0.1% at tt and 15% at fast.
+
+Jump of vtune at power-up
+   At pd release the bias block's start-up surge (up to 48 uA an output for 0.5 us) and the
+   detector's output, not yet valid, drove vtune to 0.8 to 1.2 V within 2 us, far above the
+   lock point, and the lock then had to come down again. Fix: the amplifier's power-down is
+   released about 2 us after pd falls (an RC delay and two inverters), while pd rising still
+   acts at once. Lock from the floor at tt went from 33 us to 21 us.
+
+A preset of the Miller capacitor that failed
+   Holding the first-stage output at the output device's gate level during power-down (a
+   matching diode and a switch) removed the long slew of a bench that starts with the supply
+   already up, but it broke the lock from a supply ramp (gain -11 dB, vtune 0.6 V at tt).
+   Not kept; the ac bench now starts from a supply ramp like the other locking benches.
+
+Slew at the top of the range
+   With 1.2 MOhm between the sources the amplifier slews at about 12 mV/us on the detector's
+   full scale, so lock from the top of the tuning range (vtune 1.5 V) needs about 90 us. Not
+   fixed; a slew boost that acts only on large errors is the likely cure.
+
+Filter and replica
+------------------
+
+Main filter centre above the replica
+   With the first MIM counts the main filter's centre sat 0.95% above the replica's
+   90-degree point (filterac, tt). The node parasitic, 0.52 pF, had been estimated for an
+   average node. Fix: one unit more on every main node (105 on y nodes, 87 on x1, 51 on x2).
+
+Replica trimmed for the wrong detector load
+   The replica's high-pass node was trimmed for a 95 fF detector input; the detector's input
+   is 44 fF. Fix: one unit more on the high-pass node (101), which moved the offset from
+   -0.38% to +0.07% (filterac, tt).
+
+Benches
+-------
+
+Noise integrated to nan
+   ngspice integrates a linear .noise sweep to nan (onoise_total). Fix: the ac deck writes the
+   output noise density and its post script integrates it.
+
+Parameters in control blocks
+   Brace parameters in .control measures and a deck-wide .save left the ac bench with no
+   tuning voltage and no output vectors. Fix: literal times, and save lists set per analysis.
+
+Default tolerance in the detector bench
+   At reltol 1e-3 the detector read 2.6 mV at 90 degrees with unequal slopes, because its
+   output is a millivolt difference of two 1.5 V nodes. Fix: reltol 1e-4 in that bench.
+
+Trapezoidal ringing in the start-up bench
+   The bias diode's gate current rang on alternate steps and read 1.4% low. Fix: gear
+   integration.
