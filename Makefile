@@ -5,6 +5,7 @@ SIM := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
+# review runs: make -k review
 .PHONY: function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
 	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime
 
@@ -44,14 +45,21 @@ runs/%_tt.txt: FORCE
 	@mkdir -p runs
 	$(SIM) $* --corner tt | tee $@
 
-pdet-mismatch:
-	@mkdir -p runs
-	$(SIM) pdetmm --corner tt --samples 8 | tee runs/pdetmm_samples_tt.txt
+pdet-mismatch: runs/pdetmm_samples_tt.txt
 
-acquire-range:
+runs/pdetmm_samples_tt.txt: FORCE
 	@mkdir -p runs
-	$(SIM) acquire --corner fast --at fref=1.8e6 | tee runs/acquire_fast_1p8mhz.txt
-	$(SIM) acquire --corner slow --at fref=2.2e6 | tee runs/acquire_slow_2p2mhz.txt
+	$(SIM) pdetmm --corner tt --samples 8 | tee $@
+
+acquire-range: runs/acquire_fast_1p8mhz.txt runs/acquire_slow_2p2mhz.txt
+
+runs/acquire_fast_1p8mhz.txt: FORCE
+	@mkdir -p runs
+	$(SIM) acquire --corner fast --at fref=1.8e6 | tee $@
+
+runs/acquire_slow_2p2mhz.txt: FORCE
+	@mkdir -p runs
+	$(SIM) acquire --corner slow --at fref=2.2e6 | tee $@
 
 runs/loopamp_ac.txt: FORCE
 	@mkdir -p runs
@@ -59,6 +67,6 @@ runs/loopamp_ac.txt: FORCE
 
 cputime:
 	@mkdir -p runs
-	( time -p $(SIM) function --corner tt ) 2>&1 | tail -n 5 | tee runs/cputime_function_tt.txt
+	( time -p $(SIM) function --corner tt ) 2>&1 | tail -n 8 | tee runs/cputime_function_tt.txt
 
 FORCE:

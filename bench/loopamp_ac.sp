@@ -5,7 +5,7 @@ loop amplifier open-loop response, offset, swing, slew and power-down
 
 * bias block feeding the amplifier, other outputs on diodes
 vsupply_bias vdd_bias 0 {vdd}
-vpd pd 0 pwl(0 0 72u 0 72.02u {vdd})
+vpd pd 0 pwl(0 0 130u 0 130.02u {vdd})
 xbias pd ib_vtoi ib_pdet vbias vdd_bias 0 bias
 xload_vtoi ib_vtoi ib_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_pdet ib_pdet ib_pdet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,7 +20,7 @@ xload_gate 0 out 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 
 * differential drive through the detector's output resistance
 vcommon common 0 {vdd - headroom}
-vdiff diff 0 dc 0 ac 1 pwl(0 0 2u 0 2.02u 0.3 25u 0.3 25.02u -0.3 62u -0.3 62.02u 0.3)
+vdiff diff 0 dc 0 ac 1 pwl(0 0 2u 0 2.02u 0.3 60u 0.3 60.02u -0.3 120u -0.3 120.02u 0.3)
 edrive_p drive_p 0 value={v(common) + 0.5 * v(diff)}
 rin_p drive_p inp 20k
 
@@ -65,15 +65,24 @@ end
 let fu_khz = 2 * at_2k
 echo "fu_khz = $&fu_khz"
 
-* zero: the phase recovers to 45 degrees above the integrator's -90
-let fzero = -1
-meas ac fzero when phase_deg=-45 rise=1
-if fzero < 1
-  echo "zero not found"
+* zero: the phase lead peaks between the zero and the second stage's pole, which sit close
+* enough that the phase does not reach -45 degrees; the peak and its frequency are printed
+let phase_peak = -1000
+meas ac phase_peak max phase_deg from=1e3 to=1e6
+if phase_peak < -180
+  echo "phase peak not found"
   quit 1
 end
-let fz_khz = fzero / 1e3
-echo "fz_khz = $&fz_khz"
+let fpeak = -1
+let near_peak = phase_peak - 0.05
+meas ac fpeak when phase_deg=near_peak rise=1
+if fpeak < 1
+  echo "phase peak frequency not found"
+  quit 1
+end
+let fpeak_khz = fpeak / 1e3
+echo "phase_peak_deg = $&phase_peak"
+echo "phase_peak_khz = $&fpeak_khz"
 let at_200k = -1
 meas ac at_200k find gain_mag at=200k
 if at_200k < 0
@@ -101,17 +110,17 @@ echo "fcross_mhz = $&fcross_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 
 * slew with +-0.3 V across the inputs, then power-down; rz and cc settle for
-* 58 us before the supply current is read
-tran 20n 130u
+* 58 us before the supply current is read (pd rises at 130 us)
+tran 20n 190u
 let slew_up_start = -1
 let slew_up_end = -1
 let slew_down_start = -1
 let slew_down_end = -1
 let pd_time = -1
-meas tran slew_up_start when v(out)=1.25 rise=1
-meas tran slew_up_end when v(out)=1.45 rise=1
-meas tran slew_down_start when v(out)=1.2 fall=1
-meas tran slew_down_end when v(out)=0.5 fall=1
+meas tran slew_up_start when v(out)=1.05 rise=1
+meas tran slew_up_end when v(out)=1.25 rise=1
+meas tran slew_down_start when v(out)=1.1 fall=1
+meas tran slew_down_end when v(out)=0.9 fall=1
 meas tran pd_time when v(out)=0.1 fall=last
 if slew_up_end < slew_up_start
   echo "rising ramp not found"
@@ -121,13 +130,13 @@ if slew_down_end < slew_down_start
   echo "falling ramp not found"
   quit 1
 end
-if pd_time < 72e-6
+if pd_time < 130e-6
   echo "power-down pull not found"
   quit 1
 end
 let slew_up_mv_us = 0.2 / (slew_up_end - slew_up_start) / 1e3
-let slew_down_mv_us = 0.7 / (slew_down_end - slew_down_start) / 1e3
-let pd_pull_ns = (pd_time - 72.01e-6) * 1e9
+let slew_down_mv_us = 0.2 / (slew_down_end - slew_down_start) / 1e3
+let pd_pull_ns = (pd_time - 130.01e-6) * 1e9
 let pd_out_mv = 1e3 * v(out)[length(time) - 1]
 let pd_supply_na = -1e9 * i(vsupply)[length(time) - 1]
 echo "slew_up_mv_us = $&slew_up_mv_us"
@@ -138,7 +147,7 @@ echo "pd_supply_na = $&pd_supply_na"
 
 * dc gain at both ends of the output range, servo off
 alter vservo dc=0
-dc vdiff -3m 3m 2u
+dc vdiff -30m 30m 20u
 let slope = deriv(v(out))
 let low_end = 0.2
 let high_end = v(vdd)[0] - 0.3

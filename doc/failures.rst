@@ -118,7 +118,8 @@ Jump of vtune at power-up
    detector's output, not yet valid, drove vtune to 0.8 to 1.2 V within 2 us, far above the
    lock point, and the lock then had to come down again. Fix: the amplifier's power-down is
    released about 2 us after pd falls (an RC delay and two inverters), while pd rising still
-   acts at once. Lock from the floor at tt went from 33 us to 21 us.
+   acts at once. Together with the damping above, lock from the floor at tt now takes 21 us
+   (33 us before).
 
 A preset of the Miller capacitor that failed
    Holding the first-stage output at the output device's gate level during power-down (a
@@ -126,10 +127,22 @@ A preset of the Miller capacitor that failed
    already up, but it broke the lock from a supply ramp (gain -11 dB, vtune 0.6 V at tt).
    Not kept; the ac bench now starts from a supply ramp like the other locking benches.
 
-Slew at the top of the range
-   With 1.2 MOhm between the sources the amplifier slews at about 12 mV/us on the detector's
-   full scale, so lock from the top of the tuning range (vtune 1.5 V) needs about 90 us. Not
-   fixed; a slew boost that acts only on large errors is the likely cure.
+Slow lock from the top of the range
+   With 1.2 MOhm between the sources the amplifier slews at 8 to 12 mV/us on the detector's
+   full scale (loopamp_ac and acquire, tt). The V-to-I also reaches its ceiling at
+   vtune = 1.25 V at tt and is flat above it, so from the amplifier's top rail (1.5 V) the
+   first 0.25 V move nothing. Lock from the top then needs about 90 us. Two cures were tried
+   and not kept: diode-connected LVT devices across the degeneration resistor, meant to
+   bypass it on large errors, barely conduct at the detector's 0.56 V and made lock from the
+   floor slower (21.5 to 29.5 us at tt); and see the output-device entry below. Not fixed.
+
+Output device matched to the mirror
+   The heavy degeneration leaves the first stage little gain, so the output device's
+   gate-source mismatch against the mirror (0.33 V) shows as 7.7 mV of systematic offset
+   (loopamp_ac, tt), about 0.12% of centre. Two mirror units with half the mirror's
+   degeneration as output device brought the offset to -0.44 mV, but its lower
+   transconductance put the second-stage pole below the zero, and the lock no longer settled
+   at tt or fast. Not kept; the 7.7 mV stays in the centre budget.
 
 Filter and replica
 ------------------

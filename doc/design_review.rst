@@ -1,0 +1,174 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it, and a second
+set of cases was raised later by reading the plan against the specification. The table keeps
+each finding in the project's own words, its severity, the fix, and the test or run that
+covers it with that run's result. Every result below is from the schematic (ngspice 45, kit
+models, estimated wire loads); nothing is drawn or modelled yet. "run" is the whole
+``signoff run signoff/hadvane.toml``; "sim BENCH CORNER" is ``signoff sim`` of one bench, and
+the recorded review runs are in ``runs/`` (``make -k review``).
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 22 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 1
+     - IM3 at the fast corner: with Vov 0.17 V one pair gives -58 dBc at 20 mV tones, and the
+       nodal sum of seven transconductors about 17 times that, -34 dBc against -40.
+     - serious
+     - LVT input pair sized for 0.45 V of overdrive at the typical lock, so about 0.26 V at
+       fast; tail and loads sized for small saturation voltages; no margin is claimed.
+     - im3 bench at every corner (run); one-pair two-tone at the fast lock
+       (``runs/twotone_fast.txt``); tail and load margins at the slow 2.2 MHz lock current
+       (``runs/intsweep_slow.txt``).
+     - im3 -53.7 dBc at tt and -40.75 dBc at fast (met, 0.75 dB of margin); -14.3 dBc at
+       slow and -13.5 dBc at slow_cold (open, the filter does not lock there). One pair at
+       fast: -66.4 dBc at its lock overdrive and -65.9 dBc at 0.26 V. At slow the tail keeps 19 mV and the load 52 mV at
+       the lock current (11 uA), but both go negative above it.
+   * - 2
+     - PMOS loads on a fixed bias while the tail moves 4.7:1, so the triode sinks would have
+       to take up to 64% of the load current at fast and nothing at slow, and the common
+       mode would fall toward 0.6 V at slow.
+     - serious
+     - vbp comes from the V-to-I as a vdd-referred diode carrying 1.1 times the half-tail;
+       the NMOS sinks take only the excess. The loads are cascoded, and the common mode
+       follows the pair's gate-source voltage (a fixed level does not fit, see
+       ``doc/failures.rst``).
+     - Integrator sweep over the floor-to-ceiling current at slow and fast
+       (``runs/intsweep_slow.txt``, ``runs/intsweep_fast.txt``); cmfb bench at every corner
+       (run).
+     - Common mode 0.73 to 1.25 V at fast and 0.73 to 1.46 V at slow. At fast every margin
+       stays positive (tail 38 mV, load 80 mV). At slow the tail and load margins reach -17 and
+       -68 mV at the ceiling (open). cmfb overshoot 0% at all four corners (met).
+   * - 3
+     - Lock from the ends of the tuning range took 50 to 300 us, because a multiplier on the
+       high-pass node gives almost no error off tune, and the V-to-I had a dead zone.
+     - serious
+     - Both detector inputs limited, so the detector measures phase alone and saturates off
+       tune; V-to-I without dead zone (vtune at vss gives the floor); loop amplifier released
+       2 us after pd, after the bias surge.
+     - acquire bench, tune_start 0 and 1, every corner (run); at fast with 1.8 MHz
+       (``runs/acquire_fast_1p8mhz.txt``) and slow with 2.2 MHz
+       (``runs/acquire_slow_2p2mhz.txt``).
+     - From the floor: 21.5 us at tt and 34.0 us at fast (met); no lock within the record at
+       slow and slow_cold, or at fast with 1.8 MHz. From the top: no lock within the record at
+       any corner, because the amplifier slews at 8 to 12 mV/us and the V-to-I is flat above
+       1.25 V (open).
+   * - 4
+     - At the top of the range the replica's error could fall below the detector offset, so a
+       part could rest at the rail and never relock after a reference dropout.
+     - serious
+     - Limited detector inputs with AC coupling between limiter stages; a ceiling below 1.6
+       times the highest lock point.
+     - acquire at fast with 1.8 MHz, tune_start 1 (``runs/acquire_fast_1p8mhz.txt``); relock
+       run with the reference held off for 30 us (``runs/relock_tt.txt``); V-to-I sweep
+       (``runs/vtoisweep_fast.txt``).
+     - Ceiling 4.44 MHz at fast, above the 3.52 MHz aim (open). From the top no lock within
+       the record (open, see 3). With the reference absent vtune stayed at 0.07 V and did not
+       rail; the loop relocked 26.4 us after the reference returned (tt, met). No mismatch
+       samples were run on the acquire bench.
+   * - 5
+     - The V-to-I could not reach the lock current at slow with 2.2 MHz.
+     - serious
+     - The V-to-I steers a bias-derived current between a floor and a ceiling.
+     - V-to-I sweep at slow and fast (``runs/vtoisweep_slow.txt``,
+       ``runs/vtoisweep_fast.txt``); ac bench at slow with 2.2 MHz prints vtune (run).
+     - Ceiling 2.51 MHz at slow, floor 0.69 MHz at slow and 0.94 MHz at fast (met). At slow
+       with 2.2 MHz vtune sits at 0.75 V, far from its 1.5 V rail, but the centre is 17% off
+       because the integrator's gain collapses there (open, see 2).
+   * - 6
+     - The main filter's geometric centre sits 1.0% above gm/C, where the replica crosses 90
+       degrees, so the centre error reached 2.1 to 2.6%.
+     - serious
+     - Every main-filter node total 1.0% above the replica's, counted in 53 fF MIM units; the
+       replica's high-pass node trimmed for Cin and the detector's 44 fF input; centre taken
+       as the geometric mean of the -3 dB edges.
+     - filterac bench, filter .ac with the replica at the same bias
+       (``runs/filterac_tt.txt``); ac bench at tt (run).
+     - Main centre -0.09% from the replica's 90-degree point (filterac, tt); locked centre
+       error 0.17% at tt without mismatch (met).
+   * - 7
+     - The detector offset could not hold 0.5%: quad and loop-amplifier offsets each about
+       1.8% at 3 sigma.
+     - serious
+     - Limited inputs; identical limiters, the reference divided down to the lock amplitude
+       of the high-pass node so both limiters run at the same delay; two Gilbert cells with
+       swapped inputs on shared loads.
+     - pdetmm bench with 8 mismatch samples (``runs/pdetmm_samples_tt.txt``); ac bench with 8
+       mismatch samples at every corner (run).
+     - Detector zero -0.107 to +0.027 degree (sigma 0.044), about 0.01% of centre. Locked
+       centre with mismatch: 0.94% worst at tt (met), 2.57% worst at fast (open).
+   * - 8
+     - Loop gain spread about 12:1 put the crossover next to the replica's envelope pole at
+       fast with 1.8 MHz.
+     - moderate
+     - V-to-I gain within a smaller spread; loop amplifier with its zero near 60 kHz and an
+       input transconductance low enough for the fast corner.
+     - acquire overshoot at fast with 1.8 MHz and slow with 2.2 MHz (``runs/``); V-to-I sweeps.
+     - The V-to-I gain d(ln f0)/d(vtune) is 0.56 to 0.95 /V at slow and 2.09 to 2.62 /V at
+       fast, 4.7:1 across corners against 3:1 (open). Overshoot after the 1% step is 0.1% at
+       tt and 14.6% at fast (run, met). At fast with 1.8 MHz and at slow with 2.2 MHz the
+       loop had not locked within the record, so the overshoot printed there (20.3% and 4.0%)
+       does not judge stability. A loop-gain .ac with the loop broken at vtune is not built.
+   * - 9
+     - The overshoot figure read the 4 MHz detector product.
+     - moderate
+     - Overshoot on vtune averaged over 250 ns; second detector pole at 902 kHz.
+     - acquire bench prints the averaged and the raw overshoot (run).
+     - tt: 0.11% averaged against 0.52% raw; fast: 14.6% against 16.0% (met).
+   * - 10
+     - CI time: the acquisition from the top at fast broke the run's time-out on its own.
+     - serious
+     - Whole-IP transients within 70 us; faults aimed at short benches.
+     - CPU time of one whole-IP run (``runs/cputime_function_tt.txt``); total time of the run.
+     - One whole-IP run (function bench, 55 us, tt) took 52 CPU-seconds. The whole run took
+       8.3 minutes on 8 cores (63.5 CPU-minutes).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 22 22 22
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+     - Result
+   * - 1
+     - Limiter offset can hold a limiter to one side when the replica, at the top of its
+       range, gives only about 1 mV, so the loop may never lock from the ceiling.
+     - Each limiter stage is AC-coupled to the next, so offsets do not accumulate; lock is
+       counted only when the replica's high-pass node is within 8 degrees of 90 (1% of
+       frequency), which is the replica at the reference frequency.
+     - pdetmm, 0.7 mV on the high-pass input with 8 mismatch samples
+       (``runs/pdetmm_samples_tt.txt``); acquire, tune_start 1 (run).
+     - The detector still gives 0.352 to 0.366 V of its 0.69 V full scale with 0.7 mV
+       (sign right in every sample). Lock from the top fails for slew, not offset (open); the
+       acquire bench has not been run with mismatch samples from the ceiling (listed).
+   * - 2
+     - The centre and model error rows have only a maximum, so a large negative error would
+       pass.
+     - f0_error_pct is the magnitude of the error against the reference applied in that run
+       (its frequency is read from the source); the model bench will do the same.
+     - pytest ``test_centre_error_is_a_magnitude_either_side`` (1.9 and 2.1 MHz give 5% each).
+     - Passes. The model is not built (listed).
+   * - 3
+     - The 2 pF output load does not follow the MIM corner, so resonator 2 moves against the
+       replica by about 0.9% of centre for 10% of MIM, which the centre budget omits.
+     - The benches load each output with a fixed 2 pF that is no kit device, so the row sees
+       the error. The node totals are not raised yet.
+     - ac bench at slow (cap high) and fast (cap low) (run).
+     - Centre error 0.12% at fast without mismatch; at slow the filter does not work yet.
+       The budget term and the node totals stay open (listed).

@@ -1,0 +1,65 @@
+"""Writes the datasheet plots in doc/ from the waveforms of a signoff run.
+
+Usage: python3 scripts/plots.py [RUN_FOLDER]   (default build/signoff/hadvane/spec)
+"""
+
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import matplotlib.ticker
+import numpy as np
+
+import measure
+
+
+def response(folder, target):
+    data = measure.read_wrdata(os.path.join(folder, "ac", "tt", "ac.dat"), ["gain"])
+    frequency = data["time"]
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    axis.semilogx(frequency / 1e6, 20 * np.log10(data["gain"]))
+    axis.set_xlim(1.0, 4.0)
+    axis.set_xticks([1.0, 1.5, 2.0, 2.5, 3.0, 4.0])
+    axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.set_ylim(-40, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title("Locked response, tt, schematic (ac bench)")
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def acquisition(folder, target):
+    data = measure.read_wrdata(os.path.join(folder, "acquire", "tt_tune_start_0", "acquire.dat"),
+                               ["hp", "refc", "v(vtune)"])
+    time = data["time"]
+    averaged_time, averaged = measure.moving_average(time, data["v(vtune)"], 250e-9)
+    times, leads = measure.phase_lead(time, data["refc"], data["hp"], 2e6)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    top.plot(averaged_time * 1e6, averaged)
+    top.set_ylabel("vtune, 250 ns mean (V)")
+    top.set_title("Lock and 1% reference step, tt, schematic (acquire)")
+    bottom.plot(times * 1e6, leads, ".", markersize=2)
+    bottom.axhspan(82, 98, alpha=0.2)
+    bottom.set_ylim(-10, 190)
+    bottom.set_ylabel("replica lead (deg)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "hadvane", "spec")
+    response(folder, os.path.join("doc", "response_tt.png"))
+    acquisition(folder, os.path.join("doc", "acquire_tt.png"))
+
+
+if __name__ == "__main__":
+    measure.run(main)

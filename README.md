@@ -62,7 +62,7 @@ make
 make check
 ```
 
-`make check` runs the pytest suite of the measurement scripts, prints `signoff/pending` and then `signoff run signoff/hadvane.toml` whole. Single benches run with `make BENCH CORNER=tt` (ac, im3, function, acquire, cmfb, startup and the review benches), and `make review` records the review runs in `runs/`.
+`make check` runs the pytest suite of the measurement scripts, prints `signoff/pending` and then `signoff run signoff/hadvane.toml` whole. Single benches run with `make BENCH CORNER=tt` (ac, im3, function, acquire, cmfb, startup and the review benches), and `make -k review` records the review runs in `runs/`, failures too (a missed row makes its target fail, and -k goes on with the rest).
 
 ## Tools
 
