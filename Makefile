@@ -28,7 +28,7 @@ ac im3 acquire cmfb startup intsweep vtoisweep pdetmm filterac relock twotone lo
 	$(SIM) $@ --corner $(CORNER)
 
 # review runs, recorded in runs/ (pass or fail)
-review: sweeps pdet-mismatch acquire-range runs/filterac_tt.txt runs/relock_tt.txt \
+review: sweeps pdet-mismatch acquire-range runs/filterac_tt.txt runs/filterac_fast.txt runs/filterac_slow.txt runs/relock_tt.txt \
 	runs/twotone_fast.txt runs/loopamp_ac.txt cputime
 
 sweeps: runs/intsweep_slow.txt runs/intsweep_fast.txt runs/vtoisweep_slow.txt runs/vtoisweep_fast.txt

@@ -28,10 +28,10 @@ rhold vhold vtune 1e12
 
 .control
 save v(vtune) v(xdut.vctl) v(vdd)
-tran 5n 40u 0 5n
-meas tran vlock avg v(vtune) from=36u to=40u
-meas tran vctl_tran avg v(xdut.vctl) from=36u to=40u
-meas tran vsupply find v(vdd) at=40u
+tran 5n 55u 0 5n
+meas tran vlock avg v(vtune) from=51u to=55u
+meas tran vctl_tran avg v(xdut.vctl) from=51u to=55u
+meas tran vsupply find v(vdd) at=55u
 set supply = $&vsupply
 set locked = $&vlock
 set locked_ctl = $&vctl_tran

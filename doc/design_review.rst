@@ -169,6 +169,11 @@ Cases of the second review
        replica by about 0.9% of centre for 10% of MIM, which the centre budget omits.
      - The benches load each output with a fixed 2 pF that is no kit device, so the row sees
        the error. The node totals are not raised yet.
-     - ac bench at slow (cap high) and fast (cap low) (run).
-     - Centre error 0.12% at fast without mismatch; at slow the filter does not work yet.
-       The budget term and the node totals stay open (listed).
+     - filterac, main centre against the replica's 90-degree point at the same bias, at
+       fast (cap low) and slow (cap high) (``runs/filterac_fast.txt``,
+       ``runs/filterac_slow.txt``); ac bench at fast (run).
+     - The case holds: the main centre sits 1.44% below the replica at fast and 1.13% above
+       it at slow, against -0.09% at tt, and the locked centre at fast is about 1.2% low
+       without mismatch. Raising the node totals enough would exceed the power limit, so the
+       likely fix is a change of architecture (an output buffer that hides the 2 pF from
+       resonator 2), which needs its own review. Open (listed).

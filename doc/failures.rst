@@ -152,6 +152,13 @@ Main filter centre above the replica
    90-degree point (filterac, tt). The node parasitic, 0.52 pF, had been estimated for an
    average node. Fix: one unit more on every main node (105 on y nodes, 87 on x1, 51 on x2).
 
+Output load against the MIM corner
+   The next stage's 2 pF is a third of the output node's total and does not follow the MIM
+   corner, while every replica node is on-chip MIM. At fast (cap low) the main centre sits
+   1.44% below the replica's 90-degree point and at slow (cap high) 1.13% above it
+   (filterac), so the locked centre at fast is about 1.2% low before mismatch. Not fixed;
+   node totals large enough to hide it would exceed the power limit.
+
 Replica trimmed for the wrong detector load
    The replica's high-pass node was trimmed for a 95 fF detector input; the detector's input
    is 44 fF. Fix: one unit more on the high-pass node (101), which moved the offset from
