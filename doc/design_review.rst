@@ -31,7 +31,7 @@ Findings of the first review
      - im3 bench at every corner (run); one-pair two-tone at the fast lock
        (``runs/twotone_fast.txt``); tail and load margins at the slow 2.2 MHz lock current
        (``runs/intsweep_slow.txt``).
-     - im3 -53.7 dBc at tt and -40.75 dBc at fast (met, 0.75 dB of margin); -14.3 dBc at
+     - im3 -53.7 dBc at tt and -40.7 dBc at fast (met, 0.7 dB of margin); -14.3 dBc at
        slow and -13.5 dBc at slow_cold (open, the filter does not lock there). One pair at
        fast: -66.4 dBc at its lock overdrive and -65.9 dBc at 0.26 V. At slow the tail keeps 19 mV and the load 52 mV at
        the lock current (11 uA), but both go negative above it.
@@ -84,7 +84,7 @@ Findings of the first review
      - V-to-I sweep at slow and fast (``runs/vtoisweep_slow.txt``,
        ``runs/vtoisweep_fast.txt``); ac bench at slow with 2.2 MHz prints vtune (run).
      - Ceiling 2.51 MHz at slow, floor 0.69 MHz at slow and 0.94 MHz at fast (met). At slow
-       with 2.2 MHz vtune sits at 0.75 V, far from its 1.5 V rail, but the centre is 17% off
+       with 2.2 MHz vtune sits at 0.91 V, clear of its 1.5 V rail, but the centre is 5.7% off
        because the integrator's gain collapses there (open, see 2).
    * - 6
      - The main filter's geometric centre sits 1.0% above gm/C, where the replica crosses 90
@@ -96,7 +96,7 @@ Findings of the first review
      - filterac bench, filter .ac with the replica at the same bias
        (``runs/filterac_tt.txt``); ac bench at tt (run).
      - Main centre -0.09% from the replica's 90-degree point (filterac, tt); locked centre
-       error 0.17% at tt without mismatch (met).
+       error 0.21% at tt without mismatch (met).
    * - 7
      - The detector offset could not hold 0.5%: quad and loop-amplifier offsets each about
        1.8% at 3 sigma.
@@ -107,7 +107,8 @@ Findings of the first review
      - pdetmm bench with 8 mismatch samples (``runs/pdetmm_samples_tt.txt``); ac bench with 8
        mismatch samples at every corner (run).
      - Detector zero -0.107 to +0.027 degree (sigma 0.044), about 0.01% of centre. Locked
-       centre with mismatch: 0.94% worst at tt (met), 2.57% worst at fast (open).
+       centre with mismatch: 1.03% worst at tt (met), 2.17% worst at fast (open), where the
+       output load of case 3 below already costs about 1.2%.
    * - 8
      - Loop gain spread about 12:1 put the crossover next to the replica's envelope pole at
        fast with 1.8 MHz.
@@ -125,14 +126,14 @@ Findings of the first review
      - moderate
      - Overshoot on vtune averaged over 250 ns; second detector pole at 902 kHz.
      - acquire bench prints the averaged and the raw overshoot (run).
-     - tt: 0.11% averaged against 0.52% raw; fast: 14.6% against 16.0% (met).
+     - tt: 0.09% averaged against 0.51% raw; fast: 14.6% against 16.1% (met).
    * - 10
      - CI time: the acquisition from the top at fast broke the run's time-out on its own.
      - serious
      - Whole-IP transients within 70 us; faults aimed at short benches.
      - CPU time of one whole-IP run (``runs/cputime_function_tt.txt``); total time of the run.
      - One whole-IP run (function bench, 55 us, tt) took 52 CPU-seconds. The whole run took
-       8.3 minutes on 8 cores (63.5 CPU-minutes).
+       8.8 minutes on 8 cores (67 CPU-minutes).
 
 Cases of the second review
 --------------------------

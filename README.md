@@ -16,13 +16,47 @@ Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip
 
 ## Results
 
-This is the first transistor-level cut, simulated on the schematic with estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built, so none comes from the model. Each figure names the `signoff` run that made it: `run` is the whole `signoff run signoff/hadvane.toml` (the CI run), and `sim BENCH CORNER` is `signoff sim signoff/hadvane.toml BENCH --corner CORNER`. Figures at the other corners, and which rows are still open, are in the run's table (`build/signoff/hadvane/spec/table.md`) and in `signoff/pending`.
+This is the first transistor-level cut, simulated on the schematic with estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built, so none comes from the model. A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
 
-RESULTS_TABLE
+Figures below are from the CI run of this circuit (`signoff run signoff/hadvane.toml` in a clean clone, schematic). Rows with mismatch give the worst of 8 fixed-seed samples; "none" means no lock within the record (46 us from the floor, 42 us from the top).
+
+| Row | Specification | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| function_typical, gain at 2.1 MHz locked from power-up | -3 to 3 dB | -0.71 | | | |
+| function | -3 to 3 dB | -0.71 | -16.3 | -1.08 | -5.2 |
+| centre_error, with mismatch | at most 2% | 1.03 | 11.1 | 2.17 | 15.9 |
+| lock_range, 1.8 / 2.2 MHz | at most 2% | 0.17 / 0.16 | 0.69 / 5.7 | 1.19 / 1.21 | 0.56 / 9.4 |
+| bandwidth | 320 to 500 kHz | 407 | 697 | 399 | 407 |
+| noise, 1.8 to 2.2 MHz | at most 300 uV | 292 | 123 | 244 | 234 |
+| im3, 20 mV tones | at most -40 dBc | -53.7 | -14.3 | -40.7 | -13.5 |
+| psrr, with mismatch | at least 35 dB | 51.0 | 5.3 | 43.3 | 45.5 |
+| power | at most 1.4 mW | 1.14 | | | |
+| acquisition, from floor / top | at most 40 us | 21.5 / none | none / none | 34.0 / none | none / none |
+| loop_stability, 1% reference step | at most 30% | 0.09 | 4.0 | 14.6 | 1.2 |
+| cmfb_stability | at most 30% | 0 | 0 | 0 | 0 |
+| startup | at most 10 us | 0.58 | 0.63 | 0.50 | 0.54 |
+| feedthrough (stretch) | at most 50 uV | 0.32 | 228 | 4.1 | 1093 |
+| model_agreement, dynamic_range (stretch) | 5%, 50 dB | not built | | | |
+
+Review runs, recorded in `runs/` by `make -k review` (schematic):
+
+| Run | Figure |
+|---|---|
+| filterac, tt / fast / slow | main centre against the replica's 90-degree point: -0.09% / -1.44% / +1.13% |
+| relock, tt | reference held off for 30 us (vtune stays at 0.07 V), then relock in 26.4 us |
+| pdetmm, tt, 8 samples | detector zero -0.107 to +0.027 degree; 0.35 to 0.37 V output with 0.7 mV input |
+| twotone, fast | one input pair, 20 mV tones: -66.4 dBc at the lock overdrive |
+| loopamp_ac, tt | dc gain 68 dB, systematic offset 7.7 mV, slew 8 mV/us |
+| intsweep, slow | tail and load margins -17 and -68 mV at the top of the tuning range |
 
 Power, noise, IM3, supply rejection and the lock rows are measured at every corner. The slow corner does not work yet: the integrator's stack (pair, tail, cascoded load) does not fit in 1.62 V at the 2.2 MHz lock current, so its dc gain collapses there. Lock from the top of the tuning range is slew-limited to about 90 us. Both are listed in `signoff/pending` with their best figures, and their analysis is in `doc/failures.rst`.
 
-The CPU time of one whole-IP transient (function bench, 55 us, tt) is CPUTIME; the whole `signoff run` took WALLTIME on 8 cores.
+One whole-IP transient (function bench, 55 us, tt) takes 52 CPU-seconds (`runs/cputime_function_tt.txt`); the whole `signoff run` took 8.8 minutes on 8 cores (67 CPU-minutes). The relock review run is 75 us long, over the 70 us aim for whole-IP transients, because the reference is held off for 30 us before the 40 us lock window; it is a make target, not part of CI.
+
+![Locked response](doc/response_tt.png)
+![Lock and reference step](doc/acquire_tt.png)
+
+The two plots are written by `scripts/plots.py` from the waveforms of that run.
 
 ## Pins
 
