@@ -25,12 +25,13 @@ cvtune vtune 0 10p
 * with tune_start = 1 the bench holds vtune at the top of its range until trelease
 vtop vtop 0 dc {vdd - 0.3}
 vflag flag 0 dc {tune_start}
+vfref fref 0 dc {fref}
 vpreset preset 0 pwl(0 {tune_start} {trelease} {tune_start} {trelease + 20n} 0)
 spreset vtop vtune preset 0 presetswitch
 .model presetswitch sw vt=0.5 vh=0.05 ron=100 roff=1e12
 
 .options method=gear
-.save v(flag) v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
+.save v(flag) v(fref) v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
 .tran 5n {tstop} 0 5n
 
 .control
@@ -39,6 +40,6 @@ let hp = v(xdut.hp_p) - v(xdut.hp_n)
 let refc = v(xdut.refc_p) - v(xdut.refc_n)
 set wr_singlescale
 set wr_vecnames
-wrdata acquire.dat hp refc v(vtune) v(flag)
+wrdata acquire.dat hp refc v(vtune) v(flag) v(fref)
 .endc
 .end

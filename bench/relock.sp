@@ -17,6 +17,8 @@ vsign sigs_n 0 dc 0.9
 rsigp sigs_p in_p 1k
 rsign sigs_n in_n 1k
 
+vfref fref 0 dc {fref}
+
 xdut in_p in_n ref_p ref_n out_p out_n vtune pd vdd 0 hadvane
 
 cloadp out_p 0 2p
@@ -24,7 +26,7 @@ cloadn out_n 0 2p
 cvtune vtune 0 10p
 
 .options method=gear
-.save v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
+.save v(fref) v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
 .tran 5n {tstop} 0 5n
 
 .control
@@ -33,6 +35,6 @@ let hp = v(xdut.hp_p) - v(xdut.hp_n)
 let refc = v(xdut.refc_p) - v(xdut.refc_n)
 set wr_singlescale
 set wr_vecnames
-wrdata relock.dat hp refc v(vtune)
+wrdata relock.dat hp refc v(vtune) v(fref)
 .endc
 .end

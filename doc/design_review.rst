@@ -60,8 +60,9 @@ Findings of the first review
      - acquire bench, tune_start 0 and 1, every corner (run); at fast with 1.8 MHz
        (``runs/acquire_fast_1p8mhz.txt``) and slow with 2.2 MHz
        (``runs/acquire_slow_2p2mhz.txt``).
-     - From the floor: 21.5 us at tt and 34.0 us at fast (met); no lock within the record at
-       slow and slow_cold, or at fast with 1.8 MHz. From the top: no lock within the record at
+     - From the floor: 21.5 us at tt, 34.0 us at fast and 35.8 us at fast with 1.8 MHz (met);
+       no lock within the record at slow and slow_cold, or at slow with 2.2 MHz. From the top:
+       no lock within the record at
        any corner, because the amplifier slews at 8 to 12 mV/us and the V-to-I is flat above
        1.25 V (open).
    * - 4
@@ -118,9 +119,9 @@ Findings of the first review
      - acquire overshoot at fast with 1.8 MHz and slow with 2.2 MHz (``runs/``); V-to-I sweeps.
      - The V-to-I gain d(ln f0)/d(vtune) is 0.56 to 0.95 /V at slow and 2.09 to 2.62 /V at
        fast, 4.7:1 across corners against 3:1 (open). Overshoot after the 1% step is 0.1% at
-       tt and 14.6% at fast (run, met). At fast with 1.8 MHz and at slow with 2.2 MHz the
-       loop had not locked within the record, so the overshoot printed there (20.3% and 4.0%)
-       does not judge stability. A loop-gain .ac with the loop broken at vtune is not built.
+       tt, 14.6% at fast and 20.3% at fast with 1.8 MHz (met). At slow with 2.2 MHz the loop
+       had not locked within the record, so the 4.0% printed there does not judge stability.
+       A loop-gain .ac with the loop broken at vtune is not built.
    * - 9
      - The overshoot figure read the 4 MHz detector product.
      - moderate

@@ -179,6 +179,11 @@ Default tolerance in the detector bench
    At reltol 1e-3 the detector read 2.6 mV at 90 degrees with unequal slopes, because its
    output is a millivolt difference of two 1.5 V nodes. Fix: reltol 1e-4 in that bench.
 
+Wrong reference period in the acquire post script
+   The post script took the reference as 2 MHz in every run, so the acquire runs at 1.8 MHz
+   read the replica's lead 11% high and reported no lock. Fix: the deck writes its reference
+   frequency into the record and the script reads it from there.
+
 Trapezoidal ringing in the start-up bench
    The bias diode's gate current rang on alternate steps and read 1.4% low. Fix: gear
    integration.

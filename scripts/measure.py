@@ -194,6 +194,18 @@ def overshoot_pct(times, values, before, after_start, after_stop):
     return max(0.0, 100.0 * peak / abs(step))
 
 
+def constant(values, what):
+    """The value of a column that a deck writes as a constant (a bench parameter)."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"no {what} in the record")
+    if np.ptp(values) > 1e-9 * max(1.0, abs(float(values[0]))):
+        raise MeasureError(f"{what} is not constant")
+    if values[0] <= 0:
+        raise MeasureError(f"{what} is not positive")
+    return float(values[0])
+
+
 def env_path(name):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     return os.path.join(folder, name)

@@ -36,10 +36,11 @@ def response(folder, target):
 
 def acquisition(folder, target):
     data = measure.read_wrdata(os.path.join(folder, "acquire", "tt_tune_start_0", "acquire.dat"),
-                               ["hp", "refc", "v(vtune)"])
+                               ["hp", "refc", "v(vtune)", "v(fref)"])
     time = data["time"]
     averaged_time, averaged = measure.moving_average(time, data["v(vtune)"], 250e-9)
-    times, leads = measure.phase_lead(time, data["refc"], data["hp"], 2e6)
+    reference = measure.constant(data["v(fref)"], "reference frequency")
+    times, leads = measure.phase_lead(time, data["refc"], data["hp"], reference)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
     top.plot(averaged_time * 1e6, averaged)
     top.set_ylabel("vtune, 250 ns mean (V)")

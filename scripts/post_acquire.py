@@ -2,7 +2,6 @@ import numpy as np
 
 import measure
 
-FREF = 2e6
 PD_RELEASE = 2.02e-6
 PRESET_RELEASE = 6.02e-6
 STEP = 48e-6
@@ -14,8 +13,9 @@ AVERAGE = 250e-9
 
 
 def main():
-    data = measure.read_wrdata(measure.env_path("acquire.dat"), ["hp", "refc", "v(vtune)", "v(flag)"])
+    data = measure.read_wrdata(measure.env_path("acquire.dat"), ["hp", "refc", "v(vtune)", "v(flag)", "v(fref)"])
     time = data["time"]
+    reference = measure.constant(data["v(fref)"], "reference frequency")
     flag = float(np.median(data["v(flag)"]))
     if abs(flag) < 0.1:
         start = PD_RELEASE
@@ -25,7 +25,7 @@ def main():
         raise measure.MeasureError(f"tune_start flag {flag} is neither 0 nor 1")
 
     before = time < STEP
-    times, leads = measure.phase_lead(time[before], data["refc"][before], data["hp"][before], FREF)
+    times, leads = measure.phase_lead(time[before], data["refc"][before], data["hp"][before], reference)
     try:
         lock = measure.settle_time(times, leads, 90.0, LOCK_BAND_DEG, start)
     except measure.MeasureError:

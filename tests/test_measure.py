@@ -159,3 +159,11 @@ def test_noise_integral_refuses_nan():
     frequency = np.linspace(1.8e6, 2.2e6, 5)
     with pytest.raises(measure.MeasureError):
         post_ac.integrated_rms(frequency, np.array([1e-8, np.nan, 1e-8, 1e-8, 1e-8]))
+
+
+def test_constant_column_and_its_failures():
+    assert measure.constant(np.full(5, 1.8e6), "fref") == 1.8e6
+    with pytest.raises(measure.MeasureError):
+        measure.constant(np.array([1.8e6, 2.0e6]), "fref")
+    with pytest.raises(measure.MeasureError):
+        measure.constant(np.array([]), "fref")
