@@ -102,7 +102,7 @@ make check
 
 - `signoff`, the project's sign-off: it runs every bench at every corner and holds each figure to the specification. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list in `signoff/pending`.
 - ngspice 45 with the SKY130 kit under `$PDK_ROOT` (sky130A).
-- Python 3 with numpy and scipy for the measurement scripts, pytest for their tests, matplotlib for the plots.
+- Python 3 with numpy for the measurement scripts, pytest for their tests and matplotlib for the plots.
 - Magic, Netgen, KLayout and OpenVAF will be needed for the drawn core and the model, which are not built yet.
 
 ## Documents
