@@ -133,8 +133,8 @@ Findings of the first review
      - serious
      - Whole-IP transients within 70 us; faults aimed at short benches.
      - CPU time of one whole-IP run (``runs/cputime_function_tt.txt``); total time of the run.
-     - One whole-IP run (function bench, 55 us, tt) took 52 CPU-seconds. The whole run took
-       8.8 minutes on 8 cores (67 CPU-minutes).
+     - One whole-IP run (function bench, 55 us, tt) took 52 CPU-seconds. The whole CI run took
+       8.7 minutes on 8 cores (66 CPU-minutes).
 
 Cases of the second review
 --------------------------

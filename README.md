@@ -51,7 +51,7 @@ Review runs, recorded in `runs/` by `make -k review` (schematic):
 
 Power, noise, IM3, supply rejection and the lock rows are measured at every corner. The slow corner does not work yet: the integrator's stack (pair, tail, cascoded load) does not fit in 1.62 V at the 2.2 MHz lock current, so its dc gain collapses there. Lock from the top of the tuning range is slew-limited to about 90 us. Both are listed in `signoff/pending` with their best figures, and their analysis is in `doc/failures.rst`.
 
-One whole-IP transient (function bench, 55 us, tt) takes 52 CPU-seconds (`runs/cputime_function_tt.txt`); the whole `signoff run` took 8.8 minutes on 8 cores (67 CPU-minutes). The relock review run is 75 us long, over the 70 us aim for whole-IP transients, because the reference is held off for 30 us before the 40 us lock window; it is a make target, not part of CI.
+One whole-IP transient (function bench, 55 us, tt) takes 52 CPU-seconds (`runs/cputime_function_tt.txt`); the whole `.ci/run`, `signoff run` included, took 8.7 minutes on 8 cores (66 CPU-minutes). The relock review run is 75 us long, over the 70 us aim for whole-IP transients, because the reference is held off for 30 us before the 40 us lock window; it is a make target, not part of CI.
 
 ![Locked response](doc/response_tt.png)
 ![Lock and reference step](doc/acquire_tt.png)
