@@ -75,6 +75,17 @@ xpstageoff stage1 pdbi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 * pulls vtune and its 10 pF to vss within tens of ns
 xnoutoff out pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* delayed release
+* the amplifier is released about 2 us after pd falls, once the bias block's start-up
+* surge has passed and the detector output is valid; pd rising still acts at once
+xdelay_res pdb delayed vss sky130_fd_pr__res_high_po_0p35 l=1100  $ 1 Mohm, with the cap about 3 us
+xdelay_cap delayed vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ 2.9 pF
+xdelay_reset delayed pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the cap at once on pd
+xipdi pdi delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter
+xindi pdi delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xipdbi pdbi pdi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xindbi pdbi pdi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 cwire_vbias vbias vss 10f
 cwire_srcp srcp vss 5f
 cwire_srcn srcn vss 5f
@@ -85,16 +96,6 @@ cwire_mirror_src mirror_src vss 5f
 cwire_zero zero vss 15f
 cwire_out out vss 20f
 cwire_pdb pdb vss 3f
-* delayed release
-* the amplifier is released about 2 us after pd falls, once the bias block's start-up
-* surge has passed and the detector output is valid; pd rising still acts at once
-xdelay_res pdb delayed vss sky130_fd_pr__res_high_po_0p35 l=1100
-xdelay_cap delayed vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xdelay_reset delayed pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xipdi pdi delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xindi pdi delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xipdbi pdbi pdi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xindbi pdbi pdi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cwire_delayed delayed vss 3f
 cwire_pdi pdi vss 3f
 cwire_pdbi pdbi vss 3f
