@@ -1,0 +1,236 @@
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvi": (75, 20),
+    "m4_label": (71, 5), "m4_pin": (71, 16),
+}
+
+# device kinds: implant, threshold and oxide layers around each segment
+KINDS = {
+    "nfet": {"implant": "nsdm", "tap": "psdm", "extra": []},
+    "nlvt": {"implant": "nsdm", "tap": "psdm", "extra": ["lvtn"]},
+    "plvt": {"implant": "psdm", "tap": "nsdm", "extra": ["lvtn"], "well": True},
+    "native": {"implant": "nsdm", "tap": "psdm", "extra": ["lvtn", "hvi"], "thick": True},
+}
+
+SD = 0.34
+GAP = 0.9
+BAR = 0.37
+ENDCAP = 0.15
+STUB = 1.2
+TRACK = 0.3
+TRACK_PITCH = 0.7
+ZONE = 0.5
+SEGMENT_GAP = 0.7
+TAP_GAP = 0.8
+STRAP = 0.4
+STRAP_PITCH = 0.9
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, x, y, text):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+        self.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box("m2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+        self.box("m2", x - 0.19, y - 0.15, x + 0.19, y + 0.15)
+        self.box("m3", x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+        self.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def poly_contact(self, x, y):
+        self.square("licon", x, y, 0.17)
+        self.box("poly", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+    def contact_column(self, x, y1, y2):
+        count = max(1, int((y2 - y1 - 0.17) / 0.36) + 1)
+        start = (y1 + y2) / 2 - (count - 1) * 0.18
+        for index in range(count):
+            y = start + index * 0.36
+            self.square("licon", x, y, 0.17)
+            self.square("mcon", x, y, 0.17)
+        self.box("li", x - 0.085, start - 0.165, x + 0.085, start + (count - 1) * 0.36 + 0.165)
+        return start - 0.085, start + (count - 1) * 0.36 + 0.085
+
+    def tap_strip(self, x1, x2, y, implant):
+        """horizontal body tap on li, taken to m1 at its left end"""
+        self.box("tap", x1, y - SD / 2, x2, y + SD / 2)
+        self.box(implant, x1 - 0.2, y - SD / 2 - 0.2, x2 + 0.2, y + SD / 2 + 0.2)
+        count = int((x2 - x1 - 0.24 - 0.17) / 0.36) + 1
+        for index in range(count):
+            self.square("licon", x1 + 0.205 + index * 0.36, y, 0.17)
+        self.box("li", x1 + 0.04, y - 0.085, x1 + 0.205 + (count - 1) * 0.36 + 0.165, y + 0.085)
+        self.square("mcon", x1 + 0.205, y, 0.17)
+        self.box("m1", x1 + 0.075, y - 0.145, x1 + 0.445, y + 0.145)
+
+
+def mim(draw, x, y, size=5.0):
+    """one mim unit with its lower left capm corner at x, y; the m3 plate is drawn by the caller"""
+    draw.box("capm", x, y, x + size, y + size)
+    count = int((size - 0.28 - 0.2) / 0.4) + 1
+    start = size / 2 - (count - 1) * 0.2
+    for i in range(count):
+        for j in range(count):
+            draw.square("via3", x + start + i * 0.4, y + start + j * 0.4, 0.2)
+    draw.box("m4", x + 0.05, y + 0.05, x + size - 0.05, y + size - 0.05)
+
+
+def parse(tokens):
+    """split 'vdd ^vbp lsp ^vbp vdd' into column nets and gates"""
+    words = tokens.split()
+    return words[0::2], words[1::2]
+
+
+def row(draw, y0, kind, segments, top, bottom, tap_net):
+    """draw one row of fingers with its diffusion bottom at y0; return its m2 tracks and extent"""
+    spec = KINDS[kind]
+    wmax = max(segment[0] for segment in segments)
+    y_top_bar = y0 + wmax + GAP
+    y_bottom_bar = y0 - GAP - BAR
+    tracks = {}
+    for index, net in enumerate(top):
+        tracks[net] = y_top_bar + BAR + ZONE + TRACK / 2 + index * TRACK_PITCH
+    for index, net in enumerate(bottom):
+        tracks[net] = y_bottom_bar - ZONE - TRACK / 2 - index * TRACK_PITCH
+    columns = []
+    gates_top = []
+    gates_bottom = []
+    x = 0.0
+    for w, length, tokens in segments:
+        nets, gates = parse(tokens)
+        x_start = x
+        for index, net in enumerate(nets):
+            columns.append((x + SD / 2, net, y0, y0 + w))
+            if index == len(gates):
+                break
+            gate = gates[index]
+            gx = x + SD
+            if gate.startswith("^"):
+                draw.box("poly", gx, y0 - ENDCAP, gx + length, y_top_bar + BAR / 2)
+                gates_top.append((gx + length, gate[1:]))
+            elif gate.startswith("_"):
+                draw.box("poly", gx, y_bottom_bar + BAR / 2, gx + length, y0 + w + ENDCAP)
+                gates_bottom.append((gx + length, gate[1:]))
+            else:
+                # dummy: gate shorted to the diffusion on both sides
+                if nets[index + 1] != net:
+                    raise ValueError("dummy between different nets: " + tokens)
+                yc = y0 + w + 0.25 + 0.185
+                left = x + SD / 2
+                right = gx + length + SD / 2
+                draw.box("poly", gx, y0 - ENDCAP, gx + length, y0 + w + 0.25)
+                draw.poly_contact(gx + length / 2, yc)
+                draw.box("li", left - 0.085, yc - 0.085, right + 0.085, yc + 0.085)
+                draw.box("li", left - 0.085, y0 + w / 2, left + 0.085, yc)
+                draw.box("li", right - 0.085, y0 + w / 2, right + 0.085, yc)
+            x = gx + length
+        x += SD
+        draw.box("diff", x_start, y0, x, y0 + w)
+        x += SEGMENT_GAP
+    x_end = x - SEGMENT_GAP
+    for layer in [spec["implant"]] + [name for name in spec["extra"] if name != "hvi"]:
+        draw.box(layer, -0.2, y0 - 0.2, x_end + 0.2, y0 + wmax + 0.2)
+
+    # gate bars, contacted at the left stub
+    bar_x = -STUB + 0.3
+    for gates, y_bar in ((gates_top, y_top_bar), (gates_bottom, y_bottom_bar)):
+        if not gates:
+            continue
+        nets = {gate[1] for gate in gates}
+        if len(nets) != 1:
+            raise ValueError("one gate net per bar")
+        net = nets.pop()
+        yc = y_bar + BAR / 2
+        draw.box("poly", -STUB, y_bar, max(gate[0] for gate in gates), y_bar + BAR)
+        draw.poly_contact(bar_x, yc)
+        draw.square("mcon", bar_x, yc, 0.17)
+        draw.box("m1", bar_x - 0.145, yc - 0.16, bar_x + 0.145, yc + 0.16)
+        draw.via1(bar_x, yc)
+        tracks[net] = yc
+
+    # source and drain columns up or down to their tracks
+    reach = {}
+    for xc, net, y1, y2 in columns:
+        low, high = draw.contact_column(xc, y1 + 0.06, y2 - 0.06)
+        ty = tracks[net]
+        draw.box("m1", xc - 0.13, min(low - 0.06, ty - 0.2), xc + 0.13, max(high + 0.06, ty + 0.2))
+        draw.via1(xc, ty)
+        reach[net] = max(reach.get(net, bar_x), xc)
+    for net, ty in tracks.items():
+        draw.box("m2", -STUB, ty - TRACK / 2, reach.get(net, bar_x) + 0.16, ty + TRACK / 2)
+
+    # body tap below the bottom tracks, within latch-up reach of every finger
+    y_low = min([y_bottom_bar] + list(tracks.values())) - TRACK / 2
+    tap_y = y_low - ZONE - SD / 2
+    draw.tap_strip(bar_x - 0.205, x_end, tap_y, spec["tap"])
+    draw.via1(bar_x, tap_y)
+    draw.box("m2", -STUB, tap_y - TRACK / 2, bar_x + 0.16, tap_y + TRACK / 2)
+    track_list = list(tracks.items()) + [(tap_net, tap_y)]
+
+    if spec.get("well"):
+        draw.box("nwell", -STUB - 0.4, tap_y - SD / 2 - 0.4, x_end + 0.4, y0 + wmax + 0.4)
+    if spec.get("thick"):
+        draw.box("hvi", -STUB - 0.5, tap_y - SD / 2 - 0.5, x_end + 0.5, y0 + wmax + 0.5)
+    y_high = max([y_top_bar + BAR] + list(tracks.values())) + TRACK / 2
+    return track_list, (tap_y - SD / 2 - 0.5, y_high, x_end)
+
+
+def channel(draw, nets, tracks_by_row, x_first):
+    """vertical m3 straps left of the rows, one per net, joined to each row's m2 tracks"""
+    straps = {}
+    for index, net in enumerate(nets):
+        straps[net] = x_first - index * STRAP_PITCH
+    span = {}
+    for tracks in tracks_by_row:
+        for net, ty in tracks:
+            if net not in straps:
+                raise ValueError("no strap for " + net)
+            sx = straps[net]
+            draw.box("m2", sx - 0.19, ty - TRACK / 2, -STUB, ty + TRACK / 2)
+            draw.via2(sx, ty)
+            low, high = span.get(net, (ty, ty))
+            span[net] = (min(low, ty), max(high, ty))
+    return straps, span
+
+
+def main(out):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("core")
+    layout.write(out)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
