@@ -31,6 +31,21 @@ SEGMENT_GAP = 0.7
 TAP_GAP = 0.8
 STRAP = 0.4
 STRAP_PITCH = 0.9
+FINGER_MAX = 6.0
+
+PAIR_W = 1.0
+PAIR_L = 8.0
+PAIR_UNITS = 7
+PAIR_SPLIT = 2
+TERM_SPLIT = 2
+SENSE_L = 8.0
+SENSE_UNITS = 2
+TAIL_W = 4.0
+TAIL_L = 2.0
+TAIL_UNITS = 8
+LOAD_W = 8.0
+LOAD_L = 2.0
+LOAD_UNITS = 16
 
 
 def nm(value):
@@ -225,10 +240,118 @@ def channel(draw, nets, tracks_by_row, x_first):
     return straps, span
 
 
+def fingers(width, limit=FINGER_MAX):
+    """split a unit into an even number of equal fingers, so each unit starts and ends on its source"""
+    count = int(-(-width // limit))
+    count += count % 2
+    return count, round(width / count / 0.005) * 0.005
+
+
+def sequence(gates, drains, source, start):
+    """columns and gates for a finger sequence; neighbours share a source or a drain column"""
+    tokens = []
+    column = start
+    for index, gate in enumerate(gates):
+        net = source if column == "source" else drains[gate]
+        if tokens and tokens[-1] != net:
+            raise ValueError("fingers %d and %d share no column" % (index - 1, index))
+        if not tokens:
+            tokens.append(net)
+        tokens.append(gate)
+        column = "drain" if column == "source" else "source"
+        tokens.append(source if column == "source" else drains[gate])
+    return tokens
+
+
+def with_dummies(tokens):
+    return " ".join([tokens[0], "x"] + tokens + ["x", tokens[-1]])
+
+
+def row_extent(segments, top, bottom):
+    wmax = max(segment[0] for segment in segments)
+    above = wmax + GAP + BAR + (ZONE + len(top) * TRACK_PITCH if top else 0) + 0.1
+    below = GAP + BAR + (ZONE + len(bottom) * TRACK_PITCH if bottom else 0) + ZONE + SD + 0.5
+    return below, above
+
+
+def integrator(layout):
+    cell = layout.create_cell("integrator")
+    draw = Drawing(layout, cell)
+
+    # input pair, two rows mirrored so that both sides share one centroid
+    pair = {"A": "^inp", "B": "_inn"}
+    pair_drains = {"^inp": "outn", "_inn": "outp"}
+    unit = "ABBA" * (PAIR_UNITS * PAIR_SPLIT // 4) + "AB" * (PAIR_UNITS * PAIR_SPLIT % 4 // 2)
+    first = [pair[letter] for letter in unit]
+    second = [pair["B" if letter == "A" else "A"] for letter in unit]
+    rows = [
+        ("native", [(PAIR_W, PAIR_L, with_dummies(sequence(first, pair_drains, "src", "drain")))], ["outn", "outp"], ["src"], "vss"),
+        ("native", [(PAIR_W, PAIR_L, with_dummies(sequence(second, pair_drains, "src", "drain")))], ["outn", "outp"], ["src"], "vss"),
+    ]
+
+    # termination pair
+    term = ["^tp", "_tn", "_tn", "^tp"] * (TERM_SPLIT // 2)
+    rows.append(("native", [(PAIR_W, PAIR_L, with_dummies(sequence(term, {"^tp": "outp", "_tn": "outn"}, "srct", "drain")))],
+                 ["outp", "outn"], ["srct"], "vss"))
+
+    # common-mode sense, both outputs on both sides
+    sense = ["^outp", "_outn", "_outn", "^outp"] * SENSE_UNITS
+    sense_drains = ["outp", "outp", "outn", "outn"] * SENSE_UNITS
+    tokens = ["vss"]
+    for gate, drain, index in zip(sense, sense_drains, range(len(sense))):
+        tokens += [gate, drain if index % 2 == 0 else "vss"]
+    rows.append(("native", [(PAIR_W, SENSE_L, " ".join(tokens))], [], ["vss"], "vss"))
+
+    # tail units, the termination's unit in the middle
+    count, width = fingers(TAIL_W)
+    units = ["src"] * (TAIL_UNITS // 2 - 1) + ["srct"] + ["src"] * (TAIL_UNITS - TAIL_UNITS // 2)
+    tokens = ["vss"]
+    finger = 0
+    for net in units:
+        for index in range(count):
+            tokens += ["^vctl", net if finger % 2 == 0 else "vss"]
+            finger += 1
+    tail_row = ("nfet", [(width, TAIL_L, " ".join(tokens))], ["src", "srct"], ["vss"], "vss")
+
+    # load units, interleaved by side
+    count, width = fingers(LOAD_W)
+    units = "ABBA" * (LOAD_UNITS // 4)
+    tokens = ["vdd"]
+    finger = 0
+    for letter in units:
+        for index in range(count):
+            tokens += ["^vbp", {"A": "outp", "B": "outn"}[letter] if finger % 2 == 0 else "vdd"]
+            finger += 1
+    load_row = ("plvt", [(width, LOAD_L, " ".join(tokens))], ["outp", "outn"], ["vdd"], "vdd")
+
+    # stack from the tails up, thick oxide around the native rows
+    straps_nets = ["vss", "vdd", "vctl", "vbp", "inp", "inn", "tp", "tn", "outp", "outn", "src", "srct"]
+    track_lists = []
+    cursor = 0.0
+    native = []
+    for kind, segments, top, bottom, tap in [tail_row] + rows + [load_row]:
+        below, above = row_extent(segments, top, bottom)
+        gap = 0.6 if kind == "native" and native else 1.5
+        y0 = cursor + gap + below
+        tracks, extent = row(draw, y0, kind, segments, top, bottom, tap)
+        track_lists.append(tracks)
+        if kind == "native":
+            native.append((extent[0], y0 + max(segment[0] for segment in segments) + 0.5, extent[2]))
+        cursor = y0 + above
+    draw.box("hvi", -STUB - 0.5, native[0][0], max(item[2] for item in native) + 0.5, native[-1][1])
+    straps, span = channel(draw, straps_nets, track_lists, -STUB - 1.0)
+    for net, x in straps.items():
+        low, high = span[net]
+        if net not in ("src", "srct"):
+            low = 0.3
+        draw.box("m3", x - STRAP / 2, low - 0.3, x + STRAP / 2, high + 0.3)
+    return cell, straps
+
+
 def main(out):
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("core")
+    cell, straps = integrator(layout)
     layout.write(out)
 
 
