@@ -1,16 +1,22 @@
 CONFIG := signoff/hadvane.toml
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIM := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 # review runs: make -k review
-.PHONY: function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
+.PHONY: layout function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
 	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime
 
 function:
 	$(SIM) function --corner $(CORNER)
+
+# the drawn core and its picture; PYTHON_EXE must have the klayout module
+layout:
+	@mkdir -p build/layout doc
+	$(PYTHON_EXE) layout/core.py build/layout/core.gds doc/core_layout.png
 
 check: test signoff
 

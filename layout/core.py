@@ -46,6 +46,29 @@ TAIL_UNITS = 8
 LOAD_W = 8.0
 LOAD_L = 2.0
 LOAD_UNITS = 16
+GM_UNITS = 2
+
+# node capacitors: top plate, bottom plate, units of 5 x 5 um (main filter from the left, replica from the axis)
+MAIN_CAPS = [
+    ("x1p", "vss", 87), ("x1n", "vss", 87), ("y1p", "vss", 105), ("y1n", "vss", 105),
+    ("y2p", "vss", 105), ("y2n", "vss", 105), ("outp", "vss", 51), ("outn", "vss", 51),
+    ("x1p", "outp", 16), ("x1n", "outn", 16),
+]
+REPLICA_CAPS = [
+    ("hpp", "vss", 101), ("hpn", "vss", 101), ("yp", "vss", 103), ("yn", "vss", 103),
+    ("hpp", "refp", 1), ("hpn", "refn", 1),
+]
+CIN_SIZE = 5.5
+COLUMN_UNITS = 10
+UNIT_PITCH = 6.2
+COLUMN_PITCH = 6.6
+
+# core buses on m4, one track each; the replica's share tracks with their counterparts on resonator 2
+BUSES = [["vdd"], ["vss"], ["vctl"], ["vbp"], ["vcm"], ["inp"], ["inn"], ["x1p"], ["x1n"], ["y1p"], ["y1n"],
+         ["outp", "hpp"], ["outn", "hpn"], ["y2p", "yp"], ["y2n", "yn"], ["refp"], ["refn"]]
+BUS = 1.0
+BUS_PITCH = 2.0
+PINS = ["inp", "inn", "outp", "outn", "refp", "refn", "hpp", "hpn", "vcm", "vctl", "vbp", "vdd", "vss"]
 
 
 def nm(value):
@@ -324,12 +347,17 @@ def integrator(layout):
             finger += 1
     load_row = ("plvt", [(width, LOAD_L, " ".join(tokens))], ["outp", "outn"], ["vdd"], "vdd")
 
-    # stack from the tails up, thick oxide around the native rows
-    straps_nets = ["vss", "vdd", "vctl", "vbp", "inp", "inn", "tp", "tn", "outp", "outn", "src", "srct"]
+    rows = [tail_row] + rows + [load_row]
+    ports = ["vss", "vdd", "vctl", "vbp", "inp", "inn", "tp", "tn", "outp", "outn"]
+    return stack(cell, draw, rows, ports, ["src", "srct"])
+
+
+def stack(cell, draw, rows, ports, inner):
+    """stack rows from the bottom up, thick oxide around the native rows, straps on the left"""
     track_lists = []
     cursor = 0.0
     native = []
-    for kind, segments, top, bottom, tap in [tail_row] + rows + [load_row]:
+    for kind, segments, top, bottom, tap in rows:
         below, above = row_extent(segments, top, bottom)
         gap = 0.6 if kind == "native" and native else 1.5
         y0 = cursor + gap + below
@@ -338,22 +366,164 @@ def integrator(layout):
         if kind == "native":
             native.append((extent[0], y0 + max(segment[0] for segment in segments) + 0.5, extent[2]))
         cursor = y0 + above
-    draw.box("hvi", -STUB - 0.5, native[0][0], max(item[2] for item in native) + 0.5, native[-1][1])
-    straps, span = channel(draw, straps_nets, track_lists, -STUB - 1.0)
+    if native:
+        draw.box("hvi", -STUB - 0.5, native[0][0], max(item[2] for item in native) + 0.5, native[-1][1])
+
+    # port straps reach the cell bottom, where the core's buses are
+    straps, span = channel(draw, ports + inner, track_lists, -STUB - 1.0)
     for net, x in straps.items():
         low, high = span[net]
-        if net not in ("src", "srct"):
+        if net in ports:
             low = 0.3
         draw.box("m3", x - STRAP / 2, low - 0.3, x + STRAP / 2, high + 0.3)
-    return cell, straps
+    return cell, {net: straps[net] for net in ports}
 
 
-def main(out):
+def gm_in(layout):
+    cell = layout.create_cell("gm_in")
+    draw = Drawing(layout, cell)
+    pair = ["^inp", "_inn", "_inn", "^inp"] * (GM_UNITS * PAIR_SPLIT // 2)
+    pair_row = ("native", [(PAIR_W, PAIR_L, with_dummies(sequence(pair, {"^inp": "x1n", "_inn": "x1p"}, "gsrc", "drain")))],
+                ["x1n", "x1p"], ["gsrc"], "vss")
+    count, width = fingers(TAIL_W)
+    tail_row = ("nfet", [(width, TAIL_L, " ".join(["vss"] + ["^vctl", "gsrc", "^vctl", "vss"] * (GM_UNITS * count // 2)))],
+                ["gsrc"], ["vss"], "vss")
+    count, width = fingers(LOAD_W)
+    tokens = ["vdd"]
+    for letter in "ABBA" * (GM_UNITS // 2):
+        tokens += ["^vbp", {"A": "x1p", "B": "x1n"}[letter], "^vbp", "vdd"] * (count // 2)
+    load_row = ("plvt", [(width, LOAD_L, " ".join(tokens))], ["x1p", "x1n"], ["vdd"], "vdd")
+    return stack(cell, draw, [tail_row, pair_row, load_row], ["vss", "vdd", "vctl", "vbp", "inp", "inn", "x1p", "x1n"], ["gsrc"])
+
+
+def integrator_ports(inp, inn, outp, outn, tp, tn):
+    return {"inp": inp, "inn": inn, "outp": outp, "outn": outn, "tp": tp, "tn": tn,
+            "vctl": "vctl", "vbp": "vbp", "vdd": "vdd", "vss": "vss"}
+
+
+def capacitors(draw, x, y_top, caps, direction, avoid):
+    """columns of mim units hanging below y_top; return the risers (net, x, y) that go up to the buses"""
+    risers = []
+    plates = {}
+    for top, bottom, units in caps:
+        size = CIN_SIZE if units == 1 and bottom != "vss" else 5.0
+        for first in range(0, units, COLUMN_UNITS):
+            count = min(COLUMN_UNITS, units - first)
+            while True:
+                left = x if direction > 0 else x - size
+                if not any(left - 2.0 < high and left + size + 2.0 > low for low, high in avoid):
+                    break
+                x += direction * COLUMN_PITCH
+            for index in range(count):
+                mim(draw, left, y_top - size - index * UNIT_PITCH, size)
+            y_low = y_top - size - (count - 1) * UNIT_PITCH
+            draw.box("m4", left + 0.05, y_low + 0.05, left + size - 0.05, y_top + 2.3)
+            draw.via3(left + size / 2, y_top + 2.0)
+            risers.append((top, left + size / 2, y_top + 2.0))
+            plates.setdefault(bottom, []).append((left, y_low, left + size))
+            x += direction * (size + COLUMN_PITCH - 5.0)
+    for bottom, columns in plates.items():
+        groups = [[columns[0]]]
+        for column in columns[1:]:
+            if abs(column[0] - groups[-1][-1][0]) < 2 * COLUMN_PITCH:
+                groups[-1].append(column)
+            else:
+                groups.append([column])
+        for group in groups:
+            x1 = min(column[0] for column in group) - 0.14
+            x2 = max(column[2] for column in group) + 0.14
+            draw.box("m3", x1, min(column[1] for column in group) - 0.14, x2, y_top + 0.14)
+            # the plate's own riser sits between its columns, clear of the top-plate risers
+            risers.append((bottom, x1 + 0.35, y_top + 0.14))
+    return risers, x
+
+
+def core(layout):
+    top = layout.create_cell("core")
+    draw = Drawing(layout, top)
+    unit, unit_straps = integrator(layout)
+    gm, gm_straps = gm_in(layout)
+
+    # block line, replica mirrored about the axis
+    blocks = [
+        (gm, gm_straps, {net: net for net in gm_straps}, False),
+        (unit, unit_straps, integrator_ports("y1n", "y1p", "x1p", "x1n", "x1p", "x1n"), False),
+        (unit, unit_straps, integrator_ports("x1p", "x1n", "y1p", "y1n", "vcm", "vcm"), False),
+        (unit, unit_straps, integrator_ports("y2n", "y2p", "outp", "outn", "outp", "outn"), False),
+        (unit, unit_straps, integrator_ports("outp", "outn", "y2p", "y2n", "vcm", "vcm"), False),
+        (unit, unit_straps, integrator_ports("hpp", "hpn", "yp", "yn", "vcm", "vcm"), True),
+        (unit, unit_straps, integrator_ports("yn", "yp", "hpp", "hpn", "hpp", "hpn"), True),
+    ]
+    y_line = len(BUSES) * BUS_PITCH + 2.0
+    x = 0.0
+    drops = []
+    channels = []
+    axis = None
+    for cell, straps, nets, mirrored in blocks:
+        box = cell.dbbox()
+        if mirrored:
+            if axis is None:
+                axis = x
+                x += 6.0
+            origin = x + box.right
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(origin, y_line))))
+            placed = {net: origin - sx for net, sx in straps.items()}
+        else:
+            origin = x - box.left
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(origin, y_line))))
+            placed = {net: origin + sx for net, sx in straps.items()}
+        for port, sx in placed.items():
+            drops.append((nets[port], sx, y_line + 0.3))
+        channels.append((min(placed.values()) - 1.0, max(placed.values()) + 1.0))
+        x += box.width() + 4.0
+    x_end = x
+
+    # capacitor columns under the buses
+    risers, _ = capacitors(draw, 0.0, -3.0, MAIN_CAPS, 1, channels)
+    more, _ = capacitors(draw, axis + 3.0, -3.0, REPLICA_CAPS, 1, channels)
+    risers += more
+
+    # buses and their vias
+    track = {}
+    for index, nets in enumerate(BUSES):
+        for net in nets:
+            track[net] = y_line - 2.0 - index * BUS_PITCH
+    reach = {}
+    for net, sx, sy in drops + risers:
+        by = track[net]
+        draw.box("m3", sx - STRAP / 2, min(sy, by) - 0.2, sx + STRAP / 2, max(sy, by) + 0.2)
+        draw.via3(sx, by)
+        low, high = reach.get(net, (sx, sx))
+        reach[net] = (min(low, sx), max(high, sx))
+    for net, (low, high) in reach.items():
+        by = track[net]
+        draw.box("m4", low - BUS / 2, by - BUS / 2, high + BUS / 2, by + BUS / 2)
+        if net in PINS:
+            draw.box("m4_pin", low - BUS / 2, by - BUS / 2, low + 1.5, by + BUS / 2)
+            draw.label("m4_label", low + 0.5, by, net)
+    return top
+
+
+def picture(gds, png):
+    """write a small png of the drawn core, in the kit's layer colours"""
+    import os
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1200, 600)
+
+
+def main(gds, png=None):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, straps = integrator(layout)
-    layout.write(out)
+    core(layout)
+    layout.write(gds)
+    if png:
+        picture(gds, png)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(*sys.argv[1:])
