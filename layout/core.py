@@ -48,16 +48,10 @@ LOAD_L = 2.0
 LOAD_UNITS = 16
 GM_UNITS = 2
 
-# node capacitors: top plate, bottom plate, units of 5 x 5 um (main filter from the left, replica from the axis)
-MAIN_CAPS = [
-    ("x1p", "vss", 87), ("x1n", "vss", 87), ("y1p", "vss", 105), ("y1n", "vss", 105),
-    ("y2p", "vss", 105), ("y2n", "vss", 105), ("outp", "vss", 51), ("outn", "vss", 51),
-    ("x1p", "outp", 16), ("x1n", "outn", 16),
-]
-REPLICA_CAPS = [
-    ("hpp", "vss", 101), ("hpn", "vss", 101), ("yp", "vss", 103), ("yn", "vss", 103),
-    ("hpp", "refp", 1), ("hpn", "refn", 1),
-]
+# node capacitors as p and n columns taking turns: top plates, bottom plates, units of 5 x 5 um a side
+RESONATOR1_CAPS = [("x1p", "x1n", "vss", "vss", 87), ("y1p", "y1n", "vss", "vss", 105), ("x1p", "x1n", "outp", "outn", 16)]
+RESONATOR2_CAPS = [("outp", "outn", "vss", "vss", 51), ("y2p", "y2n", "vss", "vss", 105)]
+REPLICA_CAPS = [("hpp", "hpn", "vss", "vss", 101), ("yp", "yn", "vss", "vss", 103), ("hpp", "hpn", "refp", "refn", 1)]
 CIN_SIZE = 5.5
 COLUMN_UNITS = 10
 UNIT_PITCH = 6.2
@@ -404,38 +398,38 @@ def integrator_ports(inp, inn, outp, outn, tp, tn):
 def capacitors(draw, x, y_top, caps, direction, avoid):
     """columns of mim units hanging below y_top; return the risers (net, x, y) that go up to the buses"""
     risers = []
-    plates = {}
-    for top, bottom, units in caps:
-        size = CIN_SIZE if units == 1 and bottom != "vss" else 5.0
+    plates = []
+    for top_p, top_n, bottom_p, bottom_n, units in caps:
+        size = CIN_SIZE if units == 1 else 5.0
         for first in range(0, units, COLUMN_UNITS):
             count = min(COLUMN_UNITS, units - first)
-            while True:
-                left = x if direction > 0 else x - size
-                if not any(left - 2.0 < high and left + size + 2.0 > low for low, high in avoid):
-                    break
-                x += direction * COLUMN_PITCH
-            for index in range(count):
-                mim(draw, left, y_top - size - index * UNIT_PITCH, size)
-            y_low = y_top - size - (count - 1) * UNIT_PITCH
-            draw.box("m4", left + 0.05, y_low + 0.05, left + size - 0.05, y_top + 2.3)
-            draw.via3(left + size / 2, y_top + 2.0)
-            risers.append((top, left + size / 2, y_top + 2.0))
-            plates.setdefault(bottom, []).append((left, y_low, left + size))
-            x += direction * (size + COLUMN_PITCH - 5.0)
-    for bottom, columns in plates.items():
-        groups = [[columns[0]]]
-        for column in columns[1:]:
-            if abs(column[0] - groups[-1][-1][0]) < 2 * COLUMN_PITCH:
-                groups[-1].append(column)
-            else:
-                groups.append([column])
-        for group in groups:
-            x1 = min(column[0] for column in group) - 0.14
-            x2 = max(column[2] for column in group) + 0.14
-            draw.box("m3", x1, min(column[1] for column in group) - 0.14, x2, y_top + 0.14)
-            # the plate's own riser sits between its columns, clear of the top-plate risers
-            risers.append((bottom, x1 + 0.35, y_top + 0.14))
-    return risers, x
+            for top, bottom in ((top_p, bottom_p), (top_n, bottom_n)):
+                skipped = False
+                while True:
+                    left = x if direction > 0 else x - size
+                    if not any(left - 2.0 < high and left + size + 2.0 > low for low, high in avoid):
+                        break
+                    x += direction * COLUMN_PITCH
+                    skipped = True
+                for index in range(count):
+                    mim(draw, left, y_top - size - index * UNIT_PITCH, size)
+                y_low = y_top - size - (count - 1) * UNIT_PITCH
+                draw.box("m4", left + 0.05, y_low + 0.05, left + size - 0.05, y_top + 2.3)
+                draw.via3(left + size / 2, y_top + 2.0)
+                risers.append((top, left + size / 2, y_top + 2.0))
+                if plates and plates[-1][0] == bottom and not skipped:
+                    plates[-1][1].append((left, y_low, left + size))
+                else:
+                    plates.append((bottom, [(left, y_low, left + size)]))
+                x += direction * (size + COLUMN_PITCH - 5.0)
+
+    # bottom plates, one sheet for each run of columns on the same net
+    for bottom, columns in plates:
+        x1 = min(column[0] for column in columns) - 0.14
+        x2 = max(column[2] for column in columns) + 0.14
+        draw.box("m3", x1, min(column[1] for column in columns) - 0.14, x2, y_top + 0.14)
+        risers.append((bottom, x1 + 0.35, y_top + 0.14))
+    return risers
 
 
 def core(layout):
@@ -479,9 +473,9 @@ def core(layout):
     x_end = x
 
     # capacitor columns under the buses
-    risers, _ = capacitors(draw, 0.0, -3.0, MAIN_CAPS, 1, channels)
-    more, _ = capacitors(draw, axis + 3.0, -3.0, REPLICA_CAPS, 1, channels)
-    risers += more
+    risers = capacitors(draw, 0.0, -3.0, RESONATOR1_CAPS, 1, channels)
+    risers += capacitors(draw, axis - 3.0, -3.0, RESONATOR2_CAPS, -1, channels)
+    risers += capacitors(draw, axis + 3.0, -3.0, REPLICA_CAPS, 1, channels)
 
     # buses and their vias
     track = {}
@@ -513,7 +507,8 @@ def picture(gds, png):
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1200, 600)
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(png, 1200, int(1200 * box.height() / box.width()) + 60)
 
 
 def main(gds, png=None):
