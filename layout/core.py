@@ -48,7 +48,7 @@ LOAD_L = 2.0
 LOAD_UNITS = 16
 GM_UNITS = 2
 
-# node capacitors as p and n columns taking turns: top plates, bottom plates, units of 5 x 5 um a side
+# node capacitors, the p columns of a node beside its n columns: top plates, bottom plates, units of 5 x 5 um a side
 RESONATOR1_CAPS = [("x1p", "x1n", "vss", "vss", 87), ("y1p", "y1n", "vss", "vss", 105), ("x1p", "x1n", "outp", "outn", 16)]
 RESONATOR2_CAPS = [("outp", "outn", "vss", "vss", 51), ("y2p", "y2n", "vss", "vss", 105)]
 REPLICA_CAPS = [("hpp", "hpn", "vss", "vss", 101), ("yp", "yn", "vss", "vss", 103), ("hpp", "hpn", "refp", "refn", 1)]
@@ -401,9 +401,9 @@ def capacitors(draw, x, y_top, caps, direction, avoid):
     plates = []
     for top_p, top_n, bottom_p, bottom_n, units in caps:
         size = CIN_SIZE if units == 1 else 5.0
-        for first in range(0, units, COLUMN_UNITS):
-            count = min(COLUMN_UNITS, units - first)
-            for top, bottom in ((top_p, bottom_p), (top_n, bottom_n)):
+        for top, bottom in ((top_p, bottom_p), (top_n, bottom_n)):
+            for first in range(0, units, COLUMN_UNITS):
+                count = min(COLUMN_UNITS, units - first)
                 skipped = False
                 while True:
                     left = x if direction > 0 else x - size
