@@ -1,15 +1,19 @@
 Two-tone intermodulation of one integrator at the fast-corner overdrive
+.param ilow=1.2u ilock=1.2u
 .include spice/integrator.spice
 
 vsupply vdd 0 {vdd}
-vcm vcm 0 1.35
 
 * 2.9 uA per unit pair gives 0.26 V of overdrive at the fast corner, 3.05 uA is its 2 MHz lock
-iunit vdd isense 2.9u
+iunit vdd isense {ilow}
 vsense isense vctl 0
-xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 fload vbp 0 vsense 0.55
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+vlow low 0 dc {ilow}
+vlock lock 0 dc {ilock}
+rlow low 0 1meg
+rlock lock 0 1meg
 
 * 20 mV peak tones at 1.95 and 2.05 MHz, differential, on the output common mode
 vtone1 tone1 0 dc 0 sin(0 20m 1.95meg)
@@ -17,7 +21,8 @@ vtone2 tones tone1 dc 0 sin(0 20m 2.05meg)
 einp inp 0 vol='(v(outp)+v(outn))/2+v(tones)/2'
 einn inn 0 vol='(v(outp)+v(outn))/2-v(tones)/2'
 
-xdut inp inn outp outn vcm vcm vctl vbp vdd 0 integrator
+ecm cm 0 vol='(v(outp) + v(outn))/2'
+xdut inp inn outp outn cm cm vctl vbp vdd 0 integrator
 cloadp outp 0 5.6p
 cloadn outn 0 5.6p
 
@@ -25,7 +30,11 @@ cloadn outn 0 5.6p
 
 .control
 let case = 0
-foreach iu 2.9e-6 3.05e-6
+let ends = @vlow[dc]
+set ilow = $&ends
+let ends = @vlock[dc]
+set ilock = $&ends
+foreach iu $ilow $ilock
   alter iunit dc = $iu
   tran 2n 60u 0 5n
   linearize v(outp) v(outn)

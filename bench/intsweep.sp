@@ -1,73 +1,85 @@
-Integrator operating point over the tail current, floor to ceiling
+Integrator operating point and dc gain from the floor to the ceiling current
+.param ifloor=1u iceiling=14u
 .include spice/integrator.spice
 
 vsupply vdd 0 {vdd}
-vcm vcm 0 1.35
 
 * tail current per unit pair, and 1.1 times its half into one load unit
-iunit vdd isense 5.3u
+iunit vdd isense {ifloor}
 vsense isense vctl 0
-xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 fload vbp 0 vsense 0.55
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* inputs fed back crossed from the outputs, so the input common mode is the output common mode
-* as it is along the filter, and the differential loop keeps the outputs balanced
-xdut outn outp outp outn vcm vcm vctl vbp vdd 0 integrator
+* inputs fed back crossed from the outputs through a 1 V ac test source, so the input common
+* mode is the output common mode, as along the filter, and the dc gain is out over in
+etest inp outn vtest 0 0.5
+etestn inn outp vtest 0 -0.5
+vtest vtest 0 dc 0 ac 1
+ecm cm 0 vol='(v(outp) + v(outn))/2'
+xdut inp inn outp outn cm cm vctl vbp vdd 0 integrator
 
-.save v(outp) v(outn) v(xdut.src)
-.save @m.xdut.xtail0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xinn0.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xinn0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xdut.xinn0.msky130_fd_pr__nfet_01v8_lvt[gm]
-.save @m.xdut.xloadp0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xloadp0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+* sweep ends, read back in the control block
+vfloor floor 0 dc {ifloor}
+vceiling ceiling 0 dc {iceiling}
+rfloor floor 0 1meg
+rceiling ceiling 0 1meg
 
 .control
-dc iunit 0.8u 17u 0.1u
-
-let cm = (v(outp) + v(outn))/2
-let tailm = @m.xdut.xtail0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
-let pairm = @m.xdut.xinn0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xinn0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let loadm = abs(@m.xdut.xloadp0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let gm7 = 7*@m.xdut.xinn0.msky130_fd_pr__nfet_01v8_lvt[gm]
-
-let cm_min_v = vecmin(cm)
-let cm_max_v = vecmax(cm)
-let tail_margin_mv = 1000*vecmin(tailm)
-let load_margin_mv = 1000*vecmin(loadm)
-let pair_margin_mv = 1000*vecmin(pairm)
-
-* typical lock current (5.3 uA, a point of the sweep) and the highest lock point, where the
-* pair reaches the gm of 2.2 MHz on 6 pF
-let gm_us = 1e6*gm7[45]
-let n = length(gm7)
-let k = 0
-let found = 0
-while k < n
-  if found = 0
-    if gm7[k] >= 82.94e-6
-      let found = 1
-      let lock_iu_ua = 0.8 + 0.1*k
-      let lock_cm_v = cm[k]
-      let lock_tail_margin_mv = 1000*tailm[k]
-      let lock_load_margin_mv = 1000*loadm[k]
-    end
+let ends = @vfloor[dc]
+set ifl = $&ends
+let ends = @vceiling[dc]
+set ice = $&ends
+set worst_tail = 1
+set worst_pair = 1
+set worst_load = 1
+set worst_sense = 1
+set least_gain = 1e6
+set most_gain = 0
+foreach fraction 0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1
+  let iu = $ifl*($ice/$ifl)^$fraction
+  alter iunit dc = $&iu
+  op
+  let cmv = v(cm)
+  let tailm = @m.xdut.xtail0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
+  let pairm = @m.xdut.xinn0a.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xdut.xinn0a.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+  let loadm = abs(@m.xdut.xloadp0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xloadp0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let sensem = @m.xdut.xsensepna.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xdut.xsensepna.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+  let gmu = 2*@m.xdut.xinn0a.msky130_fd_pr__nfet_05v0_nvt[gm]
+  let vov = @m.xdut.xinn0a.msky130_fd_pr__nfet_05v0_nvt[vgs] - @m.xdut.xinn0a.msky130_fd_pr__nfet_05v0_nvt[vth]
+  let vovl = abs(@m.xdut.xloadp0.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xloadp0.msky130_fd_pr__pfet_01v8_lvt[vth])
+  if tailm < $worst_tail
+    set worst_tail = $&tailm
   end
-  let k = k + 1
+  if pairm < $worst_pair
+    set worst_pair = $&pairm
+  end
+  if loadm < $worst_load
+    set worst_load = $&loadm
+  end
+  if sensem < $worst_sense
+    set worst_sense = $&sensem
+  end
+  let gpair = 14*@m.xdut.xinn0a.msky130_fd_pr__nfet_05v0_nvt[gds]
+  let gload = 8*@m.xdut.xloadp0.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let gsense = 4*@m.xdut.xsensepna.msky130_fd_pr__nfet_05v0_nvt[gds]
+  set conductances = "gpair=$&gpair gload=$&gload gsense=$&gsense"
+  set line = "iu=$&iu cm=$&cmv tail=$&tailm pair=$&pairm load=$&loadm sense=$&sensem gmu=$&gmu vov=$&vov vovload=$&vovl"
+  ac lin 1 10 10
+  let gain = mag(v(outp) - v(outn))/mag(v(inp) - v(inn))
+  if gain < $least_gain
+    set least_gain = $&gain
+  end
+  if gain > $most_gain
+    set most_gain = $&gain
+  end
+  echo "point $line $conductances gain=$&gain"
 end
-if found = 0
-  echo "error: gm never reaches the 2.2 MHz lock value"
-  quit 1
-end
-
-echo "cm_min_v = $&cm_min_v"
-echo "cm_max_v = $&cm_max_v"
-echo "tail_margin_mv = $&tail_margin_mv"
-echo "load_margin_mv = $&load_margin_mv"
-echo "pair_margin_mv = $&pair_margin_mv"
-echo "gm_us = $&gm_us"
-echo "lock_iu_ua = $&lock_iu_ua"
-echo "lock_cm_v = $&lock_cm_v"
-echo "lock_tail_margin_mv = $&lock_tail_margin_mv"
-echo "lock_load_margin_mv = $&lock_load_margin_mv"
+echo "tail_margin_mv = $worst_tail"
+echo "pair_margin_mv = $worst_pair"
+echo "load_margin_mv = $worst_load"
+echo "sense_margin_mv = $worst_sense"
+echo "dc_gain_min = $least_gain"
+echo "dc_gain_max = $most_gain"
 .endc
 .end

@@ -3,18 +3,28 @@
 
 .subckt filter inp inn outp outn vcm vctl vbp vdd vss
 
-* input transconductor, two units, centre gain gm_in/2g = 1
-xgin_p0 x1n inp gsrc vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
-xgin_n0 x1p inn gsrc vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
-xgin_p1 x1n inp gsrc vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
-xgin_n1 x1p inn gsrc vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
-xgin_tail0 gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xgin_tail1 gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* its own load units; the x1 integrator's common-mode loads sink the excess
-xgin_loadp0 x1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xgin_loadn0 x1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xgin_loadp1 x1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xgin_loadn1 x1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* input transconductor, 2.5 units, so the centre gain at the pins is about 2.5/2 times the buffer's 0.89
+xgin_p0 x1n inp gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgin_n0 x1p inn gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgin_p1 x1n inp gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgin_n1 x1p inn gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgin_p2 x1n inp gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgin_n2 x1p inn gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgin_p3 x1n inp gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgin_n3 x1p inn gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgin_p4 x1n inp gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgin_n4 x1p inn gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgin_tail0 gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgin_tail1 gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgin_tailh gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half tail unit
+* its own loads carry exactly its pair current, so the x1 integrator's common-mode devices see the
+* same excess as every other integrator's and x1 sits at the common common mode
+xgin_loadp0 x1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xgin_loadp1 x1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xgin_loadpt x1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 0.15 of a unit pair's tail current
+xgin_loadn0 x1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xgin_loadn1 x1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xgin_loadnt x1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * resonator 1, terminated at x1 (source side)
 xint_x1 y1n y1p x1p x1n x1p x1n vctl vbp vdd vss integrator
@@ -95,11 +105,31 @@ xcy2_n3 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy2_n4 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy2_n5 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* x2 is the output and takes 51 units, the next stage's 2 pF makes up the rest
+* x2 takes 88 units, one more than x1, whose input transconductor adds drain capacitance
 xcx2_p50 outp vss mim50
+xcx2_p10a outp vss mim10
+xcx2_p10b outp vss mim10
+xcx2_p10c outp vss mim10
 xcx2_p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_p2 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_p3 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_p4 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_p5 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_p6 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_p7 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_p8 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcx2_n50 outn vss mim50
+xcx2_n10a outn vss mim10
+xcx2_n10b outn vss mim10
+xcx2_n10c outn vss mim10
 xcx2_n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_n3 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_n4 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_n5 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_n6 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_n7 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcx2_n8 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 cwire_inp inp vss 10f
 cwire_inn inn vss 10f
