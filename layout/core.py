@@ -35,22 +35,35 @@ FINGER_MAX = 6.0
 
 PAIR_W = 1.0
 PAIR_L = 8.0
-PAIR_UNITS = 7
-PAIR_SPLIT = 2
-TERM_SPLIT = 2
-SENSE_L = 8.0
-SENSE_UNITS = 2
-TAIL_W = 4.0
+PAIR_PATTERN = "ABBAABBAABBAAB"
+TERM_PATTERN = "ABBA"
+SENSE_L = 25.0
+SENSE_ROWS = ["ABCD", "CDAB"]
+TAIL_W = 16.0
 TAIL_L = 2.0
 TAIL_UNITS = 8
-LOAD_W = 8.0
-LOAD_L = 2.0
-LOAD_UNITS = 16
-GM_UNITS = 2
+LOAD_W = 24.0
+LOAD_L = 8.0
+LOAD_ROWS = ["ABBA", "BAAB", "BAAB", "ABBA"]
+
+# input transconductor, with its trim units folded into equal fingers
+GM_PATTERN = "ABBXAABBAAB"
+GM_TAILS = [16.0, 16.0, 8.0]
+GM_TAIL_L = 2.0
+GM_LOADS = [24.0, 24.0, 6.5]
+GM_LOAD_L = 8.0
+GM_LOAD_ROWS = ["ABABAB", "BABABA"]
+
+# output buffer and its twin; a native finger must keep the model's w = 10 um at l = 2 um
+FOLLOWER_W = 10.0
+FOLLOWER_L = 2.0
+SINK_W = 16.0
+SINK_L = 2.0
+SINK_UNITS = 8
 
 # node capacitors, the p columns of a node beside its n columns: top plates, bottom plates, units of 5 x 5 um a side
-RESONATOR1_CAPS = [("x1p", "x1n", "vss", "vss", 87), ("y1p", "y1n", "vss", "vss", 105), ("x1p", "x1n", "outp", "outn", 16)]
-RESONATOR2_CAPS = [("outp", "outn", "vss", "vss", 51), ("y2p", "y2n", "vss", "vss", 105)]
+RESONATOR1_CAPS = [("x1p", "x1n", "vss", "vss", 87), ("y1p", "y1n", "vss", "vss", 105), ("x1p", "x1n", "x2p", "x2n", 16)]
+RESONATOR2_CAPS = [("x2p", "x2n", "vss", "vss", 88), ("y2p", "y2n", "vss", "vss", 105)]
 REPLICA_CAPS = [("hpp", "hpn", "vss", "vss", 101), ("yp", "yn", "vss", "vss", 103), ("hpp", "hpn", "refp", "refn", 1)]
 CIN_SIZE = 5.5
 COLUMN_UNITS = 10
@@ -59,7 +72,7 @@ COLUMN_PITCH = 6.6
 
 # core buses on m4, one track each; the replica's share tracks with their counterparts on resonator 2
 BUSES = [["vdd"], ["vss"], ["vctl"], ["vbp"], ["vcm"], ["inp"], ["inn"], ["x1p"], ["x1n"], ["y1p"], ["y1n"],
-         ["outp", "hpp"], ["outn", "hpn"], ["y2p", "yp"], ["y2n", "yn"], ["refp"], ["refn"]]
+         ["x2p", "hpp"], ["x2n", "hpn"], ["y2p", "yp"], ["y2n", "yn"], ["outp", "refp"], ["outn", "refn"]]
 BUS = 1.0
 BUS_PITCH = 2.0
 PINS = ["inp", "inn", "outp", "outn", "refp", "refn", "hpp", "hpn", "vcm", "vctl", "vbp", "vdd", "vss"]
@@ -258,30 +271,43 @@ def channel(draw, nets, tracks_by_row, x_first):
 
 
 def fingers(width, limit=FINGER_MAX):
-    """split a unit into an even number of equal fingers, so each unit starts and ends on its source"""
-    count = int(-(-width // limit))
-    count += count % 2
-    return count, round(width / count / 0.005) * 0.005
+    """the fewest pairs of equal fingers that make up width, each pair sharing its drain"""
+    pairs = int(-(-width // (2 * limit)))
+    return pairs, round(width / pairs / 2 / 0.005) * 0.005
 
 
-def sequence(gates, drains, source, start):
-    """columns and gates for a finger sequence; neighbours share a source or a drain column"""
-    tokens = []
-    column = start
-    for index, gate in enumerate(gates):
-        net = source if column == "source" else drains[gate]
-        if tokens and tokens[-1] != net:
-            raise ValueError("fingers %d and %d share no column" % (index - 1, index))
-        if not tokens:
-            tokens.append(net)
-        tokens.append(gate)
-        column = "drain" if column == "source" else "source"
-        tokens.append(source if column == "source" else drains[gate])
+def shared(pattern, letters, source, on_source=False):
+    """one finger a letter, neighbours sharing a source or a drain column; X is a dummy on a source"""
+    tokens = [source if on_source else letters[pattern[0]][1]]
+    for letter in pattern:
+        if letter == "X":
+            if not on_source:
+                raise ValueError("dummy off a source column in " + pattern)
+            tokens += ["x", source]
+            continue
+        gate, drain = letters[letter]
+        if tokens[-1] != (source if on_source else drain):
+            raise ValueError("fingers share no column in " + pattern)
+        on_source = not on_source
+        tokens += [gate, source if on_source else drain]
+    return tokens
+
+
+def paired(pattern, letters, source):
+    """two fingers a letter around their drain, sources between letters"""
+    tokens = [source]
+    for letter in pattern:
+        gate, drain = letters[letter]
+        tokens += [gate, drain, gate, source]
     return tokens
 
 
 def with_dummies(tokens):
     return " ".join([tokens[0], "x"] + tokens + ["x", tokens[-1]])
+
+
+def swapped(pattern):
+    return pattern.translate(str.maketrans("AB", "BA"))
 
 
 def row_extent(segments, top, bottom):
@@ -294,54 +320,25 @@ def row_extent(segments, top, bottom):
 def integrator(layout):
     cell = layout.create_cell("integrator")
     draw = Drawing(layout, cell)
-
-    # input pair, two rows mirrored so that both sides share one centroid
-    pair = {"A": "^inp", "B": "_inn"}
-    pair_drains = {"^inp": "outn", "_inn": "outp"}
-    unit = "ABBA" * (PAIR_UNITS * PAIR_SPLIT // 4) + "AB" * (PAIR_UNITS * PAIR_SPLIT % 4 // 2)
-    first = [pair[letter] for letter in unit]
-    second = [pair["B" if letter == "A" else "A"] for letter in unit]
+    pair = {"A": ("^inp", "outn"), "B": ("_inn", "outp")}
+    term = {"A": ("^tp", "outp"), "B": ("_tn", "outn")}
+    sense = {"A": ("^outp", "outp"), "B": ("_outn", "outp"), "C": ("_outn", "outn"), "D": ("^outp", "outn")}
+    tail_pairs, tail_width = fingers(TAIL_W)
+    load_pairs, load_width = fingers(LOAD_W)
+    tails = "S" * (tail_pairs * (TAIL_UNITS // 2 - 1)) + "T" * tail_pairs + "S" * (tail_pairs * (TAIL_UNITS // 2))
     rows = [
-        ("native", [(PAIR_W, PAIR_L, with_dummies(sequence(first, pair_drains, "src", "drain")))], ["outn", "outp"], ["src"], "vss"),
-        ("native", [(PAIR_W, PAIR_L, with_dummies(sequence(second, pair_drains, "src", "drain")))], ["outn", "outp"], ["src"], "vss"),
+        ("nfet", [(tail_width, TAIL_L, " ".join(paired(tails, {"S": ("^vctl", "src"), "T": ("^vctl", "srct")}, "vss")))],
+         ["src", "srct"], ["vss"], "vss"),
+        ("native", [(PAIR_W, PAIR_L, with_dummies(shared(PAIR_PATTERN, pair, "src")))], ["outn", "outp"], ["src"], "vss"),
+        ("native", [(PAIR_W, PAIR_L, with_dummies(shared(swapped(PAIR_PATTERN), pair, "src")))], ["outn", "outp"], ["src"], "vss"),
+        ("native", [(PAIR_W, PAIR_L, with_dummies(shared(TERM_PATTERN, term, "srct")))], ["outp", "outn"], ["srct"], "vss"),
     ]
-
-    # termination pair
-    term = ["^tp", "_tn", "_tn", "^tp"] * (TERM_SPLIT // 2)
-    rows.append(("native", [(PAIR_W, PAIR_L, with_dummies(sequence(term, {"^tp": "outp", "_tn": "outn"}, "srct", "drain")))],
-                 ["outp", "outn"], ["srct"], "vss"))
-
-    # common-mode sense, both outputs on both sides
-    sense = ["^outp", "_outn", "_outn", "^outp"] * SENSE_UNITS
-    sense_drains = ["outp", "outp", "outn", "outn"] * SENSE_UNITS
-    tokens = ["vss"]
-    for gate, drain, index in zip(sense, sense_drains, range(len(sense))):
-        tokens += [gate, drain if index % 2 == 0 else "vss"]
-    rows.append(("native", [(PAIR_W, SENSE_L, " ".join(tokens))], [], ["vss"], "vss"))
-
-    # tail units, the termination's unit in the middle
-    count, width = fingers(TAIL_W)
-    units = ["src"] * (TAIL_UNITS // 2 - 1) + ["srct"] + ["src"] * (TAIL_UNITS - TAIL_UNITS // 2)
-    tokens = ["vss"]
-    finger = 0
-    for net in units:
-        for index in range(count):
-            tokens += ["^vctl", net if finger % 2 == 0 else "vss"]
-            finger += 1
-    tail_row = ("nfet", [(width, TAIL_L, " ".join(tokens))], ["src", "srct"], ["vss"], "vss")
-
-    # load units, interleaved by side
-    count, width = fingers(LOAD_W)
-    units = "ABBA" * (LOAD_UNITS // 4)
-    tokens = ["vdd"]
-    finger = 0
-    for letter in units:
-        for index in range(count):
-            tokens += ["^vbp", {"A": "outp", "B": "outn"}[letter] if finger % 2 == 0 else "vdd"]
-            finger += 1
-    load_row = ("plvt", [(width, LOAD_L, " ".join(tokens))], ["outp", "outn"], ["vdd"], "vdd")
-
-    rows = [tail_row] + rows + [load_row]
+    for pattern in SENSE_ROWS:
+        rows.append(("native", [(PAIR_W, SENSE_L, " ".join(shared(pattern, sense, "vss", True)))], [], ["vss"], "vss"))
+    for pattern in LOAD_ROWS:
+        loads = "".join(letter * load_pairs for letter in pattern)
+        rows.append(("plvt", [(load_width, LOAD_L, " ".join(paired(loads, {"A": ("^vbp", "outp"), "B": ("^vbp", "outn")}, "vdd")))],
+                     ["outp", "outn"], ["vdd"], "vdd"))
     ports = ["vss", "vdd", "vctl", "vbp", "inp", "inn", "tp", "tn", "outp", "outn"]
     return stack(cell, draw, rows, ports, ["src", "srct"])
 
@@ -376,18 +373,30 @@ def stack(cell, draw, rows, ports, inner):
 def gm_in(layout):
     cell = layout.create_cell("gm_in")
     draw = Drawing(layout, cell)
-    pair = ["^inp", "_inn", "_inn", "^inp"] * (GM_UNITS * PAIR_SPLIT // 2)
-    pair_row = ("native", [(PAIR_W, PAIR_L, with_dummies(sequence(pair, {"^inp": "x1n", "_inn": "x1p"}, "gsrc", "drain")))],
-                ["x1n", "x1p"], ["gsrc"], "vss")
-    count, width = fingers(TAIL_W)
-    tail_row = ("nfet", [(width, TAIL_L, " ".join(["vss"] + ["^vctl", "gsrc", "^vctl", "vss"] * (GM_UNITS * count // 2)))],
-                ["gsrc"], ["vss"], "vss")
-    count, width = fingers(LOAD_W)
-    tokens = ["vdd"]
-    for letter in "ABBA" * (GM_UNITS // 2):
-        tokens += ["^vbp", {"A": "x1p", "B": "x1n"}[letter], "^vbp", "vdd"] * (count // 2)
-    load_row = ("plvt", [(width, LOAD_L, " ".join(tokens))], ["x1p", "x1n"], ["vdd"], "vdd")
-    return stack(cell, draw, [tail_row, pair_row, load_row], ["vss", "vdd", "vctl", "vbp", "inp", "inn", "x1p", "x1n"], ["gsrc"])
+    pair = {"A": ("^inp", "x1n"), "B": ("_inn", "x1p")}
+    loads = {"A": ("^vbp", "x1p"), "B": ("^vbp", "x1n")}
+    tail_pairs, tail_width = fingers(sum(GM_TAILS))
+    load_width = round(sum(GM_LOADS) / len("".join(GM_LOAD_ROWS)) / 0.005) * 0.005
+    rows = [
+        ("nfet", [(tail_width, GM_TAIL_L, " ".join(paired("S" * tail_pairs, {"S": ("^vctl", "gsrc")}, "vss")))], ["gsrc"], ["vss"], "vss"),
+        ("native", [(PAIR_W, PAIR_L, with_dummies(shared(GM_PATTERN, pair, "gsrc")))], ["x1n", "x1p"], ["gsrc"], "vss"),
+    ]
+    for pattern in GM_LOAD_ROWS:
+        rows.append(("plvt", [(load_width, GM_LOAD_L, " ".join(paired(pattern, loads, "vdd")))], ["x1p", "x1n"], ["vdd"], "vdd"))
+    return stack(cell, draw, rows, ["vss", "vdd", "vctl", "vbp", "inp", "inn", "x1p", "x1n"], ["gsrc"])
+
+
+def buffer(layout):
+    cell = layout.create_cell("buffer")
+    draw = Drawing(layout, cell)
+    sink_pairs, sink_width = fingers(SINK_W)
+    sinks = "".join(letter * sink_pairs for letter in "ABBA" * (SINK_UNITS // 4))
+    rows = [
+        ("nfet", [(sink_width, SINK_L, " ".join(paired(sinks, {"A": ("^bias", "outp"), "B": ("^bias", "outn")}, "vss")))],
+         ["outp", "outn"], ["vss"], "vss"),
+        ("native", [(FOLLOWER_W, FOLLOWER_L, "outp ^inp vdd _inn outn")], ["vdd"], ["outp", "outn"], "vss"),
+    ]
+    return stack(cell, draw, rows, ["vss", "vdd", "bias", "inp", "inn", "outp", "outn"], [])
 
 
 def integrator_ports(inp, inn, outp, outn, tp, tn):
@@ -437,14 +446,19 @@ def core(layout):
     draw = Drawing(layout, top)
     unit, unit_straps = integrator(layout)
     gm, gm_straps = gm_in(layout)
+    follower, follower_straps = buffer(layout)
+    main_buffer = {"inp": "x2p", "inn": "x2n", "outp": "outp", "outn": "outn", "bias": "vctl", "vdd": "vdd", "vss": "vss"}
+    twin = dict(main_buffer, inp="hpp", inn="hpn", outp=None, outn=None)
 
     # block line, replica mirrored about the axis
     blocks = [
         (gm, gm_straps, {net: net for net in gm_straps}, False),
         (unit, unit_straps, integrator_ports("y1n", "y1p", "x1p", "x1n", "x1p", "x1n"), False),
         (unit, unit_straps, integrator_ports("x1p", "x1n", "y1p", "y1n", "vcm", "vcm"), False),
-        (unit, unit_straps, integrator_ports("y2n", "y2p", "outp", "outn", "outp", "outn"), False),
-        (unit, unit_straps, integrator_ports("outp", "outn", "y2p", "y2n", "vcm", "vcm"), False),
+        (unit, unit_straps, integrator_ports("y2n", "y2p", "x2p", "x2n", "x2p", "x2n"), False),
+        (unit, unit_straps, integrator_ports("x2p", "x2n", "y2p", "y2n", "vcm", "vcm"), False),
+        (follower, follower_straps, main_buffer, False),
+        (follower, follower_straps, twin, True),
         (unit, unit_straps, integrator_ports("hpp", "hpn", "yp", "yn", "vcm", "vcm"), True),
         (unit, unit_straps, integrator_ports("yn", "yp", "hpp", "hpn", "hpp", "hpn"), True),
     ]
@@ -467,7 +481,8 @@ def core(layout):
             top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(origin, y_line))))
             placed = {net: origin + sx for net, sx in straps.items()}
         for port, sx in placed.items():
-            drops.append((nets[port], sx, y_line + 0.3))
+            if nets[port]:
+                drops.append((nets[port], sx, y_line + 0.3))
         channels.append((min(placed.values()) - 1.0, max(placed.values()) + 1.0))
         x += box.width() + 4.0
     x_end = x
