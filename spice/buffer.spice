@@ -17,8 +17,4 @@ xsinkn1 outn bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32
 xsinkn2 outn bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsinkn3 outn bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-cwire_inp inp vss 5f
-cwire_inn inn vss 5f
-cwire_outp outp vss 10f
-cwire_outn outn vss 10f
 .ends buffer

@@ -10,6 +10,4 @@ xreplica refp refn hpp hpn vcm vctl vbp vdd vss replica
 * unloaded twin of the output buffer, so the replica's high-pass node carries the same follower load as x2
 xtwin hpp hpn twinp twinn vctl vdd vss buffer
 
-cwire_x2p x2p vss 10f
-cwire_x2n x2n vss 10f
 .ends core

@@ -131,15 +131,4 @@ xcx2_n6 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcx2_n7 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcx2_n8 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-cwire_inp inp vss 10f
-cwire_inn inn vss 10f
-cwire_gsrc gsrc vss 3f
-cwire_x1p x1p vss 20f
-cwire_x1n x1n vss 20f
-cwire_y1p y1p vss 15f
-cwire_y1n y1n vss 15f
-cwire_outp outp vss 20f
-cwire_outn outn vss 20f
-cwire_y2p y2p vss 15f
-cwire_y2n y2n vss 15f
 .ends filter

@@ -87,15 +87,4 @@ xsensenpa outn outp vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29
 xsensennb outn outn vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsensenpb outn outp vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-cwire_inp inp vss 5f
-cwire_inn inn vss 5f
-cwire_outp outp vss 10f
-cwire_outn outn vss 10f
-cwire_tp tp vss 3f
-cwire_tn tn vss 3f
-cwire_src src vss 3f
-cwire_srct srct vss 2f
-cwire_vctl vctl vss 5f
-cwire_vbp vbp vss 5f
-
 .ends integrator

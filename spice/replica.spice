@@ -31,8 +31,4 @@ xcy_n1 yn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy_n2 yn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy_n3 yn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-cwire_hpp hpp vss 20f
-cwire_hpn hpn vss 20f
-cwire_yp yp vss 15f
-cwire_yn yn vss 15f
 .ends replica
