@@ -62,17 +62,18 @@ SINK_L = 2.0
 SINK_UNITS = 8
 
 # node capacitors, the p columns of a node beside its n columns: top plates, bottom plates, units of 5 x 5 um a side
-RESONATOR1_CAPS = [("x1p", "x1n", "vss", "vss", 87), ("y1p", "y1n", "vss", "vss", 105), ("x1p", "x1n", "x2p", "x2n", 16)]
-RESONATOR2_CAPS = [("x2p", "x2n", "vss", "vss", 88), ("y2p", "y2n", "vss", "vss", 105)]
+RESONATOR1_CAPS = [("x1p", "x1n", "vss", "vss", 87), ("y1p", "y1n", "vss", "vss", 105)]
+RESONATOR2_CAPS = [("x2p", "x2n", "vss", "vss", 88), ("x1p", "x1n", "x2p", "x2n", 16), ("y2p", "y2n", "vss", "vss", 105)]
 REPLICA_CAPS = [("hpp", "hpn", "vss", "vss", 101), ("yp", "yn", "vss", "vss", 103), ("hpp", "hpn", "refp", "refn", 1)]
 CIN_SIZE = 5.5
+MIM_STRAP = 1.3
 COLUMN_UNITS = 10
 UNIT_PITCH = 6.2
 COLUMN_PITCH = 6.6
 
-# core buses on m4, one track each; the replica's share tracks with their counterparts on resonator 2
-BUSES = [["vdd"], ["vss"], ["vctl"], ["vbp"], ["vcm"], ["inp"], ["inn"], ["x1p"], ["x1n"], ["y1p"], ["y1n"],
-         ["x2p", "hpp"], ["x2n", "hpn"], ["y2p", "yp"], ["y2n", "yn"], ["outp", "refp"], ["outn", "refn"]]
+# core buses on m4, quiet lines between the nodes; the replica's share tracks with their counterparts on resonator 2
+BUSES = [["vdd"], ["inp"], ["inn"], ["vss"], ["x1p"], ["x1n"], ["vctl"], ["y1p"], ["y1n"], ["vbp"],
+         ["x2p", "hpp"], ["x2n", "hpn"], ["vcm"], ["y2p", "yp"], ["y2n", "yn"], ["outp", "refp"], ["outn", "refn"]]
 BUS = 1.0
 BUS_PITCH = 2.0
 PINS = ["inp", "inn", "outp", "outn", "refp", "refn", "hpp", "hpn", "vcm", "vctl", "vbp", "vdd", "vss"]
@@ -142,14 +143,13 @@ class Drawing:
 
 
 def mim(draw, x, y, size=5.0):
-    """one mim unit with its lower left capm corner at x, y; the m3 plate is drawn by the caller"""
+    """one mim unit with its lower left capm corner at x, y; the caller draws both plates' metal"""
     draw.box("capm", x, y, x + size, y + size)
-    count = int((size - 0.28 - 0.2) / 0.4) + 1
-    start = size / 2 - (count - 1) * 0.2
-    for i in range(count):
-        for j in range(count):
-            draw.square("via3", x + start + i * 0.4, y + start + j * 0.4, 0.2)
-    draw.box("m4", x + 0.05, y + 0.05, x + size - 0.05, y + size - 0.05)
+    rows = int((size - 0.28 - 0.2) / 0.4) + 1
+    columns = int((MIM_STRAP - 0.13 - 0.2) / 0.4) + 1
+    for i in range(columns):
+        for j in range(rows):
+            draw.square("via3", x + size / 2 + (i - (columns - 1) / 2) * 0.4, y + size / 2 + (j - (rows - 1) / 2) * 0.4, 0.2)
 
 
 def parse(tokens):
@@ -339,7 +339,7 @@ def integrator(layout):
         loads = "".join(letter * load_pairs for letter in pattern)
         rows.append(("plvt", [(load_width, LOAD_L, " ".join(paired(loads, {"A": ("^vbp", "outp"), "B": ("^vbp", "outn")}, "vdd")))],
                      ["outp", "outn"], ["vdd"], "vdd"))
-    ports = ["vss", "vdd", "vctl", "vbp", "inp", "inn", "tp", "tn", "outp", "outn"]
+    ports = ["inp", "inn", "vss", "tp", "tn", "vctl", "outp", "outn", "vbp", "vdd"]
     return stack(cell, draw, rows, ports, ["src", "srct"])
 
 
@@ -423,7 +423,7 @@ def capacitors(draw, x, y_top, caps, direction, avoid):
                 for index in range(count):
                     mim(draw, left, y_top - size - index * UNIT_PITCH, size)
                 y_low = y_top - size - (count - 1) * UNIT_PITCH
-                draw.box("m4", left + 0.05, y_low + 0.05, left + size - 0.05, y_top + 2.3)
+                draw.box("m4", left + (size - MIM_STRAP) / 2, y_low + 0.1, left + (size + MIM_STRAP) / 2, y_top + 2.3)
                 draw.via3(left + size / 2, y_top + 2.0)
                 risers.append((top, left + size / 2, y_top + 2.0))
                 if plates and plates[-1][0] == bottom and not skipped:
