@@ -11,12 +11,11 @@ LAYERS = {
     "m4_label": (71, 5), "m4_pin": (71, 16),
 }
 
-# device kinds: implant, threshold and oxide layers around each segment
+# device kinds: implant and threshold layers over each row; the thick oxide is drawn over the stack
 KINDS = {
     "nfet": {"implant": "nsdm", "tap": "psdm", "extra": []},
-    "nlvt": {"implant": "nsdm", "tap": "psdm", "extra": ["lvtn"]},
     "plvt": {"implant": "psdm", "tap": "nsdm", "extra": ["lvtn"], "well": True},
-    "native": {"implant": "nsdm", "tap": "psdm", "extra": ["lvtn", "hvi"], "thick": True},
+    "native": {"implant": "nsdm", "tap": "psdm", "extra": ["lvtn"]},
 }
 
 SD = 0.34
@@ -28,7 +27,6 @@ TRACK = 0.3
 TRACK_PITCH = 0.7
 ZONE = 0.5
 SEGMENT_GAP = 0.7
-TAP_GAP = 0.8
 STRAP = 0.4
 STRAP_PITCH = 0.9
 FINGER_MAX = 6.0
@@ -153,7 +151,7 @@ def mim(draw, x, y, size=5.0):
 
 
 def parse(tokens):
-    """split 'vdd ^vbp lsp ^vbp vdd' into column nets and gates"""
+    """split 'vdd ^vbp outp ^vbp vdd' into column nets and gates"""
     words = tokens.split()
     return words[0::2], words[1::2]
 
@@ -189,7 +187,7 @@ def row(draw, y0, kind, segments, top, bottom, tap_net):
                 draw.box("poly", gx, y_bottom_bar + BAR / 2, gx + length, y0 + w + ENDCAP)
                 gates_bottom.append((gx + length, gate[1:]))
             else:
-                # dummy: gate shorted to the diffusion on both sides
+                # dummy with its gate on the diffusion of both sides, so lvs drops it
                 if nets[index + 1] != net:
                     raise ValueError("dummy between different nets: " + tokens)
                 yc = y0 + w + 0.25 + 0.185
@@ -205,7 +203,7 @@ def row(draw, y0, kind, segments, top, bottom, tap_net):
         draw.box("diff", x_start, y0, x, y0 + w)
         x += SEGMENT_GAP
     x_end = x - SEGMENT_GAP
-    for layer in [spec["implant"]] + [name for name in spec["extra"] if name != "hvi"]:
+    for layer in [spec["implant"]] + spec["extra"]:
         draw.box(layer, -0.2, y0 - 0.2, x_end + 0.2, y0 + wmax + 0.2)
 
     # gate bars, contacted at the left stub
@@ -246,8 +244,6 @@ def row(draw, y0, kind, segments, top, bottom, tap_net):
 
     if spec.get("well"):
         draw.box("nwell", -STUB - 0.4, tap_y - SD / 2 - 0.4, x_end + 0.4, y0 + wmax + 0.4)
-    if spec.get("thick"):
-        draw.box("hvi", -STUB - 0.5, tap_y - SD / 2 - 0.5, x_end + 0.5, y0 + wmax + 0.5)
     y_high = max([y_top_bar + BAR] + list(tracks.values())) + TRACK / 2
     return track_list, (tap_y - SD / 2 - 0.5, y_high, x_end)
 
@@ -485,7 +481,6 @@ def core(layout):
                 drops.append((nets[port], sx, y_line + 0.3))
         channels.append((min(placed.values()) - 1.0, max(placed.values()) + 1.0))
         x += box.width() + 4.0
-    x_end = x
 
     # capacitor columns under the buses
     risers = capacitors(draw, 0.0, -3.0, RESONATOR1_CAPS, 1, channels)
