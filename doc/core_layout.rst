@@ -1,0 +1,198 @@
+Drawn core
+==========
+
+The core (cell ``core`` of ``spice/core.spice``) is drawn by ``layout/core.py`` with klayout.db
+alone. ``make layout`` writes ``build/layout/core.gds`` and the picture ``doc/core_layout.png``.
+Device sizes, finger patterns and capacitor counts are constants at the top of the script, so a
+resize is a change of one line there.
+
+.. image:: core_layout.png
+
+Floorplan
+---------
+
+The blocks stand in one line along the top. From the left they are the input transconductor,
+the four integrators of the main filter (x1, y1, x2, y2), the output buffer, the twin buffer and
+the replica's two integrators. The replica side is the mirror image of resonator 2 and its
+buffer about a vertical axis, so the replica's high-pass node (hpp, hpn) sees the same
+integrator straps, buffer gate and bus track as x2. One integrator cell is placed six times,
+and one buffer cell twice.
+
+Below the blocks, horizontal met4 buses carry the core's nets. Each block brings every port
+down on its own met3 strap, which meets its bus through a via3. The MIM columns hang below the
+buses and rise to them the same way. Resonator 1's capacitors start at the left edge, resonator
+2's run leftwards from the axis and the replica's rightwards from it, each node's p columns
+beside its n columns. Supply, bias and vcm buses lie between the buses of different resonator
+nodes.
+
+Blocks
+------
+
+Every block is a stack of device rows with a channel of met3 straps on its left (on its right
+when mirrored). A row is one diffusion strip per segment, with vertical poly fingers joined by a
+poly bar above or below the strip, source and drain columns on li and met1, and met2 tracks
+above and below that run to the channel. A body tap strip runs under every row, so no finger is
+more than 15 um from a tap. The native rows of each block sit in one thick-oxide (hvi) region,
+with lvtn over each row.
+
+.. list-table:: Rows of the integrator, from the bottom
+   :header-rows: 1
+
+   * - Row
+     - Device
+     - Fingers
+     - Pattern
+   * - tails
+     - nfet_01v8 L = 2 um
+     - 32 of W = 4 um
+     - termination's unit in the middle
+   * - input pair, two rows
+     - nfet_05v0_nvt W = 1, L = 8 um
+     - 14 a row, and a dummy at each end
+     - ABBAABBAABBAAB over BAABBAABBAABBA
+   * - termination pair
+     - nfet_05v0_nvt W = 1, L = 8 um
+     - 4, and a dummy at each end
+     - ABBA
+   * - common-mode sense, two rows
+     - nfet_05v0_nvt W = 1, L = 25 um
+     - 4 a row
+     - ABCD over CDAB
+   * - loads, four rows
+     - pfet_01v8_lvt L = 8 um
+     - 16 a row of W = 6 um
+     - ABBA, BAAB, BAAB, ABBA by unit
+
+The input transconductor's pair is one row of ten fingers in the pattern ABBXAABBAAB, where X is
+a dummy between two source columns, because five units a side have no common centroid in one row
+otherwise. Its tail and trim units are drawn as eight equal fingers, and its loads as two rows
+of twelve. Only the sums matter to the match, since parallel devices are merged. The buffer is a
+row of current sinks (32 fingers of W = 4 um) under the two followers. A native finger must keep
+a width that the model bins hold, so each follower is one finger of W = 10 um at L = 2 um.
+
+Every dummy has its gate tied through li to the diffusion on both sides, so lvs drops it as a
+shorted device.
+
+Capacitors
+----------
+
+A unit is a 5 x 5 um capm (the injection capacitors 5.5 x 5.5 um) on a met3 bottom plate, with a
+3 x 12 array of via3 under a met4 strap 1.3 um wide. Columns hold ten units. Columns whose bottom
+plates share a net stand on one met3 sheet, and each sheet rises to its bus at its left edge.
+The straps are kept narrow because a strap as wide as the unit adds about 1.3 fF a unit against
+the bottom plate (Magic extraction of a single ten-unit column drawn both ways).
+
+Pins
+----
+
+The pins are met4 pin shapes and labels at the left end of each bus, in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+   * - inp, inn
+     - input transconductor gates
+   * - outp, outn
+     - output buffer sources
+   * - refp, refn
+     - bottom plates of the injection capacitors
+   * - hpp, hpn
+     - replica high-pass node
+   * - vcm
+     - termination gates of the y integrators
+   * - vctl, vbp
+     - tail and load gate lines, buffer sinks on vctl
+   * - vdd, vss
+     - supplies, vss also the substrate and the bottom plate of the node capacitors
+
+Verification
+------------
+
+The estimated wire loads (``cwire_*``) are not in the schematic that lvs compares, since it
+refuses ideal elements. The figures below come from one run of ``signoff run signoff/core.toml
+-j 2`` on the layout as committed with this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc (the kit's KLayout deck and Magic's full rules)
+     - no violation
+   * - lvs (Magic extraction, netgen)
+     - match
+   * - pex
+     - extracted, capacitance only
+   * - core.area_um2
+     - 253,775 um2 (1,203 x 211 um)
+   * - core.wiring_fF
+     - 11,613 fF, every net
+   * - planted layout fault (``tests/faults/layout.patch``)
+     - caught by lvs
+
+The same run simulated the core_ac bench on the extracted core, with the schematic detector, loop
+amplifier, V-to-I and bias around it. The main filter's centre lies near the 2 MHz reference only
+at tt, and the bandwidth row is met only there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - core_bandwidth (kHz)
+     - Centre (MHz), 2 MHz reference
+   * - tt
+     - 417.9
+     - 2.127
+   * - slow
+     - 290.8
+     - 1.284
+   * - fast
+     - 598.4
+     - 3.260
+   * - slow_cold
+     - 317.3
+     - 1.640
+
+The schematic core without wire loads is as far off at the extremes (``signoff sim
+signoff/core.toml core_ac --schematic``): centre 3.585 MHz at fast and 1.378 MHz at slow, and
+2.333 MHz with 491 kHz of bandwidth at tt.
+
+Extracted capacitance of each resonator node to every other net, from ``signoff extract
+signoff/core.toml core`` on the same layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - p (fF)
+     - n (fF)
+     - p to n (fF)
+   * - x1
+     - 612
+     - 613
+     - 147
+   * - y1
+     - 465
+     - 471
+     - 87
+   * - x2
+     - 535
+     - 534
+     - 111
+   * - y2
+     - 468
+     - 452
+     - 87
+   * - hp (replica)
+     - 517
+     - 509
+     - 107
+   * - y (replica)
+     - 460
+     - 448
+     - 87
+
+Inside each integrator the two outputs couple by 65 fF, where they run on neighbouring met2
+tracks (extraction of the integrator cell alone).
