@@ -1,52 +1,74 @@
-Integrator output common mode after a common-mode current step
+Integrator output common mode after a common-mode current step, at the floor and the ceiling
+.param ifloor=0.72u iceiling=15.6u
 .include spice/integrator.spice
 
 vsupply vdd 0 {vdd}
-vcm vcm 0 1.35
 
-* bias for the typical lock, 5.3 uA per unit pair
-iunit vdd isense 5.3u
+* tail current per unit pair, and 1.1 times its half into one load unit
+iunit vdd isense dc {ifloor}
 vsense isense vctl 0
-xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 fload vbp 0 vsense 0.55
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* resonator: the terminated integrator under test drives the next one, which closes the loop
+* resonator: the terminated integrator under test drives the next one, which closes the loop;
+* the next one's termination pair sits at the outputs' own common mode
 xdut x2n x2p x1p x1n x1p x1n vctl vbp vdd 0 integrator
-xnext x1p x1n x2p x2n vcm vcm vctl vbp vdd 0 integrator
+xnext x1p x1n x2p x2n cm2 cm2 vctl vbp vdd 0 integrator
+ecm2 cm2 0 vol='(v(x2p) + v(x2n))/2'
 
-* node capacitance, about 4 pF of MIM a side
-xcx1p x1p 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xcx1n x1n 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xcx2p x2p 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xcx2n x2n 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+* node capacitance, about 5.5 pF of MIM a side
+xcx1p x1p 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xcx1n x1n 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xcx2p x2p 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xcx2n x2n 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 
-* common-mode step of 0.5 uA into both outputs, 10 ns edge
-istepp 0 x1p pwl(0 0 5u 0 5.01u 0.5u)
-istepn 0 x1n pwl(0 0 5u 0 5.01u 0.5u)
+* common-mode step into both outputs, a tenth of the unit current, 10 ns edge
+istepp 0 x1p pwl(0 0 5u 0 5.01u 0.072u)
+istepn 0 x1n pwl(0 0 5u 0 5.01u 0.072u)
+
+* sweep ends, read back in the control block
+vfloor floor 0 dc {ifloor}
+vceiling ceiling 0 dc {iceiling}
+rfloor floor 0 1meg
+rceiling ceiling 0 1meg
 
 .save v(x1p) v(x1n)
 
 .control
-tran 10n 20u 0 20n
-let cm = (v(x1p) + v(x1n))/2
-meas tran cm_initial find cm at=4.9u
-meas tran cm_final find cm at=20u
-meas tran cm_high max cm from=5u to=20u
-meas tran cm_low min cm from=5u to=20u
-let step = cm_final - cm_initial
-if abs(step) < 1e-4
-  echo "error: the common-mode step moved the output by less than 0.1 mV"
-  quit 1
+let ends = @vfloor[dc]
+set ifl = $&ends
+let ends = @vceiling[dc]
+set ice = $&ends
+set worst = 0
+foreach iu $ifl $ice
+  alter iunit dc = $iu
+  let stepsize = 0.1*$iu
+  alter @istepp[pwl] = [ 0 0 5u 0 5.01u $&stepsize ]
+  alter @istepn[pwl] = [ 0 0 5u 0 5.01u $&stepsize ]
+  tran 10n 20u 0 20n
+  let cm = (v(x1p) + v(x1n))/2
+  meas tran cm_initial find cm at=4.9u
+  meas tran cm_final find cm at=20u
+  meas tran cm_high max cm from=5u to=20u
+  meas tran cm_low min cm from=5u to=20u
+  let step = cm_final - cm_initial
+  if abs(step) < 1e-4
+    echo "error: the common-mode step moved the output by less than 0.1 mV"
+    quit 1
+  end
+  if step > 0
+    let excursion = cm_high - cm_final
+  else
+    let excursion = cm_final - cm_low
+  end
+  let overshoot = 100*excursion/abs(step)
+  let step_mv = 1000*step
+  echo "case $iu A: overshoot $&overshoot %, step $&step_mv mV"
+  if overshoot > $worst
+    set worst = $&overshoot
+  end
 end
-if step > 0
-  let excursion = cm_high - cm_final
-else
-  let excursion = cm_final - cm_low
-end
-let overshoot_pct = 100*excursion/abs(step)
-let cm_step_mv = 1000*step
-echo "overshoot_pct = $&overshoot_pct"
-echo "cm_step_mv = $&cm_step_mv"
+echo "overshoot_pct = $worst"
 .endc
 .end

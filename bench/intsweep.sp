@@ -1,10 +1,11 @@
 Integrator operating point and dc gain from the floor to the ceiling current
-.param ifloor=1u iceiling=14u
+.param ifloor=0.72u iceiling=15.6u
 .include spice/integrator.spice
 
 vsupply vdd 0 {vdd}
 
 * tail current per unit pair, and 1.1 times its half into one load unit
+* The default sweep runs from the floor (0.72 uA) to the ceiling (15.6 uA) per unit pair.
 iunit vdd isense {ifloor}
 vsense isense vctl 0
 xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -75,10 +76,14 @@ foreach fraction 0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1
   end
   echo "point $line $conductances gain=$&gain"
 end
-echo "tail_margin_mv = $worst_tail"
-echo "pair_margin_mv = $worst_pair"
-echo "load_margin_mv = $worst_load"
-echo "sense_margin_mv = $worst_sense"
+let margin = 1000*$worst_tail
+echo "tail_margin_mv = $&margin"
+let margin = 1000*$worst_pair
+echo "pair_margin_mv = $&margin"
+let margin = 1000*$worst_load
+echo "load_margin_mv = $&margin"
+let margin = 1000*$worst_sense
+echo "cm_device_margin_mv = $&margin"
 echo "dc_gain_min = $least_gain"
 echo "dc_gain_max = $most_gain"
 .endc
