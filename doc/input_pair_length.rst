@@ -1,97 +1,133 @@
 Input pair length
 =================
 
-The integrator's input devices are nfet_01v8_lvt units of W = 0.77 um and L = 7 um. The length
-is the optimum of Khorramabadi and Gray, "High-Frequency CMOS Continuous-Time Filters",
-Section III-C, eq. (14), at which the phase lead of the finite dc gain cancels the excess phase
-of the distributed channel in a resonator:
+The integrator's input devices are thick-oxide native NMOS (sky130_fd_pr__nfet_05v0_nvt).
+A unit is two devices of W = 1 um and L = 8 um in parallel, so W/L is 1/4 per unit. The length
+follows from the phase-error cancellation of Khorramabadi and Gray, "High-Frequency CMOS
+Continuous-Time Filters", Section III-C, eq. (14):
 
 .. math::
 
    L_{opt} = \left[ \frac{15}{4} \frac{\theta \mu V_{ov}^2}{\omega_0} \right]^{1/3}
 
 with :math:`\theta = \lambda L` (Section III-B, eq. (6)), :math:`V_{ov}` the overdrive of the
-pair and :math:`\omega_0 = 2\pi \cdot 2` MHz. The width then sets the overdrive at the typical
-lock current.
+pair at the typical lock and :math:`\omega_0 = 2\pi \cdot 2` MHz.
+
+Device checks
+-------------
+
+The native device was checked in single-device runs before the integrator was built on it
+(bench ``nvt_device``: one diode-connected device, source at the integrator's tail-node level,
+body at vss, current from an ideal source).
+
+.. list-table:: Native unit device, W = 1 um, L = 8 um (schematic, bench nvt_device)
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - tt, 1.2 uA, source 0.2 V
+     - gate-source 506 mV, threshold 107 mV, overdrive 399 mV, gm 5.93 uS
+   * - .noise, tt, 1.2 uA
+     - 65.2 nV/rtHz at 2 MHz, flat from 1 to 3 MHz (ratio 1.004), positive at every corner;
+       4kT(2/3)/gm gives 42.9 nV/rtHz, so the effective gamma is 1.54
+   * - .noise, slow, fast, slow_cold
+     - effective gamma 1.51, 1.56, 1.55
+   * - mismatch, tt, 0.91 uA, source 0.16 V, ``--samples 8``
+     - gate-source voltage 443.2 to 449.9 mV, sigma 2.61 mV
+   * - sizes between the bins
+     - W = 2 um at L = 8 um and W = 3 um at L = 12 um simulate with the kit's continuous
+       models; only the bins below are used, so that the drawn devices match the extracted ones
+
+The effective gamma of about 1.5, more than twice the long-channel 2/3, is taken into the noise
+budget (see the noise document). The model bins used are L = 8 um and L = 25 um (the
+common-mode devices) at W = 1 um, and L = 2 um at W = 10 um (the output followers).
 
 Kit parameters
 --------------
 
-Both parameters were read from the kit's own models at the tt corner and 27 C, in an
-operating-point run of a single unit device outside the testbenches. The device carries
-2.45 uA, half of the 4.9 uA planned per unit pair at the typical lock. Its gate and drain sit at
-1.35 V, its body at vss, and a current source on its source node stands in for the tail. For
-each length the width was searched until the overdrive, taken as the gate-source voltage less
-the model's own threshold (op value ``vth``, which includes the body effect), was 0.45 V.
+:math:`\lambda` is the output conductance over the drain current (op values ``gds`` and ``id``)
+with the drain on the gate, as in the integrator, where the input and output common modes are
+equal. :math:`\mu` is the square-law mobility
+:math:`\mu = 2 I_D L / (C_{ox} W V_{ov}^2)` with :math:`C_{ox} = 2.98` fF/um2 from the model's
+``toxe`` of 11.6 nm. Both were read at tt, 27 C, with the source at 0.16 V and the unit current of
+the typical lock (3.63 uA per unit pair, so 0.91 uA a device at L = 8 um and 1.82 uA for the
+single device at L = 4 um, which has the same W/L).
 
-* :math:`\lambda` is the output conductance over the drain current (op values ``gds`` and
-  ``id``), and :math:`\theta = \lambda L`.
-* :math:`\mu` is the effective mobility from the square law,
-  :math:`\mu = 2 I_D L / (C_{ox} W V_{ov}^2)`, with :math:`C_{ox} = 8.32` fF/um2 from the
-  model's ``toxe`` of 4.148 nm. The mobility from the transconductance,
-  :math:`g_m L / (C_{ox} W V_{ov})`, is 5% lower.
-
-.. list-table:: Extraction at tt, 27 C, 2.45 uA, Vov = 0.45 V (schematic, single device)
+.. list-table:: Extraction at tt, 27 C, at the typical lock (schematic, bench nvt_device)
    :header-rows: 1
 
    * - L (um)
      - W (um)
+     - Vov (mV)
      - lambda (1/V)
      - theta (um/V)
      - mu (cm2/Vs)
      - L_opt (um)
    * - 4
-     - 0.452
-     - 0.034
-     - 0.138
-     - 257
-     - 5.98
-   * - 5
-     - 0.557
-     - 0.034
-     - 0.168
-     - 261
-     - 6.42
-   * - 6
-     - 0.662
-     - 0.033
-     - 0.199
-     - 264
-     - 6.81
-   * - 7
-     - 0.767
-     - 0.033
-     - 0.229
-     - 265
-     - 7.16
-   * - 7.2
-     - 0.788
-     - 0.033
-     - 0.235
-     - 266
-     - 7.23
+     - 1
+     - 345
+     - 0.114
+     - 0.456
+     - 412
+     - 8.7
    * - 8
-     - 0.872
-     - 0.032
-     - 0.259
-     - 267
-     - 7.48
+     - 1
+     - 349
+     - 0.087
+     - 0.698
+     - 401
+     - 10.1
 
-In this kit the output conductance of a long device at fixed overdrive hardly falls with
-length, so :math:`\lambda` stays near 0.033 /V and :math:`\theta` grows in proportion to L,
-unlike the constant :math:`\theta` that the paper assumes. Eq. (14) is therefore solved as a
-fixed point. It converges at L = 7.24 um, where the two sides agree within 0.1%.
+The output conductance falls more slowly than 1/L, so :math:`\theta` grows with L and eq. (14)
+is a fixed point. Extrapolating :math:`\lambda` between the two rows, it converges near
+L = 10.7 um. The nearest bins are 8 um and 25 um. L = 25 um would raise the excess phase,
+which scales with the square of L, about tenfold, so L = 8 um is used.
 
-Chosen size
------------
+Residual phase error
+--------------------
 
-L is rounded to 7 um. The lag term of eq. (13) scales with the square of L, so the rounding
-lowers it by 7%, while the lead term, which is :math:`\lambda V_{ov}` here, does not change.
-At L = 7 um a width of 0.77 um gives an overdrive of 0.449 V and a transconductance of
-10.3 uS per unit at 2.45 uA, which is 72 uS for the seven units of one side.
+At L = 8 um the two terms of eq. (13) are 0.0305 (lead of the pair's own output conductance) and
+0.0153 (excess phase of the distributed channel), so the pair alone leaves a lead of 0.0152 in
+:math:`1/Q_{res}`, about 0.43 degree per integrator at tt. The loads and the common-mode devices
+add output conductance that eq. (14) does not balance. The table estimates the whole
+integrator's phase error at 2 MHz as the lead :math:`1/a` from the dc gain printed by intsweep
+(one integrator at the lock current of the corner) less the excess phase of eq. (10) with the
+mobility of the corner. It is an estimate from the schematic, not a measured phase.
 
-Equation (14) balances the pair's own output conductance only. The integrator's PMOS loads
-are cascoded, so the pair's own output conductance dominates and the balance holds as
-computed. In a hand AC run at tt with 5.3 uA per unit pair (outside the testbenches, not
-repeated with mismatch), an unterminated integrator loaded by a second one and by 5.76 pF per
-side has a dc gain of 88 and a phase error of +0.01 degree at its unity-gain frequency.
+.. list-table:: Integrator phase error at the 2 MHz lock (schematic estimate)
+   :header-rows: 1
+
+   * - Corner
+     - I per unit pair (uA)
+     - Vov (mV)
+     - dc gain
+     - lead (deg)
+     - excess phase (deg)
+     - net (deg)
+   * - tt
+     - 3.63
+     - 338
+     - 51.8
+     - 1.11
+     - 0.91
+     - +0.20
+   * - slow
+     - 9.0
+     - 635
+     - 22.6
+     - 2.54
+     - 0.67
+     - +1.87
+   * - fast
+     - 1.30
+     - 176
+     - 172
+     - 0.33
+     - 1.13
+     - -0.80
+
+Only tt is within the budget of 0.4 degree. At slow the pair sits 27 to 55 mV beyond
+saturation (its threshold at 85 C with the body effect), because its drain and gate are at the
+same common mode, and its output conductance sets a dc gain near 22. At fast the excess phase
+dominates. The filterac bench shows the effect as bandwidth (408, 437 and 407 kHz at tt, slow
+and fast with a 2 MHz lock) and as main-to-replica centre offset (+0.08, +0.78 and +0.01%).
