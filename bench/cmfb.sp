@@ -1,5 +1,5 @@
 Integrator output common mode after a common-mode current step, at the floor and the ceiling
-.param ifloor=0.72u iceiling=15.6u
+.param ifloor=0.70u iceiling=15.4u
 .include spice/integrator.spice
 
 vsupply vdd 0 {vdd}
@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 * tail current per unit pair, and 1.1 times its half into one load unit
 iunit vdd isense dc {ifloor}
 vsense isense vctl 0
-xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 fload vbp 0 vsense 0.55
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
@@ -24,8 +24,8 @@ xcx2p x2p 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 xcx2n x2n 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 
 * common-mode step into both outputs, a tenth of the unit current, 10 ns edge
-istepp 0 x1p pwl(0 0 5u 0 5.01u 0.072u)
-istepn 0 x1n pwl(0 0 5u 0 5.01u 0.072u)
+istepp 0 x1p pwl(0 0 5u 0 5.01u 0.07u)
+istepn 0 x1n pwl(0 0 5u 0 5.01u 0.07u)
 
 * sweep ends, read back in the control block
 vfloor floor 0 dc {ifloor}

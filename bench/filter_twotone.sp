@@ -7,7 +7,7 @@ vdd vdd 0 dc {vdd}
 * tail current per unit pair into a tail-unit diode, and 1.1 times its half into a load-unit diode
 iunit vdd isense dc {iguess}
 vsense isense vctl 0
-xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 fload vbp 0 vsense 0.55
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 

@@ -1,15 +1,17 @@
-Two-tone intermodulation of one integrator at the fast-corner overdrive
-.param ilow=1.2u ilock=1.2u
+Two-tone intermodulation of one integrator at the fast corner's lock currents
+.param ilow=1.02u ilock=1.26u
 .include spice/integrator.spice
 
 vsupply vdd 0 {vdd}
 
-* 2.9 uA per unit pair gives 0.26 V of overdrive at the fast corner, 3.05 uA is its 2 MHz lock
+* 1.02 and 1.26 uA per unit pair are the fast corner's locks at 1.8 and 2 MHz (filterac)
 iunit vdd isense {ilow}
 vsense isense vctl 0
-xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 fload vbp 0 vsense 0.55
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* sweep currents, read back in the control block
 vlow low 0 dc {ilow}
 vlock lock 0 dc {ilock}
 rlow low 0 1meg
@@ -56,9 +58,9 @@ foreach iu $ilow $ilock
   let im3_dbc = 20*log10(im3)
   let case = case + 1
   if case = 1
-    echo "im3_vov026_dbc = $&im3_dbc"
+    echo "im3_lock_1p8mhz_dbc = $&im3_dbc"
   else
-    echo "im3_lock_dbc = $&im3_dbc"
+    echo "im3_lock_2mhz_dbc = $&im3_dbc"
   end
 end
 .endc

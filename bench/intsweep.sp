@@ -1,14 +1,14 @@
 Integrator operating point and dc gain from the floor to the ceiling current
-.param ifloor=0.72u iceiling=15.6u
+.param ifloor=0.70u iceiling=15.4u
 .include spice/integrator.spice
 
 vsupply vdd 0 {vdd}
 
 * tail current per unit pair, and 1.1 times its half into one load unit
-* The default sweep runs from the floor (0.72 uA) to the ceiling (15.6 uA) per unit pair.
+* The default sweep runs from the floor (0.70 uA) to the ceiling (15.4 uA) per unit pair.
 iunit vdd isense {ifloor}
 vsense isense vctl 0
-xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 fload vbp 0 vsense 0.55
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 

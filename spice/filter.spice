@@ -14,9 +14,9 @@ xgin_p3 x1n inp gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=
 xgin_n3 x1p inn gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgin_p4 x1n inp gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgin_n4 x1p inn gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgin_tail0 gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xgin_tail1 gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xgin_tailh gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half tail unit
+xgin_tail0 gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xgin_tail1 gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xgin_tailh gsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ half tail unit
 * its own loads carry exactly its pair current, so the x1 integrator's common-mode devices see the
 * same excess as every other integrator's and x1 sits at the common common mode
 xgin_loadp0 x1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -50,8 +50,12 @@ xck_n4 x1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xck_n5 x1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xck_n6 x1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* node capacitors in 53 fF units, node totals 1.0% above the replica's
-* x1 takes 87 units, less for the input transconductor's drains
+* node capacitors in 5 x 5 um units
+* A node total is about 113 units, 9 of them device and wire capacitance. The x nodes sit 0.5 to
+* 0.9% above the replica's high-pass node. The y nodes sit 1.8 and 2.7% above the replica's, because
+* the integrators' finite gain raises the main centre above the replica's 90-degree point by a
+* further 0.3% at tt and 1% at slow; these counts put tt and fast within 0.3% (filterac).
+* x1 takes 87 units
 xcx1_p50 x1p vss mim50
 xcx1_p10a x1p vss mim10
 xcx1_p10b x1p vss mim10
@@ -75,7 +79,7 @@ xcx1_n5 x1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcx1_n6 x1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcx1_n7 x1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* y nodes take 105 units
+* y1 takes 105 units
 xcy1_p50a y1p vss mim50
 xcy1_p50b y1p vss mim50
 xcy1_p1 y1p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -90,6 +94,7 @@ xcy1_n2 y1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy1_n3 y1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy1_n4 y1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy1_n5 y1n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* y2 takes 106 units
 xcy2_p50a y2p vss mim50
 xcy2_p50b y2p vss mim50
 xcy2_p1 y2p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -97,6 +102,7 @@ xcy2_p2 y2p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy2_p3 y2p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy2_p4 y2p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy2_p5 y2p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_p6 y2p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy2_n50a y2n vss mim50
 xcy2_n50b y2n vss mim50
 xcy2_n1 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -104,6 +110,7 @@ xcy2_n2 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy2_n3 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy2_n4 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcy2_n5 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcy2_n6 y2n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * x2 takes 88 units, one more than x1, whose input transconductor adds drain capacitance
 xcx2_p50 outp vss mim50

@@ -17,7 +17,7 @@ xrref_n refc_n vcm vss sky130_fd_pr__res_high_po_0p35 l=700
 * unit a side, two load units and one common-mode device, which carries the unit's excess load
 * current at the same density as the integrators' own. vcm then sits at the output common mode
 * of an integrator whose inputs are at that level.
-xcmtail cmsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmtail cmsrc vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xcmpair0 vcm vcm cmsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmpair1 vcm vcm cmsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmpair2 vcm vcm cmsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
