@@ -50,7 +50,7 @@ with the drain on the gate, as in the integrator, where the input and output com
 equal. :math:`\mu` is the square-law mobility
 :math:`\mu = 2 I_D L / (C_{ox} W V_{ov}^2)` with :math:`C_{ox} = 2.98` fF/um2 from the model's
 ``toxe`` of 11.6 nm. Both were read at tt, 27 C, with the source at 0.16 V and the unit current of
-the typical lock (3.63 uA per unit pair, so 0.91 uA a device at L = 8 um and 1.82 uA for the
+near the typical lock (0.91 uA a device at L = 8 um and 1.82 uA for the
 single device at L = 4 um, which has the same W/L).
 
 .. list-table:: Extraction at tt, 27 C, at the typical lock (schematic, bench nvt_device)
@@ -105,29 +105,30 @@ mobility of the corner. It is an estimate from the schematic, not a measured pha
      - excess phase (deg)
      - net (deg)
    * - tt
-     - 3.63
+     - 3.56
      - 338
-     - 51.8
-     - 1.11
+     - 48.3
+     - 1.19
      - 0.91
-     - +0.20
+     - +0.28
    * - slow
-     - 9.0
-     - 635
-     - 22.6
-     - 2.54
+     - 8.96
+     - 638
+     - 21.1
+     - 2.72
      - 0.67
-     - +1.87
+     - +2.05
    * - fast
-     - 1.30
+     - 1.26
      - 176
-     - 172
-     - 0.33
+     - 171
+     - 0.34
      - 1.13
-     - -0.80
+     - -0.79
 
-Only tt is within the budget of 0.4 degree. At slow the pair sits 27 to 55 mV beyond
+Only tt is within the budget of 0.4 degree. At slow the pair sits 22 to 55 mV beyond
 saturation (its threshold at 85 C with the body effect), because its drain and gate are at the
 same common mode, and its output conductance sets a dc gain near 22. At fast the excess phase
-dominates. The filterac bench shows the effect as bandwidth (408, 437 and 407 kHz at tt, slow
-and fast with a 2 MHz lock) and as main-to-replica centre offset (+0.08, +0.78 and +0.01%).
+dominates. The filterac bench shows the effect as bandwidth (409, 440 and 407 kHz at tt, slow
+and fast with a 2 MHz lock), as peak gain (-1.7, -4.7 and -0.3 dB) and as main-to-replica
+centre offset (-0.07, +0.73 and -0.21%).

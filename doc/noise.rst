@@ -33,32 +33,32 @@ included. Each group is the root of the summed noise power of its devices.
      - slow
      - share
    * - input pairs (integrators, terminations, gm_in)
-     - 100.1
+     - 99.1
      - 49%
-     - 79.3
+     - 78.0
      - 37%
    * - PMOS loads
-     - 97.7
+     - 95.9
      - 46%
-     - 99.5
+     - 97.7
      - 58%
    * - common-mode devices (integrators and vcm copy)
-     - 26.6
+     - 25.7
      - 3%
-     - 22.5
+     - 21.7
      - 3%
    * - output buffer and its twin
-     - 16.3
+     - 16.0
      - 1%
-     - 21.0
+     - 20.3
      - 3%
    * - input bias resistors
-     - 1.7
+     - 1.6
      - 0%
      - 1.1
      - 0%
    * - source resistors of the testbench
-     - 2.8
+     - 2.7
      - 0%
      - 2.1
      - 0%
@@ -68,9 +68,9 @@ included. Each group is the root of the summed noise power of its devices.
      - 0.0
      - 0%
    * - total
-     - 143.4
+     - 141.2
      -
-     - 131.0
+     - 128.5
      -
 
 .. list-table:: Total in-band output noise at every corner (filter_noise, 2 MHz lock)
@@ -81,24 +81,24 @@ included. Each group is the root of the summed noise power of its devices.
      - noise (uV rms)
      - margin to 300 uV (dB)
    * - tt
-     - 3.63
-     - 143.4
-     - 6.4
+     - 3.56
+     - 141.2
+     - 6.5
    * - slow
-     - 9.01
-     - 131.0
-     - 7.2
+     - 8.96
+     - 128.5
+     - 7.4
    * - fast
-     - 1.30
-     - 143.4
-     - 6.4
+     - 1.26
+     - 142.1
+     - 6.5
    * - slow_cold
-     - 3.63
-     - 132.1
-     - 7.1
+     - 3.53
+     - 131.1
+     - 7.2
 
 The slow corner reads lower than tt although it is hot, because the filter's peak gain there
-is 4.6 dB low (finite integrator gain, see the input pair length document), which lowers the
+is 4.7 dB low (finite integrator gain, see the input pair length document), which lowers the
 noise with the signal. The specification's noise row is judged by the ac bench on the locked
 whole circuit, which adds the noise that the V-to-I and the bias block put on vctl and vbp;
 that run has not been made with this core.
