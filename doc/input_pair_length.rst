@@ -49,8 +49,8 @@ Kit parameters
 with the drain on the gate, as in the integrator, where the input and output common modes are
 equal. :math:`\mu` is the square-law mobility
 :math:`\mu = 2 I_D L / (C_{ox} W V_{ov}^2)` with :math:`C_{ox} = 2.98` fF/um2 from the model's
-``toxe`` of 11.6 nm. Both were read at tt, 27 C, with the source at 0.16 V and the unit current of
-near the typical lock (0.91 uA a device at L = 8 um and 1.82 uA for the
+``toxe`` of 11.6 nm. Both were read at tt, 27 C, with the source at 0.16 V and the current
+of the typical lock (0.91 uA a device at L = 8 um and 1.82 uA for the
 single device at L = 4 um, which has the same W/L).
 
 .. list-table:: Extraction at tt, 27 C, at the typical lock (schematic, bench nvt_device)
