@@ -7,7 +7,8 @@ SHELL := /bin/bash
 
 # review runs: make -k review
 .PHONY: function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
-	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime
+	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime \
+	integrator-review filter-mismatch
 
 function:
 	$(SIM) function --corner $(CORNER)
@@ -31,7 +32,7 @@ ac im3 acquire cmfb startup intsweep vtoisweep pdetmm filterac relock twotone lo
 review: sweeps pdet-mismatch acquire-range runs/filterac_tt.txt runs/filterac_fast.txt runs/filterac_slow.txt runs/relock_tt.txt \
 	runs/twotone_fast.txt runs/loopamp_ac.txt cputime
 
-sweeps: runs/intsweep_slow.txt runs/intsweep_fast.txt runs/vtoisweep_slow.txt runs/vtoisweep_fast.txt
+sweeps: runs/intsweep_slow.txt runs/intsweep_slow_cold.txt runs/intsweep_fast.txt runs/vtoisweep_slow.txt runs/vtoisweep_fast.txt
 
 runs/%_slow.txt: FORCE
 	@mkdir -p runs
@@ -44,6 +45,26 @@ runs/%_fast.txt: FORCE
 runs/%_tt.txt: FORCE
 	@mkdir -p runs
 	$(SIM) $* --corner tt | tee $@
+
+runs/%_slow_cold.txt: FORCE
+	@mkdir -p runs
+	$(SIM) $* --corner slow_cold | tee $@
+
+# integrator block runs at every corner that they bear on
+integrator-review: runs/intsweep_slow.txt runs/intsweep_slow_cold.txt runs/intsweep_fast.txt \
+	runs/cmfb_tt.txt runs/cmfb_slow.txt runs/cmfb_fast.txt runs/cmfb_slow_cold.txt \
+	runs/filter_noise_tt.txt runs/filter_noise_slow.txt runs/filter_noise_fast.txt runs/filter_noise_slow_cold.txt \
+	runs/filter_twotone_tt.txt runs/filter_twotone_slow.txt runs/filter_twotone_fast.txt runs/filter_twotone_slow_cold.txt \
+	filter-mismatch
+
+filter-mismatch:
+	@mkdir -p runs
+	for corner in tt slow fast slow_cold; do \
+	  $(SIM) filter_mismatch --corner $$corner --samples 8 | tee runs/filter_mismatch_samples_$$corner.txt; done
+	for group in native tail load cap; do \
+	  settings="--at mm_native=0 --at mm_tail=0 --at mm_load=0 --at mm_cap=0"; \
+	  $(SIM) filter_mismatch --corner tt --samples 8 $${settings/mm_$$group=0/mm_$$group=1}; \
+	done | tee runs/filter_mismatch_groups_tt.txt
 
 pdet-mismatch: runs/pdetmm_samples_tt.txt
 
