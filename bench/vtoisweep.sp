@@ -2,7 +2,6 @@ V-to-I transfer over the tuning range with the gate loads of the whole filter
 .include spice/integrator.spice
 
 vsupply vdd 0 {vdd}
-vcm vcm 0 1.35
 ibias vdd ibias 5u
 vpd pd 0 0
 vtune tune 0 0 ac 1
@@ -11,8 +10,12 @@ ctune vtune 0 10p
 
 xvtoi vtune vctl vbp ibias pd vdd 0 vtoi
 
-* replica integrator that the figures are read from, inputs fed back crossed
-xrep outn outp outp outn vcm vcm vctl vbp vdd 0 integrator
+* integrator unit that the figures are read from, every pin on its own output common mode
+xrep cmn cmn cmn cmn cmn cmn vctl vbp vdd 0 integrator
+
+* one 5 pF mim for the capacitance corner
+vcap capref 0 dc 0 ac 1
+xcapref capref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * rest of the gate loads: 42 tail units and 83 load units, drains at working voltages
 vtaildrain taildrain 0 0.25
@@ -143,32 +146,51 @@ xloadload80 loaddrain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 
 xloadload81 loaddrain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xloadload82 loaddrain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-.save v(vtune) v(vctl) v(vbp) v(vdd)
+.save v(vtune) v(vctl) v(vbp) v(vdd) v(cmn) i(vcap)
 .save @m.xrep.xtail0.msky130_fd_pr__nfet_01v8[id] @m.xrep.xinn0.msky130_fd_pr__nfet_01v8_lvt[gm]
+.save @m.xvtoi.xclampsink0.msky130_fd_pr__nfet_01v8[id]
 
 .control
+* capacitance corner against the 2 fF/um2 nominal
+ac lin 1 1meg 1meg
+let capf = mag(i(vcap)) / (2 * pi * 1e6 * 5e-12)
+let cap_factor = real(capf)
+echo "cap_factor = $&cap_factor"
+set cap_factor = "$&cap_factor"
+
 op
 let top = v(vdd) - 0.3
 dc vtune 0 $&top 0.01
 
+* f0 of a resonator of seven units on a 6 pF node at this corner
 let iu = @m.xrep.xtail0.msky130_fd_pr__nfet_01v8[id]
-let f0 = 7*@m.xrep.xinn0.msky130_fd_pr__nfet_01v8_lvt[gm]/(2*pi*6e-12)
+let f0 = 7*@m.xrep.xinn0.msky130_fd_pr__nfet_01v8_lvt[gm]/(2*pi*6e-12*$cap_factor)
+let clamp = 4*@m.xvtoi.xclampsink0.msky130_fd_pr__nfet_01v8[id]
 let n = length(f0)
 let iu_floor_ua = 1e6*iu[0]
 let iu_ceiling_ua = 1e6*iu[n-1]
 let f0_floor_mhz = 1e-6*f0[0]
 let f0_ceiling_mhz = 1e-6*f0[n-1]
+let clamp_top_ua = 1e6*clamp[n-1]
 
-* log gain by central differences; the loop works where f0 lies in the lock range, 1.8 to 2.2 MHz
+* log gain by central differences, over the whole range and where f0 lies in 1.8 to 2.2 MHz
 let lnf = ln(f0)
 let k = 1
 let inrange = 0
 let gmax = 0
 let gmin = 1e9
+let wmax = 0
+let wmin = 1e9
 let falls = 0
 let vlock = -1
 while k < n - 1
   let g = (lnf[k+1] - lnf[k-1])/0.02
+  if g > wmax
+    let wmax = g
+  end
+  if g < wmin
+    let wmin = g
+  end
   if f0[k] >= 1.8e6
     if f0[k] <= 2.2e6
       let inrange = inrange + 1
@@ -194,9 +216,16 @@ if inrange < 2
   echo "error: f0 does not cross the lock range"
   quit 1
 end
+if vlock < 0
+  echo "error: f0 does not reach 2 MHz"
+  quit 1
+end
 let gain_spread = gmax/gmin
+let range_spread = wmax/wmin
 let log_gain_min_per_v = gmin
 let log_gain_max_per_v = gmax
+let range_log_gain_min_per_v = wmin
+let range_log_gain_max_per_v = wmax
 let monotonic = 1
 if falls > 0
   let monotonic = 0
@@ -206,9 +235,13 @@ echo "iu_floor_ua = $&iu_floor_ua"
 echo "iu_ceiling_ua = $&iu_ceiling_ua"
 echo "f0_floor_mhz = $&f0_floor_mhz"
 echo "f0_ceiling_mhz = $&f0_ceiling_mhz"
+echo "clamp_top_ua = $&clamp_top_ua"
 echo "gain_spread = $&gain_spread"
 echo "log_gain_min_per_v = $&log_gain_min_per_v"
 echo "log_gain_max_per_v = $&log_gain_max_per_v"
+echo "range_spread = $&range_spread"
+echo "range_log_gain_min_per_v = $&range_log_gain_min_per_v"
+echo "range_log_gain_max_per_v = $&range_log_gain_max_per_v"
 echo "monotonic = $&monotonic"
 echo "vtune_2mhz_v = $&vlock"
 

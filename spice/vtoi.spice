@@ -1,46 +1,69 @@
 .subckt vtoi vtune vctl vbp ibias pd vdd vss
 
+* 1 Mohm over 100 kohm
+.param rtune_length=1080
+.param rref_length=1080
+.param rlow_length=107
+
 * bias input and pmos reference
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, sinks the bias current
 xbiasmir pref ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, 1:1
-* pmos mirror units of 2.5 uA, wide for headroom at 1.62 V
-xpref0 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpref0 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 2.5 uA mirror unit
 xpref1 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* steering current, thirteen units, sets the ceiling
-xsteer0 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer1 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer2 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer3 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer4 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer5 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer6 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer7 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer8 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer9 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer10 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer11 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsteer12 steer pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* divider return
+* Both dividers return to vb, about 0.4 V, so the exponential cell's source sits high enough for its
+* output device to stay saturated into the nmos mirror. vb moves vx and vr alike.
+xvbsrc0 vb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two mirror units
+xvbsrc1 vb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xvbdiode vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ wide, low impedance
+xvbdecap vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* floor current, half a unit
-xfloor vctl pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tuning divider, 0.09 of vtune above vb
+xrtune vtune vx vss sky130_fd_pr__res_high_po_0p35 l={rtune_length}
+xrtunelow vx vb vss sky130_fd_pr__res_high_po_0p35 l={rlow_length}
 
-* steering reference
-* vref is two mirror units through a poly resistor, so it tracks the product of steering current
-* and degeneration resistance and the floor stays put over corners.
-xvrefsrc0 vref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xvrefsrc1 vref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrref vref vss vss sky130_fd_pr__res_high_po_0p35 l=105  $ about 0.5 V at 5 uA
+* reference divider from vdd, so the exponent's end point follows the amplifier's output range
+xrefon vtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ opens the divider in power-down
+xrref vtop vr vss sky130_fd_pr__res_high_po_0p35 l={rref_length}
+xrreflow vr vb vss sky130_fd_pr__res_high_po_0p35 l={rlow_length}
+xrdecap vr vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, supply ripple on the reference
 
-* degenerated steering pair, vtune side dumps to vss
-xdegtune steer srctune vss sky130_fd_pr__res_high_po_0p35 l=8.5  $ sets the tuning span
-xdegref steer srcref vss sky130_fd_pr__res_high_po_0p35 l=8.5
-xpairtune vss vtune srctune vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ wide, low gate-source drop
-xpairref vctl vref srcref vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* exponential cell
+* The follower side carries nearly all of the tail, so the output device sees a gate-source voltage
+* that moves one to one with vx and its current is exponential in vx - vr.
+xexptail0 expsrc pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ mirror unit
+xexpfollow vss vx expsrc expsrc sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, weak inversion
+xexpout expout vr expsrc expsrc sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to the follower
 
-* vctl diode, two tail units
+* gain to vctl
+xndiode expout expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nmos mirror unit
+xnmir0 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmir1 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmir2 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmir3 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdiode0 pmid pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pmos mirror unit
+xpmir0 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir1 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir2 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir3 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vctl diode, one tail unit
 xctl0 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xctl1 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* headroom replica, one integrator unit
+* The pair unit is a diode and the tail unit runs in triode at the load's current, so repcm sits a
+* tail margin below the output common mode. The clamp device conducts once the load unit's drain
+* nears its gate plus a threshold, that is at the edge of saturation, and then sinks vctl current.
+xrepload repcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ load unit
+xreppair repcm repcm reptail vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12  $ pair unit
+xreptail reptail vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit
+xclamp clampout vbp repcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ edge detector
+xclampdiode clampout clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nmos mirror unit
+xclampsink0 vctl clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampsink1 vctl clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampsink2 vctl clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampsink3 vctl clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbp diode, 1.1 tail-unit currents into two load units
 xbpmir vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit
@@ -50,11 +73,12 @@ xbpdiode1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92
 xbpdecap vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ supply rejection
 
 * power-down
-xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter
+xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter
 xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoffctl vctl pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sinks the floor current when off
-xoffbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small switch, the line only leaks
-xoffref pref pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stops every pmos mirror
+xoffctl vctl pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small switch, the line only leaks
+xoffref pref pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stops every pmos mirror
+xoffpmid pmid pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 cwire_vtune vtune vss 5f
@@ -62,10 +86,16 @@ cwire_vctl vctl vss 20f
 cwire_vbp vbp vss 20f
 cwire_ibias ibias vss 5f
 cwire_pref pref vss 5f
-cwire_steer steer vss 3f
-cwire_srctune srctune vss 2f
-cwire_srcref srcref vss 2f
-cwire_vref vref vss 3f
+cwire_vb vb vss 3f
+cwire_vx vx vss 3f
+cwire_vr vr vss 3f
+cwire_vtop vtop vss 2f
+cwire_expsrc expsrc vss 3f
+cwire_expout expout vss 3f
+cwire_pmid pmid vss 5f
+cwire_repcm repcm vss 3f
+cwire_reptail reptail vss 2f
+cwire_clampout clampout vss 2f
 cwire_pd pd vss 5f
 cwire_pdb pdb vss 2f
 
