@@ -57,11 +57,10 @@ echo "note: vctl $locked_ctl V locked, $&vctl_op V held"
 ac dec 1000 0.3e6 12e6
 let gain = mag(v(out_p) - v(out_n))
 let sine = @vrefp[sin]
-let fref = sine[2]
+let fref = 0 * gain + sine[2]
 set wr_singlescale
 set wr_vecnames
-wrdata ac.dat gain
-wrdata fref.dat fref
+wrdata ac.dat gain fref
 meas ac gain_2m find gain at=2e6
 set signal_2m = $&gain_2m
 

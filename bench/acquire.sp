@@ -1,9 +1,10 @@
 hadvane acquire: lock from either end of the tuning range, then a 1% reference step
-.param fref=2e6 tune_start=0 trelease=6u tstep=48u tstop=68u
+.param fref=2e6 tune_start=0 tpd_release=2.02u trelease=6u tstep=48u tstop=68u
+.param release={tune_start > 0.5 ? trelease + 20n : tpd_release}
 .include spice/hadvane.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})
-vpd pd 0 pwl(0 0 1u {vdd} 2u {vdd} 2.02u 0)
+vpd pd 0 pwl(0 0 1u {vdd} {tpd_release - 20n} {vdd} {tpd_release} 0)
 
 * phase-continuous 1% frequency step of the reference at tstep
 brefp refs_p 0 v = 0.9 + 0.1 * sin(2 * pi * ({fref} * time + 0.01 * {fref} * max(time - {tstep}, 0)))
@@ -24,14 +25,18 @@ cvtune vtune 0 10p
 
 * with tune_start = 1 the bench holds vtune at the top of its range until trelease
 vtop vtop 0 dc {vdd - 0.3}
-vflag flag 0 dc {tune_start}
+
+* record constants for the post script
 vfref fref 0 dc {fref}
+vrelease release 0 dc {release}
+vtstep tstep 0 dc {tstep}
+vtstop tstop 0 dc {tstop}
 vpreset preset 0 pwl(0 {tune_start} {trelease} {tune_start} {trelease + 20n} 0)
 spreset vtop vtune preset 0 presetswitch
 .model presetswitch sw vt=0.5 vh=0.05 ron=100 roff=1e12
 
 .options method=gear
-.save v(flag) v(fref) v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
+.save v(fref) v(release) v(tstep) v(tstop) v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
 .tran 5n {tstop} 0 5n
 
 .control
@@ -40,6 +45,6 @@ let hp = v(xdut.hp_p) - v(xdut.hp_n)
 let refc = v(xdut.refc_p) - v(xdut.refc_n)
 set wr_singlescale
 set wr_vecnames
-wrdata acquire.dat hp refc v(vtune) v(flag) v(fref)
+wrdata acquire.dat hp refc v(vtune) v(fref) v(release) v(tstep) v(tstop)
 .endc
 .end

@@ -167,5 +167,29 @@ let gain_low_end_db = db(gain_low)
 let gain_high_end_db = db(gain_high)
 echo "gain_low_end_db = $&gain_low_end_db"
 echo "gain_high_end_db = $&gain_high_end_db"
+* acquisition slew with +-0.65 V across the inputs, near the detector's full scale
+alter vservo dc=1
+alter @vdiff[pwl] = [ 0 0 2u 0 2.02u 0.65 40u 0.65 40.02u -0.65 80u -0.65 ]
+tran 20n 80u
+let acq_up_start = -1
+let acq_up_end = -1
+let acq_down_start = -1
+let acq_down_end = -1
+meas tran acq_up_start when v(out)=1.05 rise=1
+meas tran acq_up_end when v(out)=1.25 rise=1
+meas tran acq_down_start when v(out)=1.1 fall=1
+meas tran acq_down_end when v(out)=0.9 fall=1
+if acq_up_end < acq_up_start
+  echo "rising acquisition ramp not found"
+  quit 1
+end
+if acq_down_end < acq_down_start
+  echo "falling acquisition ramp not found"
+  quit 1
+end
+let acq_slew_up_mv_us = 0.2 / (acq_up_end - acq_up_start) / 1e3
+let acq_slew_down_mv_us = 0.2 / (acq_down_end - acq_down_start) / 1e3
+echo "acq_slew_up_mv_us = $&acq_slew_up_mv_us"
+echo "acq_slew_down_mv_us = $&acq_slew_down_mv_us"
 .endc
 .end

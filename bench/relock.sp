@@ -17,7 +17,10 @@ vsign sigs_n 0 dc 0.9
 rsigp sigs_p in_p 1k
 rsign sigs_n in_n 1k
 
+* record constants for the post script; the reference is off from the start, so the event is at 1 ns
 vfref fref 0 dc {fref}
+vrestore restore 0 dc {tref_on + 100n}
+vevent event 0 dc 1n
 
 xdut in_p in_n ref_p ref_n out_p out_n vtune pd vdd 0 hadvane
 
@@ -26,7 +29,7 @@ cloadn out_n 0 2p
 cvtune vtune 0 10p
 
 .options method=gear
-.save v(fref) v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
+.save v(fref) v(restore) v(event) v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
 .tran 5n {tstop} 0 5n
 
 .control
@@ -35,6 +38,6 @@ let hp = v(xdut.hp_p) - v(xdut.hp_n)
 let refc = v(xdut.refc_p) - v(xdut.refc_n)
 set wr_singlescale
 set wr_vecnames
-wrdata relock.dat hp refc v(vtune) v(fref)
+wrdata relock.dat hp refc v(vtune) v(fref) v(restore) v(event)
 .endc
 .end

@@ -149,6 +149,35 @@ def phase_lead(time, reference, signal, frequency):
     return np.array(times), np.array(leads)
 
 
+# 1% of centre frequency is 2Q x 1% = 0.14 rad (8 degrees) of phase at the high-pass node
+LOCK_BAND_DEG = 8.0
+LOCK_HOLD = 2e-6
+
+
+def lock_time(time, reference, signal, frequency, start, stop=None, band=LOCK_BAND_DEG, hold=LOCK_HOLD):
+    """Time from start until the signal leads the reference by 90 degrees within band, and stays so.
+
+    Judged on the record from start to stop (its end if None). The lock must hold for at least
+    hold seconds before stop; a lock not reached fails the measurement.
+    """
+    time = np.asarray(time)
+    if stop is None:
+        stop = float(time[-1])
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
+        raise MeasureError(f"lock window {start:g} to {stop:g} s lies outside the run")
+    keep = (time >= start - 1.0 / frequency) & (time <= stop)
+    times, leads = phase_lead(time[keep], np.asarray(reference)[keep], np.asarray(signal)[keep], frequency)
+    inside = times <= stop
+    times, leads = times[inside], leads[inside]
+    try:
+        lock = settle_time(times, leads, 90.0, band, start)
+    except MeasureError:
+        raise MeasureError(f"no lock between {start * 1e6:.3g} and {stop * 1e6:.3g} us") from None
+    if stop - (start + lock) < hold:
+        raise MeasureError(f"lock at {(start + lock) * 1e6:.3g} us is not held for {hold * 1e6:.3g} us before {stop * 1e6:.3g} us")
+    return lock, times, leads
+
+
 def settle_time(times, values, target, band, start):
     """First time from which every value after it stays within target +- band.
 

@@ -51,8 +51,8 @@ def integrated_rms(frequency, density):
 
 
 def main():
-    data = measure.read_wrdata(measure.env_path("ac.dat"), ["gain"])
-    reference = measure.read_wrdata(measure.env_path("fref.dat"), ["fref"])["fref"][0]
+    data = measure.read_wrdata(measure.env_path("ac.dat"), ["gain", "fref"])
+    reference = measure.constant(data["fref"], "reference frequency")
     low, high = band_edges(data["time"], data["gain"])
     centre = math.sqrt(low * high)
     measure.emit("f0_error_pct", centre_error_pct(centre, reference))

@@ -2,43 +2,28 @@ import numpy as np
 
 import measure
 
-PD_RELEASE = 2.02e-6
-PRESET_RELEASE = 6.02e-6
-STEP = 48e-6
-STOP = 68e-6
-
-# 1% of centre frequency is 2Q x 1% = 0.14 rad of phase at the high-pass node
-LOCK_BAND_DEG = 8.0
 AVERAGE = 250e-9
 
 
 def main():
-    data = measure.read_wrdata(measure.env_path("acquire.dat"), ["hp", "refc", "v(vtune)", "v(flag)", "v(fref)"])
+    data = measure.read_wrdata(measure.env_path("acquire.dat"),
+                               ["hp", "refc", "v(vtune)", "v(fref)", "v(release)", "v(tstep)", "v(tstop)"])
     time = data["time"]
     reference = measure.constant(data["v(fref)"], "reference frequency")
-    flag = float(np.median(data["v(flag)"]))
-    if abs(flag) < 0.1:
-        start = PD_RELEASE
-    elif abs(flag - 1.0) < 0.1:
-        start = PRESET_RELEASE
-    else:
-        raise measure.MeasureError(f"tune_start flag {flag} is neither 0 nor 1")
+    release = measure.constant(data["v(release)"], "release time")
+    step = measure.constant(data["v(tstep)"], "step time")
+    stop = measure.constant(data["v(tstop)"], "stop time")
+    if not release < step < stop <= time[-1] * (1 + 1e-9):
+        raise measure.MeasureError("release, step and stop times are out of order or beyond the record")
 
-    before = time < STEP
-    times, leads = measure.phase_lead(time[before], data["refc"][before], data["hp"][before], reference)
-    try:
-        lock = measure.settle_time(times, leads, 90.0, LOCK_BAND_DEG, start)
-    except measure.MeasureError:
-        lock = STEP - start
-        print(f"note: no lock within the record; lock_us is the record length from release")
+    lock, times, leads = measure.lock_time(time, data["refc"], data["hp"], reference, release, step)
     measure.emit("lock_us", lock * 1e6)
-    settled = times > STEP - 2e-6
+    settled = times > step - measure.LOCK_HOLD
     measure.emit("lead_deg", float(np.mean(leads[settled])))
 
     averaged_time, averaged = measure.moving_average(time, data["v(vtune)"], AVERAGE)
-    measure.emit("overshoot_pct", measure.overshoot_pct(averaged_time, averaged, STEP, STEP, STOP))
-    raw = measure.overshoot_pct(time, data["v(vtune)"], STEP, STEP, STOP)
-    measure.emit("raw_overshoot_pct", raw)
+    measure.emit("overshoot_pct", measure.overshoot_pct(averaged_time, averaged, step, step, stop))
+    measure.emit("raw_overshoot_pct", measure.overshoot_pct(time, data["v(vtune)"], step, step, stop))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@
 .param rz_length=60
 * cc 48 pF on a square mim
 .param cc_side=155
+* 270 kOhm, the acquisition pair steers its whole tail at 0.65 V
+.param racq_length=290
 
 * bias diode, eight units for the 5 uA from the bias block
 xnb1 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,6 +61,53 @@ xnsink6 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xnsink7 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsink8 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* acquisition path
+* A second input pair, less degenerated, whose drain currents meet current thresholds. Its output
+* into stage1 is zero until the detector output exceeds about 0.45 V, two thirds of its full scale,
+* so the linear loop alone sets the lock and its stability.
+xacqtail_p1 acq_srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ three bias units a side
+xacqtail_p2 acq_srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xacqtail_p3 acq_srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xacqtail_n1 acq_srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xacqtail_n2 acq_srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xacqtail_n3 acq_srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xacqin_p acq_zp inp acq_srcp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xacqin_n acq_zn inn acq_srcn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xacqdeg acq_srcp acq_srcn vss sky130_fd_pr__res_high_po_0p35 l={racq_length}
+
+* thresholds: five pmos bias units feed each drain, and only the drain current beyond them reaches
+* the diode beside them, which keeps the input device out of triode while it conducts
+xpbsink pbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit
+xpbdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pmos path unit
+xacqth_p1 acq_zp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqth_p2 acq_zp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqth_p3 acq_zp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqth_p4 acq_zp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqth_p5 acq_zp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqth_n1 acq_zn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqth_n2 acq_zn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqth_n3 acq_zn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqth_n4 acq_zn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqth_n5 acq_zn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqdiode_p acq_zp acq_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqdiode_n acq_zn acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* negative error pushes stage1 up, so vtune falls
+xacqpush1 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqpush2 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqpush3 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqpush4 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqpush5 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* positive error pulls stage1 down through one more mirror
+xacqcopy acq_turn acq_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacqturn acq_turn acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nmos path unit
+xacqpull1 stage1 acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xacqpull2 stage1 acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xacqpull3 stage1 acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xacqpull4 stage1 acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xacqpull5 stage1 acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * lag-lead network
 xcc zero out sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
 xrz stage1 zero vss sky130_fd_pr__res_high_po_0p35 l={rz_length}
@@ -94,6 +143,12 @@ cwire_mirror mirror vss 5f
 cwire_stage1_src stage1_src vss 5f
 cwire_mirror_src mirror_src vss 5f
 cwire_zero zero vss 15f
+cwire_acq_srcp acq_srcp vss 3f
+cwire_acq_srcn acq_srcn vss 3f
+cwire_acq_zp acq_zp vss 3f
+cwire_acq_zn acq_zn vss 3f
+cwire_acq_turn acq_turn vss 3f
+cwire_pbias pbias vss 3f
 cwire_out out vss 20f
 cwire_pdb pdb vss 3f
 cwire_delayed delayed vss 3f

@@ -1,0 +1,41 @@
+hadvane pdpulse: a power-down pulse while locked, then relock
+.param fref=2e6 tpulse=28u width=2u tstop=70u
+.include spice/hadvane.spice
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vpd pd 0 pwl(0 0 1u {vdd} 2u {vdd} 2.02u 0 {tpulse} 0 {tpulse + 20n} {vdd} {tpulse + width} {vdd} {tpulse + width + 20n} 0)
+
+vrefp refs_p 0 sin(0.9 0.1 {fref})
+vrefn refs_n 0 sin(0.9 -0.1 {fref})
+rrefp refs_p ref_p 1k
+rrefn refs_n ref_n 1k
+
+vsigp sigs_p 0 dc 0.9
+vsign sigs_n 0 dc 0.9
+rsigp sigs_p in_p 1k
+rsign sigs_n in_n 1k
+
+xdut in_p in_n ref_p ref_n out_p out_n vtune pd vdd 0 hadvane
+
+cloadp out_p 0 2p
+cloadn out_n 0 2p
+cvtune vtune 0 10p
+
+* record constants for the post script
+vfref fref 0 dc {fref}
+vrestore restore 0 dc {tpulse + width + 20n}
+vevent event 0 dc {tpulse}
+
+.options method=gear
+.save v(fref) v(restore) v(event) v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
+.tran 5n {tstop} 0 5n
+
+.control
+run
+let hp = v(xdut.hp_p) - v(xdut.hp_n)
+let refc = v(xdut.refc_p) - v(xdut.refc_n)
+set wr_singlescale
+set wr_vecnames
+wrdata pdpulse.dat hp refc v(vtune) v(fref) v(restore) v(event)
+.endc
+.end
