@@ -1,13 +1,13 @@
 .subckt loopamp inp inn out pd vbias vdd vss
 
-* loop filter values, to be tuned when the frequency lock is closed
-* input gm near 1 uS from 1.2 MOhm between the sources; with cc it keeps the
-* lock loop's crossover below the replica's envelope pole at the fast corner
-.param rdeg_length=1300
-* rz 55 kOhm, zero near 60 kHz with cc
-.param rz_length=60
-* cc 48 pF on a square mim
-.param cc_side=155
+* loop filter
+* input gm near 1.1 uS from 0.9 MOhm between the sources; with cc and rz it keeps the gain above
+* the zero below one at the highest-gain corner, so the crossover stays under the envelope pole
+.param rdeg_length=970
+* rz 110 kOhm, zero near 60 kHz with cc
+.param rz_length=120
+* cc 24 pF on a square mim
+.param cc_side=110
 * 270 kOhm, the acquisition pair steers its whole tail at 0.65 V
 .param racq_length=290
 
