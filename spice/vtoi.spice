@@ -3,16 +3,16 @@
 * 1 Mohm over 100 kohm
 .param rtune_length=1080
 .param rref_length=1080
-.param rlow_length=107
+.param rlow_length=170
 
 * bias input and pmos reference
-xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, sinks the bias current
-xbiasmir pref ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit, 1:1
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tail unit, sinks the bias current
+xbiasmir pref ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tail unit, 1:1
 xpref0 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 2.5 uA mirror unit
 xpref1 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * divider return
-* Both dividers return to vb, about 0.4 V, so the exponential cell's source sits high enough for its
+* Both dividers return to vb, about 0.55 V, so the exponential cell's source sits high enough for its
 * output device to stay saturated into the nmos mirror. vb moves vx and vr alike.
 xvbsrc0 vb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two mirror units
 xvbsrc1 vb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -47,17 +47,37 @@ xpmir0 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 xpmir1 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpmir2 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpmir3 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir4 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir5 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir6 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir7 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir8 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir9 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir10 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vctl diode, one tail unit
-xctl0 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* vctl diode, two tail units, so its pole on the 12 pF of tail gates stays near 1 MHz at the floor
+xctl0 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xctl1 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* headroom replica, one integrator unit
-* The pair unit is a diode and the tail unit runs in triode at the load's current, so repcm sits a
-* tail margin below the output common mode. The clamp device conducts once the load unit's drain
-* nears its gate plus a threshold, that is at the edge of saturation, and then sinks vctl current.
-xrepload repcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ load unit
-xreppair repcm repcm reptail vss sky130_fd_pr__nfet_01v8_lvt w=0.77 l=7 ad=0.2233 as=0.2233 pd=2.12 ps=2.12  $ pair unit
-xreptail reptail vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit
+* headroom replica, one integrator unit with its common-mode devices
+* Both sides share one node, so repcm sits at the integrators' output common mode. The clamp device
+* conducts once repcm nears vbp plus a pmos threshold, the edge of the load unit's saturation, and
+* its current then sinks vctl current.
+xrepload0 repcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ load units
+xrepload1 repcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xreppair0a repcm repcm reptail vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pair units, gate on the common mode
+xreppair0b repcm repcm reptail vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreppair1a repcm repcm reptail vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreppair1b repcm repcm reptail vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreptail reptail vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tail unit
+xrepcm0 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ common-mode devices of both sides
+xrepcm1 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepcm2 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepcm3 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepcm4 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepcm5 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepcm6 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepcm7 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclamp clampout vbp repcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ edge detector
 xclampdiode clampout clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nmos mirror unit
 xclampsink0 vctl clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,10 +86,10 @@ xclampsink2 vctl clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.2
 xclampsink3 vctl clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vbp diode, 1.1 tail-unit currents into two load units
-xbpmir vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ tail unit
-xbpmirx vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tenth of a tail unit
-xbpdiode0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ load unit
-xbpdiode1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ load unit
+xbpmir vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tail unit
+xbpmirx vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ tenth of a tail unit
+xbpdiode0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ load unit
+xbpdiode1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ load unit
 xbpdecap vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ supply rejection
 
 * power-down
