@@ -27,10 +27,10 @@ rhold vhold vtune 1e12
 
 
 .control
-save v(vtune) v(xdut.vctl) v(vdd)
+save v(vtune) v(xdut.xloop.vctl) v(vdd)
 tran 5n 55u 0 5n
 meas tran vlock avg v(vtune) from=51u to=55u
-meas tran vctl_tran avg v(xdut.vctl) from=51u to=55u
+meas tran vctl_tran avg v(xdut.xloop.vctl) from=51u to=55u
 meas tran vsupply find v(vdd) at=55u
 set supply = $&vsupply
 set locked = $&vlock
@@ -50,7 +50,7 @@ alter @vsign[acmag] = 0.5
 alter @vsign[acphase] = 180
 save all
 op
-let vctl_op = v(xdut.vctl)
+let vctl_op = v(xdut.xloop.vctl)
 echo "vtune_v = $locked"
 echo "note: vctl $locked_ctl V locked, $&vctl_op V held"
 

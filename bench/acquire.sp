@@ -36,13 +36,13 @@ spreset vtop vtune preset 0 presetswitch
 .model presetswitch sw vt=0.5 vh=0.05 ron=100 roff=1e12
 
 .options method=gear
-.save v(fref) v(release) v(tstep) v(tstop) v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
+.save v(fref) v(release) v(tstep) v(tstop) v(vtune) v(xdut.xloop.hp_p) v(xdut.xloop.hp_n) v(xdut.xloop.refc_p) v(xdut.xloop.refc_n)
 .tran 5n {tstop} 0 5n
 
 .control
 run
-let hp = v(xdut.hp_p) - v(xdut.hp_n)
-let refc = v(xdut.refc_p) - v(xdut.refc_n)
+let hp = v(xdut.xloop.hp_p) - v(xdut.xloop.hp_n)
+let refc = v(xdut.xloop.refc_p) - v(xdut.xloop.refc_n)
 set wr_singlescale
 set wr_vecnames
 wrdata acquire.dat hp refc v(vtune) v(fref) v(release) v(tstep) v(tstop)

@@ -27,13 +27,13 @@ vrestore restore 0 dc {tpulse + width + 20n}
 vevent event 0 dc {tpulse}
 
 .options method=gear
-.save v(fref) v(restore) v(event) v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
+.save v(fref) v(restore) v(event) v(vtune) v(xdut.xloop.hp_p) v(xdut.xloop.hp_n) v(xdut.xloop.refc_p) v(xdut.xloop.refc_n)
 .tran 5n {tstop} 0 5n
 
 .control
 run
-let hp = v(xdut.hp_p) - v(xdut.hp_n)
-let refc = v(xdut.refc_p) - v(xdut.refc_n)
+let hp = v(xdut.xloop.hp_p) - v(xdut.xloop.hp_n)
+let refc = v(xdut.xloop.refc_p) - v(xdut.xloop.refc_n)
 set wr_singlescale
 set wr_vecnames
 wrdata pdpulse.dat hp refc v(vtune) v(fref) v(restore) v(event)

@@ -29,13 +29,13 @@ cloadn out_n 0 2p
 cvtune vtune 0 10p
 
 .options method=gear
-.save v(fref) v(restore) v(event) v(vtune) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
+.save v(fref) v(restore) v(event) v(vtune) v(xdut.xloop.hp_p) v(xdut.xloop.hp_n) v(xdut.xloop.refc_p) v(xdut.xloop.refc_n)
 .tran 5n {tstop} 0 5n
 
 .control
 run
-let hp = v(xdut.hp_p) - v(xdut.hp_n)
-let refc = v(xdut.refc_p) - v(xdut.refc_n)
+let hp = v(xdut.xloop.hp_p) - v(xdut.xloop.hp_n)
+let refc = v(xdut.xloop.refc_p) - v(xdut.xloop.refc_n)
 set wr_singlescale
 set wr_vecnames
 wrdata relock.dat hp refc v(vtune) v(fref) v(restore) v(event)

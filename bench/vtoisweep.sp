@@ -175,6 +175,9 @@ dc vtune 0 $&top 0.01
 let iu = @m.xrep.xtail0.msky130_fd_pr__nfet_01v8[id]
 let f0 = 2*@m.xrep.xinn0a.msky130_fd_pr__nfet_05v0_nvt[gm]
 let clamp = 4*@m.xvtoi.xclampsink0.msky130_fd_pr__nfet_01v8[id]
+set wr_singlescale
+set wr_vecnames
+wrdata vtoisweep.dat iu f0 clamp
 let n = length(f0)
 let iu_floor_ua = 1e6*iu[0]
 let iu_ceiling_ua = 1e6*iu[n-1]
