@@ -27,10 +27,10 @@ rhold vhold vtune 1e12
 
 
 .control
-save v(vtune) v(xdut.vctl) v(vdd)
+save v(vtune) v(xdut.xloop.vctl) v(vdd)
 tran 5n 55u 0 5n
 meas tran vlock avg v(vtune) from=51u to=55u
-meas tran vctl_tran avg v(xdut.vctl) from=51u to=55u
+meas tran vctl_tran avg v(xdut.xloop.vctl) from=51u to=55u
 meas tran vsupply find v(vdd) at=55u
 set supply = $&vsupply
 set locked = $&vlock
@@ -50,18 +50,17 @@ alter @vsign[acmag] = 0.5
 alter @vsign[acphase] = 180
 save all
 op
-let vctl_op = v(xdut.vctl)
+let vctl_op = v(xdut.xloop.vctl)
 echo "vtune_v = $locked"
 echo "note: vctl $locked_ctl V locked, $&vctl_op V held"
 
 ac dec 1000 0.3e6 12e6
 let gain = mag(v(out_p) - v(out_n))
 let sine = @vrefp[sin]
-let fref = sine[2]
+let fref = 0 * gain + sine[2]
 set wr_singlescale
 set wr_vecnames
-wrdata ac.dat gain
-wrdata fref.dat fref
+wrdata ac.dat gain fref
 meas ac gain_2m find gain at=2e6
 set signal_2m = $&gain_2m
 
