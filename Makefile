@@ -1,7 +1,6 @@
 CONFIG := signoff/hadvane.toml
 CORNER ?= tt
 PYTHON ?= python3
-PYTHON_EXE ?= python3
 SIM := signoff sim $(CONFIG)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -14,10 +13,14 @@ SHELL := /bin/bash
 function:
 	$(SIM) function --corner $(CORNER)
 
-# the drawn core and its picture; PYTHON_EXE must have the klayout module
+# the drawn core and its picture, by the first of these pythons that has the klayout module
+LAYOUT_PYTHONS := $(PYTHON_EXE) python3 /opt/eda/bin/python3
+LAYOUT_PYTHON = $(firstword $(foreach candidate,$(LAYOUT_PYTHONS),$(shell $(candidate) -c 'import klayout.db, klayout.lay' >/dev/null 2>&1 && echo $(candidate))))
+
 layout:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "layout: no python with the klayout module among: $(LAYOUT_PYTHONS); set PYTHON_EXE" >&2; exit 1; }
 	@mkdir -p build/layout doc
-	$(PYTHON_EXE) layout/core.py build/layout/core.gds doc/core_layout.png
+	$(LAYOUT_PYTHON) layout/core.py build/layout/core.gds doc/core_layout.png
 
 check: test signoff
 
