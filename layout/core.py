@@ -30,6 +30,8 @@ SEGMENT_GAP = 0.7
 STRAP = 0.4
 STRAP_PITCH = 0.9
 FINGER_MAX = 6.0
+# long tail and sink units take wider fingers, still within latch-up reach of the tap below
+TAIL_FINGER_MAX = 8.0
 
 PAIR_W = 1.0
 PAIR_L = 8.0
@@ -37,8 +39,8 @@ PAIR_PATTERN = "ABBAABBAABBAAB"
 TERM_PATTERN = "ABBA"
 SENSE_L = 25.0
 SENSE_ROWS = ["ABCD", "CDAB"]
-TAIL_W = 16.0
-TAIL_L = 2.0
+TAIL_W = 32.0
+TAIL_L = 4.0
 TAIL_UNITS = 8
 LOAD_W = 24.0
 LOAD_L = 8.0
@@ -46,8 +48,8 @@ LOAD_ROWS = ["ABBA", "BAAB", "BAAB", "ABBA"]
 
 # input transconductor, with its trim units folded into equal fingers
 GM_PATTERN = "ABBXAABBAAB"
-GM_TAILS = [16.0, 16.0, 8.0]
-GM_TAIL_L = 2.0
+GM_TAILS = [32.0, 32.0, 16.0]
+GM_TAIL_L = 4.0
 GM_LOADS = [24.0, 24.0, 6.5]
 GM_LOAD_L = 8.0
 GM_LOAD_ROWS = ["ABABAB", "BABABA"]
@@ -55,13 +57,14 @@ GM_LOAD_ROWS = ["ABABAB", "BABABA"]
 # output buffer and its twin; a native finger must keep the model's w = 10 um at l = 2 um
 FOLLOWER_W = 10.0
 FOLLOWER_L = 2.0
-SINK_W = 16.0
-SINK_L = 2.0
+SINK_W = 32.0
+SINK_L = 4.0
+SINK_ROWS = ["ABBA", "BAAB"]
 SINK_UNITS = 8
 
 # node capacitors, the p columns of a node beside its n columns: top plates, bottom plates, units of 5 x 5 um a side
 RESONATOR1_CAPS = [("x1p", "x1n", "vss", "vss", 87), ("y1p", "y1n", "vss", "vss", 105)]
-RESONATOR2_CAPS = [("x2p", "x2n", "vss", "vss", 88), ("x1p", "x1n", "x2p", "x2n", 16), ("y2p", "y2n", "vss", "vss", 105)]
+RESONATOR2_CAPS = [("x2p", "x2n", "vss", "vss", 88), ("x1p", "x1n", "x2p", "x2n", 16), ("y2p", "y2n", "vss", "vss", 106)]
 REPLICA_CAPS = [("hpp", "hpn", "vss", "vss", 101), ("hpp", "hpn", "refp", "refn", 1), ("yp", "yn", "vss", "vss", 103)]
 CIN_SIZE = 5.5
 MIM_STRAP = 1.3
@@ -319,7 +322,7 @@ def integrator(layout):
     pair = {"A": ("^inp", "outn"), "B": ("_inn", "outp")}
     term = {"A": ("^tp", "outp"), "B": ("_tn", "outn")}
     sense = {"A": ("^outp", "outp"), "B": ("_outn", "outp"), "C": ("_outn", "outn"), "D": ("^outp", "outn")}
-    tail_pairs, tail_width = fingers(TAIL_W)
+    tail_pairs, tail_width = fingers(TAIL_W, TAIL_FINGER_MAX)
     load_pairs, load_width = fingers(LOAD_W)
     tails = "S" * (tail_pairs * (TAIL_UNITS // 2 - 1)) + "T" * tail_pairs + "S" * (tail_pairs * (TAIL_UNITS // 2))
     rows = [
@@ -371,7 +374,7 @@ def gm_in(layout):
     draw = Drawing(layout, cell)
     pair = {"A": ("^inp", "x1n"), "B": ("_inn", "x1p")}
     loads = {"A": ("^vbp", "x1p"), "B": ("^vbp", "x1n")}
-    tail_pairs, tail_width = fingers(sum(GM_TAILS))
+    tail_pairs, tail_width = fingers(sum(GM_TAILS), TAIL_FINGER_MAX)
     load_width = round(sum(GM_LOADS) / len("".join(GM_LOAD_ROWS)) / 0.005) * 0.005
     rows = [
         ("nfet", [(tail_width, GM_TAIL_L, " ".join(paired("S" * tail_pairs, {"S": ("^vctl", "gsrc")}, "vss")))], ["gsrc"], ["vss"], "vss"),
@@ -385,13 +388,13 @@ def gm_in(layout):
 def buffer(layout):
     cell = layout.create_cell("buffer")
     draw = Drawing(layout, cell)
-    sink_pairs, sink_width = fingers(SINK_W)
-    sinks = "".join(letter * sink_pairs for letter in "ABBA" * (SINK_UNITS // 4))
-    rows = [
-        ("nfet", [(sink_width, SINK_L, " ".join(paired(sinks, {"A": ("^bias", "outp"), "B": ("^bias", "outn")}, "vss")))],
-         ["outp", "outn"], ["vss"], "vss"),
-        ("native", [(FOLLOWER_W, FOLLOWER_L, "outp ^inp vdd _inn outn")], ["vdd"], ["outp", "outn"], "vss"),
-    ]
+    sink_pairs, sink_width = fingers(SINK_W, TAIL_FINGER_MAX)
+    sinks = {"A": ("^bias", "outp"), "B": ("^bias", "outn")}
+    rows = []
+    for pattern in SINK_ROWS:
+        units = "".join(letter * sink_pairs for letter in pattern * (SINK_UNITS // 4 // len(SINK_ROWS)))
+        rows.append(("nfet", [(sink_width, SINK_L, " ".join(paired(units, sinks, "vss")))], ["outp", "outn"], ["vss"], "vss"))
+    rows.append(("native", [(FOLLOWER_W, FOLLOWER_L, "outp ^inp vdd _inn outn")], ["vdd"], ["outp", "outn"], "vss"))
     return stack(cell, draw, rows, ["vss", "vdd", "bias", "inp", "inn", "outp", "outn"], [])
 
 
