@@ -2,7 +2,9 @@ Drawn core
 ==========
 
 The core (cell ``core`` of ``spice/core.spice``) is drawn by ``layout/core.py`` with klayout.db
-alone. ``make layout`` writes ``build/layout/core.gds`` and the picture ``doc/core_layout.png``.
+alone. ``make layout`` writes ``build/layout/core.gds`` and the picture ``doc/core_layout.png``. It runs
+the script with ``$PYTHON_EXE``, or with ``python3`` or ``/opt/eda/bin/python3`` when that is unset
+or lacks the klayout module, and stops with an error when none of them has it.
 Device sizes, finger patterns and capacitor counts are constants at the top of the script, so a
 resize is a change of one line there.
 
@@ -32,7 +34,8 @@ Every block is a stack of device rows with a channel of met3 straps on its left 
 when mirrored). A row is one diffusion strip per segment, with vertical poly fingers joined by a
 poly bar above or below the strip, source and drain columns on li and met1, and met2 tracks
 above and below that run to the channel. A body tap strip runs under every row, so no finger is
-more than 15 um from a tap. The native rows of each block sit in one thick-oxide (hvi) region,
+more than 15 um from a tap. Fingers are at most 6 um wide, except those of the long tail and sink
+units, which are 8 um wide to keep their rows about as long as the load rows. The native rows of each block sit in one thick-oxide (hvi) region,
 with lvtn over each row.
 
 .. list-table:: Rows of the integrator, from the bottom
@@ -43,8 +46,8 @@ with lvtn over each row.
      - Fingers
      - Pattern
    * - tails
-     - nfet_01v8 L = 2 um
-     - 32 of W = 4 um
+     - nfet_01v8 L = 4 um
+     - 32 of W = 8 um
      - termination's unit in the middle
    * - input pair, two rows
      - nfet_05v0_nvt W = 1, L = 8 um
@@ -65,9 +68,10 @@ with lvtn over each row.
 
 The input transconductor's pair is one row of ten fingers in the pattern ABBXAABBAAB, where X is
 a dummy between two source columns, because five units a side have no common centroid in one row
-otherwise. Its tail and trim units are drawn as eight equal fingers, and its loads as two rows
-of twelve. Only the sums matter to the match, since parallel devices are merged. The buffer is a
-row of current sinks (32 fingers of W = 4 um) under the two followers. A native finger must keep
+otherwise. Its tail and trim units are drawn as ten equal fingers of W = 8 um, and its loads as two
+rows of twelve. Only the sums matter to the match, since parallel devices are merged. The buffer
+has two rows of current sinks (16 fingers of W = 8 um at L = 4 um each, ABBA over BAAB by unit)
+under the two followers. A native finger must keep
 a width that the model bins hold, so each follower is one finger of W = 10 um at L = 2 um.
 
 Every dummy has its gate tied through li to the diffusion on both sides, so lvs drops it as a
@@ -112,7 +116,7 @@ Verification
 
 The estimated wire loads (``cwire_*``) are not in the schematic that lvs compares, since it
 refuses ideal elements. The figures below come from one run of ``signoff run signoff/core.toml
--j 2`` on the layout as committed with this page.
+--only drc,lvs,pex,faults -j 2`` on the layout as committed with this page.
 
 .. list-table::
    :header-rows: 1
@@ -122,42 +126,36 @@ refuses ideal elements. The figures below come from one run of ``signoff run sig
    * - drc (the kit's KLayout deck and Magic's full rules)
      - no violation
    * - lvs (Magic extraction, netgen)
-     - match
+     - 1637 devices and 13 ports match
    * - pex
      - extracted, capacitance only
    * - core.area_um2
-     - 253,775 um2 (1,203 x 211 um)
+     - 262,877 um2 (1,223 x 215 um)
    * - core.wiring_fF
-     - 11,613 fF, every net
+     - 12,088 fF, every net
    * - planted layout fault (``tests/faults/layout.patch``)
      - caught by lvs
 
-The same run simulated the core_ac bench on the extracted core, with the schematic detector, loop
-amplifier, V-to-I and bias around it. The main filter's centre lies near the 2 MHz reference only
-at tt, and the bandwidth row is met only there.
+The core_ac bench was run at tt only (``signoff sim signoff/core.toml core_ac --corner tt``), on a
+V-to-I and loop amplifier that are still being tuned. The loop does not bring the main filter to
+the 2 MHz reference there, so the bandwidth row is missed on the extracted core and on the
+schematic alike.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Core at tt
      - core_bandwidth (kHz)
      - Centre (MHz), 2 MHz reference
-   * - tt
-     - 417.9
-     - 2.127
-   * - slow
-     - 290.8
-     - 1.284
-   * - fast
-     - 598.4
-     - 3.260
-   * - slow_cold
-     - 317.3
-     - 1.640
-
-The schematic core without wire loads is as far off at the extremes (``signoff sim
-signoff/core.toml core_ac --schematic``): centre 3.585 MHz at fast and 1.378 MHz at slow, and
-2.333 MHz with 491 kHz of bandwidth at tt.
+     - vtune (V)
+   * - extracted
+     - 631.6
+     - 3.336
+     - 1.398
+   * - schematic (``--schematic``)
+     - 670.4
+     - 3.529
+     - 1.352
 
 Extracted capacitance of each resonator node to every other net, from ``signoff extract
 signoff/core.toml core`` on the same layout:
@@ -170,29 +168,26 @@ signoff/core.toml core`` on the same layout:
      - n (fF)
      - p to n (fF)
    * - x1
-     - 612
-     - 613
-     - 147
+     - 617
+     - 618
+     - 149
    * - y1
-     - 465
-     - 471
-     - 87
+     - 467
+     - 472
+     - 88
    * - x2
-     - 535
-     - 534
-     - 111
+     - 542
+     - 540
+     - 113
    * - y2
-     - 468
-     - 452
-     - 87
+     - 471
+     - 455
+     - 88
    * - hp (replica)
-     - 517
-     - 509
-     - 107
+     - 524
+     - 512
+     - 109
    * - y (replica)
-     - 460
-     - 448
-     - 87
-
-Inside each integrator the two outputs couple by 65 fF, where they run on neighbouring met2
-tracks (extraction of the integrator cell alone).
+     - 462
+     - 450
+     - 88
