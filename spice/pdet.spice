@@ -168,15 +168,15 @@ xmixer_b hp_low_p hp_low_n ref_lim_p ref_lim_n mix_p mix_n vbias vdd vss pdet_mi
 xload_p vdd mix_p vss sky130_fd_pr__res_high_po_1p41 l=779
 xload_n vdd mix_n vss sky130_fd_pr__res_high_po_1p41 l=779
 
-* first pole near 400 kHz, split for plate symmetry
-xpole1_a mix_p mix_n sky130_fd_pr__cap_mim_m3_1 w=15.00 l=15.00
-xpole1_b mix_n mix_p sky130_fd_pr__cap_mim_m3_1 w=15.00 l=15.00
+* first pole near 550 kHz, split for plate symmetry
+xpole1_a mix_p mix_n sky130_fd_pr__cap_mim_m3_1 w=12.50 l=12.50
+xpole1_b mix_n mix_p sky130_fd_pr__cap_mim_m3_1 w=12.50 l=12.50
 
-* second pole near 800 kHz with the 50 fF gate load
+* second pole near 1.1 MHz with the loop amplifier's gate load
 xseries_p mix_p outp vss sky130_fd_pr__res_high_po_0p35 l=842
 xseries_n mix_n outn vss sky130_fd_pr__res_high_po_0p35 l=842
-xpole2_a outp outn sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xpole2_b outn outp sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xpole2_a outp outn sky130_fd_pr__cap_mim_m3_1 w=4.40 l=4.40
+xpole2_b outn outp sky130_fd_pr__cap_mim_m3_1 w=4.40 l=4.40
 
 cwire_refp refp vss 5f
 cwire_refn refn vss 5f
