@@ -1,13 +1,15 @@
 CONFIG := signoff/hadvane.toml
 CORNER ?= tt
 PYTHON ?= python3
-SIM := signoff sim $(CONFIG)
+JOBS ?= 2
+SIM := signoff sim $(CONFIG) -j $(JOBS)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 # review runs: make -k review
 .PHONY: function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
-	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime
+	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime \
+	loopgain pdpulse loopgain-runs pdpulse-runs acquire-ceiling-mismatch
 
 function:
 	$(SIM) function --corner $(CORNER)
@@ -24,12 +26,12 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-ac im3 acquire cmfb startup intsweep vtoisweep pdetmm filterac relock twotone loopamp_ac:
+ac im3 acquire cmfb startup intsweep vtoisweep pdetmm filterac relock twotone loopamp_ac loopgain pdpulse:
 	$(SIM) $@ --corner $(CORNER)
 
 # review runs, recorded in runs/ (pass or fail)
 review: sweeps pdet-mismatch acquire-range runs/filterac_tt.txt runs/filterac_fast.txt runs/filterac_slow.txt runs/relock_tt.txt \
-	runs/twotone_fast.txt runs/loopamp_ac.txt cputime
+	runs/twotone_fast.txt runs/loopamp_ac.txt cputime loopgain-runs pdpulse-runs acquire-ceiling-mismatch
 
 sweeps: runs/intsweep_slow.txt runs/intsweep_fast.txt runs/vtoisweep_slow.txt runs/vtoisweep_fast.txt
 
@@ -41,9 +43,23 @@ runs/%_fast.txt: FORCE
 	@mkdir -p runs
 	$(SIM) $* --corner fast | tee $@
 
+runs/%_slow_cold.txt: FORCE
+	@mkdir -p runs
+	$(SIM) $* --corner slow_cold | tee $@
+
 runs/%_tt.txt: FORCE
 	@mkdir -p runs
 	$(SIM) $* --corner tt | tee $@
+
+loopgain-runs: runs/loopgain_tt.txt runs/loopgain_slow.txt runs/loopgain_fast.txt runs/loopgain_slow_cold.txt
+
+pdpulse-runs: runs/pdpulse_tt.txt runs/pdpulse_slow.txt runs/pdpulse_fast.txt runs/pdpulse_slow_cold.txt
+
+acquire-ceiling-mismatch: runs/acquire_slow_ceiling_samples.txt runs/acquire_fast_ceiling_samples.txt
+
+runs/acquire_%_ceiling_samples.txt: FORCE
+	@mkdir -p runs
+	$(SIM) acquire --corner $* --samples 8 --at tune_start=1 | tee $@
 
 pdet-mismatch: runs/pdetmm_samples_tt.txt
 

@@ -1,5 +1,5 @@
 hadvane relock: reference held off from power-up, then restored
-.param fref=2e6 tref_on=30u tstop=75u
+.param fref=2e6 tref_on=25u tstop=65u
 .include spice/hadvane.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})

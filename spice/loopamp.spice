@@ -1,11 +1,11 @@
 .subckt loopamp inp inn out pd vbias vdd vss
 
 * loop filter
-* input gm near 1.1 uS from 0.9 MOhm between the sources; with cc and rz it keeps the gain above
+* input gm near 0.9 uS from 1.0 MOhm between the sources; with cc and rz it keeps the gain above
 * the zero below one at the highest-gain corner, so the crossover stays under the envelope pole
-.param rdeg_length=970
-* rz 110 kOhm, zero near 60 kHz with cc
-.param rz_length=120
+.param rdeg_length=1100
+* rz 80 kOhm, zero near 83 kHz with cc
+.param rz_length=87
 * cc 24 pF on a square mim
 .param cc_side=110
 * 270 kOhm, the acquisition pair steers its whole tail at 0.65 V
