@@ -63,7 +63,7 @@ xnsink8 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 
 * acquisition path
 * A second input pair, less degenerated, whose drain currents meet current thresholds. Its output
-* into stage1 is zero until the detector output exceeds about 0.45 V, two thirds of its full scale,
+* into stage1 is zero until the detector output exceeds about 0.22 V, a third of its full scale,
 * so the linear loop alone sets the lock and its stability.
 xacqtail_p1 acq_srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ three bias units a side
 xacqtail_p2 acq_srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -75,7 +75,7 @@ xacqin_p acq_zp inp acq_srcp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58
 xacqin_n acq_zn inn acq_srcn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xacqdeg acq_srcp acq_srcn vss sky130_fd_pr__res_high_po_0p35 l={racq_length}
 
-* thresholds: five pmos bias units feed each drain, and only the drain current beyond them reaches
+* thresholds: four pmos bias units feed each drain, and only the drain current beyond them reaches
 * the diode beside them, which keeps the input device out of triode while it conducts
 xpbsink pbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bias unit
 xpbdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pmos path unit
@@ -83,12 +83,10 @@ xacqth_p1 acq_zp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.
 xacqth_p2 acq_zp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqth_p3 acq_zp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqth_p4 acq_zp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xacqth_p5 acq_zp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqth_n1 acq_zn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqth_n2 acq_zn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqth_n3 acq_zn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqth_n4 acq_zn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xacqth_n5 acq_zn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqdiode_p acq_zp acq_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqdiode_n acq_zn acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
