@@ -1,5 +1,5 @@
 hadvane pdpulse: a power-down pulse while locked, then relock
-.param fref=2e6 tpulse=28u width=2u tstop=70u
+.param fref=2e6 tpulse=33u width=2u tstop=70u
 .include spice/hadvane.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})
