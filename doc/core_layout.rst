@@ -86,6 +86,71 @@ plates share a net stand on one met3 sheet, and each sheet rises to its bus at i
 The straps are kept narrow because a strap as wide as the unit adds about 1.3 fF a unit against
 the bottom plate (Magic extraction of a single ten-unit column drawn both ways).
 
+The unit counts are trimmed on the extracted core, because the wiring of the drawn core adds 10 to
+15 units a node to the differential load (a side's capacitance in the node table under Verification,
+plus its capacitance to the other side), far more than the schematic's first estimate.
+Every node was cut back by about that much, so the replica locks near its earlier tail current,
+and the main nodes were then set against the replica with the filterac bench.
+
+.. list-table:: Units a side
+   :header-rows: 1
+
+   * - Node
+     - Units
+   * - x1
+     - 74
+   * - y1
+     - 95
+   * - x2
+     - 77
+   * - y2
+     - 97
+   * - coupling, x1 to x2
+     - 16
+   * - hp (replica)
+     - 91
+   * - y (replica)
+     - 94
+
+.. list-table:: filterac at these counts (``signoff sim signoff/hadvane.toml filterac``)
+   :header-rows: 1
+
+   * - Core
+     - Corner
+     - Lock current (uA a unit pair)
+     - Main centre against the replica (%)
+     - Bandwidth (kHz)
+     - Peak (dB)
+   * - extracted
+     - tt
+     - 3.63
+     - -0.09
+     - 417.2
+     - -1.71
+   * - extracted
+     - slow
+     - 8.81
+     - +0.75
+     - 448.7
+     - -4.43
+   * - extracted
+     - fast
+     - 1.31
+     - -0.01
+     - 412.2
+     - -0.32
+   * - schematic (``--schematic``)
+     - tt
+     - 2.54
+     - +1.21
+     - 468.5
+     - -1.28
+
+The counts centre tt and fast. At slow the main centre sits 0.85% above its tt offset, because the
+integrators' dc gain falls at the slow lock current, so no set of counts holds tt, slow and fast
+within 0.3% together. One unit on a main node moves the centre by about 0.2%. The schematic lacks
+the wiring and is no longer trimmed.
+
 Pins
 ----
 
@@ -126,13 +191,13 @@ refuses ideal elements. The figures below come from one run of ``signoff run sig
    * - drc (the kit's KLayout deck and Magic's full rules)
      - no violation
    * - lvs (Magic extraction, netgen)
-     - 1637 devices and 13 ports match
+     - 1513 devices and 13 ports match
    * - pex
      - extracted, capacitance only
    * - core.area_um2
      - 262,877 um2 (1,223 x 215 um)
    * - core.wiring_fF
-     - 12,088 fF, every net
+     - 11,887 fF, every net
    * - planted layout fault (``tests/faults/layout.patch``)
      - caught by lvs
 
@@ -149,13 +214,13 @@ schematic alike.
      - Centre (MHz), 2 MHz reference
      - vtune (V)
    * - extracted
-     - 631.6
-     - 3.336
-     - 1.398
+     - 671.4
+     - 3.535
+     - 1.361
    * - schematic (``--schematic``)
-     - 670.4
-     - 3.529
-     - 1.352
+     - 717.3
+     - 3.754
+     - 1.314
 
 Extracted capacitance of each resonator node to every other net, from ``signoff extract
 signoff/core.toml core`` on the same layout:
@@ -168,26 +233,26 @@ signoff/core.toml core`` on the same layout:
      - n (fF)
      - p to n (fF)
    * - x1
-     - 617
-     - 618
+     - 597
+     - 595
      - 149
    * - y1
-     - 467
-     - 472
-     - 88
+     - 451
+     - 448
+     - 87
    * - x2
-     - 542
-     - 540
-     - 113
-   * - y2
-     - 471
-     - 455
-     - 88
-   * - hp (replica)
      - 524
-     - 512
-     - 109
+     - 524
+     - 114
+   * - y2
+     - 456
+     - 441
+     - 87
+   * - hp (replica)
+     - 508
+     - 500
+     - 110
    * - y (replica)
-     - 462
-     - 450
+     - 448
+     - 436
      - 88

@@ -63,9 +63,9 @@ SINK_ROWS = ["ABBA", "BAAB"]
 SINK_UNITS = 8
 
 # node capacitors, the p columns of a node beside its n columns: top plates, bottom plates, units of 5 x 5 um a side
-RESONATOR1_CAPS = [("x1p", "x1n", "vss", "vss", 87), ("y1p", "y1n", "vss", "vss", 105)]
-RESONATOR2_CAPS = [("x2p", "x2n", "vss", "vss", 88), ("x1p", "x1n", "x2p", "x2n", 16), ("y2p", "y2n", "vss", "vss", 106)]
-REPLICA_CAPS = [("hpp", "hpn", "vss", "vss", 101), ("hpp", "hpn", "refp", "refn", 1), ("yp", "yn", "vss", "vss", 103)]
+RESONATOR1_CAPS = [("x1p", "x1n", "vss", "vss", 74), ("y1p", "y1n", "vss", "vss", 95)]
+RESONATOR2_CAPS = [("x2p", "x2n", "vss", "vss", 77), ("x1p", "x1n", "x2p", "x2n", 16), ("y2p", "y2n", "vss", "vss", 97)]
+REPLICA_CAPS = [("hpp", "hpn", "vss", "vss", 91), ("hpp", "hpn", "refp", "refn", 1), ("yp", "yn", "vss", "vss", 94)]
 CIN_SIZE = 5.5
 MIM_STRAP = 1.3
 COLUMN_UNITS = 10
