@@ -51,11 +51,12 @@ xck_n5 x1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xck_n6 x1n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * node capacitors in 5 x 5 um units
-* Magic extracts 10 to 15 units of wiring a node from the drawn core, most at x1, on top of the
-* devices' own capacitance (a side's own plus its capacitance to the other side). The counts are trimmed on the extracted core with the filterac bench at
-* tt, slow and fast, against the replica's 90-degree point at its own lock. The main centre is then
-* 0.09% low at tt and 0.01% low at fast, but 0.75% high at slow, where the integrators' finite gain
-* at the slow lock current raises it by a further 0.85% over tt.
+* Magic extracts 10 to 15 units of wiring a node from the drawn core (a side's own plus its
+* capacitance to the other side), most at x1, on top of the devices' own capacitance. The counts
+* are trimmed on the extracted core with the filterac bench at tt, slow and fast, against the
+* replica's 90-degree point at its own lock. The main centre is then 0.09% low at tt and 0.01% low
+* at fast, but 0.75% high at slow, where the integrators' finite gain at the slow lock current
+* raises it by a further 0.85% over tt.
 * x1 takes 74 units
 xcx1_p50 x1p vss mim50
 xcx1_p10a x1p vss mim10
