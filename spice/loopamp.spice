@@ -24,16 +24,14 @@ xnb8 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 * input stage
 * four units a side, 2.5 uA, so the degeneration and not the tail limits the
 * current at the detector's full scale
-* The tails are sixteen times a bias unit's area at its W/L, because their mismatch divided by the
-* input gm of about 1 uS is the amplifier's offset (about 30 mV with bias-unit tails at fast).
-xntail_p1 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xntail_p2 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xntail_p3 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xntail_p4 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xntail_n1 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xntail_n2 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xntail_n3 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xntail_n4 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xntail_p1 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_p2 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_p3 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_p4 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n1 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n2 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n3 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n4 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 128 um2 a side for offset, long for drain headroom at the top of the input range
 xninp1 stage1 inp srcp vss sky130_fd_pr__nfet_01v8 w=3.2 l=20 ad=0.93 as=0.93 pd=7.98 ps=7.98
 xninp2 stage1 inp srcp vss sky130_fd_pr__nfet_01v8 w=3.2 l=20 ad=0.93 as=0.93 pd=7.98 ps=7.98
