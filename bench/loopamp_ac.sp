@@ -20,7 +20,7 @@ xload_gate 0 out 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 
 * differential drive through the detector's output resistance
 vcommon common 0 {vdd - headroom}
-vdiff diff 0 dc 0 ac 1 pwl(0 0 2u 0 2.02u 0.3 60u 0.3 60.02u -0.3 120u -0.3 120.02u 0.3)
+vdiff diff 0 dc 0 ac 1 pwl(0 0 2u 0 2.02u 0.15 60u 0.15 60.02u -0.15 120u -0.15 120.02u 0.15)
 edrive_p drive_p 0 value={v(common) + 0.5 * v(diff)}
 rin_p drive_p inp 20k
 
@@ -109,7 +109,7 @@ let fcross_mhz = fcross / 1e6
 echo "fcross_mhz = $&fcross_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 
-* slew with +-0.3 V across the inputs, then power-down; rz and cc settle for
+* linear slew with +-0.15 V across the inputs, below the acquisition threshold, then power-down; rz and cc settle for
 * 58 us before the supply current is read (pd rises at 130 us)
 tran 20n 190u
 let slew_up_start = -1
