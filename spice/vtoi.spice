@@ -6,8 +6,8 @@
 .param rlow_length=170
 
 * bias input and pmos reference
-xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tail unit, sinks the bias current
-xbiasmir pref ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tail unit, 1:1
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ tail unit, sinks the bias current
+xbiasmir pref ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ tail unit, 1:1
 xpref0 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 2.5 uA mirror unit
 xpref1 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -42,6 +42,14 @@ xnmir0 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 xnmir1 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnmir2 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnmir3 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmir4 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmir5 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmir6 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmir7 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmir8 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmir9 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmir10 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnmir11 pmid expout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdiode0 pmid pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pmos mirror unit
 xpmir0 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpmir1 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -55,9 +63,14 @@ xpmir8 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 xpmir9 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpmir10 vctl pmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vctl diode, two tail units, so its pole on the 12 pF of tail gates stays near 1 MHz at the floor
-xctl0 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xctl1 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* vctl diode, six tail units, so its pole on the 48 pF of tail gates stays near 400 kHz at the
+* fast corner's lock
+xctl0 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xctl1 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xctl2 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xctl3 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xctl4 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xctl5 vctl vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * headroom replica, one integrator unit with its common-mode devices
 * Both sides share one node, so repcm sits at the integrators' output common mode. The clamp device
@@ -69,7 +82,7 @@ xreppair0a repcm repcm reptail vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 a
 xreppair0b repcm repcm reptail vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreppair1a repcm repcm reptail vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreppair1b repcm repcm reptail vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreptail reptail vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tail unit
+xreptail reptail vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ tail unit
 xrepcm0 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ common-mode devices of both sides
 xrepcm1 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrepcm2 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,18 +101,18 @@ xclampsink3 vctl clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.2
 * vbp diode, 6.6 tail-unit currents into twelve load units
 * Six times the load units' own current, so the line's pole on the 150 pF of load gates sits near
 * 70 kHz at the typical lock and vbp keeps up with vctl while the loop retunes.
-xbpmir0 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ tail units
-xbpmir1 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbpmir2 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbpmir3 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbpmir4 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbpmir5 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbpmirx0 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ tenths of a tail unit
-xbpmirx1 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xbpmirx2 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xbpmirx3 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xbpmirx4 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xbpmirx5 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbpmir0 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ tail units
+xbpmir1 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xbpmir2 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xbpmir3 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xbpmir4 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xbpmir5 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xbpmirx0 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=7.38 ps=7.38  $ tenths of a tail unit
+xbpmirx1 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=7.38 ps=7.38
+xbpmirx2 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=7.38 ps=7.38
+xbpmirx3 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=7.38 ps=7.38
+xbpmirx4 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=7.38 ps=7.38
+xbpmirx5 vbp vctl vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=7.38 ps=7.38
 xbpdiode0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ load units
 xbpdiode1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xbpdiode2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
