@@ -28,8 +28,10 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: pending
+# the whole IP on the extracted core, then the drawn core judged alone
+signoff: pending layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -109,5 +111,14 @@ runs/loopamp_ac.txt: FORCE
 cputime:
 	@mkdir -p runs
 	( time -p $(SIM) function --corner tt ) 2>&1 | tail -n 8 | tee runs/cputime_function_tt.txt
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := fast_hot_low slow_rc_low fast_rc_high
+CROSSING_BENCHES := startup cmfb intsweep filterac pdetmm vtoisweep loopamp_ac
+
+crossings: layout
+	@mkdir -p runs
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim review/crossings.toml $$bench --corner $$corner; done; done | tee runs/crossings.txt
 
 FORCE:

@@ -187,3 +187,129 @@ Wrong reference period in the acquire post script
 Trapezoidal ringing in the start-up bench
    The bias diode's gate current rang on alternate steps and read 1.4% low. Fix: gear
    integration.
+
+Native-pair revision
+====================
+
+These failures were met while the signal path was rebuilt on the thick-oxide native pair, the
+lock loop rebuilt around an exponential V-to-I, and the core drawn. Runs are named with their
+bench and corner; "schematic" and "extracted" say which core they simulated.
+
+Integrator
+----------
+
+Native pair out of saturation at slow
+   The input and output common modes of every integrator are equal, so the pair's VDS equals
+   its VGS and VDS - VDSAT is about the native threshold with body effect: 22 to 55 mV at slow,
+   130 to 180 mV at fast and slow_cold (intsweep). The dc gain at slow is 21 at the 2 MHz lock
+   and 13 at the 15.4 uA ceiling. A higher common mode (half the common-mode devices) gave 34
+   at 6 uA but collapsed above 8 uA as the loads left saturation. Longer loads (24/8) raised
+   the gain at the slow lock from 17.6 to 22. Not fixed. At the ff, 1.62 V, 85 C crossing the
+   pair margin is -23 mV and the dc gain about 10.
+
+IM3 at the fast corner
+   At W/L 1/4 a unit the native pair locks at fast with 1.3 uA per unit pair, about 0.18 V of
+   overdrive in moderate inversion. One integrator gives -50 dBc with 20 mV tones (twotone,
+   fast) against -66 dBc for the first cut's LVT pair, and the filter -23.3 dBc
+   (filter_twotone, fast, schematic), where the first cut gave -40.7 dBc in the same bench.
+   A unit of one device (W/L 1/8) gives -57.8 dBc for one integrator, but the slow corner then
+   cannot reach its 2.2 MHz lock. The overdrive that IM3 needs at fast and the gate voltage
+   that fits at slow do not overlap for one pair, because the overdrive spreads about 3:1 over
+   the corners and the reference range whatever the device. Not fixed; see the design review.
+
+Tail units too short for matching
+   With 16/2 tail units the main-to-replica offset at slow spread from 0.21 to 1.54% over 8
+   samples (filter_mismatch), and the tails were the largest group at tt (sigma 0.16%).
+   Fix: 32/4 tail units, tail-only sigma 0.074% at tt.
+
+Input transconductor loads
+   x1 sat 87 mV above the other nodes (tt) because the input transconductor's loads carried
+   1.1 times its pair current like every load. Fix: they carry exactly its pair current.
+   Peak gain at tt rose from -2.9 to -1.6 dB.
+
+Buffer gain
+   The native follower's body effect is 0.21 V/V, so the buffer's gain is 0.80 at 2 MHz, not
+   the 0.89 of the plan. Fix: gm_in of 2.5 units.
+
+Lock loop
+---------
+
+Exponential cell output in triode
+   With both dividers returned to vss the cell's common source sat at 0.49 V (tt), so its output
+   device had 2 mV across it. Fix: the dividers return to a 0.55 V diode.
+
+Triode divider legs
+   Triode-device divider legs meant to follow kT/q spread the V-to-I current at vtune = 0 by
+   30:1 over corners, because the bias is 38% low at slow_cold. Fix: poly divider legs.
+
+Weak-inversion cell compressed at the top
+   A 5 uA tail on the W/L = 40 cell pair reached 40% of the tail at the top of the range, and
+   the slope there fell to a third. Fix: 2.5 uA tail with mirrors of 4 and 4.
+
+Linear loop too slow
+   The exponential V-to-I's gain (about 0.7 /V) halved the loop's integral gain, and lock from
+   the floor at tt took 42 us. Fix: 24 pF Miller capacitor and less degeneration.
+
+Acquisition pair in triode
+   With PMOS diode loads the acquisition pair's drains sat below their gates, and the boosted
+   slew was only 18 mV/us (loopamp_ac, tt). Fix: threshold sources on the drains and a diode
+   that takes only the excess.
+
+vbp lagging vctl
+   Two load-unit diodes against about 150 pF of load gates put a pole near 25 kHz on vbp, so
+   the loads lagged the tails while the loop retuned and slow and slow_cold did not lock from
+   the floor. Fix: twelve load-unit diodes fed 6.6 tail-unit currents.
+
+Fast corner underdamped
+   The 1% step overshot by 30% at fast, with a phase margin of 47 degrees (loopgain, fast).
+   The loop gain at 25 kHz spreads from +13 dB at fast to -3 dB at slow_cold. Partial fix:
+   detector poles near 550 kHz and 1.1 MHz, an 80 kOhm zero resistor and 1.0 MOhm between the
+   input sources (overshoot 22%, margin 56 degrees). The spread stays above 3:1.
+
+V-to-I diodes on the old tail unit
+   After the tail unit was lengthened to 32/4 the V-to-I's diodes and clamp replica were still
+   16/2 units, and the whole IP railed vtune at 1.48 V with the centre at 5.2 MHz (ac, tt).
+   Fix: every tail-unit copy in the V-to-I follows the integrator's unit.
+
+Limiter and amplifier offset from the ceiling
+   With 8 mismatch samples from the ceiling, 2 samples at slow settle at 102 to 106 degrees and
+   never count as locked (acquire, slow, samples 8, on the design before the final merge). The
+   amplifier's separate input tails give 25 to 30 mV of offset against an input gm near 1 uS.
+   Larger tails moved the nominal lead to 93 degrees and lost two fast samples, so they were
+   not kept. Not fixed.
+
+Relock after a power-down pulse at slow_cold
+   After a 2 us power-down pulse the acquisition path carries vtune past the lock point (lead
+   120 degrees) and the slow linear loop has not settled by 70 us (pdpulse, slow_cold). Not
+   fixed; tt relocks in 24 us.
+
+Layout and extraction
+---------------------
+
+Contact and metal rules
+   The first device rows broke ct.2 and mcon.2 (0.34 um contact pitch), met1.5 (metal end),
+   met3.6 (via2 pad area), licon.7 and LU.2 in Magic's rules (tap overlap, tap distance),
+   nsdm.1 (implant gaps) and met4.5a (notch between MIM top plates). Fixes: 0.36 um pitch,
+   longer metal ends, 0.4 x 0.6 um via2 pads, tap strips under every row, one implant box per
+   row and one met4 strip over each MIM column.
+
+Ports shorted in the first whole core
+   Every labelled bus was stretched to the core's left edge, and outp shared its track with
+   hpp. Fix: each bus keeps its own span, with its pin at its left end.
+
+Ideal wire loads in the core
+   lvs refuses ideal capacitors, so the estimated wire loads inside the core's subcircuits were
+   removed once the core was drawn. The core is simulated from its extraction.
+
+Coupling between p and n
+   Alternating p and n MIM columns gave 131 fF between hpp and hpn. Fix: a node's p columns
+   beside its n columns (74 fF). Wide met4 straps over the vss plate added about 180 fF to each
+   node; they are now 1.3 um wide.
+
+Node totals trimmed against estimated wiring
+   Magic extracts 10 to 15 MIM units of wiring a node against the estimated 0.4, so the
+   extracted main filter sat 1.09% below the replica at tt and the lock current rose from 3.56
+   to 4.83 uA (filterac, extracted). Fix: every node cut back by its own wiring, the replica
+   included (74, 95, 77 and 97 units on the main nodes, 91 and 94 on the replica). The offset
+   at slow stays 0.85 to 0.95% above tt whatever the counts, because of the integrators' gain
+   at slow, so slow sits at +0.75% (filterac, extracted).
