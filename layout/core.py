@@ -72,9 +72,11 @@ COLUMN_UNITS = 10
 UNIT_PITCH = 6.2
 COLUMN_PITCH = 6.6
 
-# core buses on m4, quiet lines between the nodes; the replica's share tracks with their counterparts on resonator 2
-BUSES = [["vdd"], ["inp"], ["inn"], ["vss"], ["x1p"], ["x1n"], ["vctl"], ["y1p"], ["y1n"], ["vbp"],
-         ["x2p", "hpp"], ["x2n", "hpn"], ["vcm"], ["y2p", "yp"], ["y2n", "yn"], ["outp", "refp"], ["outn", "refn"]]
+# core buses on m4, bias lines on top and every p/n pair between two vss shields; the replica's share
+# tracks with their counterparts on resonator 2
+BUSES = [["vdd"], ["vbp"], ["vctl"], ["vcm"], ["vss"], ["inp"], ["inn"], ["vss"], ["x1p"], ["x1n"], ["vss"],
+         ["y1p"], ["y1n"], ["vss"], ["x2p", "hpp"], ["x2n", "hpn"], ["vss"], ["y2p", "yp"], ["y2n", "yn"], ["vss"],
+         ["outp", "refp"], ["outn", "refn"], ["vss"]]
 BUS = 1.0
 BUS_PITCH = 2.0
 PINS = ["inp", "inn", "outp", "outn", "refp", "refn", "hpp", "hpn", "vcm", "vctl", "vbp", "vdd", "vss"]
@@ -492,9 +494,13 @@ def core(layout):
 
     # buses and their vias
     track = {}
+    shields = []
     for index, nets in enumerate(BUSES):
         for net in nets:
-            track[net] = y_line - 2.0 - index * BUS_PITCH
+            if net in track:
+                shields.append((net, y_line - 2.0 - index * BUS_PITCH))
+            else:
+                track[net] = y_line - 2.0 - index * BUS_PITCH
     reach = {}
     for net, sx, sy in drops + risers:
         by = track[net]
@@ -508,6 +514,14 @@ def core(layout):
         if net in PINS:
             draw.box("m4_pin", low - BUS / 2, by - BUS / 2, low + 1.5, by + BUS / 2)
             draw.label("m4_label", low + 0.5, by, net)
+
+    # shields span their net's whole bus, tied by the risers that pass them
+    for net, by in shields:
+        low, high = reach[net]
+        draw.box("m4", low - BUS / 2, by - BUS / 2, high + BUS / 2, by + BUS / 2)
+        for riser, sx, sy in risers:
+            if riser == net and sy < by < track[net]:
+                draw.via3(sx, by)
     return top
 
 
