@@ -254,18 +254,18 @@ def row(draw, y0, kind, segments, top, bottom, tap_net):
 
 
 def channel(draw, nets, tracks_by_row, x_first):
-    """vertical m3 straps left of the rows, one per net, joined to each row's m2 tracks"""
+    """vertical m3 straps left of the rows, joined to each row's m2 tracks; a net listed twice gets two straps"""
     straps = {}
     for index, net in enumerate(nets):
-        straps[net] = x_first - index * STRAP_PITCH
+        straps.setdefault(net, []).append(x_first - index * STRAP_PITCH)
     span = {}
     for tracks in tracks_by_row:
         for net, ty in tracks:
             if net not in straps:
                 raise ValueError("no strap for " + net)
-            sx = straps[net]
-            draw.box("m2", sx - 0.19, ty - TRACK / 2, -STUB, ty + TRACK / 2)
-            draw.via2(sx, ty)
+            draw.box("m2", min(straps[net]) - 0.19, ty - TRACK / 2, -STUB, ty + TRACK / 2)
+            for sx in straps[net]:
+                draw.via2(sx, ty)
             low, high = span.get(net, (ty, ty))
             span[net] = (min(low, ty), max(high, ty))
     return straps, span
@@ -336,11 +336,13 @@ def integrator(layout):
     ]
     for pattern in SENSE_ROWS:
         rows.append(("native", [(PAIR_W, SENSE_L, " ".join(shared(pattern, sense, "vss", True)))], [], ["vss"], "vss"))
-    for pattern in LOAD_ROWS:
+    for index, pattern in enumerate(LOAD_ROWS):
         loads = "".join(letter * load_pairs for letter in pattern)
         rows.append(("plvt", [(load_width, LOAD_L, " ".join(paired(loads, {"A": ("^vbp", "outp"), "B": ("^vbp", "outn")}, "vdd")))],
-                     ["outp", "outn"], ["vdd"], "vdd"))
-    ports = ["inp", "inn", "vss", "tp", "tn", "vctl", "outp", "outn", "vbp", "vdd"]
+                     ["outp", "outn"][::1 - 2 * (index % 2)], ["vdd"], "vdd"))
+
+    # each p strap mirrors its n strap about the middle of the channel, with vss at both ends
+    ports = ["vss", "inp", "tp", "outp", "outn", "tn", "inn", "vss", "vctl", "vbp", "vdd"]
     return stack(cell, draw, rows, ports, ["src", "srct"])
 
 
@@ -363,12 +365,13 @@ def stack(cell, draw, rows, ports, inner):
 
     # port straps reach the cell bottom, where the core's buses are
     straps, span = channel(draw, ports + inner, track_lists, -STUB - 1.0)
-    for net, x in straps.items():
+    for net, xs in straps.items():
         low, high = span[net]
         if net in ports:
             low = 0.3
-        draw.box("m3", x - STRAP / 2, low - 0.3, x + STRAP / 2, high + 0.3)
-    return cell, {net: straps[net] for net in ports}
+        for x in xs:
+            draw.box("m3", x - STRAP / 2, low - 0.3, x + STRAP / 2, high + 0.3)
+    return cell, [(net, x) for net in dict.fromkeys(ports) for x in straps[net]]
 
 
 def gm_in(layout):
@@ -382,9 +385,10 @@ def gm_in(layout):
         ("nfet", [(tail_width, GM_TAIL_L, " ".join(paired("S" * tail_pairs, {"S": ("^vctl", "gsrc")}, "vss")))], ["gsrc"], ["vss"], "vss"),
         ("native", [(PAIR_W, PAIR_L, with_dummies(shared(GM_PATTERN, pair, "gsrc")))], ["x1n", "x1p"], ["gsrc"], "vss"),
     ]
-    for pattern in GM_LOAD_ROWS:
-        rows.append(("plvt", [(load_width, GM_LOAD_L, " ".join(paired(pattern, loads, "vdd")))], ["x1p", "x1n"], ["vdd"], "vdd"))
-    return stack(cell, draw, rows, ["vss", "vdd", "vctl", "vbp", "inp", "inn", "x1p", "x1n"], ["gsrc"])
+    for index, pattern in enumerate(GM_LOAD_ROWS):
+        rows.append(("plvt", [(load_width, GM_LOAD_L, " ".join(paired(pattern, loads, "vdd")))],
+                     ["x1p", "x1n"][::1 - 2 * (index % 2)], ["vdd"], "vdd"))
+    return stack(cell, draw, rows, ["vss", "inp", "x1p", "x1n", "inn", "vss", "vctl", "vbp", "vdd"], ["gsrc"])
 
 
 def buffer(layout):
@@ -397,7 +401,7 @@ def buffer(layout):
         units = "".join(letter * sink_pairs for letter in pattern * (SINK_UNITS // 4 // len(SINK_ROWS)))
         rows.append(("nfet", [(sink_width, SINK_L, " ".join(paired(units, sinks, "vss")))], ["outp", "outn"], ["vss"], "vss"))
     rows.append(("native", [(FOLLOWER_W, FOLLOWER_L, "outp ^inp vdd _inn outn")], ["vdd"], ["outp", "outn"], "vss"))
-    return stack(cell, draw, rows, ["vss", "vdd", "bias", "inp", "inn", "outp", "outn"], [])
+    return stack(cell, draw, rows, ["vss", "inp", "outp", "outn", "inn", "vss", "vdd", "bias"], [])
 
 
 def integrator_ports(inp, inn, outp, outn, tp, tn):
@@ -453,7 +457,7 @@ def core(layout):
 
     # block line, replica mirrored about the axis
     blocks = [
-        (gm, gm_straps, {net: net for net in gm_straps}, False),
+        (gm, gm_straps, {net: net for net, _ in gm_straps}, False),
         (unit, unit_straps, integrator_ports("y1n", "y1p", "x1p", "x1n", "x1p", "x1n"), False),
         (unit, unit_straps, integrator_ports("x1p", "x1n", "y1p", "y1n", "vcm", "vcm"), False),
         (unit, unit_straps, integrator_ports("y2n", "y2p", "x2p", "x2n", "x2p", "x2n"), False),
@@ -476,15 +480,15 @@ def core(layout):
                 x += 6.0
             origin = x + box.right
             top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(origin, y_line))))
-            placed = {net: origin - sx for net, sx in straps.items()}
+            placed = [(net, origin - sx) for net, sx in straps]
         else:
             origin = x - box.left
             top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(origin, y_line))))
-            placed = {net: origin + sx for net, sx in straps.items()}
-        for port, sx in placed.items():
+            placed = [(net, origin + sx) for net, sx in straps]
+        for port, sx in placed:
             if nets[port]:
                 drops.append((nets[port], sx, y_line + 0.3))
-        channels.append((min(placed.values()) - 1.0, max(placed.values()) + 1.0))
+        channels.append((min(sx for _, sx in placed) - 1.0, max(sx for _, sx in placed) + 1.0))
         x += box.width() + 4.0
 
     # capacitor columns under the buses
