@@ -342,7 +342,7 @@ def integrator(layout):
                      ["outp", "outn"][::1 - 2 * (index % 2)], ["vdd"], "vdd"))
 
     # each p strap mirrors its n strap about the middle of the channel, with vss at both ends
-    ports = ["vss", "inp", "tp", "outp", "outn", "tn", "inn", "vss", "vctl", "vbp", "vdd"]
+    ports = ["vss", "tp", "inp", "outp", "outn", "inn", "tn", "vss", "vctl", "vbp", "vdd"]
     return stack(cell, draw, rows, ports, ["src", "srct"])
 
 
@@ -415,8 +415,8 @@ def capacitors(draw, x, y_top, caps, direction, avoid):
     plates = []
     for top_p, top_n, bottom_p, bottom_n, units in caps:
         size = CIN_SIZE if units == 1 else 5.0
-        for top, bottom in ((top_p, bottom_p), (top_n, bottom_n)):
-            for first in range(0, units, COLUMN_UNITS):
+        for first in range(0, units, COLUMN_UNITS):
+            for top, bottom in ((top_p, bottom_p), (top_n, bottom_n)):
                 count = min(COLUMN_UNITS, units - first)
                 skipped = False
                 while True:
@@ -512,6 +512,13 @@ def core(layout):
         draw.via3(sx, by)
         low, high = reach.get(net, (sx, sx))
         reach[net] = (min(low, sx), max(high, sx))
+    for net, (low, high) in reach.items():
+        # a pair's buses run the same length, so both see the same stretch of shield
+        partner = reach.get(net[:-1] + "n") if net.endswith("p") else None
+        if partner:
+            reach[net] = reach[net[:-1] + "n"] = (min(low, partner[0]), max(high, partner[1]))
+
+    # bus tracks and pins
     for net, (low, high) in reach.items():
         by = track[net]
         draw.box("m4", low - BUS / 2, by - BUS / 2, high + BUS / 2, by + BUS / 2)
