@@ -331,7 +331,7 @@ def integrator(layout):
         ("nfet", [(tail_width, TAIL_L, " ".join(paired(tails, {"S": ("^vctl", "src"), "T": ("^vctl", "srct")}, "vss")))],
          ["src", "srct"], ["vss"], "vss"),
         ("native", [(PAIR_W, PAIR_L, with_dummies(shared(PAIR_PATTERN, pair, "src")))], ["outn", "outp"], ["src"], "vss"),
-        ("native", [(PAIR_W, PAIR_L, with_dummies(shared(swapped(PAIR_PATTERN), pair, "src")))], ["outn", "outp"], ["src"], "vss"),
+        ("native", [(PAIR_W, PAIR_L, with_dummies(shared(swapped(PAIR_PATTERN), pair, "src")))], ["outp", "outn"], ["src"], "vss"),
         ("native", [(PAIR_W, PAIR_L, with_dummies(shared(TERM_PATTERN, term, "srct")))], ["outp", "outn"], ["srct"], "vss"),
     ]
     for pattern in SENSE_ROWS:
@@ -383,11 +383,11 @@ def gm_in(layout):
     load_width = round(sum(GM_LOADS) / len("".join(GM_LOAD_ROWS)) / 0.005) * 0.005
     rows = [
         ("nfet", [(tail_width, GM_TAIL_L, " ".join(paired("S" * tail_pairs, {"S": ("^vctl", "gsrc")}, "vss")))], ["gsrc"], ["vss"], "vss"),
-        ("native", [(PAIR_W, PAIR_L, with_dummies(shared(GM_PATTERN, pair, "gsrc")))], ["x1n", "x1p"], ["gsrc"], "vss"),
+        ("native", [(PAIR_W, PAIR_L, with_dummies(shared(GM_PATTERN, pair, "gsrc")))], ["x1p", "x1n"], ["gsrc"], "vss"),
     ]
     for index, pattern in enumerate(GM_LOAD_ROWS):
         rows.append(("plvt", [(load_width, GM_LOAD_L, " ".join(paired(pattern, loads, "vdd")))],
-                     ["x1p", "x1n"][::1 - 2 * (index % 2)], ["vdd"], "vdd"))
+                     ["x1n", "x1p"][::1 - 2 * (index % 2)], ["vdd"], "vdd"))
     return stack(cell, draw, rows, ["vss", "inp", "x1p", "x1n", "inn", "vss", "vctl", "vbp", "vdd"], ["gsrc"])
 
 
