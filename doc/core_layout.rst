@@ -23,18 +23,29 @@ and one buffer cell twice.
 Below the blocks, horizontal met4 buses carry the core's nets. Each block brings every port
 down on its own met3 strap, which meets its bus through a via3. The MIM columns hang below the
 buses and rise to them the same way. Resonator 1's capacitors start at the left edge, resonator
-2's run leftwards from the axis and the replica's rightwards from it, each node's p columns
-beside its n columns. Supply, bias and vcm buses lie between the buses of different resonator
-nodes.
+2's run leftwards from the axis and the replica's rightwards from it, and the p and n columns of
+each node alternate.
+
+The vdd, vbp, vctl and vcm buses lie on top, next to the blocks, so their straps cross no node
+bus. Every p/n pair of buses below them (inputs, the four node pairs, outputs) has a vss shield
+on either side, and the two buses of a pair are drawn to the same length, so each side of a node
+sees the same neighbours over the same stretch. The shields span the whole vss bus and are tied
+to it by the vss risers of the capacitor sheets that pass them. This order was chosen for supply
+rejection, which on the extracted core is set by how evenly vbp, vdd, vctl and vcm couple into
+the p and n sides of every node.
 
 Blocks
 ------
 
 Every block is a stack of device rows with a channel of met3 straps on its left (on its right
-when mirrored). A row is one diffusion strip per segment, with vertical poly fingers joined by a
+when mirrored). In the channel each p strap mirrors its n strap about the middle, between a vss
+strap at each end, and the bias and supply straps lie beyond the outer vss strap. The integrator's
+order, from the rows outwards, is vss, tp, inp, outp, outn, inn, tn, vss, vctl, vbp, vdd. A row is one diffusion strip per segment, with vertical poly fingers joined by a
 poly bar above or below the strip, source and drain columns on li and met1, and met2 tracks
 above and below that run to the channel. A body tap strip runs under every row, so no finger is
-more than 15 um from a tap. Fingers are at most 6 um wide, except those of the long tail and sink
+more than 15 um from a tap. The upper track of a row lies next to the tap of the row above, so
+the order of the two output tracks alternates from row to row in the load rows and the input pair
+rows. Fingers are at most 6 um wide, except those of the long tail and sink
 units, which are 8 um wide to keep their rows about as long as the load rows. The native rows of each block sit in one thick-oxide (hvi) region,
 with lvtn over each row.
 
@@ -90,7 +101,10 @@ The unit counts are trimmed on the extracted core, because the wiring of the dra
 15 units a node to the differential load (a side's capacitance in the node table under Verification,
 plus its capacitance to the other side), far more than the schematic's first estimate.
 Every node was cut back by about that much, so the replica locks near its earlier tail current,
-and the main nodes were then set against the replica with the filterac bench.
+and the main nodes were then set against the replica with the filterac bench. The counts were
+set before the buses were shielded. The shields and the mirrored straps added 30 to 45 fF to each
+side of every node and 7 to 21 fF between the sides, and the counts were kept, since the replica
+gained about as much as the main nodes.
 
 .. list-table:: Units a side
    :header-rows: 1
@@ -123,10 +137,10 @@ and the main nodes were then set against the replica with the filterac bench.
      - Peak (dB)
    * - extracted
      - tt
-     - 3.63
-     - -0.09
-     - 417.2
-     - -1.71
+     - 3.75
+     - +0.08
+     - 415.3
+     - -1.73
    * - extracted
      - slow
      - 8.81
@@ -146,7 +160,8 @@ and the main nodes were then set against the replica with the filterac bench.
      - 468.5
      - -1.28
 
-The counts centre tt and fast. At slow the main centre sits 0.85% above its tt offset, because the
+The tt row is from the layout as committed with this page. The slow, fast and schematic rows
+were run before the buses were shielded and have not been repeated. The counts centre tt and fast. At slow the main centre sits 0.85% above its tt offset, because the
 integrators' dc gain falls at the slow lock current, so no set of counts holds tt, slow and fast
 within 0.3% together. One unit on a main node moves the centre by about 0.2%. The schematic lacks
 the wiring and is no longer trimmed.
@@ -181,7 +196,7 @@ Verification
 
 The estimated wire loads (``cwire_*``) are not in the schematic that lvs compares, since it
 refuses ideal elements. The figures below come from one run of ``signoff run signoff/core.toml
---only drc,lvs,pex,faults -j 2`` on the layout as committed with this page.
+--only drc,lvs,pex,faults -j 1`` on the layout as committed with this page.
 
 .. list-table::
    :header-rows: 1
@@ -195,13 +210,14 @@ refuses ideal elements. The figures below come from one run of ``signoff run sig
    * - pex
      - extracted, capacitance only
    * - core.area_um2
-     - 262,877 um2 (1,223 x 215 um)
+     - 279,388 um2 (1,231 x 227 um)
    * - core.wiring_fF
-     - 11,887 fF, every net
+     - 12,336 fF, every net
    * - planted layout fault (``tests/faults/layout.patch``)
      - caught by lvs
 
-The core_ac bench was run at tt only (``signoff sim signoff/core.toml core_ac --corner tt``), on a
+The core_ac bench was run at tt only (``signoff sim signoff/core.toml core_ac --corner tt``), before
+the buses were shielded, and has not been repeated since. It ran on a
 V-to-I and loop amplifier that are still being tuned. The loop does not bring the main filter to
 the 2 MHz reference there, so the bandwidth row is missed on the extracted core and on the
 schematic alike.
@@ -222,8 +238,8 @@ schematic alike.
      - 3.754
      - 1.314
 
-Extracted capacitance of each resonator node to every other net, from ``signoff extract
-signoff/core.toml core`` on the same layout:
+Extracted capacitance of each resonator node to every other net, from the pex netlist of the
+same run:
 
 .. list-table::
    :header-rows: 1
@@ -233,26 +249,81 @@ signoff/core.toml core`` on the same layout:
      - n (fF)
      - p to n (fF)
    * - x1
-     - 597
-     - 595
-     - 149
+     - 629
+     - 626
+     - 161
    * - y1
-     - 451
-     - 448
-     - 87
+     - 484
+     - 479
+     - 106
    * - x2
-     - 524
-     - 524
-     - 114
+     - 558
+     - 555
+     - 121
    * - y2
-     - 456
-     - 441
-     - 87
+     - 489
+     - 485
+     - 108
    * - hp (replica)
-     - 508
-     - 500
-     - 110
+     - 544
+     - 540
+     - 120
    * - y (replica)
-     - 448
-     - 436
-     - 88
+     - 483
+     - 479
+     - 107
+
+Supply rejection depends on how evenly the bias and supply nets couple into the two sides of each
+node, because vbp is a vdd-referred diode line and carries the supply ripple, as do vdd, vctl and
+vcm to a lesser degree. The coupling of each node to those nets, from the same pex netlist, in fF,
+p side then n side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - vdd
+     - vbp
+     - vctl
+     - vss
+     - vcm
+   * - x1
+     - 12.8 / 12.9
+     - 34.8 / 36.1
+     - 0.7 / 1.0
+     - 351.6 / 349.5
+     - 3.7 / 3.3
+   * - y1
+     - 9.2 / 9.3
+     - 26.3 / 27.1
+     - 0.7 / 0.3
+     - 308.9 / 306.2
+     - 2.4 / 1.0
+   * - x2
+     - 10.6 / 10.3
+     - 26.6 / 27.3
+     - 0.7 / 1.1
+     - 329.2 / 326.0
+     - 4.1 / 3.7
+   * - y2
+     - 9.2 / 9.3
+     - 26.3 / 27.1
+     - 0.7 / 0.3
+     - 308.3 / 307.0
+     - 2.5 / 1.1
+   * - hp (replica)
+     - 10.6 / 10.3
+     - 26.6 / 27.3
+     - 0.8 / 1.1
+     - 341.8 / 338.8
+     - 3.9 / 3.5
+   * - y (replica)
+     - 9.2 / 9.3
+     - 26.3 / 27.1
+     - 0.7 / 0.3
+     - 304.4 / 301.8
+     - 2.4 / 1.0
+
+The ac bench (``signoff sim signoff/hadvane.toml ac --corner tt --samples 0``) gives 52.4 dB of supply rejection on
+the extracted core at tt, without mismatch samples. With the earlier bus order, which put bias
+buses between node buses, it gave 34.1 dB.

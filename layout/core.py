@@ -327,6 +327,8 @@ def integrator(layout):
     tail_pairs, tail_width = fingers(TAIL_W, TAIL_FINGER_MAX)
     load_pairs, load_width = fingers(LOAD_W)
     tails = "S" * (tail_pairs * (TAIL_UNITS // 2 - 1)) + "T" * tail_pairs + "S" * (tail_pairs * (TAIL_UNITS // 2))
+
+    # the upper output track of a row runs beside the tap of the row above, so the order alternates
     rows = [
         ("nfet", [(tail_width, TAIL_L, " ".join(paired(tails, {"S": ("^vctl", "src"), "T": ("^vctl", "srct")}, "vss")))],
          ["src", "srct"], ["vss"], "vss"),
