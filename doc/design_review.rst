@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by working concrete cases through it, and a second
-set of cases was raised later by reading the plan against the specification. The table keeps
-each finding in the project's own words, its severity, the fix, and the test or run that
-covers it with that run's result. Every result below is from the schematic (ngspice 45, kit
-models, estimated wire loads); nothing is drawn or modelled yet. "run" is the whole
-``signoff run signoff/hadvane.toml``; "sim BENCH CORNER" is ``signoff sim`` of one bench, and
-the recorded review runs are in ``runs/`` (``make -k review``).
+set of cases was raised later by reading the plan against the specification. After the first
+transistor-level cut the plan was revised (native input pair, output buffer, exponential V-to-I,
+acquisition path, one-unit vcm) and the revision was reviewed again. The tables keep each
+finding in the project's own words, its severity, the fix, and the test or run that covers it
+with that run's result. "run" is the whole ``signoff run signoff/hadvane.toml``; "sim BENCH
+CORNER" is ``signoff sim`` of one bench, and recorded review runs are in ``runs/``. The results
+of the first two tables are from the first cut's schematic and are kept as they were measured;
+the first cut no longer exists in this form.
 
 Findings of the first review
 ----------------------------
@@ -179,3 +181,102 @@ Cases of the second review
        without mismatch. Raising the node totals enough would exceed the power limit, so the
        likely fix is a change of architecture (an output buffer that hides the 2 pF from
        resonator 2), which needs its own review. Open (listed).
+
+Findings of the review after the first cut
+------------------------------------------
+
+Results are from the revised design. "extracted" means the drawn core's extraction with the
+other blocks as schematics, which is what every whole-IP bench now simulates; "schematic"
+means the core's schematic (block benches that include the integrator directly, and runs made
+before the core was drawn).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 22 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - Lock from the ends misses 40 us, because the linear loop retunes ln f0 at most at
+       omega_i/8.9 per second and the slow corner has the farthest lock point.
+     - serious
+     - Exponential V-to-I over a range of about 0.8 of the lowest lock point to 1.15 times
+       the highest; an acquisition pair in the loop amplifier that drives the first stage only
+       above about a third of the detector's full scale.
+     - acquire at every corner from both ends (run); loop gain with the loop broken at vtune
+       by series injection (``runs/loopgain_*.txt``).
+     - TBD_R1
+   * - R2
+     - A ceiling at 1.6 times the highest lock point pushes the loads out of saturation and
+       collapses the replica's Q, so the loop crawls from the top.
+     - serious
+     - Ceiling at 1.15 times the highest lock point (16.7 uA per unit pair at slow); vctl also
+       clamped by a one-unit headroom replica.
+     - intsweep at slow, slow_cold and fast (``runs/intsweep_*.txt``); vtoisweep at slow and
+       fast (``runs/vtoisweep_*.txt``); relock after the reference is held off (relock bench).
+     - Margins positive from floor to ceiling at every corner: at slow the tail keeps 31 mV,
+       the pair 22 mV and the load 141 mV, but the dc gain falls from 38 to 13 at the ceiling
+       (schematic, see R8). The clamp does not engage inside the range at slow or fast. The
+       relock bench was not rerun on the revised design.
+   * - R3
+     - Only a native follower fits the output common mode, and its body on the substrate
+       lowers its gain.
+     - moderate
+     - Native followers with an identical unloaded twin on the replica's high-pass node; the
+       buffer's gain counted in gm_in.
+     - function at every corner (run).
+     - The follower's gain is 0.80, not the 0.89 of the plan, so gm_in is 2.5 units.
+       TBD_R3
+   * - R4
+     - Loads quieter than the pair do not fit 1.62 V, so the loads make about as much noise as
+       the pair.
+     - moderate
+     - Loads at about 0.4 V of overdrive at the slow ceiling; node total sized for the noise
+       at 85 C.
+     - noise by device group at tt and slow (noise document, filter_noise, schematic); ac at
+       every corner (run).
+     - Pairs and loads each give about half of the noise power: 141 uV at tt and 128 uV at
+       slow (filter_noise, schematic). TBD_R4
+   * - R5
+     - A core-alone bench with an ideal servo would put an ideal amplifier inside the loop.
+     - moderate
+     - core_ac is the ac deck under ``signoff/core.toml``, with the schematic detector, loop
+       amplifier, V-to-I and bias around the extracted core.
+     - core_bandwidth (``signoff run signoff/core.toml``, CI).
+     - TBD_R5
+   * - R6
+     - A 2 us power-down pulse while locked left the first cut unlocked 43 us after release.
+     - serious
+     - Power-down releases the loop amplifier 2 us after the bias, and the acquisition path
+       brings vtune back from vss.
+     - pdpulse bench, a 2 us pulse while locked (``runs/pdpulse_*.txt``).
+     - Relock 24.0 us after release at tt (final design). At slow_cold the acquisition path
+       carries vtune past the lock point and the loop has not settled by 70 us (open). slow
+       and fast (20.5 and 20.0 us) were run on the design before the final merge.
+   * - R7
+     - The cmfb bench biased the integrator at the typical current at every corner.
+     - moderate
+     - The cmfb bench runs at the floor (0.70 uA per unit pair) and the ceiling (15.4 uA) and
+       prints the worse overshoot.
+     - cmfb_stability (run).
+     - TBD_R7
+   * - R8
+     - The native pair's drain sits at its gate's common mode, so its saturation margin is
+       only its threshold (22 to 55 mV at slow, -23 mV at ff, 1.62 V, 85 C), which caps the
+       integrator's dc gain near 21 at the slow lock. IM3 needs the overdrive that this device
+       cannot reach at fast: it locks at fast with about 0.18 V in moderate inversion, and the
+       filter gives -23 dBc against -40 (found while building the revised design).
+     - serious
+     - None within a single source-coupled pair: the overdrive spreads about 3:1 over the
+       corners and the reference range whatever the device, and the gate voltage that fits
+       at slow does not leave the overdrive that IM3 needs at fast. Three designs were tried:
+       the first cut's LVT pair (IM3 met at fast, slow corner not working), the native pair
+       at W/L 1/4 a unit (slow working, -23.3 dBc at fast), and at W/L 1/8 (-57.8 dBc for one
+       integrator at fast, no 2.2 MHz lock at slow). The W/L 1/4 design is kept.
+     - im3 and function at every corner (run); filter_twotone (``runs/filter_twotone_*.txt``,
+       schematic); intsweep at slow; crossings (``runs/crossings.txt``).
+     - TBD_R8
