@@ -209,7 +209,13 @@ before the core was drawn).
        above about a third of the detector's full scale.
      - acquire at every corner from both ends (run); loop gain with the loop broken at vtune
        by series injection (``runs/loopgain_*.txt``).
-     - TBD_R1
+     - Lock within 40 us from both ends at every corner (extracted, CI run): from the floor
+       21.5, 22.5, 21.5 and 29.0 us, from the top 4.0, 12.0, 13.5 and 18.0 us at tt, slow,
+       fast and slow_cold; overshoot of the 1% step at most 17.1% (fast). Loop gain
+       (schematic): unity at 39.9 kHz with 86.5 degrees at tt and 81.4 kHz with 56.0 degrees
+       at fast, the highest-gain corner. At slow and slow_cold the gain at 25 kHz is -0.9 and
+       -2.9 dB, so the crossover lies below the bench's lowest tone and no margin is printed
+       there; the gain spreads about 5:1 against the plan's 3:1 (open).
    * - R2
      - A ceiling at 1.6 times the highest lock point pushes the loads out of saturation and
        collapses the replica's Q, so the loop crawls from the top.
@@ -230,7 +236,8 @@ before the core was drawn).
        buffer's gain counted in gm_in.
      - function at every corner (run).
      - The follower's gain is 0.80, not the 0.89 of the plan, so gm_in is 2.5 units.
-       TBD_R3
+       Gain at 2.1 MHz from power-up (extracted, CI run): -1.96 dB at tt, -0.51 at fast,
+       -0.24 at slow_cold, and -4.78 dB at slow (open, see R8).
    * - R4
      - Loads quieter than the pair do not fit 1.62 V, so the loads make about as much noise as
        the pair.
@@ -240,14 +247,15 @@ before the core was drawn).
      - noise by device group at tt and slow (noise document, filter_noise, schematic); ac at
        every corner (run).
      - Pairs and loads each give about half of the noise power: 141 uV at tt and 128 uV at
-       slow (filter_noise, schematic). TBD_R4
+       slow (filter_noise, schematic). Whole IP (extracted, CI run): 148, 134, 146 and 134 uV
+       at tt, slow, fast and slow_cold, at least 6 dB under the limit.
    * - R5
      - A core-alone bench with an ideal servo would put an ideal amplifier inside the loop.
      - moderate
      - core_ac is the ac deck under ``signoff/core.toml``, with the schematic detector, loop
        amplifier, V-to-I and bias around the extracted core.
      - core_bandwidth (``signoff run signoff/core.toml``, CI).
-     - TBD_R5
+     - core_bandwidth on the extracted core (CI run): 415, 449, 410 and 427 kHz at tt, slow, fast and slow_cold (met); drc, lvs and pex pass.
    * - R6
      - A 2 us power-down pulse while locked left the first cut unlocked 43 us after release.
      - serious
@@ -263,7 +271,7 @@ before the core was drawn).
      - The cmfb bench runs at the floor (0.70 uA per unit pair) and the ceiling (15.4 uA) and
        prints the worse overshoot.
      - cmfb_stability (run).
-     - TBD_R7
+     - Overshoot 0% at floor and ceiling at every corner (schematic, CI run).
    * - R8
      - The native pair's drain sits at its gate's common mode, so its saturation margin is
        only its threshold (22 to 55 mV at slow, -23 mV at ff, 1.62 V, 85 C), which caps the
@@ -279,4 +287,7 @@ before the core was drawn).
        integrator at fast, no 2.2 MHz lock at slow). The W/L 1/4 design is kept.
      - im3 and function at every corner (run); filter_twotone (``runs/filter_twotone_*.txt``,
        schematic); intsweep at slow; crossings (``runs/crossings.txt``).
-     - TBD_R8
+     - Open. IM3 at fast -24.3 dBc (limit -40) and gain at slow -4.78 dB (limit -3) (extracted,
+       CI run); tt, slow and slow_cold meet IM3 (-45.7, -51.1, -43.0 dBc). At slow the main
+       filter also sits 0.91% above the replica (filterac, extracted), which with mismatch
+       takes the centre error to 2.37% at slow and 2.10% at slow_cold.

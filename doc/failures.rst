@@ -312,4 +312,17 @@ Node totals trimmed against estimated wiring
    to 4.83 uA (filterac, extracted). Fix: every node cut back by its own wiring, the replica
    included (74, 95, 77 and 97 units on the main nodes, 91 and 94 on the replica). The offset
    at slow stays 0.85 to 0.95% above tt whatever the counts, because of the integrators' gain
-   at slow, so slow sits at +0.75% (filterac, extracted).
+   at slow, so slow sat at +0.75% (filterac, extracted), and +0.91% once the wiring was made symmetric.
+
+Supply rejection lost to p/n wiring asymmetry
+   The first extracted core gave 34.1 dB of supply rejection at tt without mismatch (ac, tt,
+   extracted) against 245 dB for the schematic core. The p and n sides of each resonator node
+   coupled unequally to vbp (up to 24 fF apart), vctl (up to 41 fF) and vss (up to 44 fF), so
+   the supply ripple carried by vbp and vctl reached the nodes differentially. In the same run
+   one fast mismatch sample locked 28% high. Fix: supply, bias and vcm buses above the
+   blocks, vss shields beside every p/n bus pair, mirrored p and n straps in every block's
+   channel, and alternating p and n capacitor columns. Every vdd, vbp, vctl and vcm difference
+   is now at most 1.4 fF and the vss differences at most 3.2 fF; supply rejection is 52.4 dB
+   at tt and at least 47.6 dB over every corner with mismatch (CI run). The node totals grew
+   by 30 to 45 fF a side, which moved the main filter's offset against the replica at tt from
+   -0.09% to +0.08% (filterac, extracted).

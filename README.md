@@ -1,62 +1,67 @@
 # Hadvane
 
-Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip of a low-IF receiver, on SKY130 at transistor level. It is centred at 2 MHz with a 400 kHz bandwidth and 0 dB passband gain. A replica resonator built from the same integrators is driven by a 2 MHz reference, and a phase-locked loop moves the integrators' tail current until the replica resonates at the reference frequency, which locks the main filter's centre as well (Khorramabadi and Gray, "High-Frequency CMOS Continuous-Time Filters", Section IV).
+Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip of a low-IF receiver, on SKY130 at transistor level. It is centred at 2 MHz with a 400 kHz bandwidth and 0 dB passband gain. A replica resonator built from the same integrators is driven by a 2 MHz reference, and a phase-locked loop moves the integrators' tail current until the replica resonates at the reference frequency, which locks the main filter's centre as well (Khorramabadi and Gray, "High-Frequency CMOS Continuous-Time Filters", Section IV). Every integrator is a source-coupled pair of thick-oxide native NMOS devices. A native follower drives each output pin, and an identical unloaded follower hangs on the replica's high-pass node, so every resonator node carries on-chip capacitance only. The core (filter, buffers and replica) is drawn and extracted, and every whole-IP bench simulates the extraction.
 
 ```
- in_p/in_n --Cc--+--[gm_in, 2 units]--> X1 ==[resonator 1]== X1 --Ck-- X2 ==[resonator 2]== X2 --> out_p/out_n
-                 vcm                                                                       main filter
- ref_p/ref_n --Cc--+--Cin--> Xr ==[replica resonator]== Xr --+
-                   |                                         |
-                   +--[limiter]--+        +---[limiter]------+
-                                 [Gilbert phase detector]--RC, RC--[loop amplifier, lag-lead]--> vtune
- pd --> [bias: beta multiplier, start-up]                                                         |
-                 vctl, vbp <-- [V-to-I: floor, ceiling] <---------------------------------------+
-                 vctl and vbp drive every integrator, gm_in and the replica
+ in_p/in_n --Cc--+--[gm_in, 2.5 units]--> X1 ==[resonator 1]== X1 --Ck-- X2 ==[resonator 2]== X2 --[buffer]--> out_p/out_n
+                 vcm                                                                   main filter
+ ref_p/ref_n --Cc--+--Cin--> Xr ==[replica resonator]== Xr --[twin buffer, unloaded]
+                   |                                    |
+                   +--[limiter]--+        +--[limiter]--+
+                                 [Gilbert phase detector]--RC, RC--[loop amplifier, lag-lead, acquisition pair]--> vtune
+ pd --> [bias: beta multiplier, start-up]                                                                        |
+                 vctl, vbp <-- [V-to-I: exponential, floor, ceiling, headroom clamp] <--------------------------+
+                 vctl and vbp drive every integrator, gm_in, both buffers and the replica
 ```
 
 ## Results
 
-This is the first transistor-level cut, simulated on the schematic with estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built, so none comes from the model. A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
-
-Figures below are from the CI run of this circuit (`signoff run signoff/hadvane.toml` in a clean clone, schematic). Rows with mismatch give the worst of 8 fixed-seed samples; "none" means no lock within the record (46 us from the floor, 42 us from the top).
+Figures below are from the CI run of this design (`make check` in a clean clone with an empty HOME: `signoff run signoff/hadvane.toml`, then `signoff run signoff/core.toml`). Every whole-IP figure comes from the extracted core (Magic extraction, capacitance only) with the detector, loop amplifier, V-to-I, bias and input network as schematics. The integrator-only rows (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. Note that signoff's own table labels the whole-IP figures "on the schematic", although its run log names only bias, pdet, loopamp and vtoi as schematics and the decks' netlists hold the extracted core. Rows with mismatch give the worst of 8 fixed-seed samples. A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
 
 | Row | Specification | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| function_typical, gain at 2.1 MHz locked from power-up | -3 to 3 dB | -0.71 | | | |
-| function | -3 to 3 dB | -0.71 | -16.3 | -1.08 | -5.2 |
-| centre_error, with mismatch | at most 2% | 1.03 | 11.1 | 2.17 | 15.9 |
-| lock_range, 1.8 / 2.2 MHz | at most 2% | 0.17 / 0.16 | 0.69 / 5.7 | 1.19 / 1.21 | 0.56 / 9.4 |
-| bandwidth | 320 to 500 kHz | 407 | 697 | 399 | 407 |
-| noise, 1.8 to 2.2 MHz | at most 300 uV | 292 | 123 | 244 | 234 |
-| im3, 20 mV tones | at most -40 dBc | -53.7 | -14.3 | -40.7 | -13.5 |
-| psrr, with mismatch | at least 35 dB | 51.0 | 5.3 | 43.3 | 45.5 |
-| power | at most 1.4 mW | 1.14 | | | |
-| acquisition, from floor / top | at most 40 us | 21.5 / none | none / none | 34.0 / none | none / none |
-| loop_stability, 1% reference step | at most 30% | 0.09 | 4.0 | 14.6 | 1.2 |
-| cmfb_stability | at most 30% | 0 | 0 | 0 | 0 |
-| startup | at most 10 us | 0.58 | 0.63 | 0.50 | 0.54 |
-| feedthrough (stretch) | at most 50 uV | 0.32 | 228 | 4.1 | 1093 |
+| centre_error, with mismatch | at most 2% | 1.11 | **2.37** | 1.22 | **2.10** |
+| lock_range, 1.8 / 2.2 MHz | at most 2% | 0.27 / 0.40 | 1.14 / 1.63 | 0.58 / 0.41 | 0.88 / 0.90 |
+| bandwidth | 320 to 500 kHz | 415 | 449 | 410 | 427 |
+| noise, 1.8 to 2.2 MHz | at most 300 uV | 148 | 134 | 146 | 134 |
+| im3, 20 mV tones | at most -40 dBc | -45.7 | -51.1 | **-24.3** | -43.0 |
+| psrr, with mismatch | at least 35 dB | 51.6 | 47.6 | 53.3 | 52.9 |
+| power | at most 1.4 mW | 0.76 | | | |
+| function_typical, gain at 2.1 MHz locked from power-up | -3 to 3 dB | -1.96 | | | |
+| function | -3 to 3 dB | -1.96 | **-4.78** | -0.51 | -0.24 |
+| acquisition, from floor / top | at most 40 us | 21.5 / 4.0 | 22.5 / 12.0 | 21.5 / 13.5 | 29.0 / 18.0 |
+| loop_stability, 1% reference step | at most 30% | 0.18 | 0.50 | 17.1 | 0.92 |
+| cmfb_stability, floor and ceiling current | at most 30% | 0 | 0 | 0 | 0 |
+| startup | at most 10 us | 2.10 | 2.08 | 1.93 | 1.93 |
+| feedthrough (stretch) | at most 50 uV | 0.87 | 8.9 | 0.84 | 39.8 |
+| core_bandwidth, `signoff/core.toml` (layout netlist) | 320 to 500 kHz | 415 | 449 | 410 | 427 |
 | model_agreement, dynamic_range (stretch) | 5%, 50 dB | not built | | | |
 
-Review runs, recorded in `runs/` by `make -k review` (schematic):
+Bold figures miss the specification and stand in `signoff/pending`. IM3 at fast and the slow corner's passband gain come from one cause, analysed as finding R8 in `doc/design_review.rst`: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain at slow, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage. The centre error at slow and slow_cold adds the main filter's 0.91% offset against the replica at slow (filterac, extracted) to about 1% of mismatch.
 
-| Run | Figure |
-|---|---|
-| filterac, tt / fast / slow | main centre against the replica's 90-degree point: -0.09% / -1.44% / +1.13% |
-| relock, tt | reference held off for 30 us (vtune stays at 0.07 V), then relock in 26.4 us |
-| pdetmm, tt, 8 samples | detector zero -0.107 to +0.027 degree; 0.35 to 0.37 V output with 0.7 mV input |
-| twotone, fast | one input pair, 20 mV tones: -66.4 dBc at the lock overdrive |
-| loopamp_ac, tt | dc gain 68 dB, systematic offset 7.7 mV, slew 8 mV/us |
-| intsweep, slow | tail and load margins -17 and -68 mV at the top of the tuning range |
+The drawn core passes drc (kit KLayout deck and Magic), lvs (netgen, 1513 devices and 13 ports) and pex in the same run: area 279,388 um2 (1,231 x 227 um), wiring capacitance 12,336 fF summed over every net (core.area_um2 and core.wiring_fF). Its layout is described in `doc/core_layout.rst`.
 
-Power, noise, IM3, supply rejection and the lock rows are measured at every corner. The slow corner does not work yet: the integrator's stack (pair, tail, cascoded load) does not fit in 1.62 V at the 2.2 MHz lock current, so its dc gain collapses there. Lock from the top of the tuning range is slew-limited to about 90 us. Both are listed in `signoff/pending` with their best figures, and their analysis is in `doc/failures.rst`.
+Review runs, recorded in `runs/` (each file names the design it ran on where that differs from the final one):
 
-One whole-IP transient (function bench, 55 us, tt) takes 52 CPU-seconds (`runs/cputime_function_tt.txt`); the whole `.ci/run`, `signoff run` included, took 8.7 minutes on 8 cores (66 CPU-minutes). The relock review run is 75 us long, over the 70 us aim for whole-IP transients, because the reference is held off for 30 us before the 40 us lock window; it is a make target, not part of CI.
+| Run | Figure | Core |
+|---|---|---|
+| filterac_extracted, tt / slow / fast | main centre against the replica's 90-degree point: +0.08% / +0.91% / +0.18%; peak -1.73 / -4.45 / -0.30 dB | extracted |
+| intsweep, slow / slow_cold / fast | margins positive from floor to ceiling; dc gain 13 to 38 at slow, at least 67 at slow_cold and 71 at fast | schematic |
+| filter_twotone, fast | filter IM3 -23.3 dBc with the tail current held at the fast lock | schematic |
+| filter_noise, tt / slow | 141 / 128 uV, pairs and loads about half each (`doc/noise.rst`) | schematic |
+| filter_mismatch, tt, one group at a time | tails 0.074%, loads 0.069%, natives 0.009%, MIM 0.005% (sigma of the main-to-replica offset) | schematic |
+| loopgain, tt / fast | unity gain at 39.9 / 81.4 kHz, phase margin 86.5 / 56.0 degrees; slow and slow_cold cross below 25 kHz | schematic |
+| pdpulse, tt / slow_cold | relock 24.0 us after a 2 us power-down pulse; slow_cold not relocked by 70 us | schematic |
+| acquire from the ceiling, 8 samples, fast / slow | all 8 lock at fast; 2 of 8 never lock at slow | schematic |
+| crossings (`runs/crossings.txt`) | ff, 1.62 V, 85 C: pair margin -23 mV, main filter peak 8.8 dB low | schematic and extracted |
+
+The whole CI run (`make check`) took 32 minutes on 8 cores (231 CPU-minutes), over the 30 minutes that CI aims at. One whole-IP transient on the extracted core (function bench, 55 us, tt) takes 180 CPU-seconds (`runs/cputime_function_tt.txt`, measured while CI ran beside it), over the plan's 2 CPU-minutes; the schematic core took 52.
 
 ![Locked response](doc/response_tt.png)
 ![Lock and reference step](doc/acquire_tt.png)
+![Drawn core](doc/core_layout.png)
 
-The two plots are written by `scripts/plots.py` from the waveforms of that run.
+The two plots are written by `scripts/plots.py` from the waveforms of that CI run, and the layout picture by `make layout`.
 
 ## Pins
 
@@ -66,23 +71,24 @@ The two plots are written by `scripts/plots.py` from the waveforms of that run.
 | in_p, in_n | input | IF input, differential, through 1 kOhm per side; AC-coupled on chip (5 pF, 50 kHz corner) |
 | ref_p, ref_n | input | sine reference, 1.8 to 2.2 MHz, 200 mV peak differential through 1 kOhm per side; AC-coupled |
 | pd | input | power-down, active high, CMOS levels |
-| out_p, out_n | output | bandpass output, loaded by 2 pF per side by the next IF stage |
+| out_p, out_n | output | bandpass output from the native followers, loaded by 2 pF per side by the next IF stage |
 | vtune | output | loop-amplifier output, for observation; the benches load it with 10 pF |
 
 ## Blocks
 
-One block a file in `spice/`, each a hand-written subcircuit with the reason for each size beside the device. The leaf cells judged by `signoff` are `core`, `pdet`, `loopamp`, `vtoi` and `bias`; `hadvane.spice` and `inputs.spice` are included by the benches.
+One block a file in `spice/`, each a hand-written subcircuit with the reason for each size beside the device. The leaf cells judged by `signoff` are `core`, `pdet`, `loopamp`, `vtoi` and `bias`; `hadvane.spice` and `inputs.spice` are included by the benches. The core is drawn by `layout/core.py` (see `doc/core_layout.rst`), and `signoff/hadvane.toml` simulates its extraction in place of `core.spice`.
 
 | Block | File | Function |
 |---|---|---|
-| integrator | integrator.spice | source-coupled nfet_01v8_lvt pair of 7 units a side (0.77/7, L from eq. (14), see `doc/input_pair_length.rst`), one termination unit a side, tail units on vctl, cascoded PMOS loads on vbp, NMOS common-mode sinks |
-| main filter | filter.spice | 2-unit input transconductor into X1, two resonators, capacitive coupling Ck (k = 0.141), node capacitors 1.0% above the replica's, counted in 53 fF MIM units |
+| integrator | integrator.spice | source-coupled pair of 7 units a side, a unit two nfet_05v0_nvt of 1/8 in parallel (L from eq. (14), see `doc/input_pair_length.rst`), one termination unit a side, 32/4 tail units on vctl, 24/8 PMOS loads on vbp without cascodes, native common-mode sinks gated by both outputs |
+| output buffer | buffer.spice | one native follower a side (10/2) into 2 pF, sinks of tail units on vctl; its twin on the replica's high-pass node is unloaded |
+| main filter | filter.spice | 2.5-unit input transconductor into X1, two resonators, capacitive coupling Ck (k = 0.141), node capacitors in 5 x 5 um MIM units trimmed against the extracted core |
 | replica | replica.spice | one resonator like resonator 2; the reference enters the high-pass node through Cin |
-| core | core.spice | filter and replica, the block that is to be drawn |
-| input network | inputs.spice | MIM coupling and res_high_po bias for the IF input and the reference; vcm from an integrator with every pin on one node |
-| phase detector | pdet.spice | two identical five-stage AC-coupled limiters, two Gilbert cells sharing poly loads, RC poles at 386 and 902 kHz |
-| loop amplifier | loopamp.spice | two-stage Miller amplifier, 48 pF with a 55 kOhm zero resistor, degenerated input, power-down released 2 us after pd |
-| V-to-I | vtoi.spice | vtune steers a bias-derived current between a floor and a ceiling into the vctl diode and the vbp diode |
+| core | core.spice | filter, output buffer, replica and twin buffer: the drawn block |
+| input network | inputs.spice | MIM coupling and res_high_po bias for the IF input and the reference; vcm from a one-unit copy of the integrator's input side |
+| phase detector | pdet.spice | two identical five-stage AC-coupled limiters, two Gilbert cells sharing poly loads, RC poles near 550 kHz and 1.1 MHz |
+| loop amplifier | loopamp.spice | two-stage Miller amplifier, 24 pF with an 80 kOhm zero resistor, 1.0 MOhm between the input sources, an acquisition pair that drives the first stage only above about a third of the detector's full scale, power-down released 2 us after pd |
+| V-to-I | vtoi.spice | weak-inversion PMOS pair, so the tail current per unit pair is exponential in vtune from about 0.2 to 16.7 uA; six tail-unit diodes on vctl, twelve load-unit diodes on vbp, a one-unit headroom replica that clamps vctl |
 | bias | bias.spice | beta multiplier on res_high_po with start-up; pd stops it |
 
 Hadvane has no logic: pd drives transistor switches only, so no logic bench, OpenROAD flow or logic fault applies.
@@ -96,17 +102,20 @@ make
 make check
 ```
 
-`make check` runs the pytest suite of the measurement scripts, prints `signoff/pending` and then `signoff run signoff/hadvane.toml` whole. Single benches run with `make BENCH CORNER=tt` (ac, im3, function, acquire, cmfb, startup and the review benches), and `make -k review` records the review runs in `runs/`, failures too (a missed row makes its target fail, and -k goes on with the rest).
+`make check` runs the pytest suite of the measurement scripts, prints `signoff/pending`, draws the core (`make layout`, which writes `build/layout/core.gds` and `doc/core_layout.png`), and then runs `signoff run signoff/hadvane.toml` and `signoff run signoff/core.toml` whole. The function bench and every whole-IP bench need the drawn core, so run `make layout` once before them. Single benches run with `make BENCH CORNER=tt` (ac, im3, function, acquire, cmfb, startup, loopgain, pdpulse and the review benches). `make -k review`, `make integrator-review`, `make loopgain-runs`, `make pdpulse-runs` and `make acquire-ceiling-mismatch` record review runs in `runs/`, failures too, and `make crossings` runs the block benches at the crossings of the specification's ranges (`review/crossings.toml`, outside CI).
 
 ## Tools
 
-- `signoff`, the project's sign-off: it runs every bench at every corner and holds each figure to the specification. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list in `signoff/pending`.
+- `signoff`, the project's sign-off: it runs every bench at every corner, checks the drawn core (drc, lvs, pex) and holds each figure to the specification. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list in `signoff/pending`.
 - ngspice 45 with the SKY130 kit under `$PDK_ROOT` (sky130A).
+- KLayout's Python module (`$PYTHON_EXE`, or `/opt/eda/bin/python3`) for `layout/core.py`; Magic and Netgen, which `signoff` runs for extraction and lvs.
 - Python 3 with numpy for the measurement scripts, pytest for their tests and matplotlib for the plots.
-- Magic, Netgen, KLayout and OpenVAF will be needed for the drawn core and the model, which are not built yet.
+- OpenVAF will be needed for the model, which is not built yet.
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
-- `doc/input_pair_length.rst`: the input-pair length from eq. (14) with the kit's parameters.
+- `doc/input_pair_length.rst`: the input-pair length from eq. (14) for the native unit, with the kit's parameters.
+- `doc/noise.rst`: in-band noise by device group at tt and slow.
+- `doc/core_layout.rst`: the drawn core, its floorplan, matching, symmetry and extracted figures.
