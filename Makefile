@@ -9,7 +9,7 @@ SHELL := /bin/bash
 # review runs: make -k review
 .PHONY: layout function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
 	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime \
-	integrator-review filter-mismatch loopgain pdpulse loopgain-runs pdpulse-runs acquire-ceiling-mismatch crossings
+	integrator-review filter-mismatch loopgain pdpulse loopgain-runs pdpulse-runs acquire-ceiling-mismatch crossings fault-corners
 
 function:
 	$(SIM) function --corner $(CORNER)
@@ -120,5 +120,15 @@ crossings: layout
 	@mkdir -p runs
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  signoff sim review/crossings.toml $$bench --corner $$corner; done; done | tee runs/crossings.txt
+
+# the planted circuit fault on a copy of the tracked files, its row at every corner
+fault-corners:
+	@mkdir -p runs
+	rm -rf build/fault_copy && mkdir -p build/fault_copy
+	git ls-files -z | tar --null -T - -cf - | tar -xf - -C build/fault_copy
+	cd build/fault_copy && patch -p1 < tests/faults/termination_swapped.patch && \
+	  { for corner in tt slow fast slow_cold; do signoff sim signoff/hadvane.toml cmfb --corner $$corner || true; done; \
+	    echo "Planted fault tests/faults/termination_swapped.patch, schematic integrator; a missed row is a catch."; } \
+	  | tee ../../runs/fault_termination_swapped_cmfb.txt
 
 FORCE:

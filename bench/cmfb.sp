@@ -23,9 +23,13 @@ xcx1n x1n 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 xcx2p x2p 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 xcx2n x2n 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 
+* The symmetric resonator starts exactly at rest, so its differential mode is kicked first, well
+* before the common-mode step, to let an unstable differential mode show in the common mode.
+ikick x1n x1p pwl(0 0 0.5u 0 0.51u 0.3u 0.6u 0.3u 0.61u 0)
+
 * common-mode step into both outputs, a tenth of the unit current, 10 ns edge
-istepp 0 x1p pwl(0 0 5u 0 5.01u 0.07u)
-istepn 0 x1n pwl(0 0 5u 0 5.01u 0.07u)
+istepp 0 x1p pwl(0 0 30u 0 30.01u 0.07u)
+istepn 0 x1n pwl(0 0 30u 0 30.01u 0.07u)
 
 * sweep ends, read back in the control block
 vfloor floor 0 dc {ifloor}
@@ -44,14 +48,14 @@ set worst = 0
 foreach iu $ifl $ice
   alter iunit dc = $iu
   let stepsize = 0.1*$iu
-  alter @istepp[pwl] = [ 0 0 5u 0 5.01u $&stepsize ]
-  alter @istepn[pwl] = [ 0 0 5u 0 5.01u $&stepsize ]
-  tran 10n 20u 0 20n
+  alter @istepp[pwl] = [ 0 0 30u 0 30.01u $&stepsize ]
+  alter @istepn[pwl] = [ 0 0 30u 0 30.01u $&stepsize ]
+  tran 10n 45u 0 20n
   let cm = (v(x1p) + v(x1n))/2
-  meas tran cm_initial find cm at=4.9u
-  meas tran cm_final find cm at=20u
-  meas tran cm_high max cm from=5u to=20u
-  meas tran cm_low min cm from=5u to=20u
+  meas tran cm_initial find cm at=29.9u
+  meas tran cm_final find cm at=45u
+  meas tran cm_high max cm from=30u to=45u
+  meas tran cm_low min cm from=30u to=45u
   let step = cm_final - cm_initial
   if abs(step) < 1e-4
     echo "error: the common-mode step moved the output by less than 0.1 mV"
