@@ -116,10 +116,12 @@ cputime:
 CROSSINGS := fast_hot_low slow_rc_low fast_rc_high
 CROSSING_BENCHES := startup cmfb intsweep filterac pdetmm vtoisweep loopamp_ac
 
+CROSSINGS_RECORD ?= runs/crossings.txt
+
 crossings: layout
 	@mkdir -p runs
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  signoff sim review/crossings.toml $$bench --corner $$corner; done; done | tee runs/crossings.txt
+	  signoff sim review/crossings.toml $$bench --corner $$corner; done; done | tee $(CROSSINGS_RECORD)
 
 # the planted circuit fault on a copy of the tracked files, its row at every corner
 fault-corners:

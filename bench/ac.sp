@@ -21,6 +21,8 @@ cloadp out_p 0 2p
 cloadn out_n 0 2p
 cvtune vtune 0 10p
 
+.options klu
+
 * holds vtune at the locked value for the small-signal runs
 vhold vhold 0 dc 0
 rhold vhold vtune 1e12
@@ -40,7 +42,8 @@ if vlock < 0.05
   quit 1
 end
 
-* small-signal runs at the locked state
+* small-signal runs at the locked state, on Sparse, because KLU has no noise analysis
+option sparse
 alter @vpd[pwl] = [ 0 0 1 0 ]
 alter @vdd[pwl] = [ 0 $supply 1 $supply ]
 alter rhold = 1

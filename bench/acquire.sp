@@ -35,7 +35,7 @@ vpreset preset 0 pwl(0 {tune_start} {trelease} {tune_start} {trelease + 20n} 0)
 spreset vtop vtune preset 0 presetswitch
 .model presetswitch sw vt=0.5 vh=0.05 ron=100 roff=1e12
 
-.options method=gear
+.options method=gear klu
 .save v(fref) v(release) v(tstep) v(tstop) v(vtune) v(xdut.xloop.hp_p) v(xdut.xloop.hp_n) v(xdut.xloop.refc_p) v(xdut.xloop.refc_n)
 .tran 5n {tstop} 0 5n
 

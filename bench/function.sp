@@ -25,7 +25,7 @@ cloadp out_p 0 2p
 cloadn out_n 0 2p
 cvtune vtune 0 10p
 
-.options method=gear
+.options method=gear klu
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(vtune) v(vdd) i(vdd)
 .tran 5n {tstop} 0 5n
 

@@ -24,7 +24,7 @@ cloadp out_p 0 2p
 cloadn out_n 0 2p
 cvtune vtune 0 10p
 
-.options method=gear reltol=1e-4
+.options method=gear klu reltol=1e-4
 .save v(out_p) v(out_n) v(in_p) v(in_n)
 .tran 5n {tstop} 0 5n
 

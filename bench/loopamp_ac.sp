@@ -145,9 +145,10 @@ echo "pd_pull_ns = $&pd_pull_ns"
 echo "pd_out_mv = $&pd_out_mv"
 echo "pd_supply_na = $&pd_supply_na"
 
-* dc gain at both ends of the output range, servo off
+* dc gain at both ends of the output range, servo off; the sweep is wide enough for the 41 mV
+* offset at ff, 1.62 V and 85 C
 alter vservo dc=0
-dc vdiff -30m 30m 20u
+dc vdiff -100m 100m 20u
 let slope = deriv(v(out))
 let low_end = 0.2
 let high_end = v(vdd)[0] - 0.3
