@@ -283,6 +283,24 @@ Relock after a power-down pulse at slow_cold
    120 degrees) and the slow linear loop has not settled by 70 us (pdpulse, slow_cold). Not
    fixed; tt relocks in 24 us.
 
+Benches
+-------
+
+Planted fault hidden by a resonator at rest
+   The cmfb bench's resonator is symmetric and starts exactly at its operating point, so the
+   swapped termination pair's unstable differential mode grew from numerical noise alone
+   (0.1 nV at the step at tt) and moved the common mode only at slow_cold. Fix: a 30 fC
+   differential kick at 0.5 us, 29.5 us before the common-mode step. The good design still
+   gives 0% overshoot at every corner, and the planted fault now fails the row at fast
+   (45.3%) and slow_cold (130.6%) but not at tt (27.8%) or slow (15.5%) (make fault-corners).
+
+Whole-IP transients over the time budget
+   On the extracted core one ac run (55 us lock, then .ac and .noise) took 235 s with
+   ngspice's Sparse solver, and CI took 32 minutes on 8 cores. Fix: KLU for the whole-IP
+   transients, 191 s for the same run with every figure equal to five digits (ac and function
+   at tt, extracted). KLU has no noise analysis, so the ac deck returns to Sparse for its
+   small-signal runs.
+
 Layout and extraction
 ---------------------
 
