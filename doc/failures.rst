@@ -289,7 +289,7 @@ Benches
 Planted fault hidden by a resonator at rest
    The cmfb bench's resonator is symmetric and starts exactly at its operating point, so the
    swapped termination pair's unstable differential mode grew from numerical noise alone
-   (0.1 nV at the step at tt) and moved the common mode only at slow_cold. Fix: a 30 fC
+   (under 0.2 nV at the step at tt) and moved the common mode only at slow_cold. Fix: a 30 fC
    differential kick at 0.5 us, 29.5 us before the common-mode step. The good design still
    gives 0% overshoot at every corner, and the planted fault now fails the row at fast
    (45.3%) and slow_cold (130.6%) but not at tt (27.8%) or slow (15.5%) (make fault-corners).
