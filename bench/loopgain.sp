@@ -1,5 +1,5 @@
 hadvane loopgain: lock-loop gain by series injection at vtune, after lock
-.param fref=2e6 tpd_release=2.02u trelease=6u tstart=30u tstop=70u ainj=2m fstep=25k
+.param fref=2e6 tpd_release=2.02u trelease=6u tstart=50u tstop=130u ainj=2m fstep=12.5k
 .include spice/hadvane.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -21,8 +21,8 @@ cloadp out_p 0 2p
 cloadn out_n 0 2p
 cvtune amp 0 10p
 
-* vtune is held at 0.8 V, inside every corner's lock range, until trelease, so the loop has locked
-* well before the window opens
+* vtune is held at 0.8 V, inside every corner's lock range, until trelease. The window opens 44 us
+* later, because slow_cold settles for about 35 us after release and that tail leaks into the lowest tones.
 vmid mid 0 dc 0.8
 vpreset preset 0 pwl(0 1 {trelease} 1 {trelease + 20n} 0)
 spreset mid amp preset 0 presetswitch
@@ -33,7 +33,8 @@ spreset mid amp preset 0 presetswitch
 * is read from the transient: -amp/ctl at each tone over a window that holds whole periods of all.
 * The tones run from the start, so the window sees them in steady state once the loop has locked.
 binj ctl amp v = {ainj} * (sin(2*pi*fstep*time) + sin(2*pi*2*fstep*time) + sin(2*pi*3*fstep*time)
-+ + sin(2*pi*4*fstep*time) + sin(2*pi*6*fstep*time) + sin(2*pi*8*fstep*time))
++ + sin(2*pi*4*fstep*time) + sin(2*pi*6*fstep*time) + sin(2*pi*8*fstep*time)
++ + sin(2*pi*12*fstep*time) + sin(2*pi*16*fstep*time))
 
 * record constants for the post script
 vfref fref 0 dc {fref}

@@ -5,7 +5,7 @@ import numpy as np
 import measure
 
 # tone multiples of the step frequency in the loopgain deck's injection
-TONES = (1, 2, 3, 4, 6, 8)
+TONES = (1, 2, 3, 4, 6, 8, 12, 16)
 INJECTION_BAND_DEG = 15.0
 
 
@@ -77,7 +77,8 @@ def main():
     frequencies = [step * tone for tone in TONES]
     gains = loop_gain(time, data["v(ctl)"], data["v(amp)"], frequencies, start, stop)
     for frequency, gain in zip(frequencies, gains):
-        measure.emit(f"gain_{frequency / 1e3:.0f}k_db", 20.0 * math.log10(abs(gain)))
+        label = f"{frequency / 1e3:g}".replace(".", "p")
+        measure.emit(f"gain_{label}k_db", 20.0 * math.log10(abs(gain)))
     unity, margin = crossover(frequencies, gains)
     measure.emit("ugf_khz", unity / 1e3)
     measure.emit("phase_margin_deg", margin)

@@ -6,11 +6,11 @@ import pytest
 import measure
 import post_loopgain
 
-STEP = 25e3
+STEP = 12.5e3
 FREQUENCIES = [STEP * tone for tone in post_loopgain.TONES]
 
 
-def record(gain, start=10e-6, stop=50e-6):
+def record(gain, start=10e-6, stop=90e-6):
     """vx as the deck's tone sum, vy = -gain(f) vx tone by tone, plus a slow trend in both."""
     time = np.arange(0.0, stop, 5e-9)
     x = np.zeros_like(time)
@@ -28,10 +28,10 @@ def integrator(unity):
     return lambda frequency: unity / (1j * frequency)
 
 
-@pytest.mark.parametrize("unity", [40e3, 80e3])
+@pytest.mark.parametrize("unity", [20e3, 40e3, 80e3])
 def test_integrator_crossover_and_margin(unity):
     time, x, y = record(integrator(unity))
-    gains = post_loopgain.loop_gain(time, x, y, FREQUENCIES, 10e-6, 50e-6)
+    gains = post_loopgain.loop_gain(time, x, y, FREQUENCIES, 10e-6, 90e-6)
     assert np.abs(gains) == pytest.approx([unity / f for f in FREQUENCIES], rel=1e-3)
     ugf, margin = post_loopgain.crossover(FREQUENCIES, gains)
     assert ugf == pytest.approx(unity, rel=1e-3)
@@ -41,7 +41,7 @@ def test_integrator_crossover_and_margin(unity):
 def test_extra_pole_takes_phase():
     pole = 100e3
     time, x, y = record(lambda f: 60e3 / (1j * f) / (1 + 1j * f / pole))
-    gains = post_loopgain.loop_gain(time, x, y, FREQUENCIES, 10e-6, 50e-6)
+    gains = post_loopgain.loop_gain(time, x, y, FREQUENCIES, 10e-6, 90e-6)
     ugf, margin = post_loopgain.crossover(FREQUENCIES, gains)
     exact = 60e3 / math.sqrt((1 + math.sqrt(1 + 4 * (60e3 / pole) ** 2)) / 2)
     assert ugf == pytest.approx(exact, rel=0.05)
@@ -50,7 +50,7 @@ def test_extra_pole_takes_phase():
 
 def test_positive_feedback_reads_as_no_margin():
     time, x, y = record(lambda f: -60e3 / (1j * f))
-    gains = post_loopgain.loop_gain(time, x, y, FREQUENCIES, 10e-6, 50e-6)
+    gains = post_loopgain.loop_gain(time, x, y, FREQUENCIES, 10e-6, 90e-6)
     _, margin = post_loopgain.crossover(FREQUENCIES, gains)
     assert margin == pytest.approx(-90.0, abs=0.2)
 
@@ -73,4 +73,4 @@ def test_non_finite_gain_fails():
 def test_window_of_broken_periods_fails():
     time, x, y = record(integrator(60e3))
     with pytest.raises(measure.MeasureError):
-        post_loopgain.loop_gain(time, x, y, FREQUENCIES, 10e-6, 47e-6)
+        post_loopgain.loop_gain(time, x, y, FREQUENCIES, 10e-6, 87e-6)
