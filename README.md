@@ -50,8 +50,9 @@ Review runs, recorded in `runs/` (each file names the design it ran on where tha
 | filter_twotone, fast | filter IM3 -23.3 dBc with the tail current held at the fast lock | schematic |
 | filter_noise, tt / slow | 141 / 128 uV, pairs and loads about half each (`doc/noise.rst`) | schematic |
 | filter_mismatch, tt, one group at a time | tails 0.074%, loads 0.069%, natives 0.009%, MIM 0.005% (sigma of the main-to-replica offset) | schematic |
-| loopgain, tt / fast | unity gain at 39.9 / 81.4 kHz, phase margin 86.5 / 56.0 degrees; slow and slow_cold cross below 25 kHz | schematic |
-| pdpulse, tt / slow_cold | relock 24.0 us after a 2 us power-down pulse; slow_cold not relocked by 70 us | schematic |
+| loopgain, tt / slow / fast / slow_cold | unity gain at 37.9 / 30.7 / 86.7 / 21.8 kHz, phase margin 80.3 / 84.6 / 50.7 / 81.9 degrees; gain at 25 kHz +3.4 / +1.6 / +10.7 / -1.1 dB, 3.9:1 from fast to slow_cold | extracted |
+| pdpulse, tt / slow / fast / slow_cold | relock 24.0 / 20.5 / 22.0 / 29.0 us after a 2 us power-down pulse | extracted |
+| relock, tt | relock 20.4 us after the reference returns, vtune held at 0.01 V while it is absent | extracted |
 | acquire from the ceiling, 8 samples, fast / slow | all 8 lock at fast; 2 of 8 never lock at slow | schematic |
 | crossings (`runs/crossings.txt`) | ff, 1.62 V, 85 C: pair margin -23 mV, main filter peak 8.8 dB low | schematic and extracted |
 
