@@ -53,7 +53,7 @@ Review runs, recorded in `runs/` (each file names the design it ran on where tha
 | loopgain, tt / slow / fast / slow_cold | unity gain at 37.9 / 30.7 / 86.7 / 21.8 kHz, phase margin 80.3 / 84.6 / 50.7 / 81.9 degrees; gain at 25 kHz +3.4 / +1.6 / +10.7 / -1.1 dB, 3.9:1 from fast to slow_cold | extracted |
 | pdpulse, tt / slow / fast / slow_cold | relock 24.0 / 20.5 / 22.0 / 29.0 us after a 2 us power-down pulse | extracted |
 | relock, tt | relock 20.4 us after the reference returns, vtune held at 0.01 V while it is absent | extracted |
-| acquire from the ceiling, 8 samples, fast / slow | all 8 lock at fast; 2 of 8 never lock at slow | schematic |
+| acquire from the ceiling, 8 samples, slow | 6 of 8 lock within 15.5 us, 2 settle at 106.6 and 79.6 degrees and never lock; fast not rerun (all 8 locked on the design before the final loop merge, schematic) | extracted |
 | crossings (`runs/crossings.txt`) | ff, 1.62 V, 85 C: pair margin -23 mV, main filter peak 8.8 dB low | schematic and extracted |
 
 The whole CI run (`make check`) took 32 minutes on 8 cores (231 CPU-minutes), over the 30 minutes that CI aims at. One whole-IP transient on the extracted core (function bench, 55 us, tt) takes 180 CPU-seconds (`runs/cputime_function_tt.txt`, measured while CI ran beside it), over the plan's 2 CPU-minutes; the schematic core took 52.
