@@ -117,10 +117,10 @@ let slew_up_end = -1
 let slew_down_start = -1
 let slew_down_end = -1
 let pd_time = -1
-meas tran slew_up_start when v(out)=1.05 rise=1
-meas tran slew_up_end when v(out)=1.25 rise=1
-meas tran slew_down_start when v(out)=1.1 fall=1
-meas tran slew_down_end when v(out)=0.9 fall=1
+meas tran slew_up_start when v(out)=1.05 rise=1 from=2u
+meas tran slew_up_end when v(out)=1.25 rise=1 from=2u
+meas tran slew_down_start when v(out)=1.1 fall=1 from=60u
+meas tran slew_down_end when v(out)=0.9 fall=1 from=60u
 meas tran pd_time when v(out)=0.1 fall=last
 if slew_up_end < slew_up_start
   echo "rising ramp not found"
@@ -176,10 +176,10 @@ let acq_up_start = -1
 let acq_up_end = -1
 let acq_down_start = -1
 let acq_down_end = -1
-meas tran acq_up_start when v(out)=1.05 rise=1
-meas tran acq_up_end when v(out)=1.25 rise=1
-meas tran acq_down_start when v(out)=1.1 fall=1
-meas tran acq_down_end when v(out)=0.9 fall=1
+meas tran acq_up_start when v(out)=1.05 rise=1 from=2u
+meas tran acq_up_end when v(out)=1.25 rise=1 from=2u
+meas tran acq_down_start when v(out)=1.1 fall=1 from=40u
+meas tran acq_down_end when v(out)=0.9 fall=1 from=40u
 if acq_up_end < acq_up_start
   echo "rising acquisition ramp not found"
   quit 1

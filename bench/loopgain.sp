@@ -43,7 +43,7 @@ vtstart tstart 0 dc {tstart}
 vtstop tstop 0 dc {tstop}
 vfstep fstep 0 dc {fstep}
 
-.options method=gear
+.options method=gear klu
 .save v(fref) v(release) v(tstart) v(tstop) v(fstep) v(amp) v(ctl) v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
 .tran 5n {tstop} 0 5n
 

@@ -26,7 +26,7 @@ vfref fref 0 dc {fref}
 vrestore restore 0 dc {tpulse + width + 20n}
 vevent event 0 dc {tpulse}
 
-.options method=gear
+.options method=gear klu
 .save v(fref) v(restore) v(event) v(vtune) v(xdut.xloop.hp_p) v(xdut.xloop.hp_n) v(xdut.xloop.refc_p) v(xdut.xloop.refc_n)
 .tran 5n {tstop} 0 5n
 

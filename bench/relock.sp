@@ -28,7 +28,7 @@ cloadp out_p 0 2p
 cloadn out_n 0 2p
 cvtune vtune 0 10p
 
-.options method=gear
+.options method=gear klu
 .save v(fref) v(restore) v(event) v(vtune) v(xdut.xloop.hp_p) v(xdut.xloop.hp_n) v(xdut.xloop.refc_p) v(xdut.xloop.refc_n)
 .tran 5n {tstop} 0 5n
 

@@ -22,16 +22,17 @@ xnb7 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xnb8 vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input stage
-* four units a side, 2.5 uA, so the degeneration and not the tail limits the
-* current at the detector's full scale
-xntail_p1 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntail_p2 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntail_p3 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntail_p4 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntail_n1 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntail_n2 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntail_n3 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntail_n4 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four half units a side, 1.25 uA, so the degeneration and not the tail limits the
+* current at the detector's full scale; the tails' mismatch current crosses the 1 MOhm, so
+* less current in more area keeps it near 6 mV of offset
+xntail_p1 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_p2 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_p3 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_p4 srcp vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n1 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n2 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n3 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xntail_n4 srcn vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 128 um2 a side for offset, long for drain headroom at the top of the input range
 xninp1 stage1 inp srcp vss sky130_fd_pr__nfet_01v8 w=3.2 l=20 ad=0.93 as=0.93 pd=7.98 ps=7.98
 xninp2 stage1 inp srcp vss sky130_fd_pr__nfet_01v8 w=3.2 l=20 ad=0.93 as=0.93 pd=7.98 ps=7.98
@@ -41,9 +42,9 @@ xninn2 mirror inn srcn vss sky130_fd_pr__nfet_01v8 w=3.2 l=20 ad=0.93 as=0.93 pd
 xrdeg srcp srcn vss sky130_fd_pr__res_high_po_0p35 l={rdeg_length}
 
 * mirror, large and degenerated, because pfet_01v8_lvt threshold mismatch
-* otherwise dominates the offset; 56 kOhm leaves drain room for the pair
-xpm1 mirror mirror mirror_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpm2 stage1 mirror stage1_src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* otherwise dominates the offset; W/L of 4 and 56 kOhm leave drain room for the pair at 1.62 V
+xpm1 mirror mirror mirror_src vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpm2 stage1 mirror stage1_src vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrm1 vdd mirror_src vss sky130_fd_pr__res_high_po_0p35 l=60
 xrm2 vdd stage1_src vss sky130_fd_pr__res_high_po_0p35 l=60
 
