@@ -9,7 +9,7 @@ SHELL := /bin/bash
 # review runs: make -k review
 .PHONY: layout function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
 	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime \
-	integrator-review filter-mismatch loopgain pdpulse loopgain-runs pdpulse-runs acquire-ceiling-mismatch crossings fault-corners
+	integrator-review filter-mismatch loopgain pdpulse loopgain-runs pdpulse-runs acquire-ceiling-mismatch crossings fault-corners loopamp-mismatch
 
 function:
 	$(SIM) function --corner $(CORNER)
@@ -87,6 +87,12 @@ acquire-ceiling-mismatch: runs/acquire_slow_ceiling_samples.txt runs/acquire_fas
 runs/acquire_%_ceiling_samples.txt: FORCE
 	@mkdir -p runs
 	$(SIM) acquire --corner $* --samples 8 --at tune_start=1 | tee $@
+
+loopamp-mismatch: runs/loopamp_ac_samples_slow.txt
+
+runs/loopamp_ac_samples_slow.txt: FORCE
+	@mkdir -p runs
+	$(SIM) loopamp_ac --corner slow --samples 8 | tee $@
 
 pdet-mismatch: runs/pdetmm_samples_tt.txt
 

@@ -42,6 +42,15 @@ if vlock < 0.05
   quit 1
 end
 
+* a locked vtune moves by under 1.5 mV here; a limit cycle would pass the average above
+meas tran vtune_high max v(vtune) from=51u to=55u
+meas tran vtune_low min v(vtune) from=51u to=55u
+let vtune_swing_mv = 1000 * (vtune_high - vtune_low)
+if vtune_swing_mv > 10
+  echo "measurement failed: vtune moves by $&vtune_swing_mv mV from 51 to 55 us, so the loop is not locked"
+  quit 1
+end
+
 * small-signal runs at the locked state, on Sparse, because KLU has no noise analysis
 option sparse
 alter @vpd[pwl] = [ 0 0 1 0 ]

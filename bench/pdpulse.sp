@@ -1,5 +1,6 @@
 hadvane pdpulse: a power-down pulse while locked, then relock
-.param fref=2e6 tpulse=33u width=2u tstop=70u
+.param fref=2e6 tpulse=45u width=2u tstop=90u
+* the pulse comes after the 40 us that acquisition from power-up may take
 .include spice/hadvane.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})

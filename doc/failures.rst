@@ -271,17 +271,41 @@ V-to-I diodes on the old tail unit
    16/2 units, and the whole IP railed vtune at 1.48 V with the centre at 5.2 MHz (ac, tt).
    Fix: every tail-unit copy in the V-to-I follows the integrator's unit.
 
-Limiter and amplifier offset from the ceiling
-   With 8 mismatch samples from the ceiling, 2 samples at slow settle at 102 to 106 degrees and
-   never count as locked (acquire, slow, samples 8, on the design before the final merge). The
-   amplifier's separate input tails give 25 to 30 mV of offset against an input gm near 1 uS.
-   Larger tails moved the nominal lead to 93 degrees and lost two fast samples, so they were
-   not kept. Not fixed.
+Loop amplifier offset from its input tails
+   With 8 mismatch samples from the ceiling, 2 samples at slow settled at 106.6 and 79.6
+   degrees and never counted as locked (acquire, slow, samples 8, extracted). Each input
+   device has its own tail, so the tails' mismatch current crosses the 1 MOhm degeneration:
+   offsets spread from -24 to +33 mV over 8 samples at slow (loopamp_ac, a run on the earlier
+   design that was not kept in runs/), and the worst ac
+   sample at slow locked 2.37% high. Larger tails at the same current moved the nominal lead
+   to 93 degrees and lost two fast samples, so they were not kept. Fix: half-unit tails
+   (1.25 uA a side in 64 um2), with the W/L 4 mirror below. The spread at slow fell to -13 to
+   +3.5 mV (``runs/loopamp_ac_samples_slow.txt``), and the worst of 8 ac samples at slow to
+   1.49% (ac, slow, extracted).
+
+Loop amplifier out of headroom at 1.62 V
+   The W/L 1 mirror needed 0.95 V of source-gate voltage at ss, 1.62 V, 85 C with low
+   resistors, where the bias current is 60% higher, so the input pair's diode-side drain sat at
+   0.44 V and the pair was in triode. The amplifier showed 144 mV of offset and 43 dB of gain
+   at the ends of its range there, and 41 mV and 31 dB at ff, 1.62 V, 85 C, where the mirror's
+   output device sat at its triode edge (loopamp_ac at the crossings). The same drop gave 12.4
+   mV of systematic offset at slow (``runs/loopamp_ac.txt`` before the change). Fix: a W/L 4
+   mirror of the same area. Systematic offset is now under 1.2 mV at every corner and 10 mV at
+   ff, 1.62 V, 85 C, and with the tails above the nominal centre at slow moved from 1.31% to
+   1.09% high (ac, slow, extracted).
 
 Relock after a power-down pulse at slow_cold
-   After a 2 us power-down pulse the acquisition path carries vtune past the lock point (lead
-   120 degrees) and the slow linear loop has not settled by 70 us (pdpulse, slow_cold). Not
-   fixed; tt relocks in 24 us.
+   On the schematic core the acquisition pair pulled vtune up at about 0.11 V/us while the
+   replica's phase followed vctl about 2 us late, mostly because vbp (twelve load-unit diodes on
+   about 150 pF of load gates) lags vctl at the low slow_cold lock current. vtune passed the
+   lock point by 0.2 V, the lead reached 139 degrees, and the linear loop, crossing near 20
+   kHz, had not relocked by 70 us (pdpulse, slow_cold, schematic). On the extracted core the
+   lock point is 0.93 V and the acquisition stops about 0.1 V short of it, so the loop relocks
+   in 29.0 us. Two changes were tried and not kept: twice the vbp diode (relock in 28.5 us on
+   the schematic core, but on the extracted core the acquisition stopped at a 55 degree lead
+   and the lock before the pulse was only 80.7 degrees), and acquisition degeneration cut from
+   290 to 200 um (vtune overshot to a 130 degree lead after the pulse, relock from above in
+   27.5 us).
 
 Benches
 -------
@@ -293,6 +317,12 @@ Planted fault hidden by a resonator at rest
    differential kick at 0.5 us, 29.5 us before the common-mode step. The good design still
    gives 0% overshoot at every corner, and the planted fault now fails the row at fast
    (45.3%) and slow_cold (130.6%) but not at tt (27.8%) or slow (15.5%) (make fault-corners).
+
+Slew measures on the first crossing
+   The loop amplifier bench read its falling acquisition ramp from the first downward crossing
+   of 0.9 V, and with the half-unit tails the output dipped below 0.9 V before the first input
+   step, so the ramp was reported as not found at tt and slow_cold. Fix: every ramp is searched
+   only after its own input step.
 
 Whole-IP transients over the time budget
    On the extracted core one ac run (55 us lock, then .ac and .noise) took 235 s with

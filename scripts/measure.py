@@ -223,6 +223,20 @@ def overshoot_pct(times, values, before, after_start, after_stop):
     return max(0.0, 100.0 * peak / abs(step))
 
 
+def require_still(times, values, start, stop, limit, what):
+    """Fails unless the values move by at most limit (peak to peak) between start and stop."""
+    times = np.asarray(times)
+    values = np.asarray(values)
+    window = values[(times >= start) & (times <= stop)]
+    if len(window) == 0:
+        raise MeasureError(f"no {what} between {start * 1e6:g} and {stop * 1e6:g} us")
+    swing = float(np.max(window) - np.min(window))
+    if swing > limit:
+        raise MeasureError(f"{what} moves by {swing * 1e3:.3g} mV between {start * 1e6:g} and {stop * 1e6:g} us, "
+                           "so the loop is not locked")
+    return swing
+
+
 def constant(values, what):
     """The value of a column that a deck writes as a constant (a bench parameter)."""
     values = np.asarray(values, dtype=float)

@@ -3,6 +3,8 @@ import measure
 # 10 us holds 21 periods of 2.1 MHz and 20 of the 2 MHz reference
 START, STOP = 45e-6, 55e-6
 FSIG, FREF = 2.1e6, 2.0e6
+# a locked vtune moves by under 1.5 mV over the window at every corner
+VTUNE_STILL = 10e-3
 
 
 def main():
@@ -13,6 +15,7 @@ def main():
     measure.emit("power_mw", power * 1e3)
     feedthrough = measure.rms_of_tone(time, data["vout"], FREF, START, STOP)
     measure.emit("feedthrough_uv", feedthrough * 1e6)
+    measure.require_still(time, data["v(vtune)"], START, STOP, VTUNE_STILL, "vtune")
     _, vtune = measure.resample(time, data["v(vtune)"], START, STOP, 1e-9)
     measure.emit("vtune_v", float(vtune.mean()))
 

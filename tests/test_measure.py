@@ -167,3 +167,14 @@ def test_constant_column_and_its_failures():
         measure.constant(np.array([1.8e6, 2.0e6]), "fref")
     with pytest.raises(measure.MeasureError):
         measure.constant(np.array([]), "fref")
+
+
+def test_still_vtune_passes_and_a_limit_cycle_fails():
+    time = np.linspace(0.0, 10e-6, 2001)
+    locked = 0.6 + 0.5e-3 * np.sin(2 * np.pi * 2e6 * time)
+    assert measure.require_still(time, locked, 2e-6, 10e-6, 10e-3, "vtune") == pytest.approx(1e-3, rel=0.01)
+    cycling = 0.6 + 0.25 * np.sin(2 * np.pi * 180e3 * time)
+    with pytest.raises(measure.MeasureError, match="not locked"):
+        measure.require_still(time, cycling, 2e-6, 10e-6, 10e-3, "vtune")
+    with pytest.raises(measure.MeasureError):
+        measure.require_still(time, locked, 20e-6, 30e-6, 10e-3, "vtune")
