@@ -279,9 +279,9 @@ Loop amplifier offset from its input tails
    design that was not kept in runs/), and the worst ac
    sample at slow locked 2.37% high. Larger tails at the same current moved the nominal lead
    to 93 degrees and lost two fast samples, so they were not kept. Fix: half-unit tails
-   (1.25 uA a side in 64 um2), with the W/L 4 mirror below. The spread at slow fell to -13 to
-   +3.5 mV (``runs/loopamp_ac_samples_slow.txt``), and the worst of 8 ac samples at slow to
-   1.49% (ac, slow, extracted).
+   (1.25 uA a side in 64 um2), with the W/L 4 mirror below. The spread at slow fell to -14.5 to
+   +2.3 mV with a sigma of 6.7 mV (``runs/loopamp_ac_samples_slow.txt``), and the worst of 8 ac
+   samples at slow to 1.49% (ac, slow, extracted, before the change to two pull units).
 
 Loop amplifier out of headroom at 1.62 V
    The W/L 1 mirror needed 0.95 V of source-gate voltage at ss, 1.62 V, 85 C with low
@@ -293,6 +293,19 @@ Loop amplifier out of headroom at 1.62 V
    mirror of the same area. Systematic offset is now under 1.2 mV at every corner and 10 mV at
    ff, 1.62 V, 85 C, and with the tails above the nominal centre at slow moved from 1.31% to
    1.09% high (ac, slow, extracted).
+
+Limit cycle with one fast mismatch sample
+   One fast sample never locked (ac, fast, sample 5, extracted): the acquisition carried vtune
+   to 1.55 V, and the loop then settled into a 180 kHz limit cycle of about 0.5 V peak to peak
+   around the lock point. The ac deck averages vtune over 4 us, so the same sample read 0.36%
+   in one run and 6.4% in the next, and the earlier CI run had counted it as met. Cause: the
+   acquisition path pulled stage1 down with five units, the output device drives vtune up at up
+   to 2 V/us against about 0.15 V/us down, and the replica's envelope and the detector poles
+   delay the phase by about 1 us, so each upward kick overshot past the lock point. Fix: two
+   pull units. The same deck then locked 0.43% high with three units and 0.46% with two
+   (removing devices also changes the draws of the devices after them, so this is not exactly
+   the same sample). The ac deck and the function bench now fail when vtune moves by more than
+   10 mV over their windows, against under 1.5 mV for a locked loop at every corner.
 
 Relock after a power-down pulse at slow_cold
    On the schematic core the acquisition pair pulled vtune up at about 0.11 V/us while the
