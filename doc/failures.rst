@@ -301,11 +301,14 @@ Limit cycle with one fast mismatch sample
    in one run and 6.4% in the next, and the earlier CI run had counted it as met. Cause: the
    acquisition path pulled stage1 down with five units, the output device drives vtune up at up
    to 2 V/us against about 0.15 V/us down, and the replica's envelope and the detector poles
-   delay the phase by about 1 us, so each upward kick overshot past the lock point. Fix: two
+   delay the phase by about 1 us, so each upward kick overshot past the lock point. Fix: three
    pull units. The same deck then locked 0.43% high with three units and 0.46% with two
    (removing devices also changes the draws of the devices after them, so this is not exactly
-   the same sample). The ac deck and the function bench now fail when vtune moves by more than
-   10 mV over their windows, against under 1.5 mV for a locked loop at every corner.
+   the same sample). Two units were tried first, but lock from the floor at slow_cold then took
+   41.0 us (acquire, slow_cold, extracted) and the loop had not relocked 43 us after a
+   power-down pulse (pdpulse, slow_cold); with three units these are 36.5 and 38.0 us. The ac
+   deck and the function bench now fail when vtune moves by more than 10 mV over their windows,
+   against under 1.5 mV for a locked loop at every corner.
 
 Relock after a power-down pulse at slow_cold
    On the schematic core the acquisition pair pulled vtune up at about 0.11 V/us while the
