@@ -98,15 +98,13 @@ xacqpush3 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1
 xacqpush4 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqpush5 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* positive error pulls stage1 down through one more mirror, with three units against the five
+* positive error pulls stage1 down through one more mirror, with two units against the five
 * that push, because the output device drives vtune up far faster than its sink pulls it down;
-* five units overshot into a limit cycle with one fast mismatch sample, and two took 41 us to
-* lock from the floor at slow_cold
+* five units, and three, overshot into a limit cycle with fast mismatch samples
 xacqcopy acq_turn acq_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqturn acq_turn acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nmos path unit
 xacqpull1 stage1 acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xacqpull2 stage1 acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xacqpull3 stage1 acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lag-lead network
 xcc zero out sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
