@@ -209,13 +209,15 @@ before the core was drawn).
        above about a third of the detector's full scale.
      - acquire at every corner from both ends (run); loop gain with the loop broken at vtune
        by series injection (``runs/loopgain_*.txt``).
-     - Lock within 40 us from both ends at every corner (extracted, CI run): from the floor
-       21.5, 22.5, 21.5 and 29.0 us, from the top 4.0, 12.0, 13.5 and 18.0 us at tt, slow,
-       fast and slow_cold; overshoot of the 1% step at most 17.1% (fast). Loop gain
-       (schematic): unity at 39.9 kHz with 86.5 degrees at tt and 81.4 kHz with 56.0 degrees
-       at fast, the highest-gain corner. At slow and slow_cold the gain at 25 kHz is -0.9 and
-       -2.9 dB, so the crossover lies below the bench's lowest tone and no margin is printed
-       there; the gain spreads about 5:1 against the plan's 3:1 (open).
+     - Lock from both ends within 40 us at tt, slow and fast (extracted, CI run); from the floor
+       at slow_cold in 41.0 us (open); from the floor 23.0, 30.0 and 16.0 us, from the top 11.0,
+       7.0, 15.5 and 25.0 us at tt, slow, fast and slow_cold; overshoot of the 1% step at most
+       11.9% (fast). The acquisition pull path was tried with five, three and
+       two units: five and three left fast mismatch samples in a limit cycle instead of locked,
+       and two are kept (see the failure notes). Loop gain (extracted, ``runs/loopgain_*.txt``,
+       tones from 12.5 to 200 kHz): unity at 36.7, 29.7, 82.4 and 26.3 kHz with 81.8, 87.6, 55.4
+       and 86.8 degrees of margin at tt, slow, fast and slow_cold. At 25 kHz the gain spreads
+       from +10.4 dB at fast to +0.5 dB at slow_cold, 3.1:1 against the plan's 3:1 (open).
    * - R2
      - A ceiling at 1.6 times the highest lock point pushes the loads out of saturation and
        collapses the replica's Q, so the loop crawls from the top.
@@ -226,8 +228,9 @@ before the core was drawn).
        fast (``runs/vtoisweep_*.txt``); relock after the reference is held off (relock bench).
      - Margins positive from floor to ceiling at every corner: at slow the tail keeps 31 mV,
        the pair 22 mV and the load 141 mV, but the dc gain falls from 38 to 13 at the ceiling
-       (schematic, see R8). The clamp does not engage inside the range at slow or fast. The
-       relock bench was not rerun on the revised design.
+       (schematic, see R8). The clamp does not engage inside the range at slow or fast. With
+       the reference held off from power-up vtune sits at 0.008 V, and the loop relocks 19.9 us
+       after the reference returns (relock, tt, extracted).
    * - R3
      - Only a native follower fits the output common mode, and its body on the substrate
        lowers its gain.
@@ -262,9 +265,10 @@ before the core was drawn).
      - Power-down releases the loop amplifier 2 us after the bias, and the acquisition path
        brings vtune back from vss.
      - pdpulse bench, a 2 us pulse while locked (``runs/pdpulse_*.txt``).
-     - Relock 24.0 us after release at tt (final design). At slow_cold the acquisition path
-       carries vtune past the lock point and the loop has not settled by 70 us (open). slow
-       and fast (20.5 and 20.0 us) were run on the design before the final merge.
+     - With the pulse at 45 us, after the 40 us that lock from power-up may take, the loop
+       relocks 24.0, 30.5 and 18.5 us after release at tt, slow and fast (extracted). At
+       slow_cold it has not relocked by 90 us with the two-unit pull path (open); three units
+       relocked in 38.0 us but let fast samples cycle.
    * - R7
      - The cmfb bench biased the integrator at the typical current at every corner.
      - moderate
@@ -287,7 +291,9 @@ before the core was drawn).
        integrator at fast, no 2.2 MHz lock at slow). The W/L 1/4 design is kept.
      - im3 and function at every corner (run); filter_twotone (``runs/filter_twotone_*.txt``,
        schematic); intsweep at slow; crossings (``runs/crossings.txt``).
-     - Open. IM3 at fast -24.3 dBc (limit -40) and gain at slow -4.78 dB (limit -3) (extracted,
-       CI run); tt, slow and slow_cold meet IM3 (-45.7, -51.1, -43.0 dBc). At slow the main
-       filter also sits 0.91% above the replica (filterac, extracted), which with mismatch
-       takes the centre error to 2.37% at slow and 2.10% at slow_cold.
+     - Open. IM3 at fast -24.3 dBc (limit -40) and gain at slow -4.85 dB (limit -3) (extracted,
+       CI run); tt and slow meet IM3 (-45.1, -46.4 dBc), and slow_cold gives -35.8 dBc since
+       the weaker acquisition pull path ends its lock inside the two-tone window. At slow the
+       main filter also sits 0.91% above the replica (filterac, extracted); with the loop
+       amplifier's offset cut the centre error with mismatch is at most 1.45% at slow and 0.73%
+       elsewhere (met).

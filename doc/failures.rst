@@ -294,21 +294,22 @@ Loop amplifier out of headroom at 1.62 V
    ff, 1.62 V, 85 C, and with the tails above the nominal centre at slow moved from 1.31% to
    1.09% high (ac, slow, extracted).
 
-Limit cycle with one fast mismatch sample
+Limit cycles with fast mismatch samples
    One fast sample never locked (ac, fast, sample 5, extracted): the acquisition carried vtune
    to 1.55 V, and the loop then settled into a 180 kHz limit cycle of about 0.5 V peak to peak
    around the lock point. The ac deck averages vtune over 4 us, so the same sample read 0.36%
    in one run and 6.4% in the next, and the earlier CI run had counted it as met. Cause: the
    acquisition path pulled stage1 down with five units, the output device drives vtune up at up
    to 2 V/us against about 0.15 V/us down, and the replica's envelope and the detector poles
-   delay the phase by about 1 us, so each upward kick overshot past the lock point. Fix: three
-   pull units. The same deck then locked 0.43% high with three units and 0.46% with two
-   (removing devices also changes the draws of the devices after them, so this is not exactly
-   the same sample). Two units were tried first, but lock from the floor at slow_cold then took
-   41.0 us (acquire, slow_cold, extracted) and the loop had not relocked 43 us after a
-   power-down pulse (pdpulse, slow_cold); with three units these are 36.5 and 38.0 us. The ac
-   deck and the function bench now fail when vtune moves by more than 10 mV over their windows,
-   against under 1.5 mV for a locked loop at every corner.
+   delay the phase by about 1 us, so each upward kick overshot past the lock point. Fix: two
+   pull units, with which all 8 samples lock at every corner (ac, extracted, CI run). Three units still cycled in two of eight fast samples, and a larger zero resistor
+   (120 and 160 kOhm) with three units freed one of the two each, so the cycle depends on the
+   trajectory and was not cured that way. The cost of two units is lock from the floor at
+   slow_cold in 41.0 us against the 40 us limit (36.5 us with three, 31.5 with five), and at
+   slow_cold the loop has not relocked 43 us after a power-down pulse (38.0 us with three
+   units). Not fixed beyond this. The ac deck and the function bench now fail when vtune moves
+   by more than 10 mV over their windows, against under 1.5 mV for a locked loop at every
+   corner.
 
 Relock after a power-down pulse at slow_cold
    On the schematic core the acquisition pair pulled vtune up at about 0.11 V/us while the
