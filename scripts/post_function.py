@@ -10,12 +10,12 @@ VTUNE_STILL = 10e-3
 def main():
     data = measure.read_wrdata(measure.env_path("function.dat"), ["vin", "vout", "v(vdd)", "idd", "v(vtune)"])
     time = data["time"]
+    measure.require_still(time, data["v(vtune)"], START, STOP, VTUNE_STILL, "vtune")
     measure.emit("gain_db", measure.gain_db(time, data["vin"], data["vout"], FSIG, START, STOP))
     power = measure.mean_power(time, data["v(vdd)"], data["idd"], START, STOP)
     measure.emit("power_mw", power * 1e3)
     feedthrough = measure.rms_of_tone(time, data["vout"], FREF, START, STOP)
     measure.emit("feedthrough_uv", feedthrough * 1e6)
-    measure.require_still(time, data["v(vtune)"], START, STOP, VTUNE_STILL, "vtune")
     _, vtune = measure.resample(time, data["v(vtune)"], START, STOP, 1e-9)
     measure.emit("vtune_v", float(vtune.mean()))
 
