@@ -49,10 +49,11 @@ xrm1 vdd mirror_src vss sky130_fd_pr__res_high_po_0p35 l=60
 xrm2 vdd stage1_src vss sky130_fd_pr__res_high_po_0p35 l=60
 
 * output stage
-* vsg matched to the mirror for zero systematic offset, short to keep its gate
-* small against rz
+* vsg matched to the mirror for zero systematic offset (twice its width for twice its
+* current), short to keep its gate small against rz
 xpout out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58
-* sixteen units, 10 uA
+* sixteen units, 10 uA: vtune falls at about 0.4 V/us against 0.15 with eight; with eight,
+* three pull units left two of eight fast mismatch samples in a limit cycle
 xnsink1 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsink2 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsink3 out vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -106,9 +107,10 @@ xacqpush3 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1
 xacqpush4 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqpush5 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* positive error pulls stage1 down through one more mirror, with two units against the five
+* positive error pulls stage1 down through one more mirror, with three units against the five
 * that push, because the output device drives vtune up far faster than its sink pulls it down;
-* five units, and three, overshot into a limit cycle with fast mismatch samples
+* the replica and detector answer about 3 us late, so five units overshot into a limit cycle
+* with a fast mismatch sample even with the 10 uA sink, and two were too slow at slow_cold
 xacqcopy acq_turn acq_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqturn acq_turn acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nmos path unit
 xacqpull1 stage1 acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
