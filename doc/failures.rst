@@ -301,15 +301,29 @@ Limit cycles with fast mismatch samples
    in one run and 6.4% in the next, and the earlier CI run had counted it as met. Cause: the
    acquisition path pulled stage1 down with five units, the output device drives vtune up at up
    to 2 V/us against about 0.15 V/us down, and the replica's envelope and the detector poles
-   delay the phase by about 1 us, so each upward kick overshot past the lock point. Fix: two
-   pull units, with which all 8 samples lock at every corner (ac, extracted, CI run). Three units still cycled in two of eight fast samples, and a larger zero resistor
-   (120 and 160 kOhm) with three units freed one of the two each, so the cycle depends on the
-   trajectory and was not cured that way. The cost of two units is lock from the floor at
-   slow_cold in 41.0 us against the 40 us limit (36.5 us with three, 31.5 with five), and at
-   slow_cold the loop has not relocked 43 us after a power-down pulse (38.0 us with three
-   units). Not fixed beyond this. The ac deck and the function bench now fail when vtune moves
-   by more than 10 mV over their windows, against under 1.5 mV for a locked loop at every
-   corner.
+   delay the phase by about 1 us, so each upward kick overshot past the lock point. First fix:
+   two pull units, with which all 8 samples lock at every corner (ac, extracted, CI run). Three
+   units still cycled in two of eight fast samples, and a larger zero resistor (120 and 160
+   kOhm) with three units freed one of the two each, so the cycle depends on the trajectory
+   and was not cured that way. The cost of two units was lock from the floor at slow_cold in
+   41.0 us against the 40 us limit (36.5 us with three, 31.5 with five), and no relock at
+   slow_cold 43 us after a power-down pulse (38.0 us with three units). The ac deck and the
+   function bench now fail when vtune moves by more than 10 mV over their windows, against
+   under 1.5 mV for a locked loop at every corner.
+
+   Second fix: the output sink doubled to sixteen units (10 uA), with the output device twice as
+   wide to keep its vsg matched to the mirror, so vtune falls at about 0.4 V/us; three pull
+   units and three push units. A saved run of the cycling sample showed the replica and
+   detector answering about 3 us after vctl passed its lock value, and vtune overshooting from
+   0.66 to 1.51 V before the first reversal (ac, fast, sample 6, five pull units, extracted).
+   Runs on the way, all extracted: five pull units with the 10 uA sink still cycled in that
+   sample (ac, fast, 8 samples); three pull units with it locked all 16 fast samples from the
+   floor (ac, fast, 16 samples); but from the ceiling the five push units, no longer held back
+   by the sink, cycled in fast sample 6 (acquire, fast, 8 samples, tune_start 1), which three
+   push units lock in 7.0 us. With three and three, lock at slow_cold takes 37.0 us from the
+   floor and 19.0 us from the top, and the loop relocks 39.0 us after a power-down pulse
+   (acquire and pdpulse, slow_cold); phase margin at fast rose from 55.4 to 59.9 degrees
+   (loopgain, fast, five push units, the same linear path).
 
 Relock after a power-down pulse at slow_cold
    On the schematic core the acquisition pair pulled vtune up at about 0.11 V/us while the

@@ -100,17 +100,15 @@ xacqth_n4 acq_zn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.
 xacqdiode_p acq_zp acq_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqdiode_n acq_zn acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* negative error pushes stage1 up, so vtune falls
+* negative error pushes stage1 up, so vtune falls; three units, as many as pull, since with
+* the 10 uA sink five overshot into a limit cycle from the top of the range at fast
 xacqpush1 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqpush2 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqpush3 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xacqpush4 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xacqpush5 stage1 acq_zn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* positive error pulls stage1 down through one more mirror, with three units against the five
-* that push, because the output device drives vtune up far faster than its sink pulls it down;
-* the replica and detector answer about 3 us late, so five units overshot into a limit cycle
-* with a fast mismatch sample even with the 10 uA sink, and two were too slow at slow_cold
+* positive error pulls stage1 down through one more mirror, three units; the replica and
+* detector answer about 3 us late, so five overshot into a limit cycle with a fast mismatch
+* sample, and two were too slow from the floor at slow_cold
 xacqcopy acq_turn acq_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xacqturn acq_turn acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nmos path unit
 xacqpull1 stage1 acq_turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
