@@ -209,15 +209,19 @@ before the core was drawn).
        above about a third of the detector's full scale.
      - acquire at every corner from both ends (run); loop gain with the loop broken at vtune
        by series injection (``runs/loopgain_*.txt``).
-     - Lock from both ends within 40 us at tt, slow and fast (extracted, CI run); from the floor
-       at slow_cold in 41.0 us (open); from the floor 23.0, 30.0 and 16.0 us, from the top 11.0,
-       7.0, 15.5 and 25.0 us at tt, slow, fast and slow_cold; overshoot of the 1% step at most
-       11.9% (fast). The acquisition pull path was tried with five, three and
-       two units: five and three left fast mismatch samples in a limit cycle instead of locked,
-       and two are kept (see the failure notes). Loop gain (extracted, ``runs/loopgain_*.txt``,
-       tones from 12.5 to 200 kHz): unity at 36.7, 29.7, 82.4 and 26.3 kHz with 81.8, 87.6, 55.4
-       and 86.8 degrees of margin at tt, slow, fast and slow_cold. At 25 kHz the gain spreads
-       from +10.4 dB at fast to +0.5 dB at slow_cold, 3.1:1 against the plan's 3:1 (open).
+     - Lock from both ends within 40 us at every corner (extracted, CI run): from the floor 21.0,
+       28.0, 20.0 and 37.0 us, from the top 14.0, 7.5, 10.5 and 19.0 us at tt, slow, fast and
+       slow_cold; overshoot of the 1% step at most 7.1% (fast). The acquisition path was tried
+       with five, three and two pull units against five push units and a 5 uA output sink: five
+       and three left fast mismatch samples in a limit cycle, and two took 41.0 us from the floor
+       at slow_cold. The kept design sinks 10 uA and pushes and pulls with three units each (see
+       the failure notes). Loop gain (extracted, ``runs/loopgain_*.txt``, tones from 12.5 to
+       200 kHz): unity at 39.3, 30.2, 88.5 and 26.8 kHz with 84.9, 90.6, 59.8 and 89.6 degrees
+       of margin at tt, slow, fast and slow_cold. At 25 kHz the gain spreads from +10.2 dB at
+       fast to +0.7 dB at slow_cold, 2.98:1 against the plan's 3:1. From the ceiling with 8
+       mismatch samples, 6 of 8 at slow and 7 of 8 at fast lock within 14.5 us; the others
+       settle still at leads of 101.9, 79.8 and 99.2 degrees, outside the 90 +- 8 degree band
+       that the acquire bench counts as locked (``runs/acquire_*_ceiling_samples.txt``, open).
    * - R2
      - A ceiling at 1.6 times the highest lock point pushes the loads out of saturation and
        collapses the replica's Q, so the loop crawls from the top.
@@ -239,8 +243,8 @@ before the core was drawn).
        buffer's gain counted in gm_in.
      - function at every corner (run).
      - The follower's gain is 0.80, not the 0.89 of the plan, so gm_in is 2.5 units.
-       Gain at 2.1 MHz from power-up (extracted, CI run): -1.96 dB at tt, -0.51 at fast,
-       -0.24 at slow_cold, and -4.78 dB at slow (open, see R8).
+       Gain at 2.1 MHz from power-up (extracted, CI run): -1.99 dB at tt, -0.54 at fast,
+       -0.32 at slow_cold, and -4.83 dB at slow (open, see R8).
    * - R4
      - Loads quieter than the pair do not fit 1.62 V, so the loads make about as much noise as
        the pair.
@@ -258,7 +262,7 @@ before the core was drawn).
      - core_ac is the ac deck under ``signoff/core.toml``, with the schematic detector, loop
        amplifier, V-to-I and bias around the extracted core.
      - core_bandwidth (``signoff run signoff/core.toml``, CI).
-     - core_bandwidth on the extracted core (CI run): 415, 449, 410 and 427 kHz at tt, slow, fast and slow_cold (met); drc, lvs and pex pass.
+     - core_bandwidth on the extracted core (CI run): 415, 448, 409 and 425 kHz at tt, slow, fast and slow_cold (met); drc, lvs and pex pass.
    * - R6
      - A 2 us power-down pulse while locked left the first cut unlocked 43 us after release.
      - serious
@@ -266,9 +270,8 @@ before the core was drawn).
        brings vtune back from vss.
      - pdpulse bench, a 2 us pulse while locked (``runs/pdpulse_*.txt``).
      - With the pulse at 45 us, after the 40 us that lock from power-up may take, the loop
-       relocks 24.0, 30.5 and 18.5 us after release at tt, slow and fast (extracted). At
-       slow_cold it has not relocked by 90 us with the two-unit pull path (open); three units
-       relocked in 38.0 us but let fast samples cycle.
+       relocks 15.0, 27.5, 20.5 and 39.0 us after release at tt, slow, fast and slow_cold
+       (extracted, ``runs/pdpulse_*.txt``).
    * - R7
      - The cmfb bench biased the integrator at the typical current at every corner.
      - moderate
@@ -291,9 +294,7 @@ before the core was drawn).
        integrator at fast, no 2.2 MHz lock at slow). The W/L 1/4 design is kept.
      - im3 and function at every corner (run); filter_twotone (``runs/filter_twotone_*.txt``,
        schematic); intsweep at slow; crossings (``runs/crossings.txt``).
-     - Open. IM3 at fast -24.3 dBc (limit -40) and gain at slow -4.85 dB (limit -3) (extracted,
-       CI run); tt and slow meet IM3 (-45.1, -46.4 dBc), and slow_cold gives -35.8 dBc since
-       the weaker acquisition pull path ends its lock inside the two-tone window. At slow the
-       main filter also sits 0.91% above the replica (filterac, extracted); with the loop
-       amplifier's offset cut the centre error with mismatch is at most 1.45% at slow and 0.73%
-       elsewhere (met).
+     - Open. IM3 at fast -24.3 dBc (limit -40) and gain at slow -4.83 dB (limit -3) (extracted,
+       CI run); tt and slow meet IM3 (-45.1, -47.5 dBc), and slow_cold gives -39.3 dBc. At slow
+       the main filter also sits 0.91% above the replica (filterac, extracted); the centre
+       error with mismatch is at most 1.48% at slow and 0.72% elsewhere (met).
