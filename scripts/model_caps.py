@@ -1,0 +1,375 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+FREQUENCY = 2e6
+
+# differential nodes of the model and their nets in the extracted core
+NODES = {
+    "x1": ("xfilter_x1p", "xfilter_x1n"),
+    "y1": ("xfilter_y1p", "xfilter_y1n"),
+    "x2": ("x2p", "x2n"),
+    "y2": ("xfilter_y2p", "xfilter_y2n"),
+    "hp": ("hpp", "hpn"),
+    "yr": ("xreplica_yp", "xreplica_yn"),
+    "in": ("inp", "inn"),
+    "ref": ("refp", "refn"),
+    "out": ("outp", "outn"),
+    "twin": ("twinp", "twinn"),
+}
+ORDER = ["x1", "y1", "x2", "y2", "hp", "yr", "in", "ref", "out", "twin"]
+RAILS = ("vss", "vdd", "vcm", "vctl", "vbp")
+
+MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
+TRANSISTOR_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+
+# the detector's hp and reference pins see only capacitors, so this level sets no bias
+PIN_LEVEL = 1.0
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$")
+
+
+class CapsError(Exception):
+    pass
+
+
+def spice_number(token):
+    match = NUMBER.match(token.lower())
+    if not match:
+        raise CapsError(f"not a number: {token}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise CapsError(f"continuation without a line: {raw}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt(text, name):
+    ports = None
+    body = []
+    for line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if ports is None:
+            if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name:
+                ports = [token.lower() for token in tokens[2:] if "=" not in token]
+            continue
+        if keyword == ".ends":
+            return ports, body
+        if keyword.startswith("."):
+            raise CapsError(f"unexpected control line in {name}: {line}")
+        body.append(line)
+    if ports is None:
+        raise CapsError(f"no subckt {name}")
+    raise CapsError(f"subckt {name} has no .ends")
+
+
+def passive_elements(body):
+    kept = []
+    nets = set()
+    transistors = 0
+    for line in body:
+        tokens = line.lower().split()
+        kind = tokens[0][0]
+
+        if kind == "c":
+            if len(tokens) != 4:
+                raise CapsError(f"garbled capacitor: {line}")
+            spice_number(tokens[3])
+            kept.append(line)
+            nets.update(tokens[1:3])
+            continue
+
+        if kind != "x":
+            raise CapsError(f"unexpected element: {line}")
+        first = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+        positional = tokens[1:first]
+        parameters = tokens[first:]
+        if len(positional) < 2 or any("=" not in token for token in parameters):
+            raise CapsError(f"garbled instance: {line}")
+        model = positional[-1]
+        terminals = positional[:-1]
+        for parameter in parameters:
+            key, _, value = parameter.partition("=")
+            if not key or not value:
+                raise CapsError(f"garbled parameter in: {line}")
+            spice_number(value)
+
+        if model in MIM_MODELS:
+            if len(terminals) != 2:
+                raise CapsError(f"capacitor with {len(terminals)} terminals: {line}")
+            kept.append(line)
+            nets.update(terminals)
+        elif TRANSISTOR_MODEL.match(model):
+            if len(terminals) != 4:
+                raise CapsError(f"transistor with {len(terminals)} terminals: {line}")
+            transistors += 1
+        else:
+            raise CapsError(f"unknown model {model}: {line}")
+    if not kept:
+        raise CapsError("no capacitors in the subckt")
+    return kept, nets, transistors
+
+
+def node_nets(nodes, order):
+    nets = []
+    for name in order:
+        nets.extend(nodes[name])
+    return nets
+
+
+def run_ngspice(deck_path, data_path, columns):
+    if os.path.exists(data_path):
+        os.remove(data_path)
+    log_path = os.path.splitext(deck_path)[0] + ".log"
+
+    # one solver thread a run
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        code = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                              cwd=os.path.dirname(deck_path), env=environment).returncode
+    if code != 0:
+        raise CapsError(f"ngspice exited with {code}, see {log_path}")
+    return read_currents(data_path, columns)
+
+
+def read_currents(data_path, columns):
+    if not os.path.exists(data_path):
+        raise CapsError(f"no results in {data_path}")
+    rows = []
+    with open(data_path) as data:
+        for line in data:
+            if line.strip():
+                rows.append([float(token) for token in line.split()])
+    if len(rows) != 1 or len(rows[0]) != 1 + 2 * columns:
+        raise CapsError(f"unexpected table in {data_path}")
+    values = np.array(rows[0][1:])
+    if not np.all(np.isfinite(values)):
+        raise CapsError(f"non-finite result in {data_path}")
+    if not math.isclose(rows[0][0], FREQUENCY, rel_tol=1e-9):
+        raise CapsError(f"wrong frequency in {data_path}")
+    return values[0::2] + 1j * values[1::2]
+
+
+def passive_deck(header, cells, folder, nodes=NODES, order=ORDER, name="core", rails=RAILS):
+    with open(cells) as handle:
+        ports, body = subckt(handle.read(), name)
+    kept, nets, transistors = passive_elements(body)
+
+    listed = node_nets(nodes, order)
+    missing = [net for net in listed if net not in nets]
+    if missing:
+        raise CapsError(f"nets not in the capacitors of {name}: {' '.join(missing)}")
+    absent = [rail for rail in rails if rail not in ports]
+    if absent:
+        raise CapsError(f"rails not among the ports of {name}: {' '.join(absent)}")
+
+    terminals = listed + list(rails)
+    lines = ["* passive differential capacitance of the extracted core", f".include {header}", "",
+             f".subckt passive {' '.join(terminals)}"]
+    lines += kept
+    lines += [".ends passive", ""]
+
+    # one copy a driven node, rails tied to ground as in the circuit and every other net floating
+    sources = []
+    for drive, driven in enumerate(order):
+        lines.append(f"* drive {driven}")
+        wired = [f"d{drive}_{net}" for net in listed] + ["0"] * len(rails)
+        lines.append(f"xcopy{drive} {' '.join(wired)} passive")
+        for node in order:
+            positive, negative = nodes[node]
+            if node == driven:
+                lines.append(f"vd{drive}_{positive} d{drive}_{positive} 0 dc 0 ac 0.5")
+                lines.append(f"vd{drive}_{negative} d{drive}_{negative} 0 dc 0 ac 0.5 180")
+            else:
+                lines.append(f"vd{drive}_{positive} d{drive}_{positive} 0 dc 0 ac 0")
+                lines.append(f"vd{drive}_{negative} d{drive}_{negative} 0 dc 0 ac 0")
+            sources += [f"vd{drive}_{positive}", f"vd{drive}_{negative}"]
+        lines.append("")
+
+    # Floating nets hold only capacitors, so every node gets 1 Tohm to ground for the
+    # operating point. At 2 MHz that is 1e-4 of the admittance of a single femtofarad.
+    data_path = os.path.join(folder, "passive.txt")
+    currents = " ".join(f"i({source})" for source in sources)
+    lines += [".option rshunt=1e12", "", ".control", "set wr_singlescale", f"save {currents}",
+              f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"wrdata {data_path} {currents}", ".endc", ".end"]
+
+    deck_path = os.path.join(folder, "passive.sp")
+    with open(deck_path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+    return deck_path, data_path, len(sources), transistors
+
+
+def passive_matrix(currents, order=ORDER):
+    count = len(order)
+    omega = 2 * math.pi * FREQUENCY
+
+    # Source currents leave the network, so the current into a node is -i(v). The drive is
+    # 1 V differential, half of it a side, so p minus n current is the per-side charge per volt.
+    into = -np.asarray(currents).reshape(count, count, 2)
+    matrix = np.zeros((count, count))
+    for drive in range(count):
+        for node in range(count):
+            matrix[node, drive] = (into[drive, node, 0] - into[drive, node, 1]).imag / omega
+
+    if not np.all(np.isfinite(matrix)):
+        raise CapsError("non-finite capacitance")
+    if np.any(np.diag(matrix) <= 0):
+        raise CapsError("a node without capacitance")
+    scale = np.max(np.abs(matrix))
+    if np.max(np.abs(matrix - matrix.T)) > 1e-6 * scale:
+        raise CapsError("capacitance matrix not symmetric")
+    conductance = np.abs(into.real).max() / omega
+    if conductance > 1e-3 * scale:
+        raise CapsError("passive network draws in-phase current")
+    return matrix
+
+
+def detector_deck(header, cells, folder):
+    data_path = os.path.join(folder, "detector.txt")
+    lines = [
+        "* phase detector input capacitance at hp",
+        f".include {header}",
+        f".include {cells}",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "* an ideal 5 uA in place of the bias block's output",
+        "ibias vdd vbias 5u",
+        f"vrefp refp 0 dc {PIN_LEVEL}",
+        f"vrefn refn 0 dc {PIN_LEVEL}",
+        f"vhpp hpp 0 dc {PIN_LEVEL} ac 0.5",
+        f"vhpn hpn 0 dc {PIN_LEVEL} ac 0.5 180",
+        "* outputs unloaded, five limiter stages lie between them and hp",
+        "xdetector refp refn hpp hpn outp outn vbias vdd 0 pdet",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "save i(vhpp) i(vhpn)",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        f"wrdata {data_path} i(vhpp) i(vhpn)",
+        ".endc",
+        ".end",
+    ]
+    deck_path = os.path.join(folder, "detector.sp")
+    with open(deck_path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+    return deck_path, data_path
+
+
+def detector_capacitance(currents):
+    into = -np.asarray(currents)
+    capacitance = (into[0] - into[1]).imag / (2 * math.pi * FREQUENCY)
+    if not math.isfinite(capacitance) or capacitance <= 0:
+        raise CapsError(f"detector input capacitance {capacitance}")
+    return float(capacitance)
+
+
+def passive(header, cells, folder, nodes=NODES, order=ORDER, rails=RAILS):
+    check_files(header, cells)
+    os.makedirs(folder, exist_ok=True)
+    deck_path, data_path, columns, transistors = passive_deck(header, cells, folder, nodes, order, "core", rails)
+    return passive_matrix(run_ngspice(deck_path, data_path, columns), order), transistors
+
+
+def detector(header, cells, folder):
+    check_files(header, cells)
+    os.makedirs(folder, exist_ok=True)
+    deck_path, data_path = detector_deck(header, cells, folder)
+    return detector_capacitance(run_ngspice(deck_path, data_path, 2))
+
+
+def check_files(*paths):
+    for path in paths:
+        if not os.path.isfile(path):
+            raise CapsError(f"missing file {path}")
+
+
+def write_parameters(path, matrix, detector_cin, corner=None, vdd=None, temp=None, order=ORDER):
+    matrix = np.asarray(matrix, dtype=float)
+    if matrix.shape != (len(order), len(order)) or not np.all(np.isfinite(matrix)):
+        raise CapsError("passive matrix is incomplete")
+    if detector_cin is None or not math.isfinite(detector_cin):
+        raise CapsError("detector capacitance is missing")
+
+    parameters = {}
+    if os.path.exists(path):
+        with open(path) as handle:
+            parameters = json.load(handle)
+        if not isinstance(parameters, dict):
+            raise CapsError(f"{path} does not hold an object")
+
+    # a parameter file holds one corner, so a mismatch means a wrong path
+    for key, value in (("corner", corner), ("vdd", vdd), ("temp", temp)):
+        if value is None:
+            continue
+        if key in parameters and parameters[key] != value:
+            raise CapsError(f"{path} has {key} {parameters[key]}, this run {value}")
+        parameters[key] = value
+
+    parameters["passive"] = {"nodes": list(order), "c": matrix.tolist()}
+    parameters["detector_cin"] = float(detector_cin)
+
+    temporary = path + ".tmp"
+    with open(temporary, "w") as handle:
+        json.dump(parameters, handle, indent=2, allow_nan=False)
+        handle.write("\n")
+    os.replace(temporary, path)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise CapsError(f"{name} is not set")
+    return value
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("parameters", help="parameter file (JSON), merged")
+    arguments = parser.parse_args()
+
+    try:
+        header = environment("SIGNOFF_HEADER")
+        cells = environment("SIGNOFF_NETLIST")
+        folder = os.path.join(environment("SIGNOFF_DIR"), "caps")
+        corner = os.environ.get("SIGNOFF_CORNER") or None
+        vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
+        temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None
+
+        matrix, transistors = passive(header, cells, folder)
+        detector_cin = detector(header, cells, folder)
+        write_parameters(arguments.parameters, matrix, detector_cin, corner, vdd, temp)
+    except (CapsError, OSError, ValueError) as error:
+        print(f"model_caps: {error}", file=sys.stderr)
+        return 1
+
+    print(f"corner {corner}, {transistors} transistors dropped, capacitance per side (fF)")
+    print("      " + "".join(f"{name:>9}" for name in ORDER))
+    for name, row in zip(ORDER, matrix):
+        print(f"{name:<6}" + "".join(f"{value * 1e15:9.2f}" for value in row))
+    print(f"detector_cin {detector_cin * 1e15:.2f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
