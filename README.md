@@ -61,11 +61,12 @@ Review runs, recorded in `runs/` (each file names the design it ran on where tha
 
 The whole CI run (`.ci/run` in a clean clone with an empty HOME, on commit 27d3a8a) took 19 minutes on 8 cores, within the 30 minutes that CI aims at, with the whole-IP transients on ngspice's KLU solver (about 20% faster than Sparse with the same figures; the ac deck returns to Sparse for .noise, which KLU lacks). One whole-IP transient on the extracted core (function bench, 55 us, tt) took 150 CPU-seconds with KLU against 188 with Sparse, run side by side outside CI and not recorded in `runs/`; `runs/cputime_function_tt.txt` still holds the earlier 180 CPU-second Sparse record.
 
-![Locked response](doc/response_tt.png)
+![Locked response](doc/response.png)
+![Output noise](doc/noise.png)
 ![Lock and reference step](doc/acquire_tt.png)
 ![Drawn core](doc/core_layout.png)
 
-The two plots are written by `scripts/plots.py` from the waveforms of that CI run, and the layout picture by `make layout`.
+The three plots are written by `scripts/plots.py` from the waveforms of that CI run, and the layout picture by `make layout`.
 
 ## Pins
 
