@@ -1,0 +1,101 @@
+# Hadvane datasheet
+
+Hadvane is a fourth-order gm-C bandpass filter for the IF strip of a low-IF receiver, on SKY130 at transistor level. Two coupled resonators of source-coupled native-pair integrators give a 2 MHz centre, a 400 kHz bandwidth and about 0 dB of passband gain. A replica resonator, a Gilbert phase detector, a two-stage loop amplifier and an exponential V-to-I converter lock the filter's centre to a 1.8 to 2.2 MHz reference, so the centre tracks the reference over process, supply and temperature.
+
+Every figure below names the run that made it and whether it comes from the extracted core (Magic extraction of the drawn filter, replica and buffers, capacitance only, with the detector, loop amplifier, V-to-I, bias and input network as schematics), the schematic or the Verilog-A model. "CI run" is `.ci/run` in a clean clone, which runs `signoff run signoff/hadvane.toml` and `signoff run signoff/core.toml`; review runs are recorded in `runs/`.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in_p, in_n | input | IF input, differential, AC-coupled on chip (5 pF, 50 kHz corner); the benches drive it through 1 kOhm per side |
+| ref_p, ref_n | input | sine reference, 1.8 to 2.2 MHz, 200 mV peak differential, AC-coupled; the benches drive it through 1 kOhm per side |
+| pd | input | power-down, active high, CMOS levels; the loop amplifier is released about 2 us after pd falls |
+| out_p, out_n | output | bandpass output from native source followers, for a load of 2 pF per side |
+| vtune | output | loop-amplifier output, for observation only; the benches load it with 10 pF |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max |
+|---|---|---|---|
+| supply | 1.62 V | 1.8 V | 1.98 V |
+| temperature | -40 C | 27 C | 85 C |
+| reference frequency | 1.8 MHz | 2.0 MHz | 2.2 MHz |
+| reference amplitude | | 200 mV peak differential | |
+| output load | | 2 pF per side | |
+
+The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 85 C, resistors and capacitors high), fast (ff, 1.98 V, -40 C, resistors and capacitors low) and slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high). Rows with mismatch give the worst of 8 fixed-seed samples.
+
+## Performance
+
+Minimum and maximum are over the four corners. Bold figures miss the specification and stand in `signoff/pending`.
+
+| Row | Specification | Min | tt | Max | Source |
+|---|---|---|---|---|---|
+| centre error, with mismatch | at most 2% | 0.67 (slow_cold) | 0.41 | 1.48 (slow) | extracted, CI run (ac) |
+| lock range, 1.8 and 2.2 MHz | at most 2% | 0.14 (tt) | 0.27 | 1.35 (slow) | extracted, CI run (ac) |
+| -3 dB bandwidth | 320 to 500 kHz | 409 (fast) | 415 | 448 (slow) | extracted, CI run (ac, core_ac) |
+| in-band output noise, 1.8 to 2.2 MHz | at most 300 uV | 134 (slow) | 148 | 148 (tt) | extracted, CI run (ac) |
+| IM3, two 20 mV tones | at most -40 dBc | **-24.3** (fast) | -45.1 | -47.5 (slow) | extracted, CI run (im3) |
+| PSRR at 2 MHz, with mismatch | at least 35 dB | 47.6 (slow) | 51.7 | 53.5 (fast) | extracted, CI run (ac) |
+| power | at most 1.4 mW | | 0.758 mW | | extracted, CI run (function, tt) |
+| gain at 2.1 MHz, locked from power-up | -3 to 3 dB | **-4.83** (slow) | -1.99 | -0.32 (slow_cold) | extracted, CI run (function) |
+| acquisition from the floor | at most 40 us | 20.0 (fast) | 21.0 | 37.0 (slow_cold) | extracted, CI run (acquire) |
+| acquisition from the top | at most 40 us | 7.5 (slow) | 14.0 | 19.0 (slow_cold) | extracted, CI run (acquire) |
+| overshoot of vtune after a 1% reference step | at most 30% | 0.29 (tt) | 0.29 | 7.1 (fast) | extracted, CI run (acquire) |
+| common-mode overshoot, floor and ceiling current | at most 30% | 0 | 0 | 0 | schematic, CI run (cmfb) |
+| bias start-up | at most 10 us | 1.93 (fast) | 2.10 | 2.10 (tt) | schematic, CI run (startup) |
+| reference feedthrough at the output (stretch) | at most 50 uV | 0.37 (fast) | 3.0 | **102.6** (slow_cold) | extracted, CI run (function) |
+| model bandwidth error | at most 5% | MODEL | MODEL | MODEL | model against extracted, CI run (model) |
+| dynamic range (stretch) | at least 50 dB | MODEL | MODEL | MODEL | model, CI run (model) |
+
+IM3 at fast and the passband gain at slow come from one cause: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain near 21 at the slow lock, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage (design review, finding R8). IM3 at slow_cold is -39.3 dBc, 0.7 dB short.
+
+## Error budgets
+
+### Centre frequency
+
+The locked centre follows the replica, so its error is the offset between the main filter and the replica's 90-degree point plus the loop's static phase error.
+
+| Term | Size | Source |
+|---|---|---|
+| main filter against the replica, systematic | +0.08% tt, +0.91% slow, +0.18% fast | extracted, filterac (`runs/filterac_extracted_*.txt`) |
+| main filter against the replica, mismatch (sigma) | tails 0.074%, loads 0.069%, natives 0.009%, MIM 0.005% | schematic, filter_mismatch one group at a time, tt (`runs/filter_mismatch_groups_tt.txt`) |
+| detector phase error with mismatch (sigma) | 0.044 degrees | schematic, pdetmm, 8 samples, tt (`runs/pdetmm_samples_tt.txt`) |
+| loop-amplifier offset (sigma) | 6.5 mV, about 0.85 degrees at the detector's 0.44 V/rad, about 0.1% of centre | schematic, loopamp_ac, 8 samples, slow (`runs/loopamp_ac_samples_slow.txt`); conversion computed with 2Q = 14 |
+| whole, worst of 8 samples | 0.41% tt, 1.48% slow, 0.72% fast, 0.67% slow_cold | extracted, CI run (ac) |
+
+### Bandwidth
+
+The bandwidth is set by the coupling capacitor against the node totals and by the termination units (Q of 7 per resonator), both ratios of like elements. The extracted core has 14.9, 12.8 and 12.5 units of wiring on x1, x2 and hp on top of about 90 MIM units a node (model_caps, tt). Finite integrator gain, which is near 43 at tt and falls to about 21 at the slow lock, widens the passband and lowers its peak, which is why slow gives 448 kHz against 415 kHz at tt (extracted, CI run). MODEL_BUDGET
+
+### Noise
+
+In-band output noise from 1.8 to 2.2 MHz by device group (schematic, filter_noise, `doc/noise.rst`): input pairs 99.1 uV and PMOS loads 95.9 uV at tt (49% and 46% of the power), 78.0 and 97.7 uV at slow; common-mode devices, buffers and bias resistors together under 6% of the power. The whole IP gives 134 to 148 uV over the corners (extracted, CI run).
+
+### IM3
+
+For one integrator, eq. (16) of Khorramabadi and Gray, "High-frequency CMOS continuous-time filters", gives IM3 = 3/32 (v/(VGS - Vth))^2. The filter raises the swing at the integrator inputs above the tone amplitude by the resonators' gain, and the native pair locks at fast with about 0.18 V of overdrive, so the filter alone gives -23.3 dBc at fast with the tail current held at the fast lock (schematic, filter_twotone, `runs/filter_twotone_fast.txt`) and the whole IP -24.3 dBc (extracted, CI run). MODEL_IM3
+
+## Power by block
+
+| Block | Power at tt | Source |
+|---|---|---|
+| whole IP, locked | 758 uW | extracted, CI run (function) |
+| bias | 37.0 uW | schematic, loopamp_ac, tt (`runs/loopamp_ac.txt`, bias_power_uw) |
+| loop amplifier | 32.4 uW | schematic, loopamp_ac, tt (`runs/loopamp_ac.txt`, amp_power_uw) |
+| filter, replica, buffers, detector, V-to-I and input network | 689 uW, the remainder | difference of the above; not separated by block |
+
+## Area
+
+The drawn core (filter, replica, output buffer and twin buffer) is 279,388 um2 (1,231 x 227 um), with 12,336 fF of wiring capacitance summed over every net (CI run, `signoff run signoff/core.toml`). The detector, loop amplifier, V-to-I and bias are not drawn.
+
+## Plots
+
+![Locked response at the four corners](response.png)
+![Output noise density](noise.png)
+![Lock from both ends and a 1% reference step](acquire_tt.png)
+![Drawn core](core_layout.png)
+
+The first three are written by `scripts/plots.py` from the waveforms of the CI run and the layout picture by `make layout`. MODEL_PLOTS
