@@ -83,16 +83,15 @@ def _passive(data):
     order = [nodes.index(node) for node in NODES]
     matrix = matrix[np.ix_(order, order)]
     coupling = matrix - np.diag(np.diag(matrix))
-    if np.any(coupling > 0):
-        raise MeasureError("passive.c has a positive coupling term")
     scale = np.max(np.abs(matrix))
     if np.any(np.abs(coupling - coupling.T) > 0.1 * np.abs(coupling) + 1e-6 * scale):
         raise MeasureError("passive.c is not symmetric")
     coupling = 0.5 * (coupling + coupling.T)
-    ground = np.diag(matrix) + coupling.sum(axis=1)
+    # a negative term is same-polarity coupling, a positive one couples p to the other node's n
+    ground = np.diag(matrix) - np.abs(coupling).sum(axis=1)
     if np.any(ground < -1e-6 * scale):
         raise MeasureError("passive.c gives a node a negative capacitance to ground")
-    return {"ground": np.clip(ground, 0.0, None), "coupling": -coupling}
+    return {"ground": np.clip(ground, 0.0, None), "coupling": coupling}
 
 
 def load_parameters(path):
@@ -182,10 +181,13 @@ def passive_subcircuit(passive):
     for i, first in enumerate(NODES):
         for j in range(i + 1, len(NODES)):
             value = passive["coupling"][i][j]
-            if value > 0:
-                second = NODES[j]
+            second = NODES[j]
+            if value < 0:
                 for side in "pn":
-                    lines.append(f"cc_{first}_{second}{side} {first}{side} {second}{side} {value:.9g}")
+                    lines.append(f"cc_{first}_{second}{side} {first}{side} {second}{side} {-value:.9g}")
+            elif value > 0:
+                for side, other in (("p", "n"), ("n", "p")):
+                    lines.append(f"cx_{first}_{second}{side} {first}{side} {second}{other} {value:.9g}")
     lines.append(".ends passive")
     return "\n".join(lines) + "\n"
 

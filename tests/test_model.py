@@ -255,3 +255,19 @@ def test_runner_fails_when_the_lock_leaves_the_table(tmp_path, osdi):
                              "--dir", str(tmp_path / "heavy"), "--osdi", osdi], capture_output=True, text=True)
     assert result.returncode != 0
     assert "model_iu_ua" not in result.stdout
+
+
+def test_coupling_of_either_sign_keeps_its_polarity():
+    size = len(model_run.NODES)
+    matrix = [[0.0] * size for _ in range(size)]
+    for i in range(size):
+        matrix[i][i] = 100e-15
+    matrix[0][1] = matrix[1][0] = -10e-15
+    matrix[2][3] = matrix[3][2] = 4e-15
+    passive = model_run._passive({"passive": {"nodes": list(model_run.NODES), "c": matrix}})
+    assert passive["ground"][0] == pytest.approx(90e-15)
+    assert passive["ground"][2] == pytest.approx(96e-15)
+    text = model_run.passive_subcircuit(passive)
+    assert "cc_x1_y1p x1p y1p 1e-14" in text
+    assert "cx_x2_y2p x2p y2n 4e-15" in text
+    assert "cx_x2_y2n x2n y2p 4e-15" in text
