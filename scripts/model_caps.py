@@ -131,6 +131,69 @@ def passive_elements(body):
     return kept, nets, transistors
 
 
+def _devices(body):
+    devices = []
+    for line in body:
+        tokens = line.lower().split()
+        if tokens[0][0] != "x":
+            continue
+        first = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+        terminals, model = tokens[1:first - 1], tokens[first - 1]
+        sizes = dict(token.partition("=")[::2] for token in tokens[first:])
+        devices.append((model, terminals, sizes))
+    return devices
+
+
+def _one(found, what):
+    found = sorted(set(found))
+    if len(found) != 1:
+        raise CapsError(f"{what}: found {len(found)} candidate nets ({' '.join(found) or 'none'})")
+    return found[0]
+
+
+def find_nodes(body):
+    """The model's differential nodes in the extracted core, found from its devices.
+
+    Internal nets keep their schematic names only where lvs matched the layout, so each node is
+    found by what it connects: the followers from out and twin back to x2 and hp, the pairs' drains
+    from their gates, and x1 through the coupling MIM from x2.
+    """
+    devices = _devices(body)
+    native = [(terminals, sizes) for model, terminals, sizes in devices if model == "sky130_fd_pr__nfet_05v0_nvt"]
+
+    # extraction may swap drain and source, and tails (gated by vctl) sit on the pairs' sources
+    tails = {net for model, terminals, sizes in devices if terminals[1] == "vctl" for net in (terminals[0], terminals[2])}
+
+    def ends(terminals):
+        return {terminals[0], terminals[2]}
+
+    def follower_gate(source):
+        return _one([t[1] for t, z in native if ends(t) == {"vdd", source}], f"follower gate of {source}")
+
+    def follower_source(gate):
+        return _one([net for t, z in native if t[1] == gate and "vdd" in ends(t) for net in ends(t) - {"vdd"}],
+                    f"follower source of {gate}")
+
+    def pair_drain(gate, exclude):
+        return _one([net for t, z in native if t[1] == gate and z.get("l") == "8"
+                     for net in ends(t) - exclude - tails], f"pair drain gated by {gate}")
+
+    x2 = (follower_gate("outp"), follower_gate("outn"))
+    twin = (follower_source("hpp"), follower_source("hpn"))
+    y2 = (pair_drain(x2[1], set(x2) | {"vdd"}), pair_drain(x2[0], set(x2) | {"vdd"}))
+    yr = (pair_drain("hpn", {"hpp", "hpn", "vdd"}), pair_drain("hpp", {"hpp", "hpn", "vdd"}))
+    mims = [terminals for model, terminals, sizes in devices if model in MIM_MODELS]
+
+    def coupled(net):
+        return _one([b if a == net else a for a, b in mims if net in (a, b) and "vss" not in (a, b)],
+                    f"coupling capacitor of {net}")
+
+    x1 = (coupled(x2[0]), coupled(x2[1]))
+    y1 = (pair_drain(x1[1], set(x1) | {"vdd"}), pair_drain(x1[0], set(x1) | {"vdd"}))
+    return {"x1": x1, "y1": y1, "x2": x2, "y2": y2, "hp": ("hpp", "hpn"), "yr": yr, "in": ("inp", "inn"),
+            "ref": ("refp", "refn"), "out": ("outp", "outn"), "twin": twin}
+
+
 def node_nets(nodes, order):
     nets = []
     for name in order:
@@ -284,8 +347,11 @@ def detector_capacitance(currents):
     return float(capacitance)
 
 
-def passive(header, cells, folder, nodes=NODES, order=ORDER, rails=RAILS):
+def passive(header, cells, folder, nodes=None, order=ORDER, rails=RAILS):
     check_files(header, cells)
+    if nodes is None:
+        with open(cells) as handle:
+            nodes = find_nodes(subckt(handle.read(), "core")[1])
     os.makedirs(folder, exist_ok=True)
     deck_path, data_path, columns, transistors = passive_deck(header, cells, folder, nodes, order, "core", rails)
     return passive_matrix(run_ngspice(deck_path, data_path, columns), order), transistors

@@ -374,8 +374,8 @@ def replica_lead(directory, parameters, fref):
     return lead
 
 
-def im3_sweep(directory, parameters, iu):
-    names = [f"twotone_{index}" for index in range(len(TONE_AMPLITUDES))]
+def im3_sweep(directory, parameters, iu, amplitudes=TONE_AMPLITUDES):
+    names = [f"twotone_{index}" for index in range(len(amplitudes))]
 
     def run(job):
         amplitude, name = job
@@ -384,11 +384,11 @@ def im3_sweep(directory, parameters, iu):
         return two_tone(data[:, 0], data[:, 1], TONES[0], TONES[1], SETTLE, SETTLE + WINDOW)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        results = list(pool.map(run, zip(TONE_AMPLITUDES, names)))
+        results = list(pool.map(run, zip(amplitudes, names)))
 
     with open(os.path.join(directory, "im3_sweep.csv"), "w") as handle:
         handle.write("tone_in_v,tone_out_v,im3_dbc\n")
-        for amplitude, (level, im3) in zip(TONE_AMPLITUDES, results):
+        for amplitude, (level, im3) in zip(amplitudes, results):
             handle.write(f"{amplitude:.6g},{level:.6g},{im3:.4f}\n")
     return [level for level, _ in results], [im3 for _, im3 in results]
 
@@ -399,6 +399,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--osdi")
     parser.add_argument("--fref", type=float, default=2e6)
+    parser.add_argument("--tones", type=int, default=len(TONE_AMPLITUDES),
+                        help="tone amplitudes from 3 to 300 mV peak, log spaced")
     arguments = parser.parse_args(argv)
     if not arguments.dir:
         raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
@@ -429,7 +431,10 @@ def main(argv=None):
     measure.emit("model_noise_uv", noise * 1e6)
 
     # linearity
-    levels, im3 = im3_sweep(directory, parameters, iu)
+    if arguments.tones < 4:
+        raise MeasureError("at least four tone amplitudes are needed")
+    amplitudes = tuple(float(value) for value in np.geomspace(TONE_AMPLITUDES[0], TONE_AMPLITUDES[-1], arguments.tones))
+    levels, im3 = im3_sweep(directory, parameters, iu, amplitudes)
     level = level_at_im3(levels, im3)
     measure.emit("model_im3_out_mv", level / math.sqrt(2) * 1e3)
     measure.emit("dr_db", 20 * math.log10(level / math.sqrt(2) / noise))

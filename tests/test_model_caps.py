@@ -117,3 +117,38 @@ def test_nan_in_simulator_output_fails(tmp_path):
     path.write_text(" 2.0e6 1e-9 nan 2.0e6 -1e-9 2e-7\n")
     with pytest.raises(model_caps.CapsError):
         model_caps.read_currents(str(path), 2)
+
+
+def _core_body(swap=False):
+    nvt = "sky130_fd_pr__nfet_05v0_nvt"
+    lines = []
+    for side, other in (("p", "n"), ("n", "p")):
+        follower = f"vdd a{side} out{side}" if not swap else f"out{side} a{side} vdd"
+        lines += [f"X1{side} {follower} vss {nvt} w=10 l=2",
+                  f"X2{side} twin{side} hp{side} vdd vss {nvt} w=10 l=2",
+                  f"X3{side} b{side} a{other} s1 vss {nvt} w=1 l=8",
+                  f"X4{side} a{side} a{side} s2 vss {nvt} w=1 l=8",
+                  f"X5{side} a{side} a{other} vss vss {nvt} w=1 l=25",
+                  f"X6{side} c{side} hp{other} s3 vss {nvt} w=1 l=8",
+                  f"X7{side} d{side} a{side} sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+                  f"X8{side} e{side} d{other} s4 vss {nvt} w=1 l=8"]
+    for index, net in enumerate(("s1", "s2", "s3", "s4")):
+        lines.append(f"X9{index} {net} vctl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4")
+    return lines
+
+
+def test_nodes_found_from_devices_with_either_drain_order():
+    for swap in (False, True):
+        nodes = model_caps.find_nodes(_core_body(swap))
+        assert nodes["x2"] == ("ap", "an")
+        assert nodes["y2"] == ("bp", "bn")
+        assert nodes["yr"] == ("cp", "cn")
+        assert nodes["x1"] == ("dp", "dn")
+        assert nodes["y1"] == ("ep", "en")
+        assert nodes["twin"] == ("twinp", "twinn")
+
+
+def test_a_node_found_twice_fails():
+    body = _core_body() + ["X99 zz an s1 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8"]
+    with pytest.raises(model_caps.CapsError):
+        model_caps.find_nodes(body)
