@@ -9,7 +9,8 @@ SHELL := /bin/bash
 # review runs: make -k review
 .PHONY: layout function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
 	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime \
-	integrator-review filter-mismatch loopgain pdpulse loopgain-runs pdpulse-runs acquire-ceiling-mismatch crossings fault-corners loopamp-mismatch
+	integrator-review filter-mismatch loopgain pdpulse loopgain-runs pdpulse-runs acquire-ceiling-mismatch crossings fault-corners loopamp-mismatch \
+	model model-records datasheet
 
 function:
 	$(SIM) function --corner $(CORNER)
@@ -138,5 +139,20 @@ fault-corners:
 	  { for corner in tt slow fast slow_cold; do signoff sim signoff/hadvane.toml cmfb --corner $$corner || true; done; \
 	    echo "Planted fault tests/faults/termination_swapped.patch, schematic integrator; a missed row is a catch."; } \
 	  | tee ../../runs/fault_termination_swapped_cmfb.txt
+
+# the model bench at every corner, then the long model records and the model's IM3 plot
+MODEL_CORNERS := tt slow fast slow_cold
+
+model: layout
+	$(SIM) model
+	$(MAKE) model-records
+
+model-records:
+	@mkdir -p runs
+	$(PYTHON) scripts/model_records.py runs/model_records.txt doc/model_im3.png $(MODEL_CORNERS)
+
+# datasheet plots from the waveforms of the last whole sign-off run, and the model's records
+datasheet: model
+	$(PYTHON) scripts/plots.py build/signoff/hadvane/spec
 
 FORCE:
