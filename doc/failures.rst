@@ -405,3 +405,23 @@ Supply rejection lost to p/n wiring asymmetry
    at tt and at least 47.6 dB over every corner with mismatch (CI run). The node totals grew
    by 30 to 45 fF a side, which moved the main filter's offset against the replica at tt from
    -0.09% to +0.08% (filterac, extracted).
+
+Model bench
+-----------
+
+Internal nets without names under a schematic fault
+   The model's capacitance run looked up the resonator nodes of the extracted core by name
+   (xfilter_x1p and so on). Those names reach the extracted netlist only where lvs matches it to
+   the schematic, so with the planted common-mode gate fault in the integrator schematic every
+   internal net came out as net_N and the run stopped with missing nets instead of a figure
+   (model, tt, planted fault on a copy). Fix: the nodes are found from the devices (the
+   followers from the output and twin pins back to x2 and hp, the pairs' drains from their
+   gates, x1 through the coupling MIM), which gives the same nets by name on the good design.
+   The planted fault then fails model_agreement with a 53.5% bandwidth error at tt.
+
+Coupling of the wrong sign
+   The model runner took every off-diagonal term of the capacitance matrix as same-polarity
+   coupling and refused a positive one, but the wiring couples x1 to y1, x2 to y2 and hp to the
+   replica's y node more to the opposite side than to the same side (+4 to +5 fF, model_caps on
+   the extracted core, tt). Fix: a positive term is drawn as cross coupling, p to the other
+   node's n.

@@ -35,7 +35,8 @@ Figures below are from the CI run of this design (`make check` in a clean clone 
 | startup | at most 10 us | 2.10 | 2.08 | 1.93 | 1.93 |
 | feedthrough (stretch) | at most 50 uV | 3.0 | 21.9 | 0.37 | **102.6** |
 | core_bandwidth, `signoff/core.toml` (layout netlist) | 320 to 500 kHz | 415 | 448 | 409 | 425 |
-| model_agreement, dynamic_range (stretch) | 5%, 50 dB | not built | | | |
+| model_agreement, model bandwidth against the transistors | at most 5% | 0.04 | 0.06 | 0.75 | 0.90 |
+| dynamic_range (stretch), from the model | at least 50 dB | **40.6** | **47.7** | **31.4** | **40.4** |
 
 Bold figures miss the specification and stand in `signoff/pending`, except the stretch row feedthrough, which signoff reports as a note. IM3 at fast and the slow corner's passband gain come from one cause, analysed as finding R8 in `doc/design_review.rst`: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain at slow, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage. The loop amplifier's output sinks 10 uA and its acquisition path pushes and pulls with three units each, the balance that locks every fast mismatch sample from both ends without a limit cycle and still locks slow_cold from the floor in 37.0 us (`doc/failures.rst`). IM3 at slow_cold misses by 0.7 dB, and the feedthrough stretch row misses there too.
 
@@ -67,6 +68,14 @@ The whole CI run (`.ci/run` in a clean clone with an empty HOME, on commit 27d3a
 ![Drawn core](doc/core_layout.png)
 
 The three plots are written by `scripts/plots.py` from the waveforms of that CI run, and the layout picture by `make layout`.
+
+## Model
+
+`model/hadvane.va` is the behavioural model for system simulation, compiled by OpenVAF. Its transconductor module gives each unit gm(iu), an excess-phase pole, the compression of eq. (17) of Khorramabadi and Gray, "High-frequency CMOS continuous-time filters" (held flat beyond its peak) and input-referred white noise, each a local power law of iu, the tail current per unit pair; a follower module gives the output buffer's gain and pole. `model/hadvane_model.spice` builds the integrators (seven units, one termination unit, output conductance, input and output capacitance), the main filter, the replica and the buffers from them as the circuit is, with the extracted core's capacitance matrix between its nodes.
+
+The model bench (`signoff sim signoff/hadvane.toml model`, the command `scripts/model_bench.py`) takes every parameter at the corner it runs at: `scripts/model_blocks.py` sweeps one schematic integrator and buffer from 1 to 16 uA per unit pair (gm, pole, output conductance, capacitances, compression, noise), `scripts/model_caps.py` reads the MIM and wiring capacitors of the extracted core (its nodes found from the devices) and the detector's input load, and the ac deck locks the whole IP on transistors for the reference bandwidth. `scripts/model_run.py` then locks the model's replica at 90 degrees, and prints its bandwidth, noise and IM3 against tone amplitude; bw_error_pct is the magnitude of the difference from the transistors' bandwidth, and dr_db the output at -40 dBc IM3 over the in-band noise. `make model` runs it at every corner and writes the long records (`runs/model_records.txt`: the lock at 1.8, 2.0 and 2.2 MHz, IM3 over 16 amplitudes, the noise density) and `doc/model_im3.png`. The figures in the results table are from `signoff sim signoff/hadvane.toml model` on this design; the model's IM3 at 20 mV tones, interpolated in the record, is -44.3, -23.4 and -39.7 dBc at tt, fast and slow_cold, within 1 dB of the transistors' im3 row (-45.1, -24.3, -39.3 dBc, CI run). At slow the model gives -62.9 dBc against -47.5 dBc: it carries only the pair's compression, and what else distorts at slow on the transistors was not isolated, so dr_db at slow is optimistic.
+
+![IM3 against tone amplitude, model](doc/model_im3.png)
 
 ## Pins
 
@@ -115,10 +124,11 @@ make check
 - ngspice 45 with the SKY130 kit under `$PDK_ROOT` (sky130A).
 - KLayout's Python module (`$PYTHON_EXE`, or `/opt/eda/bin/python3`) for `layout/core.py`; Magic and Netgen, which `signoff` runs for extraction and lvs.
 - Python 3 with numpy for the measurement scripts, pytest for their tests and matplotlib for the plots.
-- OpenVAF will be needed for the model, which is not built yet.
+- OpenVAF, which compiles the Verilog-A model for ngspice (`osdi` in a `.spiceinit` of each model run).
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, with every row over the corners, the error budgets, power by block and area.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/input_pair_length.rst`: the input-pair length from eq. (14) for the native unit, with the kit's parameters.

@@ -47,10 +47,10 @@ Minimum and maximum are over the four corners. Bold figures miss the specificati
 | common-mode overshoot, floor and ceiling current | at most 30% | 0 | 0 | 0 | schematic, CI run (cmfb) |
 | bias start-up | at most 10 us | 1.93 (fast) | 2.10 | 2.10 (tt) | schematic, CI run (startup) |
 | reference feedthrough at the output (stretch) | at most 50 uV | 0.37 (fast) | 3.0 | **102.6** (slow_cold) | extracted, CI run (function) |
-| model bandwidth error | at most 5% | MODEL | MODEL | MODEL | model against extracted, CI run (model) |
-| dynamic range (stretch) | at least 50 dB | MODEL | MODEL | MODEL | model, CI run (model) |
+| model bandwidth error | at most 5% | 0.04 (tt) | 0.04 | 0.90 (slow_cold) | model against extracted, model bench |
+| dynamic range (stretch) | at least 50 dB | **31.4** (fast) | **40.6** | **47.7** (slow) | model, model bench |
 
-IM3 at fast and the passband gain at slow come from one cause: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain near 21 at the slow lock, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage (design review, finding R8). IM3 at slow_cold is -39.3 dBc, 0.7 dB short.
+IM3 at fast and the passband gain at slow come from one cause: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain near 21 at the slow lock, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage (design review, finding R8). IM3 at slow_cold is -39.3 dBc, 0.7 dB short. The model bench's figures are from `signoff sim signoff/hadvane.toml model` on this design (model parameters from schematic block runs and the extracted core's capacitors); the model's dynamic range at slow is optimistic, since it misses the extra distortion that the transistors show there (see IM3 below).
 
 ## Error budgets
 
@@ -68,7 +68,16 @@ The locked centre follows the replica, so its error is the offset between the ma
 
 ### Bandwidth
 
-The bandwidth is set by the coupling capacitor against the node totals and by the termination units (Q of 7 per resonator), both ratios of like elements. The extracted core has 14.9, 12.8 and 12.5 units of wiring on x1, x2 and hp on top of about 90 MIM units a node (model_caps, tt). Finite integrator gain, which is near 43 at tt and falls to about 21 at the slow lock, widens the passband and lowers its peak, which is why slow gives 448 kHz against 415 kHz at tt (extracted, CI run). MODEL_BUDGET
+The bandwidth is set by the coupling capacitor against the node totals and by the termination units (Q of 7 per resonator), both ratios of like elements. The extracted core has 14.9, 12.8 and 12.5 units of wiring on x1, x2 and hp on top of about 90 MIM units a node (model_caps, tt). Finite integrator gain, which is near 43 at tt and falls to about 21 at the slow lock, widens the passband and lowers its peak, which is why slow gives 448 kHz against 415 kHz at tt (extracted, CI run).
+
+The model locked on the corner's block parameters reproduces the transistors' bandwidth within 0.9% (model bench), and locked at 1.8, 2.0 and 2.2 MHz it gives 374, 414 and 455 kHz at tt and 406, 448 and 495 kHz at slow (`runs/model_records.txt`), so the bandwidth scales with the reference as a constant fraction of it.
+
+| Term | Size | Source |
+|---|---|---|
+| coupling and termination ratios (design) | 400 kHz at 2 MHz nominally | schematic unit counts |
+| wiring on the resonator nodes | 11 to 15 units of about 90 per node | model_caps on the extracted core, tt |
+| finite integrator gain | about 43 at tt, about 21 at the slow lock; slow is 448 kHz against 415 at tt | block runs (model bench); extracted, CI run |
+| whole | 409 to 448 kHz over the corners | extracted, CI run |
 
 ### Noise
 
@@ -76,7 +85,9 @@ In-band output noise from 1.8 to 2.2 MHz by device group (schematic, filter_nois
 
 ### IM3
 
-For one integrator, eq. (16) of Khorramabadi and Gray, "High-frequency CMOS continuous-time filters", gives IM3 = 3/32 (v/(VGS - Vth))^2. The filter raises the swing at the integrator inputs above the tone amplitude by the resonators' gain, and the native pair locks at fast with about 0.18 V of overdrive, so the filter alone gives -23.3 dBc at fast with the tail current held at the fast lock (schematic, filter_twotone, `runs/filter_twotone_fast.txt`) and the whole IP -24.3 dBc (extracted, CI run). MODEL_IM3
+For one integrator, eq. (16) of Khorramabadi and Gray, "High-frequency CMOS continuous-time filters", gives IM3 = 3/32 (v/(VGS - Vth))^2. The filter raises the swing at the integrator inputs above the tone amplitude by the resonators' gain, and the native pair locks at fast with about 0.18 V of overdrive, so the filter alone gives -23.3 dBc at fast with the tail current held at the fast lock (schematic, filter_twotone, `runs/filter_twotone_fast.txt`) and the whole IP -24.3 dBc (extracted, CI run).
+
+The model, which carries only the pair's compression of eq. (17), gives -44.3, -23.4 and -39.7 dBc at 20 mV tones at tt, fast and slow_cold, within 1 dB of the transistors, and -62.9 dBc at slow against the transistors' -47.5 dBc (`runs/model_records.txt`, interpolated). Its -40 dBc point is at 25.6, 75.2, 7.6 and 19.6 mV tones at tt, slow, fast and slow_cold.
 
 ## Power by block
 
@@ -98,4 +109,8 @@ The drawn core (filter, replica, output buffer and twin buffer) is 279,388 um2 (
 ![Lock from both ends and a 1% reference step](acquire_tt.png)
 ![Drawn core](core_layout.png)
 
-The first three are written by `scripts/plots.py` from the waveforms of the CI run and the layout picture by `make layout`. MODEL_PLOTS
+The first three are written by `scripts/plots.py` from the waveforms of the CI run and the layout picture by `make layout`.
+
+![IM3 against tone amplitude, model](model_im3.png)
+
+The IM3 plot is written by `scripts/model_records.py` (`make model`).
