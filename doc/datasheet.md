@@ -47,10 +47,10 @@ Minimum and maximum are over the four corners. Bold figures miss the specificati
 | common-mode overshoot, floor and ceiling current | at most 30% | 0 | 0 | 0 | schematic, CI run (cmfb) |
 | bias start-up | at most 10 us | 1.93 (fast) | 2.10 | 2.10 (tt) | schematic, CI run (startup) |
 | reference feedthrough at the output (stretch) | at most 50 uV | 0.37 (fast) | 3.0 | **102.6** (slow_cold) | extracted, CI run (function) |
-| model bandwidth error | at most 5% | 0.04 (tt) | 0.04 | 0.90 (slow_cold) | model against extracted, model bench |
-| dynamic range (stretch) | at least 50 dB | **31.4** (fast) | **40.6** | **47.7** (slow) | model, model bench |
+| model bandwidth error | at most 5% | 0.04 (tt) | 0.04 | 0.90 (slow_cold) | model against extracted, CI run (model) |
+| dynamic range (stretch) | at least 50 dB | **31.4** (fast) | **40.6** | **47.7** (slow) | model, CI run (model) |
 
-IM3 at fast and the passband gain at slow come from one cause: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain near 21 at the slow lock, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage (design review, finding R8). IM3 at slow_cold is -39.3 dBc, 0.7 dB short. The model bench's figures are from `signoff sim signoff/hadvane.toml model` on this design (model parameters from schematic block runs and the extracted core's capacitors); the model's dynamic range at slow is optimistic, since it misses the extra distortion that the transistors show there (see IM3 below).
+IM3 at fast and the passband gain at slow come from one cause: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain near 21 at the slow lock, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage (design review, finding R8). IM3 at slow_cold is -39.3 dBc, 0.7 dB short. The model bench's figures are from the CI run (model parameters from schematic block runs and the extracted core's capacitors); the model's dynamic range at slow is optimistic, since it misses the extra distortion that the transistors show there (see IM3 below).
 
 ## Error budgets
 
