@@ -1,15 +1,17 @@
 Integrator output common mode after a common-mode current step, at the floor and the ceiling
-.param ifloor=0.70u iceiling=15.4u
 .include spice/integrator.spice
 
 vsupply vdd 0 {vdd}
 
-* tail current per unit pair, and 1.1 times its half into one load unit
-iunit vdd isense dc {ifloor}
-vsense isense vctl 0
-xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-fload vbp 0 vsense 0.55
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* tail and load lines from the bias and the V-to-I, with vtune at the bottom (floor current) or
+* the top (vdd - 0.3 V, ceiling current) of its range
+vpd pd 0 0
+xbias pd ib_vtoi ib_pdet ib_loop vdd 0 bias
+xload_pdet ib_pdet ib_pdet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_loop ib_loop ib_loop 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vtune vtune 0 dc 0
+vtop vtop 0 dc {vdd - 0.3}
+xvtoi vtune vctl vbp ib_vtoi pd vdd 0 vtoi
 
 * resonator: the terminated integrator under test drives the next one, which closes the loop;
 * the next one's termination pair sits at the outputs' own common mode
@@ -31,23 +33,18 @@ ikick x1n x1p pwl(0 0 0.5u 0 0.51u 0.3u 0.6u 0.3u 0.61u 0)
 istepp 0 x1p pwl(0 0 30u 0 30.01u 0.07u)
 istepn 0 x1n pwl(0 0 30u 0 30.01u 0.07u)
 
-* sweep ends, read back in the control block
-vfloor floor 0 dc {ifloor}
-vceiling ceiling 0 dc {iceiling}
-rfloor floor 0 1meg
-rceiling ceiling 0 1meg
-
 .save v(x1p) v(x1n)
 
 .control
-let ends = @vfloor[dc]
-set ifl = $&ends
-let ends = @vceiling[dc]
-set ice = $&ends
+let top = @vtop[dc]
+set vtop = $&top
 set worst = 0
-foreach iu $ifl $ice
-  alter iunit dc = $iu
-  let stepsize = 0.1*$iu
+foreach tune 0 $vtop
+  alter vtune dc = $tune
+  op
+  let iu = @m.xdut.xtail0.msky130_fd_pr__nfet_01v8[id]
+  set unit = $&iu
+  let stepsize = 0.1*iu
   alter @istepp[pwl] = [ 0 0 30u 0 30.01u $&stepsize ]
   alter @istepn[pwl] = [ 0 0 30u 0 30.01u $&stepsize ]
   tran 10n 45u 0 20n
@@ -68,7 +65,7 @@ foreach iu $ifl $ice
   end
   let overshoot = 100*excursion/abs(step)
   let step_mv = 1000*step
-  echo "case $iu A: overshoot $&overshoot %, step $&step_mv mV"
+  echo "case vtune $tune V, $unit A a unit pair: overshoot $&overshoot %, step $&step_mv mV"
   if overshoot > $worst
     set worst = $&overshoot
   end

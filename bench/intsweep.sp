@@ -1,16 +1,16 @@
 Integrator operating point and dc gain from the floor to the ceiling current
-.param ifloor=0.70u iceiling=15.4u
 .include spice/integrator.spice
 
 vsupply vdd 0 {vdd}
 
-* tail current per unit pair, and 1.1 times its half into one load unit
-* The default sweep runs from the floor (0.70 uA) to the ceiling (15.4 uA) per unit pair.
-iunit vdd isense {ifloor}
-vsense isense vctl 0
-xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-fload vbp 0 vsense 0.55
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* tail and load lines from the bias and the V-to-I, so the sweep spans the V-to-I's own floor
+* (vtune at 0) and ceiling (vtune at the loop amplifier's top, vdd - 0.3 V) at each corner
+vpd pd 0 0
+xbias pd ib_vtoi ib_pdet ib_loop vdd 0 bias
+xload_pdet ib_pdet ib_pdet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_loop ib_loop ib_loop 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vtune vtune 0 dc 0
+xvtoi vtune vctl vbp ib_vtoi pd vdd 0 vtoi
 
 * inputs fed back crossed from the outputs through a 1 V ac test source, so the input common
 * mode is the output common mode, as along the filter, and the dc gain is out over in
@@ -20,17 +20,11 @@ vtest vtest 0 dc 0 ac 1
 ecm cm 0 vol='(v(outp) + v(outn))/2'
 xdut inp inn outp outn cm cm vctl vbp vdd 0 integrator
 
-* sweep ends, read back in the control block
-vfloor floor 0 dc {ifloor}
-vceiling ceiling 0 dc {iceiling}
-rfloor floor 0 1meg
-rceiling ceiling 0 1meg
 
 .control
-let ends = @vfloor[dc]
-set ifl = $&ends
-let ends = @vceiling[dc]
-set ice = $&ends
+op
+let top = v(vdd) - 0.3
+set vtop = $&top
 set worst_tail = 1
 set worst_pair = 1
 set worst_load = 1
@@ -38,9 +32,10 @@ set worst_sense = 1
 set least_gain = 1e6
 set most_gain = 0
 foreach fraction 0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1
-  let iu = $ifl*($ice/$ifl)^$fraction
-  alter iunit dc = $&iu
+  let tune = $vtop*$fraction
+  alter vtune dc = $&tune
   op
+  let iu = @m.xdut.xtail0.msky130_fd_pr__nfet_01v8[id]
   let cmv = v(cm)
   let tailm = @m.xdut.xtail0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
   let pairm = @m.xdut.xinn0a.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xdut.xinn0a.msky130_fd_pr__nfet_05v0_nvt[vdsat]

@@ -11,10 +11,12 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, complex_values=False):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of arrays keyed by the names asked for, plus "time".
+    Returns a dict of arrays keyed by the names asked for, plus the scale under "scale" and
+    "time". wrdata writes a complex vector as two columns under its name, real then imaginary;
+    with complex_values every name asked for is read as one complex array from that pair.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"waveform file {path} is missing")
@@ -29,7 +31,7 @@ def read_wrdata(path, names):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: unreadable line") from None
-    if not header or header[0].lower() not in ("time", "frequency", "index"):
+    if not header or header[0].lower() not in ("time", "frequency", "index", "v-sweep", "i-sweep"):
         raise MeasureError(f"{path}: no header starting with the scale")
     if not rows:
         raise MeasureError(f"{path}: no data")
@@ -37,14 +39,22 @@ def read_wrdata(path, names):
     if widths != {len(header)}:
         raise MeasureError(f"{path}: rows do not match the header")
     data = np.array(rows)
-    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    result = {"time": columns[header[0].lower()]}
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    labels = [name.lower() for name in header]
+    result = {"scale": data[:, 0], "time": data[:, 0]}
     for name in names:
-        if name.lower() not in columns:
+        if name.lower() not in labels[1:]:
             raise MeasureError(f"{path}: no column {name}")
-        result[name] = columns[name.lower()]
-    if np.any(np.diff(result["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+        column = labels.index(name.lower(), 1)
+        if complex_values:
+            if column + 1 >= len(labels) or labels[column + 1] != name.lower():
+                raise MeasureError(f"{path}: {name} has no imaginary part")
+            result[name] = data[:, column] + 1j * data[:, column + 1]
+        else:
+            result[name] = data[:, column]
+    if np.any(np.diff(result["scale"]) <= 0):
+        raise MeasureError(f"{path}: the scale does not increase")
     return result
 
 
@@ -125,27 +135,47 @@ def rising_crossings(time, value):
     return t0 - v0 * (t1 - t0) / (v1 - v0)
 
 
-def phase_lead(time, reference, signal, frequency):
-    """Phase in degrees by which signal leads reference, once per reference period.
-
-    Returns the reference crossing times and the lead at each, wrapped to
-    (-180, 180].
-    """
-    ref_times = rising_crossings(time, reference)
-    sig_times = rising_crossings(time, signal)
-    if len(ref_times) < 2 or len(sig_times) < 2:
-        raise MeasureError("too few zero crossings to measure phase")
-    period = 1.0 / frequency
+def edge_leads(ref_times, sig_times, period):
+    """Lead in degrees of the first signal crossing near each reference crossing, wrapped to (-180, 180]."""
     times, leads = [], []
     for when in ref_times:
         later = sig_times[sig_times >= when - period / 2]
         if len(later) == 0:
             break
-        nearest = later[0]
-        lead = -360.0 * (nearest - when) / period
-        lead = (lead + 180.0) % 360.0 - 180.0
+        lead = -360.0 * (later[0] - when) / period
         times.append(when)
-        leads.append(lead)
+        leads.append((lead + 180.0) % 360.0 - 180.0)
+    return np.array(times), np.array(leads)
+
+
+def phase_lead(time, reference, signal, frequency):
+    """Phase in degrees by which signal leads reference, once per reference period.
+
+    The lead at each rising reference crossing is the mean of the rising-edge lead and the
+    falling-edge lead half a period later. A dc offset on either waveform moves its rising and
+    falling crossings by equal and opposite times, so the mean does not carry it. Returns the
+    reference crossing times and the leads, wrapped to (-180, 180].
+    """
+    time = np.asarray(time)
+    reference = np.asarray(reference)
+    signal = np.asarray(signal)
+    period = 1.0 / frequency
+    ref_rising, sig_rising = rising_crossings(time, reference), rising_crossings(time, signal)
+    ref_falling, sig_falling = rising_crossings(time, -reference), rising_crossings(time, -signal)
+    if min(len(ref_rising), len(sig_rising), len(ref_falling), len(sig_falling)) < 2:
+        raise MeasureError("too few zero crossings to measure phase")
+    rise_times, rise_leads = edge_leads(ref_rising, sig_rising, period)
+    fall_times, fall_leads = edge_leads(ref_falling, sig_falling, period)
+    times, leads = [], []
+    for when, rise in zip(rise_times, rise_leads):
+        following = np.nonzero((fall_times > when) & (fall_times < when + period))[0]
+        if len(following) == 0:
+            break
+        fall = fall_leads[following[0]]
+        times.append(when)
+        leads.append(math.degrees(np.angle(np.exp(1j * math.radians(rise)) + np.exp(1j * math.radians(fall)))))
+    if not times:
+        raise MeasureError("too few zero crossings to measure phase")
     return np.array(times), np.array(leads)
 
 

@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+import measure
+
 # tail current per unit pair, 1 to 16 uA in equal ratios
 CURRENTS = tuple(1e-6 * 16.0 ** (step / 7.0) for step in range(8))
 LOW = 10e3
@@ -183,43 +185,10 @@ def run_decks(folder, decks):
 
 
 def read_table(path, names, complex_values=False):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
-
-    A complex vector takes two columns of the same name, real then imaginary.
-    """
-    if not os.path.isfile(path):
-        raise BlockError(f"{path} is missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise BlockError(f"{path}:{number}: unreadable line") from None
-    if not rows:
-        raise BlockError(f"{path}: no data")
-    if {len(row) for row in rows} != {len(header)}:
-        raise BlockError(f"{path}: rows do not match the header")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: values are not finite")
-    labels = [label.lower() for label in header]
-    result = {"scale": data[:, 0]}
-    for name in names:
-        if name.lower() not in labels[1:]:
-            raise BlockError(f"{path}: no column {name}")
-        column = labels.index(name.lower(), 1)
-        if complex_values:
-            if column + 1 >= len(labels) or labels[column + 1] != name.lower():
-                raise BlockError(f"{path}: {name} has no imaginary part")
-            result[name] = data[:, column] + 1j * data[:, column + 1]
-        else:
-            result[name] = data[:, column]
-    return result
+    try:
+        return measure.read_wrdata(path, names, complex_values)
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from None
 
 
 def single_point(path, names, frequency):

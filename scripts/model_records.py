@@ -35,16 +35,6 @@ def model(parameters, folder, fref, tones):
     return figures(result.stdout)
 
 
-def read_table(path, columns):
-    try:
-        data = np.loadtxt(path, skiprows=1, delimiter="," if path.endswith(".csv") else None, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from None
-    if data.shape[1] < columns or len(data) == 0 or not np.all(np.isfinite(data)):
-        raise measure.MeasureError(f"{path} is empty, short or not finite")
-    return data
-
-
 def corner_record(corner):
     parameters = os.path.join(BENCH, corner, "params.json")
     if not os.path.exists(parameters):
@@ -58,13 +48,14 @@ def corner_record(corner):
         lines.append(f"  locked at {fref / 1e6:g} MHz: " + ", ".join(f"{key}={found[key]:.5g}" for key in keys if key in found))
         if fref == 2.0e6:
             lines.append(f"  dr_db={found['dr_db']:.4g}, one output tone at -40 dBc IM3 {found['model_im3_out_mv']:.4g} mV rms")
-            sweep = read_table(os.path.join(folder, "im3_sweep.csv"), 3)
-            noise = read_table(os.path.join(folder, "noise.txt"), 2)
+            sweep = measure.read_wrdata(os.path.join(folder, "im3_sweep.txt"), ["tone_in_v", "tone_out_v", "im3_dbc"])
+            noise = measure.read_wrdata(os.path.join(folder, "noise.txt"), ["onoise_spectrum"])
     lines.append("  IM3 against tone amplitude at 2 MHz lock (tone_in_mv_peak, tone_out_mv_peak, im3_dbc):")
-    lines += [f"    {row[0] * 1e3:.4g}, {row[1] * 1e3:.4g}, {row[2]:.2f}" for row in sweep]
+    lines += [f"    {tone_in * 1e3:.4g}, {tone_out * 1e3:.4g}, {im3:.2f}"
+              for tone_in, tone_out, im3 in zip(sweep["tone_in_v"], sweep["tone_out_v"], sweep["im3_dbc"])]
     lines.append("  output noise density at 2 MHz lock (frequency_mhz, nv_per_rthz):")
     for frequency in np.arange(1.8e6, 2.2001e6, 0.1e6):
-        density = float(np.interp(frequency, noise[:, 0], noise[:, 1]))
+        density = float(np.interp(frequency, noise["scale"], noise["onoise_spectrum"]))
         lines.append(f"    {frequency / 1e6:.1f}, {density * 1e9:.4g}")
     return lines, sweep
 
@@ -79,7 +70,7 @@ def main():
     for corner in corners:
         corner_lines, sweep = corner_record(corner)
         lines += corner_lines
-        axis.semilogx(sweep[:, 0] * 1e3, sweep[:, 2], "o-", markersize=3, label=corner)
+        axis.semilogx(sweep["tone_in_v"] * 1e3, sweep["im3_dbc"], "o-", markersize=3, label=corner)
     axis.axhline(-40, color="gray", linestyle="--", linewidth=1)
     axis.set_xlabel("tone amplitude at the input (mV peak, differential)")
     axis.set_ylabel("IM3 (dBc)")

@@ -212,7 +212,7 @@ def replica_deck(parameters, iu, fref):
     control = [
         f"ac lin 1 {fref:.9g} {fref:.9g}",
         "let response = (v(hpp) - v(hpn)) / (v(refp) - v(refn))",
-        "wrdata replica.txt real(response) imag(response)",
+        "wrdata replica.txt response",
     ]
     return deck("hadvane model, replica at the reference", parameters, iu, sources, control)
 
@@ -222,7 +222,7 @@ def filter_deck(parameters, iu):
     control = [
         f"ac lin {points} {start:.9g} {stop:.9g}",
         "let response = (v(outp) - v(outn)) / (v(inp) - v(inn))",
-        "wrdata filter.txt real(response) imag(response)",
+        "wrdata filter.txt response",
     ]
     return deck("hadvane model, main filter", parameters, iu, AC_INPUT + QUIET_REFERENCE, control)
 
@@ -286,31 +286,6 @@ def simulate(directory, name, text):
         raise MeasureError(f"ngspice failed on {name}.cir (exit {result.returncode}): {' | '.join(failed[:3])}")
 
 
-def read_columns(path, count):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path} is missing")
-    rows = []
-    with open(path) as handle:
-        handle.readline()
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                row = [float(field) for field in fields]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: unreadable line") from None
-            if len(row) != count:
-                raise MeasureError(f"{path}:{number}: {len(row)} columns, {count} expected")
-            rows.append(row)
-    if not rows:
-        raise MeasureError(f"{path}: no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
-    return data
-
-
 # measurements
 
 def lock_current(lead_deg, currents, steps=LOCK_STEPS):
@@ -369,8 +344,8 @@ def level_at_im3(levels, im3_dbc, target=IM3_LEVEL_DBC):
 def replica_lead(directory, parameters, fref):
     def lead(iu):
         simulate(directory, "replica", replica_deck(parameters, iu, fref))
-        data = read_columns(os.path.join(directory, "replica.txt"), 3)
-        return math.degrees(math.atan2(data[0, 2], data[0, 1]))
+        data = measure.read_wrdata(os.path.join(directory, "replica.txt"), ["response"], complex_values=True)
+        return math.degrees(np.angle(data["response"][0]))
     return lead
 
 
@@ -380,16 +355,16 @@ def im3_sweep(directory, parameters, iu, amplitudes=TONE_AMPLITUDES):
     def run(job):
         amplitude, name = job
         simulate(directory, name, tran_deck(parameters, iu, amplitude, name))
-        data = read_columns(os.path.join(directory, f"{name}.txt"), 2)
-        return two_tone(data[:, 0], data[:, 1], TONES[0], TONES[1], SETTLE, SETTLE + WINDOW)
+        data = measure.read_wrdata(os.path.join(directory, f"{name}.txt"), ["vout"])
+        return two_tone(data["time"], data["vout"], TONES[0], TONES[1], SETTLE, SETTLE + WINDOW)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         results = list(pool.map(run, zip(amplitudes, names)))
 
-    with open(os.path.join(directory, "im3_sweep.csv"), "w") as handle:
-        handle.write("tone_in_v,tone_out_v,im3_dbc\n")
-        for amplitude, (level, im3) in zip(amplitudes, results):
-            handle.write(f"{amplitude:.6g},{level:.6g},{im3:.4f}\n")
+    with open(os.path.join(directory, "im3_sweep.txt"), "w") as handle:
+        handle.write("index tone_in_v tone_out_v im3_dbc\n")
+        for index, (amplitude, (level, im3)) in enumerate(zip(amplitudes, results)):
+            handle.write(f"{index} {amplitude:.6g} {level:.6g} {im3:.4f}\n")
     return [level for level, _ in results], [im3 for _, im3 in results]
 
 
@@ -415,9 +390,9 @@ def main(argv=None):
 
     # main filter
     simulate(directory, "filter", filter_deck(parameters, iu))
-    data = read_columns(os.path.join(directory, "filter.txt"), 3)
-    frequency = data[:, 0]
-    gain_db = 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
+    data = measure.read_wrdata(os.path.join(directory, "filter.txt"), ["response"], complex_values=True)
+    frequency = data["scale"]
+    gain_db = 20 * np.log10(np.abs(data["response"]))
     lower, upper, peak = band_edges(frequency, gain_db)
     measure.emit("model_bw_khz", (upper - lower) / 1e3)
     measure.emit("model_centre_mhz", math.sqrt(lower * upper) / 1e6)
@@ -426,8 +401,8 @@ def main(argv=None):
 
     # noise
     simulate(directory, "noise", noise_deck(parameters, iu))
-    data = read_columns(os.path.join(directory, "noise.txt"), 2)
-    noise = post_ac.integrated_rms(data[:, 0], data[:, 1])
+    data = measure.read_wrdata(os.path.join(directory, "noise.txt"), ["onoise_spectrum"])
+    noise = post_ac.integrated_rms(data["scale"], data["onoise_spectrum"])
     measure.emit("model_noise_uv", noise * 1e6)
 
     # linearity

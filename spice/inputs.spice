@@ -1,6 +1,6 @@
 .subckt inputs in_p in_n ref_p ref_n inb_p inb_n refc_p refc_n vcm vctl vbp vdd vss
 
-* if input coupling, 5 pF against 640 kohm for a 50 kHz corner
+* if input coupling, 5.0 pF against 697 kohm for a 45 kHz corner (bench passives, tt)
 xcin_p in_p inb_p sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcin_n in_n inb_n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrin_p inb_p vcm vss sky130_fd_pr__res_high_po_0p35 l=700

@@ -1,14 +1,14 @@
 .subckt loopamp inp inn out pd vbias vdd vss
 
 * loop filter
-* input gm near 0.9 uS from 1.0 MOhm between the sources; with cc and rz it keeps the gain above
+* input gm near 0.9 uS from 1.10 MOhm between the sources (1.25 MOhm res high); with cc and rz it keeps the gain above
 * the zero below one at the highest-gain corner, so the crossover stays under the envelope pole
 .param rdeg_length=1100
-* rz 80 kOhm, zero near 83 kHz with cc
+* rz 87.5 kOhm, zero near 75 kHz with cc (bench passives, tt)
 .param rz_length=87
 * cc 24 pF on a square mim
 .param cc_side=110
-* 270 kOhm, the acquisition pair steers its whole tail at 0.65 V
+* 290 kOhm, the acquisition pair steers its whole tail at 0.65 V
 .param racq_length=290
 
 * bias diode, eight units for the 5 uA from the bias block
@@ -42,7 +42,7 @@ xninn2 mirror inn srcn vss sky130_fd_pr__nfet_01v8 w=3.2 l=20 ad=0.93 as=0.93 pd
 xrdeg srcp srcn vss sky130_fd_pr__res_high_po_0p35 l={rdeg_length}
 
 * mirror, large and degenerated, because pfet_01v8_lvt threshold mismatch
-* otherwise dominates the offset; W/L of 4 and 56 kOhm leave drain room for the pair at 1.62 V
+* otherwise dominates the offset; W/L of 4 and 61 kOhm leave drain room for the pair at 1.62 V
 xpm1 mirror mirror mirror_src vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpm2 stage1 mirror stage1_src vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrm1 vdd mirror_src vss sky130_fd_pr__res_high_po_0p35 l=60
@@ -134,7 +134,7 @@ xnoutoff out pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * delayed release
 * the amplifier is released about 2 us after pd falls, once the bias block's start-up
 * surge has passed and the detector output is valid; pd rising still acts at once
-xdelay_res pdb delayed vss sky130_fd_pr__res_high_po_0p35 l=1100  $ 1 Mohm, with the cap about 3 us
+xdelay_res pdb delayed vss sky130_fd_pr__res_high_po_0p35 l=1100  $ 1.10 Mohm, with the cap about 3 us
 xdelay_cap delayed vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ 2.9 pF
 xdelay_reset delayed pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the cap at once on pd
 xipdi pdi delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter

@@ -1,4 +1,4 @@
-* unit mim groups; the unit is 5 x 5 um, 50 fF (the kit's model has an area term only)
+* unit mim groups; the unit is 5 x 5 um, 53.0 fF with the kit's perimeter term (bench passives, tt)
 .subckt mim10 top bottom
 xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -1,6 +1,6 @@
 .subckt vtoi vtune vctl vbp ibias pd vdd vss
 
-* 1 Mohm over 100 kohm
+* 1.08 Mohm over 170 kohm
 .param rtune_length=1080
 .param rref_length=1080
 .param rlow_length=170
@@ -19,7 +19,7 @@ xvbsrc1 vb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=
 xvbdiode vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ wide, low impedance
 xvbdecap vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* tuning divider, 0.09 of vtune above vb
+* tuning divider, 0.137 of vtune above vb
 xrtune vtune vx vss sky130_fd_pr__res_high_po_0p35 l={rtune_length}
 xrtunelow vx vb vss sky130_fd_pr__res_high_po_0p35 l={rlow_length}
 
@@ -83,14 +83,7 @@ xreppair0b repcm repcm reptail vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 a
 xreppair1a repcm repcm reptail vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreppair1b repcm repcm reptail vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreptail reptail vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ tail unit
-xrepcm0 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ common-mode devices of both sides
-xrepcm1 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepcm2 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepcm3 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepcm4 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepcm5 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepcm6 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepcm7 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepcm0 repcm repcm vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit's share of the common-mode devices
 xclamp clampout vbp repcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ edge detector
 xclampdiode clampout clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nmos mirror unit
 xclampsink0 vctl clampout vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -58,6 +58,18 @@ def test_phase_lead_sign():
     assert np.median(lags) == pytest.approx(-60, abs=0.5)
 
 
+def test_phase_lead_ignores_dc_offsets():
+    # 1 mV on a 10 mV signal moves its rising crossings by 5.7 degrees
+    time = np.arange(0.0, 10e-6, 1e-9)
+    reference = np.sin(2 * math.pi * 2e6 * time) - 0.05
+    signal = 0.01 * np.sin(2 * math.pi * 2e6 * time + math.radians(90)) + 0.001
+    _, leads = measure.phase_lead(time, reference, signal, 2e6)
+    assert np.all(np.abs(leads - 90) < 0.3)
+    _, rising_only = measure.edge_leads(measure.rising_crossings(time, reference),
+                                        measure.rising_crossings(time, signal), 0.5e-6)
+    assert np.median(rising_only) == pytest.approx(90 + 5.74 + 2.87, abs=0.5)
+
+
 def test_settle_time_and_failure_to_settle():
     times = np.linspace(0, 10, 101)
     values = np.where(times < 4.0, 5.0, 1.0)
@@ -178,3 +190,25 @@ def test_still_vtune_passes_and_a_limit_cycle_fails():
         measure.require_still(time, cycling, 2e-6, 10e-6, 10e-3, "vtune")
     with pytest.raises(measure.MeasureError):
         measure.require_still(time, locked, 20e-6, 30e-6, 10e-3, "vtune")
+
+
+def test_complex_columns_pair_real_and_imaginary(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text(" frequency response response\n 1e6 0.5 -2\n 2e6 -3 0.25\n")
+    data = measure.read_wrdata(str(path), ["response"], complex_values=True)
+    assert list(data["response"]) == [0.5 - 2j, -3 + 0.25j]
+    assert list(data["scale"]) == [1e6, 2e6]
+
+
+def test_complex_column_without_imaginary_part_fails(tmp_path):
+    path = tmp_path / "ac.dat"
+    path.write_text(" frequency response other\n 1e6 0.5 -2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["response"], complex_values=True)
+
+
+def test_non_finite_value_fails(tmp_path):
+    path = tmp_path / "nan.dat"
+    path.write_text(" time v(out)\n 0 1\n 1e-9 nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["v(out)"])

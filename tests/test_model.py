@@ -7,6 +7,7 @@ import sys
 import numpy as np
 import pytest
 
+import measure
 import model_run
 from measure import MeasureError
 
@@ -164,7 +165,7 @@ CELL = (".model gmcell transconductor iu_ref=2.5e-6 gu_ref=4e-6 gu_exp=0.5 fp_re
         " vod_ref=0.2 vod_exp=0.5 vn2_ref=1e-15 vn2_exp=0")
 
 
-def run_deck(folder, osdi, body, control):
+def run_deck(folder, osdi, body, control, names, complex_values=False):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nosdi {osdi}\n")
@@ -173,7 +174,7 @@ def run_deck(folder, osdi, body, control):
     with open(os.path.join(folder, "check.cir"), "w") as handle:
         handle.write(text)
     subprocess.run(["ngspice", "-b", "check.cir"], cwd=folder, check=True, capture_output=True)
-    return model_run.read_columns(os.path.join(folder, "check.txt"), 3)
+    return measure.read_wrdata(os.path.join(folder, "check.txt"), names, complex_values)
 
 
 @pytest.mark.simulator
@@ -184,17 +185,17 @@ def test_transconductor_gain_pole_and_compression(tmp_path, osdi):
     body = ["vinp inp 0 dc 0 ac 1", "vinn inn 0 dc 0", "vctl ctl 0 dc 5", "vop outp 0 dc 0",
             "von outn 0 dc 0", "ncell inp inn outp outn ctl gmcell count=7", CELL]
     data = run_deck(str(tmp_path / "ac"), osdi, body,
-                    ["ac lin 3 1e4 100e6", "wrdata check.txt real(i(vop)) imag(i(vop))"])
-    assert data[0, 1] == pytest.approx(gm, rel=1e-3)
-    assert math.degrees(math.atan2(data[-1, 2], data[-1, 1])) == pytest.approx(-45.0, abs=0.1)
+                    ["ac lin 3 1e4 100e6", "wrdata check.txt i(vop)"], ["i(vop)"], complex_values=True)
+    assert data["i(vop)"][0].real == pytest.approx(gm, rel=1e-3)
+    assert math.degrees(np.angle(data["i(vop)"][-1])) == pytest.approx(-45.0, abs=0.1)
 
     data = run_deck(str(tmp_path / "dc"), osdi, body,
-                    ["dc vinp 0 0.4 0.05", "wrdata check.txt i(vop) i(von)"])
-    current = dict(zip(np.round(data[:, 0], 3), data[:, 1]))
+                    ["dc vinp 0 0.4 0.05", "wrdata check.txt i(vop) i(von)"], ["i(vop)", "i(von)"])
+    current = dict(zip(np.round(data["scale"], 3), data["i(vop)"]))
     assert current[0.1] == pytest.approx(gm * 0.1 * (1 - 0.01 / (2 * vod**2)), rel=1e-4)
     peak = vod * math.sqrt(2 / 3)
     assert current[0.4] == pytest.approx(gm * peak * 2 / 3, rel=1e-4)
-    assert data[-1, 2] == pytest.approx(-data[-1, 1], rel=1e-9)
+    assert data["i(von)"][-1] == pytest.approx(-data["i(vop)"][-1], rel=1e-9)
 
 
 @pytest.mark.simulator
@@ -205,8 +206,8 @@ def test_transconductor_noise_scales_with_count(tmp_path, osdi, count):
             f"ncell inp inn outp outn ctl gmcell count={count}", CELL]
     data = run_deck(str(tmp_path / "noise"), osdi, body,
                     ["noise v(outp,outn) vinp lin 2 1e6 2e6", "setplot noise1",
-                     "wrdata check.txt inoise_spectrum onoise_spectrum"])
-    assert data[0, 1] == pytest.approx(math.sqrt(1e-15 * 7 / count), rel=1e-3)
+                     "wrdata check.txt inoise_spectrum onoise_spectrum"], ["inoise_spectrum"])
+    assert data["inoise_spectrum"][0] == pytest.approx(math.sqrt(1e-15 * 7 / count), rel=1e-3)
 
 
 @pytest.mark.simulator
@@ -216,9 +217,9 @@ def test_follower_gain_and_pole(tmp_path, osdi):
             ".model followercell follower iu_ref=2.5e-6 gain_ref=0.8 gain_exp=0 fp_ref=25e6 fp_exp=0.5"]
     data = run_deck(str(tmp_path / "follower"), osdi, body,
                     ["ac lin 3 1e3 50e6", "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))",
-                     "wrdata check.txt real(gain) imag(gain)"])
-    assert data[0, 1] == pytest.approx(0.8, rel=1e-4)
-    assert math.degrees(math.atan2(data[-1, 2], data[-1, 1])) == pytest.approx(-45.0, abs=0.1)
+                     "wrdata check.txt gain"], ["gain"], complex_values=True)
+    assert data["gain"][0].real == pytest.approx(0.8, rel=1e-4)
+    assert math.degrees(np.angle(data["gain"][-1])) == pytest.approx(-45.0, abs=0.1)
 
 
 # runner
@@ -243,8 +244,8 @@ def test_runner_on_the_typical_case(tmp_path, osdi):
     assert values["model_gain_db"] == pytest.approx(0.0, abs=1.0)
     assert 1.0 <= values["model_iu_ua"] <= 16.0
     assert values["dr_db"] > 0
-    rows = (folder / "im3_sweep.csv").read_text().splitlines()
-    assert len(rows) == 1 + len(model_run.TONE_AMPLITUDES)
+    sweep = measure.read_wrdata(str(folder / "im3_sweep.txt"), ["tone_in_v", "im3_dbc"])
+    assert len(sweep["im3_dbc"]) == len(model_run.TONE_AMPLITUDES)
 
 
 @pytest.mark.simulator
