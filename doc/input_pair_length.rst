@@ -132,3 +132,109 @@ same common mode, and its output conductance sets a dc gain near 22. At fast the
 dominates. The filterac bench shows the effect as bandwidth (409, 440 and 407 kHz at tt, slow
 and fast with a 2 MHz lock), as peak gain (-1.7, -4.7 and -0.3 dB) and as main-to-replica
 centre offset (-0.07, +0.73 and -0.21%).
+
+LVT unit at the held overdrive
+==============================
+
+The revised integrator (``integrator_lvt``) replaces the native pair by one thin-oxide LVT device
+(sky130_fd_pr__nfet_01v8_lvt) a unit, W = 0.72 um and L = 7 um. The calibration current Ical
+holds the unit at the design overdrive :math:`2 I_D / g_m = 0.247 \cdot V_{DD}` (400 mV at 1.62 V,
+445 mV at 1.8 V, 489 mV at 1.98 V), so eq. (14) is solved at that overdrive and not at a lock
+current.
+
+Kit parameters
+--------------
+
+The figures below come from bench ``lvt_device`` (schematic): one diode-connected unit, source at
+0.15 V, body at vss, with the device current searched until the op-point 2Id/gm equals the design
+overdrive. Ical is twice that current. :math:`\lambda` and :math:`\mu` are read as for the native
+device, with :math:`C_{ox} = 8.32` fF/um2 from the model's ``toxe`` of 4.148 nm.
+
+.. list-table:: LVT unit, W = 0.72 um, L = 7 um, at the design overdrive (schematic, bench lvt_device)
+   :header-rows: 1
+
+   * - Corner
+     - Ical (uA)
+     - Vov (mV)
+     - vth (mV)
+     - gm (uS)
+     - lambda (1/V)
+     - theta (um/V)
+     - mu (cm2/Vs)
+     - L_opt (um)
+   * - tt
+     - 4.01
+     - 445
+     - 473
+     - 9.01
+     - 0.0346
+     - 0.243
+     - 237
+     - 6.97
+   * - slow
+     - 2.31
+     - 400
+     - 448
+     - 5.77
+     - 0.0374
+     - 0.262
+     - 168
+     - 5.95
+   * - fast
+     - 7.80
+     - 489
+     - 507
+     - 15.95
+     - 0.0321
+     - 0.225
+     - 381
+     - 8.48
+   * - slow_cold
+     - 4.48
+     - 400
+     - 552
+     - 11.19
+     - 0.0378
+     - 0.265
+     - 327
+     - 7.45
+
+Unlike the native device, the LVT device's :math:`\lambda` hardly falls with length
+(0.0350, 0.0346, 0.0343 and 0.0338 1/V at L = 6, 7, 8 and 10 um, tt), so :math:`\theta` grows
+in proportion to L and eq. (14) reduces to
+:math:`L_{opt} = [15/4 \cdot \lambda \mu V_{ov}^2 / \omega_0]^{1/2}`, which gives 6.97 um at tt
+with the L = 7 um parameters. L = 7 um is used. It lies in the 4 to 8 um bin and well inside the
+0.15 to 20.2 um range of the model, and it simulates without a bin warning. The optimum moves
+from 5.95 um at slow to 8.48 um at fast, because the overdrive and mobility are held only to
+the extent that the reference holds them.
+
+Width
+-----
+
+The unit gm at Ical is Ical/Vov. With Ical near 4 uA a unit pair at tt (the power budget),
+:math:`W/L = I_{cal} / (\mu C_{ox} V_{ov}^2) = 0.103`, about 1/10, so W = 0.72 um. The bench
+confirms 4.01 uA at tt. A W/L of 1/2 would need about 19.5 uA a unit pair at tt, five times the
+power budget.
+
+Noise and mismatch
+------------------
+
+The drain-current noise of the diode, referred to the gate through the op-point gm, is flat
+through the band (schematic, bench lvt_device). Flicker noise is visible only well below the
+band.
+
+.. list-table:: LVT unit noise and mismatch (schematic, bench lvt_device)
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - .noise, tt
+     - 56.7 nV/rtHz at 2 MHz, 56.4 nV/rtHz at 20 MHz (ratio 1.0044), 65.4 nV/rtHz at 100 kHz;
+       effective gamma 1.73 at 20 MHz
+   * - .noise, slow, fast, slow_cold
+     - 78.5, 37.5 and 44.4 nV/rtHz at 2 MHz; ratio to 20 MHz 1.0018, 1.0122 and 1.0066
+   * - mismatch, tt, ``--samples 8``
+     - gate-source voltage 893.7 to 900.9 mV at the design overdrive, sigma 2.78 mV
+
+In the integrator at Ical (bench ``intsweep_lvt``), the pair's flicker component is 0.4 to 2.6%
+of the pair's noise power at 2 MHz over the corners.
