@@ -77,6 +77,13 @@ let bw = (fhigh - flow) / 1e3
 let peakdb = 20 * log10(peak)
 let f90mhz = f90 / 1e6
 let lock_ua = 1e6 * $itail
+let fbelow = f90 / 1.005
+let fabove = f90 * 1.005
+meas ac lead_below find lead at=$&fbelow
+meas ac lead_above find lead at=$&fabove
+* phase slope of the replica's high-pass node at lock, 2Q in radians per unit of ln f, which
+* turns a detector-side phase offset into a centre error
+let replica_q = (lead_below - lead_above) * pi / 180 / (2 * 2 * ln(1.005))
 let hpgain = mag(v(hp_p) - v(hp_n)) / 0.2
 meas ac hp_peak max hpgain
 echo "lock_iu_ua = $&lock_ua"
@@ -86,5 +93,6 @@ echo "centre_offset_pct = $&offset"
 echo "filter_bw_khz = $&bw"
 echo "filter_peak_db = $&peakdb"
 echo "replica_hp_gain = $&hp_peak"
+echo "replica_q = $&replica_q"
 .endc
 .end

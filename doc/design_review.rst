@@ -275,8 +275,10 @@ before the core was drawn).
    * - R7
      - The cmfb bench biased the integrator at the typical current at every corner.
      - moderate
-     - The cmfb bench runs at the floor (0.70 uA per unit pair) and the ceiling (15.4 uA) and
-       prints the worse overshoot.
+     - The cmfb bench drives the integrator from the bias block and the V-to-I with vtune at
+       the bottom and the top (vdd - 0.3 V) of its range, so it runs at the V-to-I's own floor
+       and ceiling at each corner (1.05 and 16.4 uA per unit pair at slow), and prints the
+       worse overshoot.
      - cmfb_stability (run).
      - Overshoot 0% at floor and ceiling at every corner (schematic, CI run).
    * - R8

@@ -8,8 +8,8 @@
 .subckt integrator inp inn outp outn tp tn vctl vbp vdd vss
 
 * input pair, seven units a side, a unit is two native devices in parallel
-* L = 8 um is the kit bin nearest the phase-error optimum; W/L of 1/4 a unit keeps the gate near
-* 1.0 V at the slow corner's ceiling current.
+* L = 8 um is the kit bin nearest the phase-error optimum; W/L of 1/4 a unit puts the gate at
+* 1.19 V at the slow corner's ceiling current, 16.4 uA (intsweep).
 xinp0a outn inp src vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinn0a outp inn src vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinp0b outn inp src vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,7 +45,7 @@ xtermna outn tn srct vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=
 xtermpb outp tp srct vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtermnb outn tn srct vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail units, one per unit pair, long for matching, wide for 0.1 V beyond saturation at the slow ceiling
+* tail units, one per unit pair, long for matching, wide for 27 mV or more beyond saturation (intsweep)
 xtail0 src vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xtail1 src vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xtail2 src vctl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -76,7 +76,7 @@ xloadn7 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd
 * common-mode loads
 * Each output sinks the excess load current through two native devices gated by itself and two gated
 * by the other output, so they conduct only on the common mode and add no differential conductance.
-* Their current density, about four times the pair's, puts the output common mode one tail margin
+* Their current density, about 1.25 times the pair's, puts the output common mode one tail margin
 * above the pair's gate-source voltage at every current.
 xsenseppa outp outp vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsensepna outp outn vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58

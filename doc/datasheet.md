@@ -63,7 +63,7 @@ The locked centre follows the replica, so its error is the offset between the ma
 | main filter against the replica, systematic | +0.08% tt, +0.91% slow, +0.18% fast | extracted, filterac (`runs/filterac_extracted_*.txt`) |
 | main filter against the replica, mismatch (sigma) | tails 0.074%, loads 0.069%, natives 0.009%, MIM 0.005% | schematic, filter_mismatch one group at a time, tt (`runs/filter_mismatch_groups_tt.txt`) |
 | detector phase error with mismatch (sigma) | 0.044 degrees | schematic, pdetmm, 8 samples, tt (`runs/pdetmm_samples_tt.txt`) |
-| loop-amplifier offset (sigma) | 6.5 mV, about 0.85 degrees at the detector's 0.44 V/rad, about 0.1% of centre | schematic, loopamp_ac, 8 samples, slow (`runs/loopamp_ac_samples_slow.txt`); conversion computed with 2Q = 14 |
+| loop-amplifier offset (sigma) | 6.5 mV, 14.8 mrad at the detector's 0.44 V/rad; with each corner's replica Q (6.20 tt, 4.85 slow, 7.00 fast, 6.95 slow_cold) that is 0.12%, 0.15%, 0.11% and 0.11% of centre; the worst of 8 samples at slow, -13.3 mV, is 0.31% | schematic, loopamp_ac, 8 samples, slow (`runs/loopamp_ac_samples_slow.txt`); replica Q from the phase slope at lock, extracted, filterac (`runs/filterac_extracted_*.txt`); centre error = phase error / 2Q |
 | whole, worst of 8 samples | 0.41% tt, 1.48% slow, 0.72% fast, 0.67% slow_cold | extracted, CI run (ac) |
 
 ### Bandwidth
