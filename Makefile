@@ -10,7 +10,7 @@ SHELL := /bin/bash
 .PHONY: layout function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
 	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime \
 	integrator-review filter-mismatch loopgain pdpulse loopgain-runs pdpulse-runs acquire-ceiling-mismatch crossings fault-corners loopamp-mismatch \
-	model model-records datasheet
+	model model-records datasheet rtl logic
 
 function:
 	$(SIM) function --corner $(CORNER)
@@ -30,13 +30,28 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the whole IP on the extracted core, then the drawn core judged alone
-signoff: pending layout
+signoff: pending layout rtl
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# the band calibration: its Icarus benches, and its RTL compiled for d_cosim
+logic:
+	$(SIM) logic
+
+rtl: build/rtl/bandcal_cosim.vvp
+
+build/rtl/bandcal_cosim.vvp: rtl/bandcal_cosim.sv rtl/bandcal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+runs/bandcal_cosim_tt.txt: rtl FORCE
+	@mkdir -p runs
+	{ ( time -p $(SIM) bandcal_cosim --corner tt ) 2>&1; \
+	  grep "Total analysis time" build/signoff/hadvane.sim.bandcal_cosim/spec/bandcal_cosim/tt/run.log; } | tee $@
 
 ac im3 acquire cmfb startup intsweep vtoisweep pdetmm filterac relock twotone loopamp_ac loopgain pdpulse:
 	$(SIM) $@ --corner $(CORNER)

@@ -1,0 +1,204 @@
+Band calibration
+================
+
+The band calibration (``rtl/bandcal.sv``) sets the five-bit capacitor-bank code that brings the
+replica's resonance to the reference while the tail current is held at Ical. It is a
+successive-approximation search clocked by the squared-up reference itself. Each bit is tried from
+the top down. The trial waits a counted number of reference cycles for the replica to settle and
+is kept or cleared by a clocked comparator on the phase detector's output. The loop amplifier is
+then released to the fine loop, and the logic gates its own clock off. A window comparator on
+vtune wakes the clock when the lock drifts more than one code step from vcal, and a new
+calibration starts if vtune stays outside.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - reference clock from the reference limiter (1.8 to 2.2 MHz); no clock runs while the
+       reference is absent
+   * - ``pd``
+     - in
+     - power-down, active high, asynchronous reset of everything
+   * - ``ref_ok``
+     - in
+     - reference present, from the analog detector; synchronised inside
+   * - ``cmp``
+     - in
+     - comparator decision at the rising edge that ends a bit's wait: 1 when the replica
+       resonates above the reference (the trial bit is kept), 0 when below (cleared)
+   * - ``outside``
+     - in
+     - vtune more than one code step from vcal, asynchronous; wakes the gated clock
+   * - ``tune_test[1:0]``
+     - in
+     - test only: 0 normal, 1 and 2 release the fine loop from the floor or the ceiling of its
+       range
+   * - ``code[4:0]``
+     - out
+     - bank code
+   * - ``hold``
+     - out
+     - 1 holds vtune at the level that ``preset`` selects
+   * - ``preset[1:0]``
+     - out
+     - held level: 0 vcal, 1 floor, 2 ceiling
+   * - ``az``
+     - out
+     - comparator auto-zero, high while the replica settles and low in the cycle before each
+       decision
+   * - ``done``
+     - out
+     - calibration finished and fine loop released
+
+``rtl/bandcal_cosim.sv`` wraps the block for ngspice's d_cosim with one input vector,
+``din[6:0] = {tune_test, outside, cmp, ref_ok, pd, clk}``, and one output vector,
+``dout[9:0] = {done, az, preset, hold, code}``, because Verilator's vlnggen reorders ports. The
+d_cosim instance lists each vector's bits from the most significant down.
+
+Sequence
+--------
+
+pd resets the code to the first trial (10000), with ``hold`` = 1, ``preset`` = 0, ``az`` = 1 and
+``done`` = 0, so the replica already settles at the first trial while the bias starts. The reset
+is asserted asynchronously and released through a two-flop synchroniser. Once ``ref_ok`` has
+passed its own synchroniser, the start wait is counted, and the search begins with the trial bit
+already set. For each bit the wait of that bit position is counted, ``az`` falls for the last
+cycle, and the edge that ends the wait writes ``cmp`` into the trial bit and sets the next bit
+down. After the last bit ``hold`` falls and ``done`` rises on the same edge. From ``ref_ok``
+seen to ``done`` the search takes 2 + 5 + 24 = 31 reference cycles, 15.5 us at 2 MHz.
+
+With ``tune_test`` at 1 or 2, ``preset`` selects the floor or the ceiling at the last decision,
+vtune is held there for the preset time, and then ``hold`` falls and ``done`` rises. ``preset``
+keeps its value until the next calibration, since it only acts while ``hold`` is high. The value
+3 behaves as 0.
+
+While ``ref_ok`` (synchronised) is low, the start and bit waits are held at zero, so a lost
+reference restarts the current bit's wait when it returns and no decision is taken without it.
+Because ``ref_ok`` needs two cycles to pass its synchroniser, a reference lost within two cycles
+of a decision can still be read once.
+
+Clock gating and recalibration
+------------------------------
+
+Every flop runs on a gated clock made by a latch that is transparent while ``clk`` is low and an
+AND gate. Yosys maps the latch to ``sky130_fd_sc_hd__dlxtn``. The gate is enabled outside the
+idle state, while ``outside`` is high, and while the ``outside`` synchroniser or the window count
+is not yet clear. ``outside`` drives the enable directly, so it wakes a stopped clock at the next
+rising edge of ``clk`` without any clocked element. An edge of ``outside`` close to a rising
+``clk`` edge can make the latch resolve late and shorten that one gated pulse. The flops see
+``outside`` only through its synchroniser.
+
+In the idle state the synchronised ``outside`` is counted. If it stays high for the window time a
+new calibration starts from the first trial, through the start wait, which lets the replica settle
+at 10000. If it falls first, the count clears, and the clock stops again after three more edges.
+pd restarts the calibration at any time, with or without a running clock.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Reason
+   * - ``START_CYCLES``
+     - 5
+     - bias start-up of about 2 us: 2.3 us at 2.2 MHz, 2.8 us at 1.8 MHz
+   * - ``WAIT_BIT4`` to ``WAIT_BIT0``
+     - 5, 6, 5, 4, 4
+     - replica settling, Q/(pi f0), longest for the top bits whose trials can sit far below the
+       reference (3.4 us at 0.65 MHz); 24 cycles in all, 12 us at 2 MHz and 13.3 us at 1.8 MHz.
+       The first trial has also settled through the start wait.
+   * - ``DECIDE_CYCLES``
+     - 1
+     - comparator evaluation after auto-zero
+   * - ``PRESET_CYCLES``
+     - 4
+     - time for the loop filter to reach the floor or ceiling in test
+   * - ``WINDOW_CYCLES``
+     - 64
+     - longer than the fine loop's 20 us acquisition from either end of its range: 29 us at
+       2.2 MHz
+
+Verification
+------------
+
+``make logic`` (the command bench ``logic``, ``scripts/logic_bench.sh``) compiles and runs both
+Icarus benches and prints ``failures`` and ``unknown_outputs``, the figures of the rows
+logic_bench and logic_reset. It exits non-zero when iverilog or vvp fails or a figure is missing.
+
+The self-checking bench ``bench/bandcal_tb.sv`` models the replica as a resonance at
+strength x current / (1 + 0.1194 x code), a 4.7:1 capacitance over the bank. A fine loop moves
+the current towards the lock with a 5 us time constant between 1/1.4 and 1.4 Ical, and the window
+comparator flags a current more than one code step from Ical. The comparator gives the sign of the
+replica against the reference while ``az`` is low, and the wrong sign while ``az`` is high or
+``ref_ok`` is low, so a decision read at the wrong time gives a wrong code. On every cycle the
+bench checks that the code only moves after ``az`` was low, that ``done`` and ``hold`` are never
+both high, and that ``preset`` stays at vcal in normal operation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - every code: 32 targets, the reference stepped from 1.8 to 2.2 MHz over them and the
+       replica's strength set so that each target lies half a step above the reference
+     - exact code, five decisions, each bit's wait equal to its parameter
+   * - one wrong comparator decision, at each trial next to the target (62 runs)
+     - code within one step of the target
+   * - reference absent with the clock toggling, then present
+     - no search while absent; first decision exactly 2 + START + WAIT_BIT4 - DECIDE cycles after
+       ``ref_ok``; exact code
+   * - reference absent with no clock, then present
+     - reset outputs while absent; exact code
+   * - reference lost after two decisions, toggling for 40 cycles, then stopped for 10 us
+     - no decision while absent; exact code
+   * - pd during the third bit, then another target
+     - reset outputs at once; the new target's code
+   * - reference stepped from 1.8 to 2.2 MHz while locked at code 20
+     - clock gated before the step; recalibration after 64 to 68 cycles of ``outside``, starting
+       from the reset outputs; the new code (15); back in the window with the clock gated
+   * - ``outside`` forced high for 40 cycles twice, 5 cycles apart
+     - the clock wakes; no recalibration; the clock gated again
+   * - ``tune_test`` 1 and 2
+     - exact code; ``preset`` at the floor or ceiling for ``PRESET_CYCLES`` with ``hold`` high;
+       vtune outside the window at release, inside and no recalibration 150 cycles later
+
+The reset test ``bench/bandcal_reset_tb.sv`` runs the clock with every input undriven, then asserts
+pd with ``ref_ok``, ``cmp`` and ``outside`` unknown and ``tune_test`` undriven. After release the
+comparator output is unknown except while ``az`` is low. pd is asserted again with the clock
+gated, then with the clock stopped. Every output bit that is unknown or floating at any sample from
+the first assertion of pd on is counted.
+
+Both ran with Icarus 13 (``signoff sim signoff/hadvane.toml logic``): failures = 0 and
+unknown_outputs = 0. ``yosys -p "read_slang rtl/bandcal.sv; synth -top bandcal"`` runs with no Yosys
+warning; mapped to the sky130hd typical library it gives 30 flops and one latch, 1,511 um2 of
+cells before placement. Timing and layout come from the flow script, which is not built yet.
+
+The d_cosim deck ``bench/bandcal_cosim.sp`` (bench ``bandcal_cosim``, no row) loads the wrapper
+compiled by ``make rtl`` into ``build/rtl/bandcal_cosim.vvp`` through Icarus (``ivlng``). A 2 MHz
+clock with 10 ns edges, a pd release at 1 us and ``ref_ok`` at 1.5 us enter through adc_bridge
+inputs with their threshold at half the supply. A single threshold is used because an unknown band
+between two thresholds would show the RTL a rising edge from 0 to x and a second from x to 1. The
+outputs leave through dac_bridge outputs with 2 ns edges. A behavioural stand-in turns the code
+into a replica frequency with a 300 ns lag and compares it with the reference while ``az`` is low.
+The recorded run (``make runs/bandcal_cosim_tt.txt``) found code 13, the stand-in's target, with
+``done`` at 17.11 us (1.02 us pd release, 31 cycles, phase of the clock). ngspice took 0.27 s of
+analysis time, and the whole ``signoff sim`` took 1.5 s.
+
+Planted fault
+-------------
+
+``tests/faults/az_late.patch`` registers ``az`` from the present state and count instead of the
+next ones. ``az`` then falls one cycle late, at the edge that takes the decision, and the
+comparator is read while it still auto-zeroes. The [[fault]] entry expects it to fail
+logic_bench. On a copy of the project it gave failures = 665 (every search reads the wrong sign).
+It also gave unknown_outputs = 5, because the reset test's comparator is unknown during auto-zero.
