@@ -219,9 +219,12 @@ before the core was drawn).
        200 kHz): unity at 39.3, 30.2, 88.5 and 26.8 kHz with 84.9, 90.6, 59.8 and 89.6 degrees
        of margin at tt, slow, fast and slow_cold. At 25 kHz the gain spreads from +10.2 dB at
        fast to +0.7 dB at slow_cold, 2.98:1 against the plan's 3:1. From the ceiling with 8
-       mismatch samples, 6 of 8 at slow and 7 of 8 at fast lock within 14.5 us; the others
-       settle still at leads of 101.9, 79.8 and 99.2 degrees, outside the 90 +- 8 degree band
-       that the acquire bench counts as locked (``runs/acquire_*_ceiling_samples.txt``, open).
+       mismatch samples every loop locks, within 15.0 us at slow and 14.5 us at fast, with
+       settled leads of 88.9 to 92.5 and 87.8 to 93.2 degrees (``runs/acquire_*_ceiling_samples.txt``,
+       extracted). Three samples had been listed as settling at 101.9, 79.8 and 99.2 degrees,
+       outside the 90 +- 8 degree band, but those leads were read from rising crossings alone,
+       which carry the replica's dc offset; with the mean of rising- and falling-edge leads
+       they lock (see the failure notes).
    * - R2
      - A ceiling at 1.6 times the highest lock point pushes the loads out of saturation and
        collapses the replica's Q, so the loop crawls from the top.
@@ -300,3 +303,196 @@ before the core was drawn).
        CI run); tt and slow meet IM3 (-45.1, -47.5 dBc), and slow_cold gives -39.3 dBc. At slow
        the main filter also sits 0.91% above the replica (filterac, extracted); the centre
        error with mismatch is at most 1.48% at slow and 0.72% elsewhere (met).
+
+Revision 3: held overdrive, capacitor banks and band calibration
+----------------------------------------------------------------
+
+The native pair's overdrive at lock spread 5.3:1 over the corners (0.137 V fast, 0.338 V tt,
+0.724 V slow, eq. (3) at the extracted lock currents), which left IM3 at fast and the slow
+passband open (R8). The plan was revised: one nfet_01v8_lvt device a unit, a calibration current
+Ical held at a design overdrive of 0.247 vdd by a constant-overdrive reference, a base MIM and a
+five-bit switched MIM bank on every resonator node and on Ck, and a successive-approximation band
+calibration in synthesisable SystemVerilog. Two readers worked cases through the revised plan
+(W1 to W4 on a first version with a width code, B1 to B8 on the capacitor-bank version). The
+blocks were then built and run alone; N1 to N8 are what those block runs showed against the
+plan's numbers. Every result here is from the schematic of one block with ideal bias in its
+bench unless it says otherwise; the whole circuit is not yet built from these blocks, and the
+rows that need it are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 22 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - W1
+     - A fixed calibration current leaves the overdrive spreading with the MIM corner and the
+       reference: 0.48 to 0.60 V at ss, 1.62 V, 85 C with 1.8 MHz against 0.43 V that the stack
+       allows.
+     - serious
+     - Hold the overdrive, not the current: Ical proportional to the unit's mobility from a
+       constant-overdrive reference.
+     - ovref_dc at six corners (``runs/ovref_dc_*.txt``); intsweep_lvt at the ceiling
+       (``runs/intsweep_lvt_*.txt``).
+     - The reference holds the unit's 2Id/gm within -1.4% to +1.9% of 0.247 vdd at tt, slow,
+       fast, slow_cold, ff 85 C 1.62 V, ff -40 C 1.62 V and ss 85 C 1.98 V.
+   * - W2
+     - A calibration current from the beta multiplier moves with the resistor corner (slow_cold
+       would get 0.66 of slow's current, 0.28 V of overdrive, about -37 dBc).
+     - serious
+     - As W1; the reference's divider is a ratio of like resistors.
+     - ovref_dc; im3 at every corner (run, once the whole circuit is built).
+     - Ical 4.27, 2.44, 8.09 and 4.61 uA at tt, slow, fast and slow_cold, within 2.9% of the
+       ideal search in intsweep_lvt. im3: open.
+   * - W3
+     - A binary width code per unit cannot be drawn: its least group would be 0.05 to 0.26 um
+       wide.
+     - serious
+     - Code the node capacitance; one device a unit.
+     - drc and lvs of the redrawn core (run).
+     - Open: the core is not redrawn yet.
+   * - W4
+     - 75 us whole-IP transients with more devices and a logic process would take CI past 35
+       minutes.
+     - serious
+     - Whole-IP transients at most 55 us, the logic's clock gated off after calibration, CPU
+       time of one whole-IP transient measured before layout.
+     - bandcal_cosim (``runs/bandcal_cosim_tt.txt``); a whole-IP function transient (open).
+     - The calibration alone through d_cosim costs 0.27 s of analysis time in a 20 us run.
+       The whole-IP figure is open.
+   * - B1
+     - A fixed Ck while the node capacitance follows the code moves k = Ck/C 4.7:1.
+     - serious
+     - Ck banked with the same code and ratios through CMOS switches.
+     - ckbank_ac at tt and slow_cold (``runs/ckbank_ac_*.txt``); filterac_lvt at the lowest
+       and highest code.
+     - k = 0.1417, 0.1411 and 0.1410 at codes 0, 15 and 31 at tt, but 0.157, 0.148 and 0.146 at
+       slow_cold (N4).
+   * - B2
+     - Headroom budgeted at the design point only leaves tail and loads out of saturation one
+       step above it at slow_cold.
+     - serious
+     - Margins budgeted at the V-to-I's ceiling; wide tails and loads near 0.2 V.
+     - intsweep_lvt from 0.7 to 1.4 Ical at tt, slow, fast, slow_cold and ff 85 C 1.62 V.
+     - Every device saturated at every point: tail margin at least 50 mV (ff 85 C 1.62 V), pair
+       drain margin at least 433 mV, load margin at least 313 mV. The dc gain at the ceiling is
+       53.5 at slow_cold against the aim of 60 (N2).
+   * - B3
+     - With the clock stopped nothing counts how long vtune rests at a rail, so a reference
+       moved after calibration leaves f0 off until pd.
+     - serious
+     - A continuous-time window comparator on vtune wakes the clock; outside for a counted
+       time starts a new calibration.
+     - logic bench case (``doc/bandcal.rst``); whole-IP run with the reference stepped 1.8 to
+       2.2 MHz while locked (open).
+     - The logic recalibrates 64 to 68 reference cycles after the window opens, and two brief
+       pulses cause no recalibration (logic, Icarus). The analog window comparator and the
+       whole-IP step are open.
+   * - B4
+     - Four binary bits with a least step of 0.15 span only 3.25:1 against the 4.7:1 needed.
+     - moderate
+     - Five bits, range counted on the node total including bottom plates.
+     - bank_ac at tt and slow (``runs/bank_ac_*.txt``).
+     - Range 4.88 (tt) and 5.18 (slow) with 1.2 pF of fixed node capacitance; monotonic over
+       the 32 codes. See N3 for the least step.
+   * - B5
+     - A main-to-replica trim in the base capacitor is exact at one code only.
+     - moderate
+     - Each main group 1.01 times its replica group (5.025 um units).
+     - bank_ac; filterac_lvt at three codes.
+     - Main over replica 1.0080, 1.0094 and 1.0096 at codes 0, 15 and 31 (slow): code 0 is low
+       because the switches are equal. filterac_lvt: open.
+   * - B6
+     - .ac, .noise and PSRR cannot run a calibration.
+     - moderate
+     - The ac deck holds the code lines at the code its own locked transient found.
+     - ac deck output (run).
+     - Open: the ac deck is not yet rebuilt around the calibration.
+   * - B7
+     - Ical proportional to (k vdd)^2 carries the 2 MHz supply ripple into every tail.
+     - moderate
+     - The reference's output mirror gate is low-passed near 6.6 kHz (see N6).
+     - ovref_psrr at tt and slow (``runs/ovref_psrr_*.txt``); psrr with mismatch (run).
+     - 291 ppm/mV of Ical at 2 MHz at tt, 5.6 dB below Ical proportional to vdd (N6). psrr:
+       open.
+   * - B8
+     - The first trial at slow resonates near 0.65 MHz (3.4 us), so five bits take about 9.8 us
+       of settling alone.
+     - moderate
+     - Reset to the first trial code during the bias wait; each bit's wait a parameter.
+     - logic bench; acquisition at every corner (run).
+     - The RTL resets to 10000 and waits a counted start time after the reference appears
+       (``doc/bandcal.rst``). acquisition: open.
+   * - N1
+     - The plan's "W/L about 1/2 a unit" for the LVT pair would need about 19.5 uA a unit pair
+       at tt to reach 0.445 V of overdrive, five times the power budget.
+     - serious
+     - W/L 0.72/7 (about 1/10), L from eq. (14) at the design overdrive (6.97 um), so Ical is
+       4.0 to 4.2 uA a unit pair at tt (``doc/input_pair_length.rst``).
+     - lvt_device (``runs/lvt_device_*.txt``); intsweep_lvt.
+     - Ical 4.21 uA at tt with the overdrive at 445 mV.
+   * - N2
+     - At the V-to-I's ceiling at slow_cold the LVT integrator's dc gain is 53.5 against the
+       aim of 60, because the load's output conductance rises as its drain room shrinks;
+       longer loads did not help, and longer common-mode devices trade that gain against the
+       tail margin at ff 85 C 1.62 V.
+     - moderate
+     - Not fixed yet. The V-to-I's ceiling for the truncating search is 1.3 Ical, not 1.4,
+       which lifts the ceiling gain; filterac_lvt shows what the finite gain costs the
+       passband.
+     - intsweep_lvt at slow_cold (``runs/intsweep_lvt_slow_cold.txt``).
+     - Open: 53.5 at 1.4 Ical, 65.4 at 0.7 Ical.
+   * - N3
+     - Five binary bits cannot give both a 4.7:1 range and a least step of at most 1.1:
+       1 + 31 r >= 4.7 needs r >= 0.119, a first step of 1.12.
+     - moderate
+     - The range is kept and the first step is 1.125 (tt) to 1.135 (slow); the fine range
+       absorbs it (N5).
+     - bank_ac.
+     - Largest step 1.125 at tt, 1.135 at slow.
+   * - N4
+     - At cap high (slow, slow_cold) k = Ck/C reaches 0.157 at code 0 against 0.141, and the X
+       nodes sit 1.4% short of the replica, because the fixed device capacitance and Ck's switch
+       capacitance do not scale with the MIM corner.
+     - moderate
+     - Under study in the filter runs: the bandwidth row allows 320 to 500 kHz, and an 11% higher
+       k widens the passband by about as much.
+     - ckbank_ac at slow_cold; filterac_lvt at slow and slow_cold.
+     - Open.
+   * - N5
+     - The plan's fine range of 0.7 to 1.4 Ical is centred on the calibration current, but the
+       search truncates, so the lock lies between 0.79 and 1.0 Ical, and a one-step comparator
+       error needs 0.62 to 1.27 Ical: 0.7 to 1.4 does not cover it.
+     - serious
+     - The V-to-I's floor at most 0.6 Ical and its ceiling at least 1.3 Ical; the window
+       comparator set from the vtune of 1/1.27 and 1.27 Ical.
+     - vtoisweep_lvt (open); filterac_lvt prints the lock current over Ical.
+     - Open.
+   * - N6
+     - Low-passing the vdd fraction below 10 kHz cannot settle within the 2 us bias wait
+       (a 16 us time constant), and even filtered, Ical still moves 291 ppm per mV of 2 MHz
+       ripple, through the output device's junction and output conductance.
+     - moderate
+     - The filter sits on the output mirror's gate, bypassed for 3 to 4 us after pd release; a
+       cascoded output is the next step.
+     - ovref_dc (settling 0.86 to 2.48 us); ovref_psrr.
+     - Settled to 1% within 2.5 us at every corner; ripple as in B7.
+   * - N7
+     - The density-4 replica in the reference needs 0.70 to 0.78 V of drain room, which an
+       ordinary mirror does not leave at 1.62 V.
+     - moderate
+     - Wide PMOS mirror units and the divider's lower tap, about 75 mV of margin at slow_cold.
+     - ovref_dc at slow and slow_cold.
+     - Settles at every corner run.
+   * - N8
+     - The reference's Ical spreads 3.4% (sigma) with mismatch, against a plan that counted the
+       overdrive as held exactly.
+     - moderate
+     - Not fixed: more replica units (4 against 16) would cut it. The held overdrive moves by
+       about half that, 1.7%, which IM3 and the dc gain barely notice.
+     - ovref_dc, 8 samples at tt (``runs/ovref_dc_samples_tt.txt``).
+     - Open.

@@ -425,3 +425,43 @@ Coupling of the wrong sign
    replica's y node more to the opposite side than to the same side (+4 to +5 fF, model_caps on
    the extracted core, tt). Fix: a positive term is drawn as cross coupling, p to the other
    node's n.
+
+Review repairs
+--------------
+
+Headroom replica with eight common-mode devices
+   The V-to-I's headroom replica is one integrator unit with both sides on one node, but it
+   carried eight common-mode devices where a unit has one, so its common mode sat low and the
+   clamp engaged later than the integrators' loads leave saturation. Fix: one common-mode
+   device. The slow ceiling fell from 16.71 to 16.66 uA per unit pair and the clamp now sinks
+   0.34 uA at the top of the range instead of 0.02 uA (vtoisweep, slow, schematic); fast and
+   slow_cold did not move (``runs/vtoisweep_*.txt``).
+
+Phase lead read from rising crossings only
+   The acquisition bench read the replica's phase lead from rising zero crossings of hp_p -
+   hp_n and of the reference. The replica's dc input offset, about 1 mV against 10 to 15 mV of
+   amplitude, moves a rising crossing by up to 6 degrees, and a reference offset adds to it, so
+   two slow samples and one fast sample from the ceiling were listed as settling outside the
+   90 +- 8 degree band. Fix: the lead at each period is the circular mean of the rising-edge and
+   the falling-edge leads, which a dc offset moves by equal and opposite amounts (tested with a
+   1 mV offset on a 10 mV signal, which moves the rising-edge lead by 8.6 degrees and the mean
+   by less than 0.3). Rerun from the ceiling with 8 samples, every slow sample locks
+   (``runs/acquire_slow_ceiling_samples.txt``).
+
+Held-overdrive blocks
+---------------------
+
+LVT integrator gain at the slow_cold ceiling
+   At 1.4 Ical and slow_cold the LVT integrator's dc gain is 53.5 against the aim of 60
+   (intsweep_lvt, schematic). The load's output conductance rises as the common mode climbs
+   toward vbp; loads of 48/12 and 40/10 did not help (design runs not kept), and longer
+   common-mode devices lower the gain further while they widen the tail margin at ff 85 C
+   1.62 V (12, 13 and 14 um gave 53.5, 52.3 and 51.0 against 50, 59 and 68 mV). 12 um is kept.
+   Not fixed (design review N2).
+
+Constant-overdrive reference in triode at 1.62 V
+   With an ordinary PMOS mirror the density-4 replica of the reference left saturation at slow
+   and at ff 85 C 1.62 V, because it needs 0.70 to 0.78 V of drain room. Fix: wide PMOS mirror
+   units and a lower divider tap, about 75 mV of margin at slow_cold (ovref_dc, schematic). The
+   first loop also relaxed between start-up and off until 5.7 pF on its second-stage node gave
+   it a dominant pole.

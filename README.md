@@ -56,7 +56,7 @@ Review runs, recorded in `runs/` (each file names the design it ran on where tha
 | relock, tt | relock 19.9 us after the reference returns, vtune held at 0.008 V while it is absent; run on the loop amplifier before its output sink and acquisition units were changed, not rerun | extracted |
 | loopamp_ac, tt / slow / fast / slow_cold | systematic offset 0.63 / 0.76 / 0.55 / 0.33 mV, dc gain 74 dB | schematic |
 | loopamp_ac, slow, 8 samples | offset -13.3 to +3.0 mV, sigma 6.5 mV | schematic |
-| acquire from the ceiling, 8 samples, slow / fast | 6 / 7 of 8 lock within 14.5 us; the other loops settle still at 101.9 and 79.8 degrees (slow) and 99.2 degrees (fast), outside the 90 +- 8 degree lock band by their mismatch offset; none cycles | extracted |
+| acquire from the ceiling, 8 samples, slow / fast | every sample locks, within 15.0 / 14.5 us, settled lead 88.9 to 92.5 / 87.8 to 93.2 degrees (phase from rising and falling crossings) | extracted |
 | planted termination swap (`make fault-corners`) | cmfb overshoot 27.8 / 15.5 / 45.3 / 130.6% at tt / slow / fast / slow_cold, so the row catches it at fast and slow_cold only | schematic |
 | crossings (`runs/crossings.txt`) | ff, 1.62 V, 85 C: pair margin -23 mV, main filter 2.2% above the replica with its peak 8.8 dB low; ss, 1.62 V, 85 C, res and cap low: peak 4.7 dB low; loop amplifier offset at most 7.0 mV and gain at least 69 dB at the crossings | schematic and extracted |
 
