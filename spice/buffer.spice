@@ -1,4 +1,4 @@
-* The followers' bodies sit on the substrate, so the gain is about 0.89; the filter's input
+* The followers' bodies sit on the substrate, so the gain is about 0.82 at tt (model bench block run); the filter's input
 * transconductor makes up for it.
 
 .subckt buffer inp inn outp outn bias vdd vss

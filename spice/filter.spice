@@ -3,7 +3,7 @@
 
 .subckt filter inp inn outp outn vcm vctl vbp vdd vss
 
-* input transconductor, 2.5 units, so the centre gain at the pins is about 2.5/2 times the buffer's 0.89
+* input transconductor, 2.5 units, so the centre gain at the pins is about 2.5/2 times the buffer's 0.82
 xgin_p0 x1n inp gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgin_n0 x1p inn gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgin_p1 x1n inp gsrc vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

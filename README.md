@@ -82,7 +82,7 @@ The model bench (`signoff sim signoff/hadvane.toml model`, the command `scripts/
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
-| in_p, in_n | input | IF input, differential, through 1 kOhm per side; AC-coupled on chip (5 pF, 50 kHz corner) |
+| in_p, in_n | input | IF input, differential, through 1 kOhm per side; AC-coupled on chip (5.0 pF against 697 kOhm, 45 kHz corner at tt) |
 | ref_p, ref_n | input | sine reference, 1.8 to 2.2 MHz, 200 mV peak differential through 1 kOhm per side; AC-coupled |
 | pd | input | power-down, active high, CMOS levels |
 | out_p, out_n | output | bandpass output from the native followers, loaded by 2 pF per side by the next IF stage |
@@ -101,7 +101,7 @@ One block a file in `spice/`, each a hand-written subcircuit with the reason for
 | core | core.spice | filter, output buffer, replica and twin buffer: the drawn block |
 | input network | inputs.spice | MIM coupling and res_high_po bias for the IF input and the reference; vcm from a one-unit copy of the integrator's input side |
 | phase detector | pdet.spice | two identical five-stage AC-coupled limiters, two Gilbert cells sharing poly loads, RC poles near 550 kHz and 1.1 MHz |
-| loop amplifier | loopamp.spice | two-stage Miller amplifier, 24 pF with an 80 kOhm zero resistor, 1.0 MOhm between the input sources fed by half-unit tails (1.25 uA a side), a W/L 4 PMOS mirror, an acquisition pair that drives the first stage only above about a third of the detector's full scale (three units push, three pull), a 10 uA output sink, power-down released 2 us after pd |
+| loop amplifier | loopamp.spice | two-stage Miller amplifier, 24 pF with an 87.5 kOhm zero resistor (zero near 75 kHz), 1.10 MOhm between the input sources fed by half-unit tails (1.25 uA a side), a W/L 4 PMOS mirror, an acquisition pair that drives the first stage only above about a third of the detector's full scale (three units push, three pull), a 10 uA output sink, power-down released 2 us after pd |
 | V-to-I | vtoi.spice | weak-inversion PMOS pair, so the tail current per unit pair is exponential in vtune from about 0.2 to 16.7 uA; six tail-unit diodes on vctl, twelve load-unit diodes on vbp, a one-unit headroom replica that clamps vctl |
 | bias | bias.spice | beta multiplier on res_high_po with start-up; pd stops it |
 

@@ -9,7 +9,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| in_p, in_n | input | IF input, differential, AC-coupled on chip (5 pF, 50 kHz corner); the benches drive it through 1 kOhm per side |
+| in_p, in_n | input | IF input, differential, AC-coupled on chip (5.0 pF against 697 kOhm, 45 kHz corner at tt, bench passives); the benches drive it through 1 kOhm per side |
 | ref_p, ref_n | input | sine reference, 1.8 to 2.2 MHz, 200 mV peak differential, AC-coupled; the benches drive it through 1 kOhm per side |
 | pd | input | power-down, active high, CMOS levels; the loop amplifier is released about 2 us after pd falls |
 | out_p, out_n | output | bandpass output from native source followers, for a load of 2 pF per side |
