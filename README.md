@@ -105,7 +105,21 @@ One block a file in `spice/`, each a hand-written subcircuit with the reason for
 | V-to-I | vtoi.spice | weak-inversion PMOS pair, so the tail current per unit pair is exponential in vtune from about 0.2 to 16.7 uA; six tail-unit diodes on vctl, twelve load-unit diodes on vbp, a one-unit headroom replica that clamps vctl |
 | bias | bias.spice | beta multiplier on res_high_po with start-up; pd stops it |
 
-Hadvane has no logic: pd drives transistor switches only, so no logic bench, OpenROAD flow or logic fault applies.
+The circuit above is the landed design, which every whole-IP bench runs. Its successor holds the input pair's overdrive at every corner (see the held-overdrive section below); its blocks are built and run alone, and the whole circuit is not yet assembled from them.
+
+## Held-overdrive design (blocks)
+
+Each integrator unit becomes one nfet_01v8_lvt device, and every resonator node and the coupling capacitor carry a five-bit switched MIM bank. A constant-overdrive reference sets the calibration current Ical so that the unit's 2Id/gm is 0.247 vdd, and a band calibration in synthesisable SystemVerilog searches the bank code at power-down release; the fine loop then trims the current. The blocks below are schematic runs of one block with ideal bias in its bench, recorded in `runs/`; none of them is in a whole-IP bench yet.
+
+| Block | File | Bench and record | Result |
+|---|---|---|---|
+| LVT integrator | integrator_lvt.spice | intsweep_lvt, cmfb_lvt, lvt_device (`runs/intsweep_lvt_*.txt`, `runs/cmfb_lvt_*.txt`, `runs/lvt_device_*.txt`) | pair 0.72/7 um (L from eq. (14), see `doc/input_pair_length.rst`), Ical 4.21 / 2.42 / 8.22 / 4.74 uA a unit pair at tt / slow / fast / slow_cold; every device saturated from 0.7 to 1.4 Ical; dc gain 60.3 to 72.4 except 53.5 at the slow_cold ceiling (open); common-mode step 0% overshoot |
+| capacitor bank | bank.spice | bank_ac (`runs/bank_ac_*.txt`) | 6-unit least group, range 4.88 (tt) with 1.2 pF fixed, first step 1.125, switch loss 0.66 mrad at slow, main over replica 1.008 to 1.0097 |
+| coupling bank | ckbank.spice | ckbank_ac (`runs/ckbank_ac_*.txt`) | k = 0.141 at tt at every code, 0.146 to 0.157 at slow_cold (open) |
+| constant-overdrive reference | ovref.spice | ovref_dc, ovref_psrr (`runs/ovref_*.txt`) | overdrive within -1.4% to +1.9% of 0.247 vdd at seven corners, settled within 2.5 us, 291 ppm/mV of 2 MHz supply ripple, 3.4% sigma with mismatch |
+| band calibration | rtl/bandcal.sv | logic (Icarus), bandcal_cosim (d_cosim in ngspice) | see `doc/bandcal.rst` |
+
+The logic rows logic_bench and logic_reset are judged by `signoff run` on the RTL; its OpenROAD flow rows are not built yet and stand in `signoff/pending`.
 
 ## Set-up
 
@@ -125,6 +139,7 @@ make check
 - KLayout's Python module (`$PYTHON_EXE`, or `/opt/eda/bin/python3`) for `layout/core.py`; Magic and Netgen, which `signoff` runs for extraction and lvs.
 - Python 3 with numpy for the measurement scripts, pytest for their tests and matplotlib for the plots.
 - OpenVAF, which compiles the Verilog-A model for ngspice (`osdi` in a `.spiceinit` of each model run).
+- Icarus Verilog (iverilog, vvp) for the band calibration's benches and, through ngspice's d_cosim, for the RTL in an analog bench.
 
 ## Documents
 
@@ -134,3 +149,4 @@ make check
 - `doc/input_pair_length.rst`: the input-pair length from eq. (14) for the native unit, with the kit's parameters.
 - `doc/noise.rst`: in-band noise by device group at tt and slow.
 - `doc/core_layout.rst`: the drawn core, its floorplan, matching, symmetry and extracted figures.
+- `doc/bandcal.rst`: the band calibration's ports, sequence, parameters and benches.
