@@ -1,0 +1,29 @@
+* main filter banks at 1.013 times the replica's
+* The coupled resonators' centre sits above their own resonance, by about k^2/4 and the
+* integrators' finite gain. With the 1.01 banks the main filter stood 0.36% above the replica's
+* 90-degree point at tt and fast and 0.52% at slow and slow_cold, flat from code 0 to 31
+* (filterac_lvt). The trims and wire loads of the main nodes carry the same ratio, so the offset
+* holds at every code.
+
+* y nodes: 5.03 x 5.035 um units, an area ratio of 1.0127 with the kit's 0.15 um edge term
+.subckt bank_main_lvt node b0 b1 b2 b3 b4 vdd vss
+xbase1 node vss bankunits w=5.03 l=5.035
+xbase2 node vss bankunits w=5.03 l=5.035
+xbase3 node vss bankunits w=5.03 l=5.035
+xbase4 node vss sky130_fd_pr__cap_mim_m3_1 w=5.03 l=5.035
+xbase5 node vss sky130_fd_pr__cap_mim_m3_1 w=5.03 l=5.035
+xgroups node b0 b1 b2 b3 b4 vss bankgroups w=5.03 l=5.035
+.ends bank_main_lvt
+
+* x nodes, with the coupling bank's share taken out as in bank_mainx
+* Each cell and the base grow by 0.33% of the replica's, so 4.61 x 4.6 um units and a 4.47 um
+* odd base unit.
+.subckt bank_mainx_lvt node b0 b1 b2 b3 b4 vdd vss
+xbase1 node vss bankunits w=4.61 l=4.6
+xbase2a node vss sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.6
+xbase2b node vss sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.6
+xbase2c node vss sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.6
+xbase2d node vss sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.6
+xbase3 node vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+xgroups node b0 b1 b2 b3 b4 vss bankgroups w=4.61 l=4.6
+.ends bank_mainx_lvt

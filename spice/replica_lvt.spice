@@ -1,0 +1,28 @@
+.include integrator_lvt.spice
+.include bank.spice
+
+.subckt replica_lvt refp refn hpp hpn vcm vctl vbp b0 b1 b2 b3 b4 vdd vss
+
+xcode b0 b1 b2 b3 b4 rb0 rb1 rb2 rb3 rb4 vdd vss codebuf
+
+* resonator like resonator 2 of the filter, terminated at the high-pass node
+xint_x yn yp hpp hpn hpp hpn vctl vbp vdd vss integrator_lvt
+xint_y hpp hpn yp yn vcm vcm vctl vbp vdd vss integrator_lvt
+
+* reference injection, Cin near 1/94 of the node total at the tt lock for about 15 mV at hp
+xcin_p hpp refp sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+xcin_n hpn refn sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+
+* node banks
+xbank_hpp hpp rb0 rb1 rb2 rb3 rb4 vdd vss bank
+xbank_hpn hpn rb0 rb1 rb2 rb3 rb4 vdd vss bank
+xbank_yp yp rb0 rb1 rb2 rb3 rb4 vdd vss bank
+xbank_yn yn rb0 rb1 rb2 rb3 rb4 vdd vss bank
+
+* estimated wire loads
+cwire_hpp hpp vss 800f
+cwire_hpn hpn vss 800f
+cwire_yp yp vss 800f
+cwire_yn yn vss 800f
+
+.ends replica_lvt
