@@ -441,11 +441,12 @@ rows that need it are open.
        longer loads did not help, and longer common-mode devices trade that gain against the
        tail margin at ff 85 C 1.62 V.
      - moderate
-     - Not fixed yet. The V-to-I's ceiling for the truncating search is 1.3 Ical, not 1.4,
-       which lifts the ceiling gain; filterac_lvt shows what the finite gain costs the
-       passband.
-     - intsweep_lvt at slow_cold (``runs/intsweep_lvt_slow_cold.txt``).
-     - Open: 53.5 at 1.4 Ical, 65.4 at 0.7 Ical.
+     - Not fixed in the integrator. The filter locks at 0.91 to 0.99 Ical at the four corners,
+       where the gain is above 60, and the passband stays within its targets (filterac_lvt).
+     - intsweep_lvt at slow_cold (``runs/intsweep_lvt_slow_cold.txt``); filterac_lvt at four
+       corners (``runs/filterac_lvt_*.txt``).
+     - Open at the ceiling: 53.5 at 1.4 Ical, 65.4 at 0.7 Ical. At the locks the main filter's
+       peak is -0.99 to +0.58 dB and its bandwidth 386 to 420 kHz (schematic).
    * - N3
      - Five binary bits cannot give both a 4.7:1 range and a least step of at most 1.1:
        1 + 31 r >= 4.7 needs r >= 0.119, a first step of 1.12.
@@ -459,10 +460,11 @@ rows that need it are open.
        nodes sit 1.4% short of the replica, because the fixed device capacitance and Ck's switch
        capacitance do not scale with the MIM corner.
      - moderate
-     - Under study in the filter runs: the bandwidth row allows 320 to 500 kHz, and an 11% higher
-       k widens the passband by about as much.
+     - None needed: the main X nodes carry trims for what only the replica's node has, and the
+       residue is a +0.1 to +0.2% offset at slow and slow_cold against tt and fast.
      - ckbank_ac at slow_cold; filterac_lvt at slow and slow_cold.
-     - Open.
+     - Bandwidth 419.8 kHz at slow and 417.4 kHz at slow_cold, centre offset +0.093% and +0.167%
+       (schematic).
    * - N5
      - The plan's fine range of 0.7 to 1.4 Ical is centred on the calibration current, but the
        search truncates, so the lock lies between 0.79 and 1.0 Ical, and a one-step comparator
@@ -470,8 +472,10 @@ rows that need it are open.
      - serious
      - The V-to-I's floor at most 0.6 Ical and its ceiling at least 1.3 Ical; the window
        comparator set from the vtune of 1/1.27 and 1.27 Ical.
-     - vtoisweep_lvt (open); filterac_lvt prints the lock current over Ical.
-     - Open.
+     - vtoisweep_lvt at six corners (``runs/vtoisweep_lvt_*.txt``); filterac_lvt prints the
+       lock current over Ical.
+     - Floor 0.33 to 0.48 Ical and ceiling 1.47 to 1.55 Ical at every corner; the four locks
+       need 0.908 to 0.993 Ical, and slow's lowest code needs 0.697 Ical (schematic).
    * - N6
      - Low-passing the vdd fraction below 10 kHz cannot settle within the 2 us bias wait
        (a 16 us time constant), and even filtered, Ical still moves 291 ppm per mV of 2 MHz
@@ -495,4 +499,31 @@ rows that need it are open.
      - Not fixed: more replica units (4 against 16) would cut it. The held overdrive moves by
        about half that, 1.7%, which IM3 and the dc gain barely notice.
      - ovref_dc, 8 samples at tt (``runs/ovref_dc_samples_tt.txt``).
+     - Open.
+   * - N9
+     - Main banks at 1.01 times the replica's leave the main filter 0.36% above the replica at
+       tt and fast and 0.52% at slow and slow_cold, the same at every code, because the coupled
+       resonators centre about k^2/4 above their own resonance and the finite gain adds to it.
+     - moderate
+     - Main banks and main-node trims at 1.013 times the replica's.
+     - filterac_lvt with 1.01 banks (``runs/filterac_lvt_banks1p01_*.txt``) and with 1.013.
+     - Offset +0.005%, +0.093%, +0.039% and +0.167% at tt, slow, fast and slow_cold at the
+       picked code, at most 0.293% at codes 0, 15 and 31 (schematic).
+   * - N10
+     - A headroom clamp cannot set a ceiling near 1.4 Ical: at 1.62 V the loads leave
+       saturation only near 3 Ical at slow_cold and at ff 85 C 1.62 V, so a clamp alone lets
+       the ceiling reach 2.1 to 2.7 Ical and the replica's Q collapse there (R2).
+     - serious
+     - An Ical-referenced current limit in the V-to-I's exponential cell sets the ceiling at
+       about 1.5 Ical; the one-unit clamp stays as a backstop.
+     - vtoisweep_lvt at six corners.
+     - Ceiling 1.47 to 1.55 Ical; the clamp engages at 2.26 to 3.11 Ical with every integrator
+       device still saturated by 77 mV or more (schematic).
+   * - N11
+     - A fixed Cin against a node total that follows the code spreads the replica's high-pass
+       amplitude from 6.9 mV (fast) to 31.6 mV (slow), which the detector's limiters must take.
+     - moderate
+     - Cin sized for 15 mV at tt; the detector's limiters are checked over that range when the
+       whole circuit is built.
+     - filterac_lvt (``runs/filterac_lvt_*.txt``).
      - Open.
