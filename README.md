@@ -117,6 +117,8 @@ Each integrator unit becomes one nfet_01v8_lvt device, and every resonator node 
 | capacitor bank | bank.spice | bank_ac (`runs/bank_ac_*.txt`) | 6-unit least group, range 4.88 (tt) with 1.2 pF fixed, first step 1.125, switch loss 0.66 mrad at slow, main over replica 1.008 to 1.0097 |
 | coupling bank | ckbank.spice | ckbank_ac (`runs/ckbank_ac_*.txt`) | k = 0.141 at tt at every code, 0.146 to 0.157 at slow_cold (open) |
 | constant-overdrive reference | ovref.spice | ovref_dc, ovref_psrr (`runs/ovref_*.txt`) | overdrive within -1.4% to +1.9% of 0.247 vdd at seven corners, settled within 2.5 us, 291 ppm/mV of 2 MHz supply ripple, 3.4% sigma with mismatch |
+| V-to-I | vtoi_lvt.spice | vtoisweep_lvt, vtoi_lvt_psrr (`runs/vtoisweep_lvt_*.txt`, `runs/vtoi_lvt_psrr_*.txt`) | Ical at vcal (4/9 vdd) within 3% at six corners, floor 0.33 to 0.48 Ical, ceiling 1.47 to 1.55 Ical, d(ln f0)/d(vtune) 0.51 to 0.78 per volt |
+| main filter, replica and core | filter_lvt.spice, replica_lvt.spice, core_lvt.spice, bank_lvt.spice | filterac_lvt, filter_twotone_lvt (`runs/filterac_lvt_*.txt`, `runs/filter_twotone_lvt_*.txt`) | at the code a truncating search picks and the current that locks the replica: IM3 -48.1 / -45.9 / -49.9 / -46.1 dBc, bandwidth 395 / 420 / 386 / 417 kHz, main-to-replica offset +0.005 / +0.093 / +0.039 / +0.167% at tt / slow / fast / slow_cold, with estimated wire loads and ideal bias |
 | band calibration | rtl/bandcal.sv | logic (Icarus), bandcal_cosim (d_cosim in ngspice) | see `doc/bandcal.rst` |
 
 The logic rows logic_bench and logic_reset are judged by `signoff run` on the RTL; its OpenROAD flow rows are not built yet and stand in `signoff/pending`.
