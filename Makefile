@@ -53,6 +53,11 @@ runs/bandcal_cosim_tt.txt: rtl FORCE
 	{ ( time -p $(SIM) bandcal_cosim --corner tt ) 2>&1; \
 	  grep "Total analysis time" build/signoff/hadvane.sim.bandcal_cosim/spec/bandcal_cosim/tt/run.log; } | tee $@
 
+# the calibration's analog blocks around the same RTL; user time is the cpu time of the run
+runs/calif_cosim_tt.txt: rtl FORCE
+	@mkdir -p runs
+	( time -p $(SIM) calif_cosim --corner tt ) 2>&1 | tee $@
+
 ac im3 acquire cmfb startup intsweep vtoisweep pdetmm filterac relock twotone loopamp_ac loopgain pdpulse:
 	$(SIM) $@ --corner $(CORNER)
 

@@ -1,0 +1,282 @@
+Calibration analog blocks
+=========================
+
+Four analog blocks connect the band calibration logic to the loop. The reference squarer gives the
+logic its clock and tells it whether the reference is present. The clocked comparator reads the
+sign of the phase detector's output. The window comparator flags vtune more than one code step
+from vcal and makes vcal itself. The hold amplifier keeps vtune at vcal while the code is searched.
+Each logic output reaches the analog side through a ``logicbuf``. The blocks are schematics, not
+yet instantiated in ``hadvane.spice``, and every figure below comes from a schematic run recorded
+in ``runs/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Subcircuit
+     - Bias
+   * - reference squarer
+     - ``refclock refp refn clk ref_ok pd vbias vdd vss``
+     - 5 uA into ``vbias``, 1 uA units
+   * - clocked comparator
+     - ``calcomp inp inn clk az out vbias vdd vss``
+     - 5 uA into ``vbias``, 1 uA units
+   * - window comparator and vcal
+     - ``window vtune vcal outside pd vbias vdd vss halfwidth=0.06``
+     - 5 uA into ``vbias``, 1 uA units
+   * - hold amplifier
+     - ``vhold vtune vcal hold pd vdd vss``
+     - own, 540 um of res_high_po from vdd while holding
+   * - logic buffers
+     - ``logicbuf in out vdd vss``, ``logicinv in out vdd vss``
+     - none
+
+The bias block has three 5 uA outputs, all taken by the V-to-I, the detector and the loop
+amplifier, so the three blocks with a ``vbias`` pin need three more outputs of the same kind.
+Their benches take them from extra bias instances.
+
+Reference squarer
+-----------------
+
+Two resistor-loaded LVT pairs (4/0.5, 1 uA a side, 220 kOhm loads) take the reference straight
+from ``refc_p``/``refc_n`` at the input network's common mode. Followers drop their outputs by one
+gate-source voltage into a symmetrical OTA, whose output swings from rail to rail. Four gates,
+one of them a NOR with ``pd``, drive ``clk``. The pins see only the first pair's gates, 7.6 to
+7.7 fF per pin at 2 MHz.
+
+``ref_ok`` comes from a 1 pF MIM capacitor charged by 0.5 uA. A pulse of about 10 ns after each
+rising clock edge (``clk`` and a copy delayed and inverted by three long inverters) discharges it
+through two series NMOS devices. A Schmitt trigger reads the capacitor. A clock stopped at either
+level therefore reads as absent. With the reference removed, ``clk`` stops at the level of the
+limiter's offset. ``pd`` holds ``clk`` low, presets the capacitor to vdd and so holds ``ref_ok``
+low.
+
+Clocked comparator
+------------------
+
+A preamplifier (LVT 8/1 pair, 370 kOhm loads, gain near 7) drives two 0.2 pF MIM capacitors, and a
+mirror-loaded LVT stage follows them. While ``az`` is high both preamplifier gates sit on ``inn``
+and the capacitors' far plates are reset to an NMOS gate-source voltage (about 0.74 V), so the
+capacitors store the preamplifier's offset at the detector's own common mode. When ``az`` falls the
+``inp`` gate is switched to ``inp``. The ``inn`` gate goes through a matching pair of gates, so the
+charge injection is common mode. A static master-slave flop latches on the rising edge of ``clk``
+and holds ``out`` to the next edge.
+
+The logic reads ``cmp`` on the rising reference edge that ends a bit's wait, which is also the
+edge that ends ``az``'s low cycle. The comparator's ``clk`` must therefore be the inverted
+reference clock (``logicinv``), which latches half a period after ``az`` falls and half a period
+before the logic reads ``out``. Its ``inp`` takes ``err_n`` and its ``inn`` takes ``err_p``,
+so that a replica above the reference gives 1 and keeps the trial bit.
+
+Half a code step is about 0.18 V of detector output near lock, so the offset budget is 5 mV, under
+3% of half a step.
+
+Window comparator and vcal
+--------------------------
+
+A ladder of res_high_po from vdd makes vcal and both thresholds: equal legs above and below and two
+30.1 kOhm steps around vcal, 2 uA at 1.8 V. vcal is vdd/2 from equal resistors, so it does not move
+with the resistor corner, and it follows vdd as the loop amplifier's range and the V-to-I's own
+reference divider do. A 1.9 pF MIM capacitor holds it against kick. The half-width is the instance
+parameter ``halfwidth`` in volts at vdd = 1.8 V (for example ``halfwidth=0.08``), and it scales with
+vdd. A PMOS switch opens the ladder in power-down.
+
+Each side is an LVT pair with a PMOS mirror (1 uA tail) into a Schmitt trigger with weak feedback
+devices. The trigger's hysteresis divided by the stage gain gives a few mV at the input. An
+and-or-invert gate gives ``outside``, which is low in power-down.
+
+Hold amplifier
+--------------
+
+The loop amplifier's output PMOS sources 0.21 to 0.90 mA once its first stage reaches the rail,
+so no switch from a divider can hold vtune within 10 mV. The hold is an amplifier that closes its
+loop on vtune: an LVT pair (2/2) with long PMOS loads (4/8) drives four 5/0.5 NMOS sinks on vtune,
+and ten PMOS units source about 35 uA at tt against the amplifier's 10 uA sink. A 1.9 pF Miller
+capacitor with an 11 kOhm zero resistor compensates the loop against the 10 pF pin load. When
+``hold`` falls, a transmission gate cuts the capacitor from vtune first, and two long inverters later the
+sink gate is grounded and the bias, loads and pull-up are switched off, so the block draws no
+current after release.
+
+The floor and ceiling presets for ``tune_test`` are not built. The LVT pair needs about 0.75 V of
+input common mode, which the ceiling (vdd - 0.3 V) meets and the floor (0.1 V) does not.
+
+Logic buffers
+-------------
+
+``logicbuf`` is a minimum inverter (1/0.15 PMOS, 0.5/0.15 NMOS) followed by one four times wider,
+so the bridge output sees one small gate and the line is driven by a real transistor. Every
+dac_bridge output (code, hold, az, preset, done) goes through one. ``logicinv`` is the output
+inverter alone and inverts the reference clock for the comparator.
+
+Results
+-------
+
+Reference squarer (``refclock_tran``, 200 mV peak differential unless noted). The delays are
+from the reference stopping or restarting within half a period. Supply current excludes the 5 uA
+taken by ``vbias``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Duty (%)
+     - Rise / fall (ns)
+     - ref_ok low after stop (us)
+     - ref_ok high after restart (us)
+     - Supply (uA)
+   * - tt, 2 MHz
+     - 49.8
+     - 1.42 / 1.35
+     - 1.86
+     - 2.01
+     - 11.6
+   * - slow, 2 MHz
+     - 49.7
+     - 1.68 / 1.64
+     - 2.03
+     - 1.54
+     - 10.8
+   * - fast, 2 MHz
+     - 50.1
+     - 0.24 / 1.62
+     - 1.92
+     - 1.01
+     - 11.8
+   * - slow_cold, 2 MHz
+     - 50.1
+     - 1.68 / 1.63
+     - 3.52
+     - 1.02
+     - 7.1
+   * - tt, 1.8 MHz
+     - 49.8
+     - 1.66 / 1.63
+     - 1.80
+     - 1.13
+     - 11.5
+   * - tt, 2.2 MHz
+     - 49.6
+     - 1.49 / 1.63
+     - 1.90
+     - 1.38
+     - 11.6
+   * - slow, 1.8 MHz
+     - 50.0
+     - 1.37 / 1.64
+     - 1.97
+     - 2.24
+     - 10.7
+   * - slow_cold, 100 mV peak differential
+     - 50.0
+     - 1.67 / 1.45
+     - 3.52
+     - 1.02
+     - 7.1
+
+In every run ``ref_ok`` stayed at the rail between its edges (``ref_ok_min_present_v``,
+``ref_ok_max_absent_v``, ``ref_ok_min_restored_v``).
+
+Clocked comparator (``calcomp_tran``, 1 MOhm and 40 fF per side, 30 mV of 4 MHz common-mode
+ripple, offset to 0.5 mV resolution from a staircase). Every corner decided +-2, +-5 and +-20 mV
+correctly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset (mV)
+     - Supply (uA)
+   * - tt
+     - 0.25
+     - 8.2
+   * - slow
+     - 0.25
+     - 7.1
+   * - fast
+     - -0.25
+     - 9.8
+   * - slow_cold
+     - -0.25
+     - 3.5
+
+Window comparator (``window_dc``, vtune ramped at 1 mV/us through 1 kOhm into 10 pF). Thresholds
+are where ``outside`` rises, and hysteresis is measured to where it falls again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcal - vdd/2 (mV)
+     - Upper / lower threshold (mV)
+     - Hysteresis upper / lower (mV)
+     - Supply (uA)
+   * - tt
+     - -0.36
+     - 55.7 / 55.8
+     - 6.1 / 5.8
+     - 4.3
+   * - slow
+     - -0.36
+     - 51.2 / 51.2
+     - 5.5 / 5.3
+     - 3.7
+   * - fast
+     - -0.38
+     - 60.4 / 60.5
+     - 7.2 / 6.9
+     - 4.9
+   * - slow_cold
+     - -0.38
+     - 55.0 / 55.0
+     - 9.4 / 9.1
+     - 3.1
+
+The thresholds sit about 4 mV inside the ladder's taps (60 mV x vdd/1.8) because the stage gain
+is finite.
+
+Hold amplifier (``vhold_tran``, landed loop amplifier at full scale up for 38 us, then down for
+20 us, then balanced, 10 pF on vtune). Errors are taken from 15 us on, once the start-up has passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplifier source (uA)
+     - Held error, source / sink (mV)
+     - Hold supply (uA)
+     - Kick on a quiet 10 pF node (mV)
+     - vtune 1 us after release (mV)
+   * - tt
+     - 457
+     - 2.5 / 5.2
+     - 40
+     - 3.8
+     - -335
+   * - slow
+     - 212
+     - 2.9 / 4.7
+     - 30
+     - -2.8
+     - -292
+   * - fast
+     - 902
+     - 2.3 / 5.8
+     - 53
+     - 1.8
+     - -546
+   * - slow_cold
+     - 387
+     - 2.9 / 3.1
+     - 30
+     - -4.3
+     - -565
+
+The current that the loop amplifier sources while held flows through the hold's sinks, so the
+calibration draws up to 0.9 mA more for its 15 us at fast. After release the hold draws 0.03 to
+3.2 nA. The last column is not a switch glitch: the loop amplifier's first stage is left where the
+held loop drove it, and vtune slews at the amplifier's 10 uA until that stage recovers. The
+architecture's preset of the loop filter needs a hold input on the loop amplifier itself.
+
+Logic in d_cosim (``calif_cosim``, tt): the RTL ran through d_cosim with these blocks, the landed
+loop amplifier and a detector stand-in whose sign follows the code (target 13). Figures are in
+``runs/calif_cosim_tt.txt``.
