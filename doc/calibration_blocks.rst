@@ -277,6 +277,40 @@ calibration draws up to 0.9 mA more for its 15 us at fast. After release the hol
 held loop drove it, and vtune slews at the amplifier's 10 uA until that stage recovers. The
 architecture's preset of the loop filter needs a hold input on the loop amplifier itself.
 
-Logic in d_cosim (``calif_cosim``, tt): the RTL ran through d_cosim with these blocks, the landed
-loop amplifier and a detector stand-in whose sign follows the code (target 13). Figures are in
-``runs/calif_cosim_tt.txt``.
+Logic in d_cosim (``calif_cosim``). The RTL ran through d_cosim with these blocks, the landed loop
+amplifier and a detector stand-in whose sign follows the code. The reference enters at 2 MHz
+through 1 kOhm a side and the input network's coupling, and pd falls at 1 us. The stand-in's
+target is code 13. ``outside`` rises after release because the stand-in does not close the loop
+and vtune leaves vcal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - ref_ok (us)
+     - done and hold released (us)
+     - vtune - vcal before release (mV)
+     - CPU time (s)
+   * - tt
+     - 13
+     - 3.01
+     - 18.51
+     - -3.8
+     - 127
+   * - slow_cold
+     - 13
+     - 2.52
+     - 18.02
+     - -0.4
+     - 120
+   * - fast
+     - 13
+     - 2.52
+     - 18.01
+     - -4.6
+     - 202
+
+CPU time is the user time of the whole ``signoff sim`` run for 26 us of simulated time, against
+0.27 s of analysis for the logic alone with a behavioural stand-in. It must be counted in the
+whole-IP transient budget.
