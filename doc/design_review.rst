@@ -302,7 +302,10 @@ before the core was drawn).
      - Open. IM3 at fast -24.3 dBc (limit -40) and gain at slow -4.83 dB (limit -3) (extracted,
        CI run); tt and slow meet IM3 (-45.1, -47.5 dBc), and slow_cold gives -39.3 dBc. At slow
        the main filter also sits 0.91% above the replica (filterac, extracted); the centre
-       error with mismatch is at most 1.48% at slow and 0.72% elsewhere (met).
+       error with mismatch is at most 1.48% at slow and 0.72% elsewhere (met). Revision 3 below
+       replaces the pair; its filter alone gives -45.9 dBc or better at every corner and a
+       slow-corner peak of +0.58 dB (filter_twotone_lvt and filterac_lvt, schematic). R8 stays
+       open until the whole IP runs that design.
 
 Revision 3: held overdrive, capacitor banks and band calibration
 ----------------------------------------------------------------
