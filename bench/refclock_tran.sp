@@ -78,14 +78,19 @@ let ref_ok_deassert_us = 1e6 * (lost_ok - $&tstop_ref)
 let ref_ok_assert_us = 1e6 * (again_ok - $&tstart_ref)
 
 let absent_from = tstop_ref + 4e-6
-let restored_from = tstart_ref + 3e-6
+let restored_from = again_ok + 0.5e-6
 
 * no chatter: ref_ok stays at its level between its edges
-meas tran ok_min_present min v(ref_ok) from=3u to=$&tstop_ref
-meas tran ok_max_absent max v(ref_ok) from=$&absent_from to=$&tstart_ref
-meas tran ok_min_restored min v(ref_ok) from=$&restored_from to=$&tstop
+let present_from = first_ok + 0.5e-6
+meas tran ref_ok_min_present_v min v(ref_ok) from=$&present_from to=$&tstop_ref
+meas tran ref_ok_max_absent_v max v(ref_ok) from=$&absent_from to=$&tstart_ref
+meas tran ref_ok_min_restored_v min v(ref_ok) from=$&restored_from to=$&tstop
 meas tran clk_max_absent max v(clk) from=$&absent_from to=$&tstart_ref
 meas tran current avg i(vsupply) from=5u to=$&tstop_ref
+meas tran clk_in_pd_v max v(clk) from=0.1u to=0.5u
+meas tran ref_ok_in_pd_v max v(ref_ok) from=0.1u to=0.5u
+meas tran current_pd avg i(vsupply) from=0.1u to=0.5u
+let pd_supply_na = -1e9 * current_pd
 let supply_ua = -1e6 * current
 
 echo "clk_duty_pct = $&clk_duty_pct"
@@ -94,9 +99,7 @@ echo "clk_fall_ns = $&clk_fall_ns"
 echo "ref_ok_start_us = $&ref_ok_start_us"
 echo "ref_ok_deassert_us = $&ref_ok_deassert_us"
 echo "ref_ok_assert_us = $&ref_ok_assert_us"
-echo "ref_ok_min_present_v = $&ok_min_present"
-echo "ref_ok_max_absent_v = $&ok_max_absent"
-echo "ref_ok_min_restored_v = $&ok_min_restored"
 echo "supply_ua = $&supply_ua"
+echo "pd_supply_na = $&pd_supply_na"
 .endc
 .end

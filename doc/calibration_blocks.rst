@@ -174,7 +174,9 @@ taken by ``vbias``.
      - 7.1
 
 In every run ``ref_ok`` stayed at the rail between its edges (``ref_ok_min_present_v``,
-``ref_ok_max_absent_v``, ``ref_ok_min_restored_v``).
+``ref_ok_max_absent_v`` and ``ref_ok_min_restored_v``, each taken from 0.5 us after the edge), and
+``clk`` stopped low while the reference was absent. With ``pd`` high, ``clk`` and ``ref_ok`` stayed
+below 3 uV and the block drew 0.1 to 5.8 nA.
 
 Clocked comparator (``calcomp_tran``, 1 MOhm and 40 fF per side, 30 mV of 4 MHz common-mode
 ripple, offset to 0.5 mV resolution from a staircase). Every corner decided +-2, +-5 and +-20 mV
