@@ -44,8 +44,8 @@ gate-source voltage into a symmetrical OTA, whose output swings from rail to rai
 one of them a NOR with ``pd``, drive ``clk``. The pins see only the first pair's gates, 7.6 to
 7.7 fF per pin at 2 MHz.
 
-``ref_ok`` comes from a 1 pF MIM capacitor charged by 0.5 uA. A pulse of about 10 ns after each
-rising clock edge (``clk`` and a copy delayed and inverted by three long inverters) discharges it
+``ref_ok`` comes from a 1 pF MIM capacitor charged by 0.5 uA. A pulse of some tens of ns after
+each rising clock edge (``clk`` and a copy delayed and inverted by three long inverters) discharges it
 through two series NMOS devices. A Schmitt trigger reads the capacitor. A clock stopped at either
 level therefore reads as absent. With the reference removed, ``clk`` stops at the level of the
 limiter's offset. ``pd`` holds ``clk`` low, presets the capacitor to vdd and so holds ``ref_ok``
@@ -126,61 +126,77 @@ taken by ``vbias``.
      - Supply (uA)
    * - tt, 2 MHz
      - 49.8
-     - 1.42 / 1.35
-     - 1.86
-     - 2.01
-     - 11.6
+     - 1.37 / 1.63
+     - 2.14
+     - 0.02
+     - 11.7
    * - slow, 2 MHz
-     - 49.7
-     - 1.68 / 1.64
-     - 2.03
-     - 1.54
-     - 10.8
+     - 50.0
+     - 1.43 / 1.49
+     - 2.32
+     - 0.03
+     - 10.9
    * - fast, 2 MHz
-     - 50.1
-     - 0.24 / 1.62
-     - 1.92
-     - 1.01
-     - 11.8
+     - 49.9
+     - 0.19 / 0.17
+     - 2.07
+     - 0.02
+     - 11.9
    * - slow_cold, 2 MHz
-     - 50.1
-     - 1.68 / 1.63
-     - 3.52
-     - 1.02
-     - 7.1
+     - 50.2
+     - 1.51 / 1.32
+     - 3.68
+     - 0.03
+     - 7.2
    * - tt, 1.8 MHz
-     - 49.8
-     - 1.66 / 1.63
-     - 1.80
-     - 1.13
-     - 11.5
+     - 49.7
+     - 1.16 / 2.55
+     - 2.14
+     - 0.02
+     - 11.7
    * - tt, 2.2 MHz
-     - 49.6
-     - 1.49 / 1.63
-     - 1.90
-     - 1.38
-     - 11.6
+     - 49.9
+     - 1.30 / 1.39
+     - 2.14
+     - 0.02
+     - 11.8
    * - slow, 1.8 MHz
-     - 50.0
-     - 1.37 / 1.64
-     - 1.97
-     - 2.24
-     - 10.7
+     - 49.7
+     - 1.50 / 1.43
+     - 2.32
+     - 0.03
+     - 10.8
    * - slow_cold, 100 mV peak differential
-     - 50.0
-     - 1.67 / 1.45
-     - 3.52
-     - 1.02
-     - 7.1
+     - 49.8
+     - 1.52 / 1.63
+     - 3.68
+     - 0.03
+     - 7.2
+   * - ff, 85 C, 1.62 V, 2 MHz
+     - 49.9
+     - 1.48 / 1.64
+     - 1.10
+     - 0.02
+     - 17.7
+   * - ff, 85 C, 1.62 V, 1.8 MHz
+     - 49.8
+     - 1.67 / 1.38
+     - 1.10
+     - 0.02
+     - 17.6
 
 In every run ``ref_ok`` stayed at the rail between its edges (``ref_ok_min_present_v``,
 ``ref_ok_max_absent_v`` and ``ref_ok_min_restored_v``, each taken from 0.5 us after the edge), and
-``clk`` stopped low while the reference was absent. With ``pd`` high, ``clk`` and ``ref_ok`` stayed
-below 3 uV and the block drew 0.1 to 5.8 nA.
+``clk`` stopped low while the reference was absent. ``ref_ok`` rises on the first clock edge, 0.07
+to 0.19 us after pd falls. With ``pd`` high, ``clk`` and ``ref_ok`` stayed below 60 uV and the
+block drew 0.1 to 5.8 nA (245 nA at ff, 85 C, 1.62 V). With a discharge pulse of about 10 ns,
+part of the charge was left at ff, 85 C, 1.62 V and 1.8 MHz, and ``ref_ok`` fell with the reference
+present. The delay inverters are therefore long (0.42/2 with 20 fF).
 
 Clocked comparator (``calcomp_tran``, 1 MOhm and 40 fF per side, 30 mV of 4 MHz common-mode
 ripple, offset to 0.5 mV resolution from a staircase). Every corner decided +-2, +-5 and +-20 mV
-correctly.
+correctly, and so did ff, 85 C, 1.62 V (offset 0.25 mV, 14.5 uA). Eight mismatch samples at tt
+(``--samples 8``) all decided correctly, with a residual offset from -0.75 to 0.25 mV.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +250,8 @@ are where ``outside`` rises, and hysteresis is measured to where it falls again.
      - 3.1
 
 The thresholds sit about 4 mV inside the ladder's taps (60 mV x vdd/1.8) because the stage gain
-is finite.
+is finite. At ff, 85 C, 1.62 V they were 48.6 and 48.7 mV with 4.9 and 4.6 mV of hysteresis and
+5.4 uA.
 
 Hold amplifier (``vhold_tran``, landed loop amplifier at full scale up for 38 us, then down for
 20 us, then balanced, 10 pF on vtune). Errors are taken from 15 us on, once the start-up has passed.
@@ -272,6 +289,9 @@ Hold amplifier (``vhold_tran``, landed loop amplifier at full scale up for 38 us
      - 30
      - -4.3
      - -565
+
+At ff, 85 C, 1.62 V the held error was 1.8 mV (source, 364 uA) and 5.6 mV (sink), the kick
+6.9 mV and the released leakage 104 nA.
 
 The current that the loop amplifier sources while held flows through the hold's sinks, so the
 calibration draws up to 0.9 mA more for its 15 us at fast. After release the hold draws 0.03 to

@@ -65,17 +65,18 @@ xiclkbp clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xiclkbn clk clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * edge pulse
-* clk and a copy delayed and inverted by three long inverters overlap for about 10 ns after each
-* rising edge, and only then discharge the activity capacitor, so a clock stuck at either level
-* reads as absent
-xidel1p delay1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xidel1n delay1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xidel2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xidel2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xidel3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xidel3n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cdelay1 delay1 vss 10f
-cdelay2 delay2 vss 10f
+* clk and a copy delayed and inverted by three long inverters overlap for some tens of ns after
+* each rising edge, and only then discharge the activity capacitor, so a clock stuck at either
+* level reads as absent. A shorter pulse left part of the charge at ff, 85 C, 1.62 V, and the
+* level crept up over cycles until ref_ok fell with the reference present.
+xidel1p delay1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidel1n delay1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidel2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidel2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidel3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidel3n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cdelay1 delay1 vss 20f
+cdelay2 delay2 vss 20f
 
 * activity detector
 * 0.5 uA charges 1 pF, 0.5 V/us: under 0.3 V between edges at 1.8 MHz, past the schmitt
@@ -85,8 +86,8 @@ xchg_diode_2 chg_gate chg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.
 xchg_sink chg_gate vbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xchg_out idle chg_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold idle vss sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
-xdump_1 idle clk dump_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdump_2 dump_mid delay3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdump_1 idle clk dump_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_2 dump_mid delay3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reads absent in power-down
 xidle_preset idle pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
