@@ -111,12 +111,17 @@ meas tran code find v(code_value) at=$&last
 meas tran ref_ok_time when v(ref_ok)=$&half rise=1
 meas tran done_time when v(done)=$&half rise=1
 meas tran release_time when v(hold)=$&half fall=1
+meas tran first_decision when v(az)=$&half fall=1
+meas tran vtune_first find v(vtune) at=first_decision
+meas tran vcal_first find v(vcal) at=first_decision
+let first_decision_error_mv = 1e3 * (vtune_first - vcal_first)
 let before = release_time - 100n
 meas tran vtune_at_release find v(vtune) at=$&before
 meas tran vcal_at_release find v(vcal) at=$&before
 let held_error_mv = 1e3 * (vtune_at_release - vcal_at_release)
 meas tran outside_time when v(outside)=$&half rise=1 td=$&release_time
 let outside_after_release_us = 1e6 * (outside_time - release_time)
+echo "first_decision_error_mv = $&first_decision_error_mv"
 echo "held_error_mv = $&held_error_mv"
 echo "outside_after_release_us = $&outside_after_release_us"
 .endc

@@ -311,27 +311,37 @@ and vtune leaves vcal.
    * - Corner
      - Code
      - ref_ok (us)
+     - vtune - vcal at the first decision (mV)
      - done and hold released (us)
      - vtune - vcal before release (mV)
      - CPU time (s)
    * - tt
      - 13
-     - 3.01
-     - 18.51
+     - 1.13
+     - -3.7
+     - 17.01
      - -3.8
-     - 127
+     - 157
    * - slow_cold
      - 13
-     - 2.52
-     - 18.02
+     - 1.17
+     - 16.7
+     - 17.02
      - -0.4
-     - 120
+     - 175
    * - fast
      - 13
-     - 2.52
-     - 18.01
+     - 1.08
+     - -4.5
+     - 17.01
      - -4.6
-     - 202
+     - 280
+
+At slow_cold vtune is still settling at the first decision (7.0 us). The loop amplifier holds
+vtune at vss for its delayed release after pd, and the hold then brings it up. Through the landed
+V-to-I, whose exponent sees 0.136 of vtune, 16.7 mV is about 8% of current at -40 C by hand
+estimate, most of a code step, so the first decision can fall a step wrong near its threshold. A stronger pull-up in the hold, or a
+longer start wait in the logic, would remove it.
 
 CPU time is the user time of the whole ``signoff sim`` run for 26 us of simulated time, against
 0.27 s of analysis for the logic alone with a behavioural stand-in. It must be counted in the
