@@ -530,3 +530,32 @@ rows that need it are open.
        whole circuit is built.
      - filterac_lvt (``runs/filterac_lvt_*.txt``).
      - Open.
+   * - N12
+     - A transistor switch cannot hold vtune at vcal: with its input at full scale the loop
+       amplifier sources 0.21 mA (slow) to 0.90 mA (fast) once its first stage reaches the
+       rail, and after release its first stage starts from wherever it drifted, so vtune slews
+       0.25 to 0.57 V within 1 us.
+     - serious
+     - The hold is an amplifier that closes its loop on vtune (held error 1.8 to 6.3 mV); the
+       loop amplifier still needs a hold input that presets its first stage and integrating
+       capacitor, as the architecture says.
+     - vhold_tran at four corners and ff 85 C 1.62 V; calif_cosim at tt, fast and slow_cold
+       (``runs/vhold_tran_*.txt``, ``runs/calif_cosim_*.txt``).
+     - Hold met; the release glitch is open until the loop amplifier has its preset.
+   * - N13
+     - At slow_cold the loop amplifier holds vtune at vss until its own delayed release, so the
+       hold has not brought vtune to vcal by the first decision (16.7 mV off, about 8% of
+       current).
+     - moderate
+     - Not fixed: a stronger pull-up in the hold or a longer start wait in the logic.
+     - calif_cosim at slow_cold.
+     - Open.
+   * - N14
+     - The reference squarer, the comparator and the window comparator each need a 5 uA bias,
+       and the bias block's three outputs are taken.
+     - moderate
+     - Three more bias outputs when the whole circuit is assembled; the block benches use
+       their own bias instances.
+     - refclock_tran, calcomp_tran, window_dc.
+     - Open.
+
