@@ -465,3 +465,37 @@ Constant-overdrive reference in triode at 1.62 V
    units and a lower divider tap, about 75 mV of margin at slow_cold (ovref_dc, schematic). The
    first loop also relaxed between start-up and off until 5.7 pF on its second-stage node gave
    it a dominant pole.
+
+Replica common-mode device in the new V-to-I
+   The V-to-I's headroom replica for the LVT unit, with one common-mode device for one unit
+   pair, sat 36 to 57 mV below the integrator's output common mode, because its device ran in
+   strong inversion at half the integrator's current per device (design run, not kept). Fix: a
+   5.8/8 trim load brings it to the integrator's current density. A clamp alone also let the
+   ceiling reach 2.1 to 2.7 Ical, so an Ical-referenced limit now sets it near 1.5 Ical
+   (design review N10).
+
+Slow vctl line in the new V-to-I
+   Mirror units the size of load units put the V-to-I's mirror node pole near 250 kHz, so a
+   step on vtune took about 2 us to reach vctl (design run, not kept). Fix: short 16/4 units at
+   the same W/L; vctl now rises in 0.34 to 0.76 us (vtoisweep_lvt).
+
+Main banks at 1.01
+   With main banks at 1.01 times the replica's, the main filter sat 0.36 to 0.52% above the
+   replica at every code (``runs/filterac_lvt_banks1p01_*.txt``). Fix: 1.013 (design review N9).
+
+Reference squarer stopped at fast
+   A mirror-loaded first stage could not swing below the inverter threshold at fast, so the
+   clock stopped. Fix: a rail-to-rail OTA after the limiter pairs. A 10 ns discharge pulse in the
+   presence detector then left charge at ff, 85 C, 1.62 V and 1.8 MHz, and ref_ok fell with the
+   reference present. Fix: a longer pulse (``runs/refclock_tran_*.txt``).
+
+Comparator slave writing back
+   One mismatch sample of the clocked comparator decided 1 at every input, because the slave
+   latch wrote its old state back into the master at the clock edge. Fix: the slave has its own
+   driver and the keepers are weak; all 8 samples then decide correctly at +-2 mV
+   (``runs/calcomp_tran_tt_samples.txt``).
+
+Hold switch against the loop amplifier
+   A transmission gate from a divider could not hold vtune: the loop amplifier sources 0.21 to
+   0.90 mA once its first stage rails. Fix: a hold amplifier closing its loop on vtune (design
+   review N12).
