@@ -22,7 +22,7 @@ in ``runs/``.
      - ``calcomp inp inn clk az out vbias vdd vss``
      - 5 uA into ``vbias``, 1 uA units
    * - window comparator and vcal
-     - ``window vtune vcal outside pd vbias vdd vss halfwidth=0.06``
+     - ``window vtune vcal outside pd vbias vdd vss halfwidth=0.06 centre=0.5``
      - 5 uA into ``vbias``, 1 uA units
    * - hold amplifier
      - ``vhold vtune vcal hold pd vdd vss``
@@ -74,10 +74,13 @@ Half a code step is about 0.18 V of detector output near lock, so the offset bud
 Window comparator and vcal
 --------------------------
 
-A ladder of res_high_po from vdd makes vcal and both thresholds: equal legs above and below and two
-30.1 kOhm steps around vcal, 2 uA at 1.8 V. vcal is vdd/2 from equal resistors, so it does not move
-with the resistor corner, and it follows vdd as the loop amplifier's range and the V-to-I's own
-reference divider do. A 1.9 pF MIM capacitor holds it against kick. The half-width is the instance
+A ladder of res_high_po from vdd makes vcal and both thresholds: a leg above, a leg below and two
+30.1 kOhm steps around vcal, 2 uA at 1.8 V with the default half-width. vcal is the instance
+parameter ``centre`` times vdd (vdd/2 by default) from a ratio of like resistors, so it does not
+move with the resistor corner, and it follows vdd as the loop amplifier's range and the V-to-I's
+own reference divider do. In ``hadvane_lvt`` the ladder is centred at 4/9 of vdd and shares vcal
+with the V-to-I's divider, so the two dividers agree and the window, the hold and the V-to-I refer
+to one node. A 1.9 pF MIM capacitor holds it against kick. The half-width is the instance
 parameter ``halfwidth`` in volts at vdd = 1.8 V (for example ``halfwidth=0.08``), and it scales with
 vdd. A PMOS switch opens the ladder in power-down.
 

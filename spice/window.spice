@@ -22,18 +22,21 @@ cwire_trip trip vss 2f
 .ends window_side
 
 * halfwidth is the window's half-width in volts at vdd = 1.8 V, and it scales with vdd
-.subckt window vtune vcal outside pd vbias vdd vss halfwidth=0.06
+* centre is vcal as a fraction of vdd, so the ladder can sit on a vcal made by another divider
+.subckt window vtune vcal outside pd vbias vdd vss halfwidth=0.06 centre=0.5
 
-* ladder, 30.1 kohm a step, 2 uA at 1.8 V
-* the top and bottom legs are equal, so vcal is vdd/2 at every corner
+* ladder, 30.1 kohm a step, 2 uA at 1.8 V with the default half-width
+* the legs are ratios of like resistors, so vcal is centre x vdd at every corner
 .param step_ohm={1112 * 26 + 1180}
-.param leg_length={((0.9 / halfwidth - 1) * step_ohm - 1180) / 1112}
+.param ladder_ohm={1.8 * step_ohm / halfwidth}
+.param top_length={((1 - centre) * ladder_ohm - step_ohm - 1180) / 1112}
+.param bottom_length={(centre * ladder_ohm - step_ohm - 1180) / 1112}
 * pmos switch opens the ladder in power-down, and its 1 kohm moves vcal by about 1 mV
 xladder_on ladder_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xleg_top ladder_top upper vss sky130_fd_pr__res_high_po_0p35 l={leg_length}
+xleg_top ladder_top upper vss sky130_fd_pr__res_high_po_0p35 l={top_length}
 xstep_upper upper vcal vss sky130_fd_pr__res_high_po_0p35 l=26
 xstep_lower vcal lower vss sky130_fd_pr__res_high_po_0p35 l=26
-xleg_bottom lower vss vss sky130_fd_pr__res_high_po_0p35 l={leg_length}
+xleg_bottom lower vss vss sky130_fd_pr__res_high_po_0p35 l={bottom_length}
 * 1.9 pF on vcal, against the hold amplifier's kick
 xvcal_cap vcal vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

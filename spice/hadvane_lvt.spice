@@ -1,0 +1,99 @@
+.include inputs_lvt.spice
+.include core_lvt.spice
+.include ovref.spice
+.include vtoi_lvt.spice
+.include refclock.spice
+.include calcomp.spice
+.include window.spice
+.include vhold.spice
+.include logicbuf.spice
+
+.subckt hadvane_lvt in_p in_n ref_p ref_n out_p out_n vtune pd tune_test0 tune_test1 vdd vss
+
+* bias: the first block's spare output clocks the reference squarer, a second block feeds the
+* comparators
+xbias pd ib_refclock ib_pdet ib_loop vdd vss bias
+xbias_cal pd ib_calcomp ib_window ib_spare vdd vss bias
+xspare_load ib_spare ib_spare vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xovref pd ical vdd vss ovref
+
+* filter, replica and input network
+xinputs in_p in_n ref_p ref_n inb_p inb_n refc_p refc_n vcm vctl vbp vdd vss inputs_lvt
+xcore inb_p inb_n out_p out_n refc_p refc_n hp_p hp_n vcm vctl vbp code0 code1 code2 code3 code4
++ vdd vss core_lvt
+
+* fine loop
+xpdet refc_p refc_n hp_p hp_n err_p err_n ib_pdet vdd vss pdet
+xloopamp err_p err_n vtune pd ib_loop vdd vss loopamp
+xvtoi vtune vctl vbp vcal ical pd vdd vss vtoi_lvt
+
+* calibration blocks
+* The window's ladder is centred at the V-to-I's 4/9 of vdd and shares its vcal, so the window,
+* the hold and the V-to-I all refer to one node. The half-width sits inside the vtune of 1/1.27 and
+* 1.27 Ical at tt, slow and slow_cold, where the V-to-I runs put it 0.17 to 0.20 V from vcal.
+xrefclock refc_p refc_n clk ref_ok pd ib_refclock vdd vss refclock
+xclock_inv clk clk_comparator vdd vss logicinv
+xcalcomp err_n err_p clk_comparator az cmp ib_calcomp vdd vss calcomp
+xwindow vtune vcal outside pd ib_window vdd vss window halfwidth=0.18 centre=0.4444
+xvhold vtune vcal hold pd vdd vss vhold
+
+* band calibration logic
+ain [tune_test1 tune_test0 outside cmp ref_ok pd clk]
++ [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d] input_bridge
+* one threshold, because a band between in_low and in_high gives the logic an unknown state
+.model input_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+
+abandcal [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d]
++ [done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d] bandcal
+.model bandcal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bandcal_cosim.vvp"]
+
+aout [done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d]
++ [done_logic az_logic preset1_logic preset0_logic hold_logic code4_logic code3_logic code2_logic
++ code1_logic code0_logic] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+
+* logic outputs through transistor buffers
+* preset has no load yet, because the hold's floor and ceiling are not built
+xbuf_done done_logic done vdd vss logicbuf
+xbuf_az az_logic az vdd vss logicbuf
+xbuf_preset1 preset1_logic preset1 vdd vss logicbuf
+xbuf_preset0 preset0_logic preset0 vdd vss logicbuf
+xbuf_hold hold_logic hold vdd vss logicbuf
+xbuf_code4 code4_logic code4 vdd vss logicbuf
+xbuf_code3 code3_logic code3 vdd vss logicbuf
+xbuf_code2 code2_logic code2 vdd vss logicbuf
+xbuf_code1 code1_logic code1 vdd vss logicbuf
+xbuf_code0 code0_logic code0 vdd vss logicbuf
+
+* wire loads
+cwire_hp_p hp_p vss 10f
+cwire_hp_n hp_n vss 10f
+cwire_err_p err_p vss 15f
+cwire_err_n err_n vss 15f
+cwire_vtune vtune vss 20f
+cwire_vcal vcal vss 20f
+cwire_ical ical vss 10f
+cwire_vctl vctl vss 100f
+cwire_vbp vbp vss 100f
+cwire_ib_refclock ib_refclock vss 10f
+cwire_ib_calcomp ib_calcomp vss 10f
+cwire_ib_window ib_window vss 10f
+cwire_clk clk vss 10f
+cwire_clk_comparator clk_comparator vss 5f
+cwire_ref_ok ref_ok vss 5f
+cwire_cmp cmp vss 5f
+cwire_outside outside vss 5f
+cwire_az az vss 10f
+cwire_hold hold vss 10f
+cwire_done done vss 5f
+cwire_preset1 preset1 vss 5f
+cwire_preset0 preset0 vss 5f
+cwire_code4 code4 vss 30f
+cwire_code3 code3 vss 30f
+cwire_code2 code2 vss 30f
+cwire_code1 code1 vss 30f
+cwire_code0 code0 vss 30f
+cwire_tune_test0 tune_test0 vss 5f
+cwire_tune_test1 tune_test1 vss 5f
+cwire_pd pd vss 20f
+.ends hadvane_lvt
