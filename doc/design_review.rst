@@ -361,9 +361,11 @@ rows that need it are open.
      - serious
      - Whole-IP transients at most 55 us, the logic's clock gated off after calibration, CPU
        time of one whole-IP transient measured before layout.
-     - bandcal_cosim (``runs/bandcal_cosim_tt.txt``); a whole-IP function transient (open).
-     - The calibration alone through d_cosim costs 0.27 s of analysis time in a 20 us run.
-       The whole-IP figure is open.
+     - bandcal_cosim (``runs/bandcal_cosim_tt.txt``); function_lvt at tt
+       (``runs/cputime_function_lvt_tt.txt``).
+     - The calibration alone through d_cosim costs 0.27 s of analysis time in a 20 us run. The
+       whole IP with the logic in d_cosim costs 1,603 s of analysis time for 55 us at tt, about
+       nine times the native function bench's 180 s (schematic).
    * - B1
      - A fixed Ck while the node capacitance follows the code moves k = Ck/C 4.7:1.
      - serious
