@@ -136,7 +136,9 @@ traced. While held, vtune stayed within 4 mV of vcal.
 
 ``ref_ok`` rose 6.0 us after pd release, against 1.5 to 2.0 us in the calibration's d_cosim
 runs (``calif_cosim``), where the reference's common mode came from an ideal source. The calibration still ended 31 reference cycles later, as the
-logic intends. The cause of the late ``ref_ok`` was not traced.
+logic intends. In a 4 us run at tt the squared clock had not started by 4 us, while the
+loop amplifier still held vtune at ground. The cause of the late ``ref_ok`` was not traced
+further.
 
 The loop amplifier holds vtune at ground for about 3 us after pd falls, its own release delay,
 so the hold amplifier only brings vtune to vcal about 5 us into the run, before the first
