@@ -127,12 +127,31 @@ vtune stays within 5 mV of its final value, read from the run's waveform.
      - -0.58
      - 0.841
      - 13.6
+   * - slow
+     - 1
+     - 8.11
+     - 23.52
+     - 44.3
+     - 6.9
+     - -109
+     - +0.38
+     - 0.519
+     - 200
 
 At tt the search found code 7 where the ideal search of ``filterac_lvt`` at Ical finds 8, whose
 f90 at Ical is only 0.35% above the reference. The fine loop absorbed the step: vtune settled
 127 mV below vcal, inside the window, near 0.83 Ical by the V-to-I's sweep. Which of the
 detector's offset, the held vtune's error and the replica's settling decided the last bit was not
 traced. While held, vtune stayed within 4 mV of vcal.
+
+At slow the search found code 1, the ideal search's code. On release vtune rose from vcal to
+1.39 V within 0.5 us and came back down over about 10 us, so the lock took 44.3 us from pd
+release against the specification's 40 us, and vtune still drifted 6.6 mV (one way) over 45 to
+55 us. The release transient is the one seen in the hold amplifier's own runs, where the loop
+amplifier's first stage is left where the held loop drove it, and it calls for the loop filter's
+preset that the architecture describes. The reference feedthrough at the output was 200 uV at
+slow against 13.6 uV at tt. Its path was not traced. Candidates are the reference squarer and
+the comparator, which keep switching at the reference rate after the logic's clock has stopped.
 
 ``ref_ok`` rose 6.0 us after pd release, against 1.5 to 2.0 us in the calibration's d_cosim
 runs (``calif_cosim``), where the reference's common mode came from an ideal source. The calibration still ended 31 reference cycles later, as the
