@@ -10,8 +10,9 @@
 
 .subckt hadvane_lvt in_p in_n ref_p ref_n out_p out_n vtune pd tune_test0 tune_test1 vdd vss
 
-* bias: the first block's spare output clocks the reference squarer, a second block feeds the
-* comparators
+* bias
+* The first block's V-to-I output, unused by vtoi_lvt, feeds the reference squarer. A second block
+* feeds the comparator and the window, and its spare output is loaded by a diode.
 xbias pd ib_refclock ib_pdet ib_loop vdd vss bias
 xbias_cal pd ib_calcomp ib_window ib_spare vdd vss bias
 xspare_load ib_spare ib_spare vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
