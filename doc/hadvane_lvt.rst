@@ -172,8 +172,9 @@ landed native function bench takes 180 s (``runs/cputime_function_tt.txt``), so 
 whole-IP transient costs about nine times as much. A first 4 us run cost 15 s of analysis a
 microsecond through the supply ramp and bias start-up, so the calibration and lock, with the
 logic's clock running, cost about 30 s a microsecond. The slow transient took 1,530 s of
-analysis time. The fast transient did not end within the sign-off tool's 30-minute time-out of a
-run (1,785 s of user time, ``runs/function_lvt_fast.txt``), so fast has no figures. One whole-IP
+analysis time. The fast and slow_cold transients did not end within the sign-off tool's 30-minute
+time-out of a run (1,785 s and 1,759 s of user time, ``runs/function_lvt_fast.txt`` and
+``runs/function_lvt_slow_cold.txt``), so those corners have no figures. One whole-IP
 transient of this design therefore takes 25 to over 30 minutes of one core, against a CI budget
 of 30 minutes on 8 cores for every bench, and its cost must come down before the other whole-IP
 benches are rebuilt on it.

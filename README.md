@@ -120,7 +120,7 @@ Each integrator unit becomes one nfet_01v8_lvt device, and every resonator node 
 | V-to-I | vtoi_lvt.spice | vtoisweep_lvt, vtoi_lvt_psrr (`runs/vtoisweep_lvt_*.txt`, `runs/vtoi_lvt_psrr_*.txt`) | Ical at vcal (4/9 vdd) within 3% at six corners, floor 0.33 to 0.48 Ical, ceiling 1.47 to 1.55 Ical, d(ln f0)/d(vtune) 0.51 to 0.78 per volt |
 | main filter, replica and core | filter_lvt.spice, replica_lvt.spice, core_lvt.spice, bank_lvt.spice | filterac_lvt, filter_twotone_lvt (`runs/filterac_lvt_*.txt`, `runs/filter_twotone_lvt_*.txt`) | at the code a truncating search picks and the current that locks the replica: IM3 -48.1 / -45.9 / -49.9 / -46.1 dBc, bandwidth 395 / 420 / 386 / 417 kHz, main-to-replica offset +0.005 / +0.093 / +0.039 / +0.167% at tt / slow / fast / slow_cold, with estimated wire loads and ideal bias |
 | band calibration | rtl/bandcal.sv | logic (Icarus), bandcal_cosim (d_cosim in ngspice) | see `doc/bandcal.rst` |
-| whole IP | hadvane_lvt.spice, inputs_lvt.spice | function_lvt (`runs/function_lvt_*.txt`, `runs/cputime_function_lvt_tt.txt`) | tt: code 7 (the ideal search finds 8), lock 34.1 us after pd release, gain -0.58 dB at 2.1 MHz, 0.84 mW, 1,603 s of analysis time; slow: code 1, lock 44.3 us (release transient), +0.38 dB, 0.52 mW, feedthrough 200 uV; fast did not end within the 30-minute time-out |
+| whole IP | hadvane_lvt.spice, inputs_lvt.spice | function_lvt (`runs/function_lvt_*.txt`, `runs/cputime_function_lvt_tt.txt`) | tt: code 7 (the ideal search finds 8), lock 34.1 us after pd release, gain -0.58 dB at 2.1 MHz, 0.84 mW, 1,603 s of analysis time; slow: code 1, lock 44.3 us (release transient), +0.38 dB, 0.52 mW, feedthrough 200 uV; fast and slow_cold did not end within the 30-minute time-out |
 
 The logic rows logic_bench and logic_reset are judged by `signoff run` on the RTL; its OpenROAD flow rows are not built yet and stand in `signoff/pending`.
 
