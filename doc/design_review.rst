@@ -319,8 +319,8 @@ calibration in synthesisable SystemVerilog. Two readers worked cases through the
 (W1 to W4 on a first version with a width code, B1 to B8 on the capacitor-bank version). The
 blocks were then built and run alone; N1 to N8 are what those block runs showed against the
 plan's numbers. Every result here is from the schematic of one block with ideal bias in its
-bench unless it says otherwise; the whole circuit is not yet built from these blocks, and the
-rows that need it are open.
+bench unless it says otherwise. The whole circuit was assembled from them once, on schematics
+(``doc/hadvane_lvt.rst``, function_lvt), and the signoff rows still run the native design.
 
 .. list-table::
    :header-rows: 1
@@ -559,5 +559,45 @@ rows that need it are open.
      - Three more bias outputs when the whole circuit is assembled; the block benches use
        their own bias instances.
      - refclock_tran, calcomp_tran, window_dc.
+     - Open.
+   * - N15
+     - The assembled whole IP costs 1,603 s of analysis time for a 55 us function transient at
+       tt, and the fast and slow_cold runs did not end within signoff's 30-minute limit on one
+       run (1,785 and 1,759 s of user time), so the whole-IP benches at their present size
+       cannot fit CI's 30 minutes on 8 cores.
+     - serious
+     - Not fixed. The run costs about 30 s a microsecond after start-up: a cheaper transient
+       (fewer time points through the calibration, a coarser step while the logic's clock
+       runs, or the banks' switches modelled at the bench's code) must come before the
+       whole-IP rows move to this design.
+     - function_lvt at four corners (``runs/function_lvt_*.txt``).
+     - Open.
+   * - N16
+     - At tt the calibration picked code 7 where an ideal search at Ical gives 8; code 8's
+       90-degree point is only 0.35% above the reference, so one decision near the threshold
+       went the other way. The fine loop absorbed it (lock at about 0.83 Ical, inside the
+       window).
+     - moderate
+     - Not traced: the candidates are the detector's offset, the held vtune's error and the
+       replica's settling at the decision.
+     - function_lvt at tt.
+     - Locked, gain -0.58 dB at 2.1 MHz (schematic).
+   * - N17
+     - At slow, lock took 44.3 us from pd release against 40: on release vtune jumped from
+       0.72 to 1.39 V and took about 10 us to return, because the loop amplifier's first stage
+       is left where the held loop drove it (N12).
+     - serious
+     - The loop amplifier's preset input, which the architecture asks for, is the fix; not
+       built yet.
+     - function_lvt at slow.
+     - Open.
+   * - N18
+     - With the whole IP assembled, reference feedthrough at the output is 200 uV at slow
+       (13.6 uV at tt), against a stretch row of 50 uV; the reference squarer and the comparator
+       keep switching at the reference rate after the logic's clock stops.
+     - moderate
+     - Not traced. Stopping those blocks after calibration (the window comparator can wake
+       them) is the first candidate.
+     - function_lvt at tt and slow.
      - Open.
 
