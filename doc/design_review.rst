@@ -300,9 +300,9 @@ before the core was drawn).
      - im3 and function at every corner (run); filter_twotone (``runs/filter_twotone_*.txt``,
        schematic); intsweep at slow; crossings (``runs/crossings.txt``).
      - Open. IM3 at fast -24.3 dBc (limit -40) and gain at slow -4.83 dB (limit -3) (extracted,
-       CI run); tt and slow meet IM3 (-45.1, -47.5 dBc), and slow_cold gives -39.3 dBc. At slow
+       CI run); tt and slow meet IM3 (-45.2, -47.5 dBc), and slow_cold gives -39.2 dBc. At slow
        the main filter also sits 0.91% above the replica (filterac, extracted); the centre
-       error with mismatch is at most 1.48% at slow and 0.72% elsewhere (met). Revision 3 below
+       error with mismatch is at most 1.45% at slow and 0.74% elsewhere (met). Revision 3 below
        replaces the pair; its filter alone gives -45.9 dBc or better at every corner and a
        slow-corner peak of +0.58 dB (filter_twotone_lvt and filterac_lvt, schematic). R8 stays
        open until the whole IP runs that design.

@@ -16,29 +16,29 @@ Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip
 
 ## Results
 
-Figures below are from the CI run of this design (`make check` in a clean clone with an empty HOME: `signoff run signoff/hadvane.toml`, then `signoff run signoff/core.toml`). Every whole-IP figure comes from the extracted core (Magic extraction, capacitance only) with the detector, loop amplifier, V-to-I, bias and input network as schematics. The integrator-only rows (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. Note that signoff's own table labels the whole-IP figures "on the schematic", although its run log names only bias, pdet, loopamp and vtoi as schematics and the decks' netlists hold the extracted core. Rows with mismatch give the worst of 8 fixed-seed samples. A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
+Figures below are from the CI run of this design (`.ci/run`, which calls `make check`, in a clean clone with an empty HOME on commit b415e77: `signoff run signoff/hadvane.toml`, then `signoff run signoff/core.toml`). That run had hadvane SIGNOFF OPEN with only pending rows failing, faults 3 of 3 caught, and core SIGNOFF PASS. Every whole-IP figure comes from the extracted core (Magic extraction, capacitance only) with the detector, loop amplifier, V-to-I, bias and input network as schematics. The integrator-only rows (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. Note that signoff's own table labels the whole-IP figures "on the schematic", although its run log names only bias, pdet, loopamp and vtoi as schematics and the decks' netlists hold the extracted core. Rows with mismatch give the worst of 8 fixed-seed samples. A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
 
 | Row | Specification | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| centre_error, with mismatch | at most 2% | 0.41 | 1.48 | 0.72 | 0.67 |
+| centre_error, with mismatch | at most 2% | 0.40 | 1.45 | 0.74 | 0.67 |
 | lock_range, 1.8 / 2.2 MHz | at most 2% | 0.14 / 0.27 | 0.89 / 1.35 | 0.48 / 0.31 | 0.40 / 0.39 |
 | bandwidth | 320 to 500 kHz | 415 | 448 | 409 | 425 |
 | noise, 1.8 to 2.2 MHz | at most 300 uV | 148 | 134 | 146 | 134 |
-| im3, 20 mV tones | at most -40 dBc | -45.1 | -47.5 | **-24.3** | **-39.3** |
-| psrr, with mismatch | at least 35 dB | 51.7 | 47.6 | 53.5 | 53.0 |
-| power | at most 1.4 mW | 0.75 | | | |
+| im3, 20 mV tones | at most -40 dBc | -45.2 | -47.5 | **-24.3** | **-39.2** |
+| psrr, with mismatch | at least 35 dB | 51.7 | 47.7 | 53.5 | 53.0 |
+| power | at most 1.4 mW | 0.76 | | | |
 | function_typical, gain at 2.1 MHz locked from power-up | -3 to 3 dB | -1.99 | | | |
 | function | -3 to 3 dB | -1.99 | **-4.83** | -0.54 | -0.32 |
-| acquisition, from floor / top | at most 40 us | 21.0 / 14.0 | 28.0 / 7.5 | 20.0 / 10.5 | 37.0 / 19.0 |
-| loop_stability, 1% reference step | at most 30% | 0.29 | 0.61 | 7.1 | 0.80 |
-| cmfb_stability, floor and ceiling current | at most 30% | 0 | 0 | 0 | 0 |
+| acquisition, from floor / top | at most 40 us | 20.5 / 14.0 | 27.5 / 6.5 | 20.0 / 10.0 | 37.0 / 19.0 |
+| loop_stability, 1% reference step | at most 30% | 0.30 | 0.61 | 7.4 | 0.80 |
+| cmfb_stability, the V-to-I's floor and ceiling current | at most 30% | 0 | 0 | 0 | 0 |
 | startup | at most 10 us | 2.10 | 2.08 | 1.93 | 1.93 |
-| feedthrough (stretch) | at most 50 uV | 3.0 | 21.9 | 0.37 | **102.6** |
+| feedthrough (stretch) | at most 50 uV | 2.8 | 21.4 | 0.32 | **105.5** |
 | core_bandwidth, `signoff/core.toml` (layout netlist) | 320 to 500 kHz | 415 | 448 | 409 | 425 |
 | model_agreement, model bandwidth against the transistors | at most 5% | 0.04 | 0.06 | 0.75 | 0.90 |
 | dynamic_range (stretch), from the model | at least 50 dB | **40.6** | **47.7** | **31.4** | **40.4** |
 
-Bold figures miss the specification and stand in `signoff/pending`, except the stretch rows feedthrough and dynamic_range, which signoff reports as notes. IM3 at fast and the slow corner's passband gain come from one cause, analysed as finding R8 in `doc/design_review.rst`: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain at slow, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage. The loop amplifier's output sinks 10 uA and its acquisition path pushes and pulls with three units each, the balance that locks every fast mismatch sample from both ends without a limit cycle and still locks slow_cold from the floor in 37.0 us (`doc/failures.rst`). IM3 at slow_cold misses by 0.7 dB, and the feedthrough stretch row misses there too.
+Bold figures miss the specification and stand in `signoff/pending`, except the stretch rows feedthrough and dynamic_range, which signoff reports as notes. IM3 at fast and the slow corner's passband gain come from one cause, analysed as finding R8 in `doc/design_review.rst`: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain at slow, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage. The loop amplifier's output sinks 10 uA and its acquisition path pushes and pulls with three units each, the balance that locks every fast mismatch sample from both ends without a limit cycle and still locks slow_cold from the floor in 37.0 us (`doc/failures.rst`). IM3 at slow_cold misses by 0.8 dB, and the feedthrough stretch row misses there too.
 
 The drawn core passes drc (kit KLayout deck and Magic), lvs (netgen, 1513 devices and 13 ports) and pex in the same run: area 279,388 um2 (1,231 x 227 um), wiring capacitance 12,336 fF summed over every net (core.area_um2 and core.wiring_fF). Its layout is described in `doc/core_layout.rst`.
 
@@ -60,7 +60,7 @@ Review runs, recorded in `runs/` (each file names the design it ran on where tha
 | planted termination swap (`make fault-corners`) | cmfb overshoot 27.8 / 15.5 / 45.3 / 130.6% at tt / slow / fast / slow_cold, so the row catches it at fast and slow_cold only | schematic |
 | crossings (`runs/crossings.txt`) | ff, 1.62 V, 85 C: pair margin -23 mV, main filter 2.2% above the replica with its peak 8.8 dB low; ss, 1.62 V, 85 C, res and cap low: peak 4.7 dB low; loop amplifier offset at most 7.0 mV and gain at least 69 dB at the crossings | schematic and extracted |
 
-The whole CI run (`.ci/run` in a clean clone with an empty HOME, on commit 45ccd29, with the model bench and its planted fault) took 26 minutes on 8 cores (19 minutes on commit 27d3a8a, before the model), within the 30 minutes that CI aims at, with the whole-IP transients on ngspice's KLU solver (about 20% faster than Sparse with the same figures; the ac deck returns to Sparse for .noise, which KLU lacks). One whole-IP transient on the extracted core (function bench, 55 us, tt) took 150 CPU-seconds with KLU against 188 with Sparse, run side by side outside CI and not recorded in `runs/`; `runs/cputime_function_tt.txt` still holds the earlier 180 CPU-second Sparse record.
+The whole CI run on commit b415e77 took 72 minutes of wall time on 8 cores, but it shared the machine with block simulations of the held-overdrive design for most of that time, so that figure is not the CI's own; on commit 45ccd29, alone on the machine, it took 26 minutes. The whole-IP transients run on ngspice's KLU solver (about 20% faster than Sparse with the same figures; the ac deck returns to Sparse for .noise, which KLU lacks). One whole-IP transient on the extracted core (function bench, 55 us, tt) took 150 CPU-seconds with KLU against 188 with Sparse, run side by side outside CI and not recorded in `runs/`; `runs/cputime_function_tt.txt` still holds the earlier 180 CPU-second Sparse record.
 
 ![Locked response](doc/response.png)
 ![Output noise](doc/noise.png)
@@ -73,7 +73,7 @@ The three plots are written by `scripts/plots.py` from the waveforms of that CI 
 
 `model/hadvane.va` is the behavioural model for system simulation, compiled by OpenVAF. Its transconductor module gives each unit gm(iu), an excess-phase pole, the compression of eq. (17) of Khorramabadi and Gray, "High-frequency CMOS continuous-time filters" (held flat beyond its peak) and input-referred white noise, each a local power law of iu, the tail current per unit pair; a follower module gives the output buffer's gain and pole. `model/hadvane_model.spice` builds the integrators (seven units, one termination unit, output conductance, input and output capacitance), the main filter, the replica and the buffers from them as the circuit is, with the extracted core's capacitance matrix between its nodes.
 
-The model bench (`signoff sim signoff/hadvane.toml model`, the command `scripts/model_bench.py`) takes every parameter at the corner it runs at: `scripts/model_blocks.py` sweeps one schematic integrator and buffer from 1 to 16 uA per unit pair (gm, pole, output conductance, capacitances, compression, noise), `scripts/model_caps.py` reads the MIM and wiring capacitors of the extracted core (its nodes found from the devices) and the detector's input load, and the ac deck locks the whole IP on transistors for the reference bandwidth. `scripts/model_run.py` then locks the model's replica at 90 degrees, and prints its bandwidth, noise and IM3 against tone amplitude; bw_error_pct is the magnitude of the difference from the transistors' bandwidth, and dr_db the output at -40 dBc IM3 over the in-band noise. `make model` runs it at every corner and writes the long records (`runs/model_records.txt`: the lock at 1.8, 2.0 and 2.2 MHz, IM3 over 16 amplitudes, the noise density) and `doc/model_im3.png`. The figures in the results table are from the CI run; the model's IM3 at 20 mV tones, interpolated in the record, is -44.3, -23.4 and -39.7 dBc at tt, fast and slow_cold, within 1 dB of the transistors' im3 row (-45.1, -24.3, -39.3 dBc, CI run). At slow the model gives -62.9 dBc against -47.5 dBc: it carries only the pair's compression, and what else distorts at slow on the transistors was not isolated, so dr_db at slow is optimistic.
+The model bench (`signoff sim signoff/hadvane.toml model`, the command `scripts/model_bench.py`) takes every parameter at the corner it runs at: `scripts/model_blocks.py` sweeps one schematic integrator and buffer from 1 to 16 uA per unit pair (gm, pole, output conductance, capacitances, compression, noise), `scripts/model_caps.py` reads the MIM and wiring capacitors of the extracted core (its nodes found from the devices) and the detector's input load, and the ac deck locks the whole IP on transistors for the reference bandwidth. `scripts/model_run.py` then locks the model's replica at 90 degrees, and prints its bandwidth, noise and IM3 against tone amplitude; bw_error_pct is the magnitude of the difference from the transistors' bandwidth, and dr_db the output at -40 dBc IM3 over the in-band noise. `make model` runs it at every corner and writes the long records (`runs/model_records.txt`: the lock at 1.8, 2.0 and 2.2 MHz, IM3 over 16 amplitudes, the noise density) and `doc/model_im3.png`. The figures in the results table are from the CI run; the model's IM3 at 20 mV tones, interpolated in the record, is -44.3, -23.4 and -39.7 dBc at tt, fast and slow_cold, within 1 dB of the transistors' im3 row (-45.1, -24.3, -39.3 dBc, CI run on 45ccd29). At slow the model gives -62.9 dBc against -47.5 dBc: it carries only the pair's compression, and what else distorts at slow on the transistors was not isolated, so dr_db at slow is optimistic.
 
 ![IM3 against tone amplitude, model](doc/model_im3.png)
 

@@ -2,7 +2,7 @@
 
 Hadvane is a fourth-order gm-C bandpass filter for the IF strip of a low-IF receiver, on SKY130 at transistor level. Two coupled resonators of source-coupled native-pair integrators give a 2 MHz centre, a 400 kHz bandwidth and about 0 dB of passband gain. A replica resonator, a Gilbert phase detector, a two-stage loop amplifier and an exponential V-to-I converter lock the filter's centre to a 1.8 to 2.2 MHz reference, so the centre tracks the reference over process, supply and temperature.
 
-Every figure below names the run that made it and whether it comes from the extracted core (Magic extraction of the drawn filter, replica and buffers, capacitance only, with the detector, loop amplifier, V-to-I, bias and input network as schematics), the schematic or the Verilog-A model. "CI run" is `.ci/run` in a clean clone, which runs `signoff run signoff/hadvane.toml` and `signoff run signoff/core.toml`; review runs are recorded in `runs/`.
+Every figure below names the run that made it and whether it comes from the extracted core (Magic extraction of the drawn filter, replica and buffers, capacitance only, with the detector, loop amplifier, V-to-I, bias and input network as schematics), the schematic or the Verilog-A model. "CI run" is `.ci/run` in a clean clone on commit b415e77, which runs `signoff run signoff/hadvane.toml` and `signoff run signoff/core.toml`; review runs are recorded in `runs/`.
 
 ## Pins
 
@@ -33,24 +33,24 @@ Minimum and maximum are over the four corners. Bold figures miss the specificati
 
 | Row | Specification | Min | tt | Max | Source |
 |---|---|---|---|---|---|
-| centre error, with mismatch | at most 2% | 0.67 (slow_cold) | 0.41 | 1.48 (slow) | extracted, CI run (ac) |
+| centre error, with mismatch | at most 2% | 0.67 (slow_cold) | 0.40 | 1.45 (slow) | extracted, CI run (ac) |
 | lock range, 1.8 and 2.2 MHz | at most 2% | 0.14 (tt) | 0.27 | 1.35 (slow) | extracted, CI run (ac) |
 | -3 dB bandwidth | 320 to 500 kHz | 409 (fast) | 415 | 448 (slow) | extracted, CI run (ac, core_ac) |
 | in-band output noise, 1.8 to 2.2 MHz | at most 300 uV | 134 (slow) | 148 | 148 (tt) | extracted, CI run (ac) |
-| IM3, two 20 mV tones | at most -40 dBc | **-24.3** (fast) | -45.1 | -47.5 (slow) | extracted, CI run (im3) |
-| PSRR at 2 MHz, with mismatch | at least 35 dB | 47.6 (slow) | 51.7 | 53.5 (fast) | extracted, CI run (ac) |
+| IM3, two 20 mV tones | at most -40 dBc | **-24.3** (fast) | -45.2 | -47.5 (slow) | extracted, CI run (im3) |
+| PSRR at 2 MHz, with mismatch | at least 35 dB | 47.7 (slow) | 51.7 | 53.5 (fast) | extracted, CI run (ac) |
 | power | at most 1.4 mW | | 0.758 mW | | extracted, CI run (function, tt) |
 | gain at 2.1 MHz, locked from power-up | -3 to 3 dB | **-4.83** (slow) | -1.99 | -0.32 (slow_cold) | extracted, CI run (function) |
-| acquisition from the floor | at most 40 us | 20.0 (fast) | 21.0 | 37.0 (slow_cold) | extracted, CI run (acquire) |
-| acquisition from the top | at most 40 us | 7.5 (slow) | 14.0 | 19.0 (slow_cold) | extracted, CI run (acquire) |
-| overshoot of vtune after a 1% reference step | at most 30% | 0.29 (tt) | 0.29 | 7.1 (fast) | extracted, CI run (acquire) |
-| common-mode overshoot, floor and ceiling current | at most 30% | 0 | 0 | 0 | schematic, CI run (cmfb) |
+| acquisition from the floor | at most 40 us | 20.0 (fast) | 20.5 | 37.0 (slow_cold) | extracted, CI run (acquire) |
+| acquisition from the top | at most 40 us | 6.5 (slow) | 14.0 | 19.0 (slow_cold) | extracted, CI run (acquire) |
+| overshoot of vtune after a 1% reference step | at most 30% | 0.29 (tt) | 0.30 | 7.4 (fast) | extracted, CI run (acquire) |
+| common-mode overshoot, the V-to-I's floor and ceiling current | at most 30% | 0 | 0 | 0 | schematic, CI run (cmfb) |
 | bias start-up | at most 10 us | 1.93 (fast) | 2.10 | 2.10 (tt) | schematic, CI run (startup) |
-| reference feedthrough at the output (stretch) | at most 50 uV | 0.37 (fast) | 3.0 | **102.6** (slow_cold) | extracted, CI run (function) |
+| reference feedthrough at the output (stretch) | at most 50 uV | 0.32 (fast) | 2.8 | **105.5** (slow_cold) | extracted, CI run (function) |
 | model bandwidth error | at most 5% | 0.04 (tt) | 0.04 | 0.90 (slow_cold) | model against extracted, CI run (model) |
 | dynamic range (stretch) | at least 50 dB | **31.4** (fast) | **40.6** | **47.7** (slow) | model, CI run (model) |
 
-IM3 at fast and the passband gain at slow come from one cause: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain near 21 at the slow lock, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage (design review, finding R8). IM3 at slow_cold is -39.3 dBc, 0.7 dB short. The model bench's figures are from the CI run (model parameters from schematic block runs and the extracted core's capacitors); the model's dynamic range at slow is optimistic, since it misses the extra distortion that the transistors show there (see IM3 below).
+IM3 at fast and the passband gain at slow come from one cause: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain near 21 at the slow lock, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage (design review, finding R8). IM3 at slow_cold is -39.2 dBc, 0.8 dB short. The model bench's figures are from the CI run (model parameters from schematic block runs and the extracted core's capacitors); the model's dynamic range at slow is optimistic, since it misses the extra distortion that the transistors show there (see IM3 below).
 
 ## Error budgets
 
@@ -64,7 +64,7 @@ The locked centre follows the replica, so its error is the offset between the ma
 | main filter against the replica, mismatch (sigma) | tails 0.074%, loads 0.069%, natives 0.009%, MIM 0.005% | schematic, filter_mismatch one group at a time, tt (`runs/filter_mismatch_groups_tt.txt`) |
 | detector phase error with mismatch (sigma) | 0.044 degrees | schematic, pdetmm, 8 samples, tt (`runs/pdetmm_samples_tt.txt`) |
 | loop-amplifier offset (sigma) | 6.5 mV, 14.8 mrad at the detector's 0.44 V/rad; with each corner's replica Q (6.20 tt, 4.85 slow, 7.00 fast, 6.95 slow_cold) that is 0.12%, 0.15%, 0.11% and 0.11% of centre; the worst of 8 samples at slow, -13.3 mV, is 0.31% | schematic, loopamp_ac, 8 samples, slow (`runs/loopamp_ac_samples_slow.txt`); replica Q from the phase slope at lock, extracted, filterac (`runs/filterac_extracted_*.txt`); centre error = phase error / 2Q |
-| whole, worst of 8 samples | 0.41% tt, 1.48% slow, 0.72% fast, 0.67% slow_cold | extracted, CI run (ac) |
+| whole, worst of 8 samples | 0.40% tt, 1.45% slow, 0.74% fast, 0.67% slow_cold | extracted, CI run (ac) |
 
 ### Bandwidth
 
