@@ -24,7 +24,7 @@ Figures below are from the CI run of this design (`.ci/run`, which calls `make c
 | lock_range, 1.8 / 2.2 MHz | at most 2% | 0.14 / 0.27 | 0.89 / 1.35 | 0.48 / 0.31 | 0.40 / 0.39 |
 | bandwidth | 320 to 500 kHz | 415 | 448 | 409 | 425 |
 | noise, 1.8 to 2.2 MHz | at most 300 uV | 148 | 134 | 146 | 134 |
-| im3, 20 mV tones | at most -40 dBc | -45.2 | -47.5 | **-24.3** | **-39.2** |
+| im3, two tones of 20 mV peak differential each | at most -40 dBc | -45.2 | -47.5 | **-24.3** | **-39.2** |
 | psrr, with mismatch | at least 35 dB | 51.7 | 47.7 | 53.5 | 53.0 |
 | power | at most 1.4 mW | 0.76 | | | |
 | function_typical, gain at 2.1 MHz locked from power-up | -3 to 3 dB | -1.99 | | | |

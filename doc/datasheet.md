@@ -37,12 +37,12 @@ Minimum and maximum are over the four corners. Bold figures miss the specificati
 | lock range, 1.8 and 2.2 MHz | at most 2% | 0.14 (tt) | 0.27 | 1.35 (slow) | extracted, CI run (ac) |
 | -3 dB bandwidth | 320 to 500 kHz | 409 (fast) | 415 | 448 (slow) | extracted, CI run (ac, core_ac) |
 | in-band output noise, 1.8 to 2.2 MHz | at most 300 uV | 134 (slow) | 148 | 148 (tt) | extracted, CI run (ac) |
-| IM3, two 20 mV tones | at most -40 dBc | **-24.3** (fast) | -45.2 | -47.5 (slow) | extracted, CI run (im3) |
+| IM3, two tones of 20 mV peak differential each | at most -40 dBc | **-24.3** (fast) | -45.2 | -47.5 (slow) | extracted, CI run (im3) |
 | PSRR at 2 MHz, with mismatch | at least 35 dB | 47.7 (slow) | 51.7 | 53.5 (fast) | extracted, CI run (ac) |
 | power | at most 1.4 mW | | 0.758 mW | | extracted, CI run (function, tt) |
 | gain at 2.1 MHz, locked from power-up | -3 to 3 dB | **-4.83** (slow) | -1.99 | -0.32 (slow_cold) | extracted, CI run (function) |
-| acquisition from the floor | at most 40 us | 20.0 (fast) | 20.5 | 37.0 (slow_cold) | extracted, CI run (acquire) |
-| acquisition from the top | at most 40 us | 6.5 (slow) | 14.0 | 19.0 (slow_cold) | extracted, CI run (acquire) |
+| acquisition from the floor, from pd release until the replica's high-pass output stays within 8 degrees of 90 degrees (about 1% of frequency) | at most 40 us | 20.0 (fast) | 20.5 | 37.0 (slow_cold) | extracted, CI run (acquire) |
+| acquisition from the top, from the release of vtune preset to vdd - 0.3 V until the replica's high-pass output stays within 8 degrees of 90 degrees (about 1% of frequency) | at most 40 us | 6.5 (slow) | 14.0 | 19.0 (slow_cold) | extracted, CI run (acquire) |
 | overshoot of vtune after a 1% reference step | at most 30% | 0.29 (tt) | 0.30 | 7.4 (fast) | extracted, CI run (acquire) |
 | common-mode overshoot, the V-to-I's floor and ceiling current | at most 30% | 0 | 0 | 0 | schematic, CI run (cmfb) |
 | bias start-up | at most 10 us | 1.93 (fast) | 2.10 | 2.10 (tt) | schematic, CI run (startup) |
