@@ -1,6 +1,9 @@
 hadvane acquire: lock from either end of the tuning range, then a 1% reference step
-.param fref=2e6 tune_start=0 tpd_release=2.02u trelease=6u tstep=48u tstop=68u
+.param fref=2e6 tune_start=0 tpd_release=2.02u trelease=6u
 .param release={tune_start > 0.5 ? trelease + 20n : tpd_release}
+* the reference steps 46 us after pd falls and the run ends 20 us later; a later tpd_release
+* holds pd until the power-down state has settled
+.param tstep={tpd_release + 46u} tstop={tstep + 20u}
 .include spice/hadvane.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})

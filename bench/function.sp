@@ -1,5 +1,5 @@
 hadvane function: locked gain of a 2.1 MHz tone from supply ramp and pd release
-.param fref=2e6 fsig=2.1e6 asig=0.02 tstop=55u
+.param fref=2e6 fsig=2.1e6 asig=0.02 tstop=75u
 .include spice/hadvane.spice
 
 * supply ramp, then power-down release at 2 us
@@ -27,6 +27,7 @@ cvtune vtune 0 10p
 
 .options method=gear klu
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(vtune) v(vdd) i(vdd)
++ v(xdut.xloop.hp_p) v(xdut.xloop.hp_n) v(xdut.xloop.refc_p) v(xdut.xloop.refc_n)
 .tran 5n {tstop} 0 5n
 
 .control
@@ -34,8 +35,10 @@ run
 let idd = -i(vdd)
 let vin = v(in_p) - v(in_n)
 let vout = v(out_p) - v(out_n)
+let hp = v(xdut.xloop.hp_p) - v(xdut.xloop.hp_n)
+let refc = v(xdut.xloop.refc_p) - v(xdut.xloop.refc_n)
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat vin vout v(vdd) idd v(vtune)
+wrdata function.dat vin vout v(vdd) idd v(vtune) hp refc
 .endc
 .end

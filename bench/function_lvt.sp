@@ -1,5 +1,5 @@
 hadvane function_lvt: held-overdrive design, band calibration in d_cosim, then the locked gain of a 2.1 MHz tone
-.param fref=2e6 fsig=2.1e6 asig=0.02 tstop=55u
+.param fref=2e6 fsig=2.1e6 asig=0.02 tstop=75u
 .include spice/hadvane_lvt.spice
 
 * supply ramp, then power-down release at 2 us through 1 kohm
@@ -39,6 +39,7 @@ cvtune vtune 0 10p
 + v(xdut.done) v(xdut.hold) v(xdut.ref_ok) v(xdut.outside) v(xdut.cmp) v(xdut.vcal)
 + v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 + v(xdut.err_p) v(xdut.err_n) v(xdut.clk) v(xdut.az) v(xdut.vctl) v(xdut.ical) v(xdut.xvhold.en)
++ v(xdut.hp_p) v(xdut.hp_n) v(xdut.refc_p) v(xdut.refc_n)
 .tran 5n {tstop} 0 5n
 
 .control
@@ -50,8 +51,8 @@ let code_level = (16 * v(xdut.code4) + 8 * v(xdut.code3) + 4 * v(xdut.code2) + 2
 meas tran code find code_level at=$&last
 meas tran ref_ok_time when v(xdut.ref_ok)=$&half rise=1
 meas tran done_time when v(xdut.done)=$&half rise=1
-meas tran vtune_max max v(vtune) from=45u to=55u
-meas tran vtune_min min v(vtune) from=45u to=55u
+meas tran vtune_max max v(vtune) from=65u to=75u
+meas tran vtune_min min v(vtune) from=65u to=75u
 meas tran vcal_end find v(xdut.vcal) at=$&last
 meas tran vtune_end find v(vtune) at=$&last
 let done_us = 1e6 * done_time
@@ -64,9 +65,11 @@ echo "vtune_from_vcal_mv = $&vtune_from_vcal_mv"
 let idd = -i(vdd)
 let vin = v(in_p) - v(in_n)
 let vout = v(out_p) - v(out_n)
+let hp = v(xdut.hp_p) - v(xdut.hp_n)
+let refc = v(xdut.refc_p) - v(xdut.refc_n)
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat vin vout v(vdd) idd v(vtune)
+wrdata function.dat vin vout v(vdd) idd v(vtune) hp refc
 wrdata function_lvt.dat v(xdut.hold) v(xdut.done) v(xdut.ref_ok) v(xdut.outside) v(xdut.cmp) v(xdut.vcal)
 + code_level v(xdut.err_p) v(xdut.err_n) v(xdut.clk) v(xdut.az) v(xdut.vctl) v(xdut.ical) v(xdut.xvhold.en)
 .endc

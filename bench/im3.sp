@@ -1,5 +1,5 @@
 hadvane im3: two tones at 1.95 and 2.05 MHz, 20 mV peak each, locked
-.param fref=2e6 f1=1.95e6 f2=2.05e6 atone=0.02 tstop=65u
+.param fref=2e6 f1=1.95e6 f2=2.05e6 atone=0.02 tstop=85u
 .include spice/hadvane.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -25,15 +25,17 @@ cloadn out_n 0 2p
 cvtune vtune 0 10p
 
 .options method=gear klu reltol=1e-4
-.save v(out_p) v(out_n) v(in_p) v(in_n)
+.save v(out_p) v(out_n) v(in_p) v(in_n) v(xdut.xloop.hp_p) v(xdut.xloop.hp_n) v(xdut.xloop.refc_p) v(xdut.xloop.refc_n)
 .tran 5n {tstop} 0 5n
 
 .control
 run
 let vout = v(out_p) - v(out_n)
 let vin = v(in_p) - v(in_n)
+let hp = v(xdut.xloop.hp_p) - v(xdut.xloop.hp_n)
+let refc = v(xdut.xloop.refc_p) - v(xdut.xloop.refc_n)
 set wr_singlescale
 set wr_vecnames
-wrdata im3.dat vin vout
+wrdata im3.dat vin vout hp refc
 .endc
 .end

@@ -273,8 +273,8 @@ before the core was drawn).
        brings vtune back from vss.
      - pdpulse bench, a 2 us pulse while locked (``runs/pdpulse_*.txt``).
      - With the pulse at 45 us, after the 40 us that lock from power-up may take, the loop
-       relocks 15.0, 27.5, 20.5 and 39.0 us after release at tt, slow, fast and slow_cold
-       (extracted, ``runs/pdpulse_*.txt``).
+       relocks 19.0, 24.5, 11.5 and 30.0 us after release at tt, slow, fast and slow_cold
+       (extracted, ``runs/pdpulse_*.txt``, with the loop amplifier's power-down clamp).
    * - R7
      - The cmfb bench biased the integrator at the typical current at every corner.
      - moderate
@@ -299,8 +299,10 @@ before the core was drawn).
        integrator at fast, no 2.2 MHz lock at slow). The W/L 1/4 design is kept.
      - im3 and function at every corner (run); filter_twotone (``runs/filter_twotone_*.txt``,
        schematic); intsweep at slow; crossings (``runs/crossings.txt``).
-     - Open. IM3 at fast -24.3 dBc (limit -40) and gain at slow -4.83 dB (limit -3) (extracted,
-       CI run); tt and slow meet IM3 (-45.2, -47.5 dBc), and slow_cold gives -39.2 dBc. At slow
+     - Open. IM3 at fast -24.3 dBc (limit -40) and gain at slow -4.79 dB (limit -3) (extracted,
+       ``runs/im3_settled_window.txt``, ``runs/function_settled_window.txt``); tt, slow and
+       slow_cold meet IM3 (-45.5, -54.6, -46.4 dBc). The gain fails at 85 C with typical and
+       fast transistors too (D1). At slow
        the main filter also sits 0.91% above the replica (filterac, extracted); the centre
        error with mismatch is at most 1.45% at slow and 0.74% elsewhere (met). Revision 3 below
        replaces the pair; its filter alone gives -45.9 dBc or better at every corner and a
@@ -601,3 +603,40 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
      - function_lvt at tt and slow.
      - Open.
 
+
+Findings from runs beyond the corners
+-------------------------------------
+
+Runs of the landed native design at conditions and times that the corners and windows left out.
+Whole-IP runs use the extracted core with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - D1
+     - Locked gain -6.18 dB at tt, 85 C and -8.13 dB at ff, 1.98 V, 85 C: the native pair's
+       margin is its threshold, which falls with temperature (R8).
+     - serious
+     - The held-overdrive LVT pair; not yet in the whole IP.
+     - function_hot (run).
+     - Open.
+   * - D2
+     - Lock from the floor after a settled power-down took 43.0 us at slow_cold: cc charged to
+       vdd in power-down.
+     - moderate
+     - Stage1 held by a diode-connected copy of the output device.
+     - acquisition_settled_pd (run).
+     - 36.0 us at slow_cold.
+   * - D3
+     - IM3 and feedthrough were read before the slow_cold lock settled.
+     - minor
+     - Windows open at 65 us; the lock is checked through them.
+     - im3, function (run).
+     - IM3 -46.4 dBc, feedthrough 1.5 uV at slow_cold.

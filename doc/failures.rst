@@ -499,3 +499,55 @@ Hold switch against the loop amplifier
    A transmission gate from a divider could not hold vtune: the loop amplifier sources 0.21 to
    0.90 mA once its first stage rails. Fix: a hold amplifier closing its loop on vtune (design
    review N12).
+
+Supply, temperature and power-down defects
+==========================================
+
+These failures were found in the landed native design by runs outside the specification's four
+corners and windows. Runs are named with their bench and corner; whole-IP runs use the extracted
+core with the other blocks as schematics.
+
+Passband sag at 85 C with typical and fast transistors
+   The locked gain at 2.1 MHz is -6.18 dB at tt, 1.8 V, 85 C and -8.13 dB at ff, 1.98 V, 85 C
+   (``runs/function_hot.txt`` before any change, ``runs/function_settled_window.txt`` after the
+   window change below). Cause: the native pair's drain sits at its gate's common mode, so its
+   saturation margin is its threshold, which falls by about 1 mV/K; at 85 C the integrators'
+   dc gain falls and the resonators lose Q (design review R8, which had named only ss and the
+   1.62 V crossings). The corners never held typical or fast transistors at 85 C, so no row
+   showed it. The row function_hot now runs both conditions and fails. Not mended: the native
+   pair's margin stays near its threshold whatever its size, and the held-overdrive LVT unit
+   that replaces it keeps 464 and 449 mV of drain margin and a dc gain of at least 62.6 at
+   these conditions (``runs/intsweep_lvt_hot.txt``, schematic) but is not yet in the whole IP.
+
+Acquisition slowed by a settled power-down
+   With pd held 20 us past the supply ramp, lock from the floor at slow_cold took 43.0 us
+   against 40 (``runs/acquire_settled_pd_slow_cold.txt``). Cause: in power-down the loop
+   amplifier pulled stage1 to vdd and vtune to vss, so the 24 pF Miller capacitor charged toward
+   the full supply (1.62 V on its plate after 20 us, against 0.53 V 1 us after the ramp), and
+   after release stage1 had to slew down through it on the input stage's current before the
+   output device conducted: vtune stayed below 50 mV for 13.2 us. The acquire bench released pd
+   1 us after the ramp, its best case. Fix: stage1 is held in power-down by a diode-connected
+   copy of the output device in series with the pmos switch, so the plate charges only to where
+   the output device starts to conduct (1.00 V at slow_cold after 20 us, ``runs/loopamp_pd.txt``);
+   vtune leaves the floor 2.9 us after release and the lock takes 36.0 us. From the top, lock at
+   slow now takes 26.0 us against 6.5 before: the old power-down left stage1 at vdd, so vtune
+   could fall freely once the preset let go, and now the output device starts near conduction
+   (``runs/acquire_pd_clamp.txt``). The loop amplifier draws 0.26 to 0.53 uA in power-down
+   20 us after the ramp, decaying, against under 0.04 uA before.
+
+Power-down clamp with the diode before the switch
+   The first cut of that fix put the diode between vdd and the pmos switch. The switch's source
+   then sat a threshold below vdd, its gate drive fell to about 1 V, and at slow_cold it could
+   not hold stage1 against the leakage: stage1 fell to 0.21 V, the output device drew about
+   250 uA against the power-down pull-down, and the acquisition looked fast (27.0 us) only
+   because vtune was kicked at release (design runs, not kept). Fix: the switch at vdd and the
+   diode after it.
+
+IM3 and feedthrough read before the lock settled
+   The im3 bench read IM3 over 45 to 65 us and the function bench over 45 to 55 us, after a pd
+   release at 2 us, while the lock at slow_cold was still settling: IM3 read -39.2 dBc there
+   and feedthrough 105.5 uV (CI run on b415e77), so both were listed as missed. Fix: the windows
+   open at 65 us (65 to 85 us for im3, 65 to 75 us for function) and both benches fail unless
+   the replica's lead stays within 8 degrees of 90 through the window. At slow_cold IM3 is
+   -46.4 dBc and feedthrough 1.5 uV (``runs/im3_settled_window.txt``,
+   ``runs/function_settled_window.txt``).

@@ -93,10 +93,12 @@ Function bench
 ``bench/function_lvt.sp`` (bench ``function_lvt``) follows the function bench: vdd ramps in
 1 us, pd falls at 2 us through 1 kOhm, the 2 MHz reference (200 mV peak differential) and a
 2.1 MHz tone (20 mV peak differential) enter through 1 kOhm a side, the outputs carry 2 pF a side
-and vtune 10 pF, and the transient runs 55 us with KLU and the gear method. The deck prints the
-code found, the time ``done`` rises, vtune's swing over 45 to 55 us and its distance from vcal at
+and vtune 10 pF, and the transient runs 75 us with KLU and the gear method. The deck prints the
+code found, the time ``done`` rises, vtune's swing over 65 to 75 us and its distance from vcal at
 the end. ``scripts/post_function.py`` then prints the gain at 2.1 MHz, power and reference
-feedthrough over 45 to 55 us, and fails when vtune moves by more than 10 mV there.
+feedthrough over 65 to 75 us, and fails when vtune moves by more than 10 mV there or the
+replica's lead leaves 90 degrees by more than 8 degrees. The runs below were made with the
+earlier 55 us deck, whose window was 45 to 55 us, and were not rerun on this one.
 
 Results
 -------

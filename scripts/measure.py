@@ -208,6 +208,27 @@ def lock_time(time, reference, signal, frequency, start, stop=None, band=LOCK_BA
     return lock, times, leads
 
 
+def require_locked(time, reference, signal, frequency, start, stop, band=LOCK_BAND_DEG):
+    """Fails unless the signal leads the reference by 90 degrees within band through start to stop.
+
+    A bench that measures the locked filter calls it over its window, so a window that opens
+    before the lock has settled fails rather than reading a drifting centre.
+    """
+    time = np.asarray(time)
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
+        raise MeasureError(f"lock window {start:g} to {stop:g} s lies outside the run")
+    keep = (time >= start - 1.0 / frequency) & (time <= stop)
+    times, leads = phase_lead(time[keep], np.asarray(reference)[keep], np.asarray(signal)[keep], frequency)
+    inside = (times >= start) & (times <= stop)
+    if not np.any(inside):
+        raise MeasureError("no reference period inside the lock window")
+    worst = float(np.max(np.abs(leads[inside] - 90.0)))
+    if worst > band:
+        raise MeasureError(f"the replica's lead strays {worst:.3g} degrees from 90 between {start * 1e6:g} and "
+                           f"{stop * 1e6:g} us, so the loop is not locked")
+    return worst
+
+
 def settle_time(times, values, target, band, start):
     """First time from which every value after it stays within target +- band.
 

@@ -127,7 +127,12 @@ xipd pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xind pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * small switches, the pmos one long for leakage
 xnbiasoff vbias pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpstageoff stage1 pdbi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* in power-down stage1 is held near vdd - vth of the output device, not at vdd: a diode-connected
+* copy of the output device carries cc's charging current, so cc charges only to where the output
+* device starts to conduct, however long pd is held, and the output device carries no more than
+* that decaying current against the pull-down; at release stage1 need not slew through cc first
+xpstageoff clamp pdbi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpclamp stage1 stage1 clamp vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58
 * pulls vtune and its 10 pF to vss within tens of ns
 xnoutoff out pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -161,5 +166,6 @@ cwire_pdb pdb vss 3f
 cwire_delayed delayed vss 3f
 cwire_pdi pdi vss 3f
 cwire_pdbi pdbi vss 3f
+cwire_clamp clamp vss 3f
 
 .ends loopamp

@@ -192,6 +192,20 @@ def test_still_vtune_passes_and_a_limit_cycle_fails():
         measure.require_still(time, locked, 20e-6, 30e-6, 10e-3, "vtune")
 
 
+def test_lock_window_passes_a_held_lead_and_fails_a_drifting_one():
+    time = np.arange(0.0, 20e-6, 1e-9)
+    reference = np.sin(2 * math.pi * 2e6 * time)
+    held = np.sin(2 * math.pi * 2e6 * time + math.radians(93))
+    assert measure.require_locked(time, reference, held, 2e6, 5e-6, 15e-6) == pytest.approx(3, abs=0.5)
+    # the lead drifts from 75 to 95 degrees across the record, so it is outside the band early on
+    drifting = np.sin(2 * math.pi * 2e6 * time + np.radians(75 + 1e6 * time))
+    with pytest.raises(measure.MeasureError, match="not locked"):
+        measure.require_locked(time, reference, drifting, 2e6, 5e-6, 15e-6)
+    assert measure.require_locked(time, reference, drifting, 2e6, 10e-6, 19e-6) < 8
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.require_locked(time, reference, held, 2e6, 15e-6, 25e-6)
+
+
 def test_complex_columns_pair_real_and_imaginary(tmp_path):
     path = tmp_path / "ac.dat"
     path.write_text(" frequency response response\n 1e6 0.5 -2\n 2e6 -3 0.25\n")

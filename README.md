@@ -38,7 +38,7 @@ Figures below are from the CI run of this design (`.ci/run`, which calls `make c
 | model_agreement, model bandwidth against the transistors | at most 5% | 0.04 | 0.06 | 0.75 | 0.90 |
 | dynamic_range (stretch), from the model | at least 50 dB | **40.6** | **47.7** | **31.4** | **40.4** |
 
-Bold figures miss the specification and stand in `signoff/pending`, except the stretch rows feedthrough and dynamic_range, which signoff reports as notes. IM3 at fast and the slow corner's passband gain come from one cause, analysed as finding R8 in `doc/design_review.rst`: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain at slow, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage. The loop amplifier's output sinks 10 uA and its acquisition path pushes and pulls with three units each, the balance that locks every fast mismatch sample from both ends without a limit cycle and still locks slow_cold from the floor in 37.0 us (`doc/failures.rst`). IM3 at slow_cold misses by 0.8 dB, and the feedthrough stretch row misses there too.
+Bold figures miss the specification and stand in `signoff/pending`, except the stretch rows feedthrough and dynamic_range, which signoff reports as notes. IM3 at fast and the slow corner's passband gain come from one cause, analysed as finding R8 in `doc/design_review.rst`: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain at slow, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage. The loop amplifier's output sinks 10 uA and its acquisition path pushes and pulls with three units each, the balance that locks every fast mismatch sample from both ends without a limit cycle (`doc/failures.rst`). The same cause fails the locked gain at 85 C with typical transistors (-6.18 dB at 1.8 V) and fast ones (-8.13 dB at 1.98 V), row function_hot, which the corners leave out (design review D1). Acquisition from the floor after pd has been held 20 us (row acquisition_settled_pd) takes 36.0 us at slow_cold since the loop amplifier's power-down clamp, against 43.0 us before it; with 8 mismatch samples it takes up to 43.5 us, and one sample has not locked 46 us after release (`signoff/pending`, `runs/acquire_settled_pd_slow_cold_samples.txt`).
 
 The drawn core passes drc (kit KLayout deck and Magic), lvs (netgen, 1513 devices and 13 ports) and pex in the same run: area 279,388 um2 (1,231 x 227 um), wiring capacitance 12,336 fF summed over every net (core.area_um2 and core.wiring_fF). Its layout is described in `doc/core_layout.rst`.
 
@@ -52,15 +52,19 @@ Review runs, recorded in `runs/` (each file names the design it ran on where tha
 | filter_noise, tt / slow | 141 / 128 uV, pairs and loads about half each (`doc/noise.rst`) | schematic |
 | filter_mismatch, tt, one group at a time | tails 0.074%, loads 0.069%, natives 0.009%, MIM 0.005% (sigma of the main-to-replica offset) | schematic |
 | loopgain, tt / slow / fast / slow_cold | unity gain at 39.3 / 30.2 / 88.5 / 26.8 kHz, phase margin 84.9 / 90.6 / 59.8 / 89.6 degrees; gain at 25 kHz +3.3 / +1.5 / +10.2 / +0.7 dB, 2.98:1 from fast to slow_cold | extracted |
-| pdpulse, tt / slow / fast / slow_cold | relock 15.0 / 27.5 / 20.5 / 39.0 us after a 2 us power-down pulse at 45 us | extracted |
+| pdpulse, tt / slow / fast / slow_cold (`runs/pdpulse_*.txt`) | relock 19.0 / 24.5 / 11.5 / 30.0 us after a 2 us power-down pulse at 45 us | extracted |
 | relock, tt | relock 19.9 us after the reference returns, vtune held at 0.008 V while it is absent; run on the loop amplifier before its output sink and acquisition units were changed, not rerun | extracted |
 | loopamp_ac, tt / slow / fast / slow_cold | systematic offset 0.63 / 0.76 / 0.55 / 0.33 mV, dc gain 74 dB | schematic |
 | loopamp_ac, slow, 8 samples | offset -13.3 to +3.0 mV, sigma 6.5 mV | schematic |
-| acquire from the ceiling, 8 samples, slow / fast | every sample locks, within 15.0 / 14.5 us, settled lead 88.9 to 92.5 / 87.8 to 93.2 degrees (phase from rising and falling crossings) | extracted |
+| acquire from the ceiling, 8 samples, slow / fast (`runs/acquire_*_ceiling_samples.txt`) | every sample locks, in 18.5 to 35.0 / 10.0 to 19.5 us, settled lead 89.3 to 93.1 / 87.8 to 93.2 degrees; before the power-down clamp slow took at most 15.0 us | extracted |
+| acquire from the floor after pd held 20 us, slow_cold, 8 samples (`runs/acquire_settled_pd_slow_cold_samples.txt`) | 30.5 to 43.5 us, one sample not locked 46 us after release; before the power-down clamp 36.5 to 43.0 us and three not locked | extracted |
+| loopamp_pd, four corners (`runs/loopamp_pd.txt`) | 20 us into power-down stage1 sits 361 to 604 mV below vdd and the Miller capacitor's plate at 1.00 V at slow_cold (1.62 V before the clamp); the loop amplifier draws 0.26 to 0.53 uA, decaying | schematic |
+| function_hot (`runs/function_settled_window.txt`) | locked gain at 2.1 MHz -6.18 dB at tt, 1.8 V, 85 C and -8.13 dB at ff, 1.98 V, 85 C | extracted |
+| intsweep_lvt at 85 C, tt and ff at 1.98 V (`runs/intsweep_lvt_hot.txt`) | the held-overdrive unit keeps 464 / 449 mV of drain margin and a dc gain of at least 62.6 / 63.6 | schematic |
 | planted termination swap (`make fault-corners`) | cmfb overshoot 27.8 / 15.5 / 45.3 / 130.6% at tt / slow / fast / slow_cold, so the row catches it at fast and slow_cold only | schematic |
-| crossings (`runs/crossings.txt`) | ff, 1.62 V, 85 C: pair margin -23 mV, main filter 2.2% above the replica with its peak 8.8 dB low; ss, 1.62 V, 85 C, res and cap low: peak 4.7 dB low; loop amplifier offset at most 7.0 mV and gain at least 69 dB at the crossings | schematic and extracted |
+| crossings (`runs/crossings.txt`), block benches before the loop amplifier's power-down clamp | ff, 1.62 V, 85 C: pair margin -23 mV, main filter 2.2% above the replica with its peak 8.8 dB low; ss, 1.62 V, 85 C, res and cap low: peak 4.7 dB low; loop amplifier offset at most 7.0 mV and gain at least 69 dB at the crossings | schematic and extracted |
 
-The whole CI run on commit b415e77 took 72 minutes of wall time on 8 cores, but it shared the machine with block simulations of the held-overdrive design for most of that time, so that figure is not the CI's own; on commit 45ccd29, alone on the machine, it took 26 minutes. The whole-IP transients run on ngspice's KLU solver (about 20% faster than Sparse with the same figures; the ac deck returns to Sparse for .noise, which KLU lacks). One whole-IP transient on the extracted core (function bench, 55 us, tt) took 150 CPU-seconds with KLU against 188 with Sparse, run side by side outside CI and not recorded in `runs/`; `runs/cputime_function_tt.txt` still holds the earlier 180 CPU-second Sparse record.
+The whole CI run on commit b415e77 took 72 minutes of wall time on 8 cores, but it shared the machine with block simulations of the held-overdrive design for most of that time, so that figure is not the CI's own; on commit 45ccd29, alone on the machine, it took 26 minutes. The whole-IP transients run on ngspice's KLU solver (about 20% faster than Sparse with the same figures; the ac deck returns to Sparse for .noise, which KLU lacks). One whole-IP transient on the extracted core (function bench, then 55 us long, tt) took 150 CPU-seconds with KLU against 188 with Sparse, run side by side outside CI and not recorded in `runs/`; `runs/cputime_function_tt.txt` still holds the earlier 180 CPU-second Sparse record.
 
 ![Locked response](doc/response.png)
 ![Output noise](doc/noise.png)
@@ -73,7 +77,7 @@ The three plots are written by `scripts/plots.py` from the waveforms of that CI 
 
 `model/hadvane.va` is the behavioural model for system simulation, compiled by OpenVAF. Its transconductor module gives each unit gm(iu), an excess-phase pole, the compression of eq. (17) of Khorramabadi and Gray, "High-frequency CMOS continuous-time filters" (held flat beyond its peak) and input-referred white noise, each a local power law of iu, the tail current per unit pair; a follower module gives the output buffer's gain and pole. `model/hadvane_model.spice` builds the integrators (seven units, one termination unit, output conductance, input and output capacitance), the main filter, the replica and the buffers from them as the circuit is, with the extracted core's capacitance matrix between its nodes.
 
-The model bench (`signoff sim signoff/hadvane.toml model`, the command `scripts/model_bench.py`) takes every parameter at the corner it runs at: `scripts/model_blocks.py` sweeps one schematic integrator and buffer from 1 to 16 uA per unit pair (gm, pole, output conductance, capacitances, compression, noise), `scripts/model_caps.py` reads the MIM and wiring capacitors of the extracted core (its nodes found from the devices) and the detector's input load, and the ac deck locks the whole IP on transistors for the reference bandwidth. `scripts/model_run.py` then locks the model's replica at 90 degrees, and prints its bandwidth, noise and IM3 against tone amplitude; bw_error_pct is the magnitude of the difference from the transistors' bandwidth, and dr_db the output at -40 dBc IM3 over the in-band noise. `make model` runs it at every corner and writes the long records (`runs/model_records.txt`: the lock at 1.8, 2.0 and 2.2 MHz, IM3 over 16 amplitudes, the noise density) and `doc/model_im3.png`. The figures in the results table are from the CI run; the model's IM3 at 20 mV tones, interpolated in the record, is -44.3, -23.4 and -39.7 dBc at tt, fast and slow_cold, within 1 dB of the transistors' im3 row (-45.1, -24.3, -39.3 dBc, CI run on 45ccd29). At slow the model gives -62.9 dBc against -47.5 dBc: it carries only the pair's compression, and what else distorts at slow on the transistors was not isolated, so dr_db at slow is optimistic.
+The model bench (`signoff sim signoff/hadvane.toml model`, the command `scripts/model_bench.py`) takes every parameter at the corner it runs at: `scripts/model_blocks.py` sweeps one schematic integrator and buffer from 1 to 16 uA per unit pair (gm, pole, output conductance, capacitances, compression, noise), `scripts/model_caps.py` reads the MIM and wiring capacitors of the extracted core (its nodes found from the devices) and the detector's input load, and the ac deck locks the whole IP on transistors for the reference bandwidth. `scripts/model_run.py` then locks the model's replica at 90 degrees, and prints its bandwidth, noise and IM3 against tone amplitude; bw_error_pct is the magnitude of the difference from the transistors' bandwidth, and dr_db the output at -40 dBc IM3 over the in-band noise. `make model` runs it at every corner and writes the long records (`runs/model_records.txt`: the lock at 1.8, 2.0 and 2.2 MHz, IM3 over 16 amplitudes, the noise density) and `doc/model_im3.png`. The figures in the results table are from the CI run; the model's IM3 at 20 mV tones, interpolated in the record, is -44.3, -23.4, -39.7 and -62.9 dBc at tt, fast, slow_cold and slow, against the transistors' -45.5, -24.3, -46.4 and -54.6 dBc with the lock settled (im3 bench, `runs/im3_settled_window.txt`, extracted core): within 1.2 dB at tt and fast, 6.7 dB high at slow_cold and 8.3 dB low at slow. The model carries only the pair's compression; what else sets IM3 on the transistors at slow and slow_cold was not isolated, so dr_db is pessimistic at slow_cold and optimistic at slow.
 
 ![IM3 against tone amplitude, model](doc/model_im3.png)
 
@@ -101,7 +105,7 @@ One block a file in `spice/`, each a hand-written subcircuit with the reason for
 | core | core.spice | filter, output buffer, replica and twin buffer: the drawn block |
 | input network | inputs.spice | MIM coupling and res_high_po bias for the IF input and the reference; vcm from a one-unit copy of the integrator's input side |
 | phase detector | pdet.spice | two identical five-stage AC-coupled limiters, two Gilbert cells sharing poly loads, RC poles near 550 kHz and 1.1 MHz |
-| loop amplifier | loopamp.spice | two-stage Miller amplifier, 24 pF with an 87.5 kOhm zero resistor (zero near 75 kHz), 1.10 MOhm between the input sources fed by half-unit tails (1.25 uA a side), a W/L 4 PMOS mirror, an acquisition pair that drives the first stage only above about a third of the detector's full scale (three units push, three pull), a 10 uA output sink, power-down released 2 us after pd |
+| loop amplifier | loopamp.spice | two-stage Miller amplifier, 24 pF with an 87.5 kOhm zero resistor (zero near 75 kHz), 1.10 MOhm between the input sources fed by half-unit tails (1.25 uA a side), a W/L 4 PMOS mirror, an acquisition pair that drives the first stage only above about a third of the detector's full scale (three units push, three pull), a 10 uA output sink, power-down released 2 us after pd, with stage1 held near the output device's threshold in power-down by a diode-connected copy of it, so the Miller capacitor never charges to the full supply |
 | V-to-I | vtoi.spice | weak-inversion PMOS pair, so the tail current per unit pair is exponential in vtune from about 0.2 to 16.7 uA; six tail-unit diodes on vctl, twelve load-unit diodes on vbp, a one-unit headroom replica that clamps vctl |
 | bias | bias.spice | beta multiplier on res_high_po with start-up; pd stops it |
 

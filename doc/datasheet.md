@@ -87,7 +87,7 @@ In-band output noise from 1.8 to 2.2 MHz by device group (schematic, filter_nois
 
 For one integrator, eq. (16) of Khorramabadi and Gray, "High-frequency CMOS continuous-time filters", gives IM3 = 3/32 (v/(VGS - Vth))^2. The filter raises the swing at the integrator inputs above the tone amplitude by the resonators' gain, and the native pair locks at fast with about 0.18 V of overdrive, so the filter alone gives -23.3 dBc at fast with the tail current held at the fast lock (schematic, filter_twotone, `runs/filter_twotone_fast.txt`) and the whole IP -24.3 dBc (extracted, CI run).
 
-The model, which carries only the pair's compression of eq. (17), gives -44.3, -23.4 and -39.7 dBc at 20 mV tones at tt, fast and slow_cold, within 1 dB of the transistors, and -62.9 dBc at slow against the transistors' -47.5 dBc (`runs/model_records.txt`, interpolated). Its -40 dBc point is at 25.6, 75.2, 7.6 and 19.6 mV tones at tt, slow, fast and slow_cold.
+The model, which carries only the pair's compression of eq. (17), gives -44.3, -23.4, -39.7 and -62.9 dBc at 20 mV tones at tt, fast, slow_cold and slow (`runs/model_records.txt`, interpolated), against the transistors' -45.5, -24.3, -46.4 and -54.6 dBc with the lock settled (extracted, im3 bench, `runs/im3_settled_window.txt`): within 1.2 dB at tt and fast, 6.7 dB high at slow_cold and 8.3 dB low at slow. What else sets IM3 on the transistors at slow and slow_cold was not isolated. Its -40 dBc point is at 25.6, 75.2, 7.6 and 19.6 mV tones at tt, slow, fast and slow_cold.
 
 ## Power by block
 
