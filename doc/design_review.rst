@@ -209,9 +209,10 @@ before the core was drawn).
        above about a third of the detector's full scale.
      - acquire at every corner from both ends (run); loop gain with the loop broken at vtune
        by series injection (``runs/loopgain_*.txt``).
-     - Lock from both ends within 40 us at every corner (extracted, CI run): from the floor 21.0,
-       28.0, 20.0 and 37.0 us, from the top 14.0, 7.5, 10.5 and 19.0 us at tt, slow, fast and
-       slow_cold; overshoot of the 1% step at most 7.1% (fast). The acquisition path was tried
+     - Lock from both ends within 40 us at every corner (extracted, CI run): from the floor 17.0,
+       24.0, 12.0 and 28.0 us, from the top 17.5, 26.0, 13.0 and 22.0 us at tt, slow, fast and
+       slow_cold, with the loop amplifier's power-down clamp (D2); overshoot of the 1% step at
+       most 7.7% (fast). The acquisition path was tried
        with five, three and two pull units against five push units and a 5 uA output sink: five
        and three left fast mismatch samples in a limit cycle, and two took 41.0 us from the floor
        at slow_cold. The kept design sinks 10 uA and pushes and pulls with three units each (see
@@ -219,9 +220,9 @@ before the core was drawn).
        200 kHz): unity at 39.3, 30.2, 88.5 and 26.8 kHz with 84.9, 90.6, 59.8 and 89.6 degrees
        of margin at tt, slow, fast and slow_cold. At 25 kHz the gain spreads from +10.2 dB at
        fast to +0.7 dB at slow_cold, 2.98:1 against the plan's 3:1. From the ceiling with 8
-       mismatch samples every loop locks, within 15.0 us at slow and 14.5 us at fast, with
-       settled leads of 88.9 to 92.5 and 87.8 to 93.2 degrees (``runs/acquire_*_ceiling_samples.txt``,
-       extracted). Three samples had been listed as settling at 101.9, 79.8 and 99.2 degrees,
+       mismatch samples every loop locks, in 18.5 to 35.0 us at slow and 10.0 to 19.5 us at fast,
+       with settled leads of 89.3 to 93.1 and 87.8 to 93.2 degrees
+       (``runs/acquire_*_ceiling_samples.txt``, extracted, with the power-down clamp). Three samples had been listed as settling at 101.9, 79.8 and 99.2 degrees,
        outside the 90 +- 8 degree band, but those leads were read from rising crossings alone,
        which carry the replica's dc offset; with the mean of rising- and falling-edge leads
        they lock (see the failure notes).
@@ -246,8 +247,8 @@ before the core was drawn).
        buffer's gain counted in gm_in.
      - function at every corner (run).
      - The follower's gain is 0.80, not the 0.89 of the plan, so gm_in is 2.5 units.
-       Gain at 2.1 MHz from power-up (extracted, CI run): -1.99 dB at tt, -0.54 at fast,
-       -0.32 at slow_cold, and -4.83 dB at slow (open, see R8).
+       Gain at 2.1 MHz from power-up (extracted, CI run): -1.98 dB at tt, -0.54 at fast,
+       -0.28 at slow_cold, and -4.79 dB at slow (open, see R8).
    * - R4
      - Loads quieter than the pair do not fit 1.62 V, so the loads make about as much noise as
        the pair.
@@ -304,7 +305,7 @@ before the core was drawn).
        slow_cold meet IM3 (-45.5, -54.6, -46.4 dBc). The gain fails at 85 C with typical and
        fast transistors too (D1). At slow
        the main filter also sits 0.91% above the replica (filterac, extracted); the centre
-       error with mismatch is at most 1.45% at slow and 0.74% elsewhere (met). Revision 3 below
+       error with mismatch is at most 1.48% at slow and 0.77% elsewhere (met, CI run on 33f8977). Revision 3 below
        replaces the pair; its filter alone gives -45.9 dBc or better at every corner and a
        slow-corner peak of +0.58 dB (filter_twotone_lvt and filterac_lvt, schematic). R8 stays
        open until the whole IP runs that design.

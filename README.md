@@ -16,26 +16,28 @@ Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip
 
 ## Results
 
-Figures below are from the CI run of this design (`.ci/run`, which calls `make check`, in a clean clone with an empty HOME on commit b415e77: `signoff run signoff/hadvane.toml`, then `signoff run signoff/core.toml`). That run had hadvane SIGNOFF OPEN with only pending rows failing, faults 3 of 3 caught, and core SIGNOFF PASS. Every whole-IP figure comes from the extracted core (Magic extraction, capacitance only) with the detector, loop amplifier, V-to-I, bias and input network as schematics. The integrator-only rows (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. Note that signoff's own table labels the whole-IP figures "on the schematic", although its run log names only bias, pdet, loopamp and vtoi as schematics and the decks' netlists hold the extracted core. Rows with mismatch give the worst of 8 fixed-seed samples. A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
+Figures below are from the CI run of this design (`.ci/run`, which calls `make check`, in a clean clone with an empty HOME on commit 33f8977: `signoff run signoff/hadvane.toml`, then `signoff run signoff/core.toml`). That run had hadvane SIGNOFF OPEN with only pending rows failing, faults 3 of 3 caught, and core SIGNOFF PASS. Every whole-IP figure comes from the extracted core (Magic extraction, capacitance only) with the detector, loop amplifier, V-to-I, bias and input network as schematics. The integrator-only rows (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. Note that signoff's own table labels the whole-IP figures "on the schematic", although its run log names only bias, pdet, loopamp and vtoi as schematics and the decks' netlists hold the extracted core. Rows with mismatch give the worst of 8 fixed-seed samples. A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
 
 | Row | Specification | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| centre_error, with mismatch | at most 2% | 0.40 | 1.45 | 0.74 | 0.67 |
-| lock_range, 1.8 / 2.2 MHz | at most 2% | 0.14 / 0.27 | 0.89 / 1.35 | 0.48 / 0.31 | 0.40 / 0.39 |
+| centre_error, with mismatch | at most 2% | 0.41 | 1.48 | 0.74 | 0.77 |
+| lock_range, 1.8 / 2.2 MHz | at most 2% | 0.14 / 0.27 | 0.91 / 1.37 | 0.48 / 0.31 | 0.45 / 0.46 |
 | bandwidth | 320 to 500 kHz | 415 | 448 | 409 | 425 |
 | noise, 1.8 to 2.2 MHz | at most 300 uV | 148 | 134 | 146 | 134 |
-| im3, two tones of 20 mV peak differential each | at most -40 dBc | -45.2 | -47.5 | **-24.3** | **-39.2** |
-| psrr, with mismatch | at least 35 dB | 51.7 | 47.7 | 53.5 | 53.0 |
+| im3, two tones of 20 mV peak differential each, window 65 to 85 us | at most -40 dBc | -45.5 | -54.6 | **-24.3** | -46.4 |
+| psrr, with mismatch | at least 35 dB | 51.7 | 47.7 | 53.4 | 53.0 |
 | power | at most 1.4 mW | 0.76 | | | |
-| function_typical, gain at 2.1 MHz locked from power-up | -3 to 3 dB | -1.99 | | | |
-| function | -3 to 3 dB | -1.99 | **-4.83** | -0.54 | -0.32 |
-| acquisition, from floor / top | at most 40 us | 20.5 / 14.0 | 27.5 / 6.5 | 20.0 / 10.0 | 37.0 / 19.0 |
-| loop_stability, 1% reference step | at most 30% | 0.30 | 0.61 | 7.4 | 0.80 |
+| function_typical, gain at 2.1 MHz locked from power-up | -3 to 3 dB | -1.98 | | | |
+| function, window 65 to 75 us | -3 to 3 dB | -1.98 | **-4.79** | -0.54 | -0.28 |
+| function_hot, the same at 85 C (tt at 1.8 V, fast at 1.98 V) | -3 to 3 dB | **-6.18** | | **-8.13** | |
+| acquisition, from floor / top | at most 40 us | 17.0 / 17.5 | 24.0 / 26.0 | 12.0 / 13.0 | 28.0 / 22.0 |
+| acquisition_settled_pd, from the floor with pd held 20 us | at most 40 us | 17.5 | 28.0 | 20.0 | 36.0 |
+| loop_stability, 1% reference step | at most 30% | 0.27 | 0.65 | 7.7 | 0.82 |
 | cmfb_stability, the V-to-I's floor and ceiling current | at most 30% | 0 | 0 | 0 | 0 |
 | startup | at most 10 us | 2.10 | 2.08 | 1.93 | 1.93 |
-| feedthrough (stretch) | at most 50 uV | 2.8 | 21.4 | 0.32 | **105.5** |
+| feedthrough (stretch) | at most 50 uV | 0.19 | 0.96 | 0.04 | 1.50 |
 | core_bandwidth, `signoff/core.toml` (layout netlist) | 320 to 500 kHz | 415 | 448 | 409 | 425 |
-| model_agreement, model bandwidth against the transistors | at most 5% | 0.04 | 0.06 | 0.75 | 0.90 |
+| model_agreement, model bandwidth against the transistors | at most 5% | 0.05 | 0.08 | 0.76 | 0.98 |
 | dynamic_range (stretch), from the model | at least 50 dB | **40.6** | **47.7** | **31.4** | **40.4** |
 
 Bold figures miss the specification and stand in `signoff/pending`, except the stretch rows feedthrough and dynamic_range, which signoff reports as notes. IM3 at fast and the slow corner's passband gain come from one cause, analysed as finding R8 in `doc/design_review.rst`: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain at slow, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage. The loop amplifier's output sinks 10 uA and its acquisition path pushes and pulls with three units each, the balance that locks every fast mismatch sample from both ends without a limit cycle (`doc/failures.rst`). The same cause fails the locked gain at 85 C with typical transistors (-6.18 dB at 1.8 V) and fast ones (-8.13 dB at 1.98 V), row function_hot, which the corners leave out (design review D1). Acquisition from the floor after pd has been held 20 us (row acquisition_settled_pd) takes 36.0 us at slow_cold since the loop amplifier's power-down clamp, against 43.0 us before it; with 8 mismatch samples it takes up to 43.5 us, and one sample has not locked 46 us after release (`signoff/pending`, `runs/acquire_settled_pd_slow_cold_samples.txt`).
@@ -64,7 +66,7 @@ Review runs, recorded in `runs/` (each file names the design it ran on where tha
 | planted termination swap (`make fault-corners`) | cmfb overshoot 27.8 / 15.5 / 45.3 / 130.6% at tt / slow / fast / slow_cold, so the row catches it at fast and slow_cold only | schematic |
 | crossings (`runs/crossings.txt`), block benches before the loop amplifier's power-down clamp | ff, 1.62 V, 85 C: pair margin -23 mV, main filter 2.2% above the replica with its peak 8.8 dB low; ss, 1.62 V, 85 C, res and cap low: peak 4.7 dB low; loop amplifier offset at most 7.0 mV and gain at least 69 dB at the crossings | schematic and extracted |
 
-The whole CI run on commit b415e77 took 72 minutes of wall time on 8 cores, but it shared the machine with block simulations of the held-overdrive design for most of that time, so that figure is not the CI's own; on commit 45ccd29, alone on the machine, it took 26 minutes. The whole-IP transients run on ngspice's KLU solver (about 20% faster than Sparse with the same figures; the ac deck returns to Sparse for .noise, which KLU lacks). One whole-IP transient on the extracted core (function bench, then 55 us long, tt) took 150 CPU-seconds with KLU against 188 with Sparse, run side by side outside CI and not recorded in `runs/`; `runs/cputime_function_tt.txt` still holds the earlier 180 CPU-second Sparse record.
+The whole CI run on commit 33f8977, alone on the machine, took 29 minutes 24 seconds of wall time on 8 cores (187 CPU-minutes). The whole-IP transients run on ngspice's KLU solver (about 20% faster than Sparse with the same figures; the ac deck returns to Sparse for .noise, which KLU lacks). One whole-IP transient on the extracted core (function bench, then 55 us long, tt) took 150 CPU-seconds with KLU against 188 with Sparse, run side by side outside CI and not recorded in `runs/`; `runs/cputime_function_tt.txt` still holds the earlier 180 CPU-second Sparse record.
 
 ![Locked response](doc/response.png)
 ![Output noise](doc/noise.png)

@@ -2,7 +2,7 @@
 
 Hadvane is a fourth-order gm-C bandpass filter for the IF strip of a low-IF receiver, on SKY130 at transistor level. Two coupled resonators of source-coupled native-pair integrators give a 2 MHz centre, a 400 kHz bandwidth and about 0 dB of passband gain. A replica resonator, a Gilbert phase detector, a two-stage loop amplifier and an exponential V-to-I converter lock the filter's centre to a 1.8 to 2.2 MHz reference, so the centre tracks the reference over process, supply and temperature.
 
-Every figure below names the run that made it and whether it comes from the extracted core (Magic extraction of the drawn filter, replica and buffers, capacitance only, with the detector, loop amplifier, V-to-I, bias and input network as schematics), the schematic or the Verilog-A model. "CI run" is `.ci/run` in a clean clone on commit b415e77, which runs `signoff run signoff/hadvane.toml` and `signoff run signoff/core.toml`; review runs are recorded in `runs/`.
+Every figure below names the run that made it and whether it comes from the extracted core (Magic extraction of the drawn filter, replica and buffers, capacitance only, with the detector, loop amplifier, V-to-I, bias and input network as schematics), the schematic or the Verilog-A model. "CI run" is `.ci/run` in a clean clone on commit 33f8977, which runs `signoff run signoff/hadvane.toml` and `signoff run signoff/core.toml`; review runs are recorded in `runs/`.
 
 ## Pins
 
@@ -11,7 +11,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in_p, in_n | input | IF input, differential, AC-coupled on chip (5.0 pF against 697 kOhm, 45 kHz corner at tt, bench passives); the benches drive it through 1 kOhm per side |
 | ref_p, ref_n | input | sine reference, 1.8 to 2.2 MHz, 200 mV peak differential, AC-coupled; the benches drive it through 1 kOhm per side |
-| pd | input | power-down, active high, CMOS levels; the loop amplifier is released about 2 us after pd falls |
+| pd | input | power-down, active high, CMOS levels; the loop amplifier is released about 2 us after pd falls; in power-down the loop amplifier draws 0.26 to 0.53 uA 20 us after the supply ramp, decaying (schematic, `runs/loopamp_pd.txt`) |
 | out_p, out_n | output | bandpass output from native source followers, for a load of 2 pF per side |
 | vtune | output | loop-amplifier output, for observation only; the benches load it with 10 pF |
 
@@ -33,24 +33,30 @@ Minimum and maximum are over the four corners. Bold figures miss the specificati
 
 | Row | Specification | Min | tt | Max | Source |
 |---|---|---|---|---|---|
-| centre error, with mismatch | at most 2% | 0.67 (slow_cold) | 0.40 | 1.45 (slow) | extracted, CI run (ac) |
-| lock range, 1.8 and 2.2 MHz | at most 2% | 0.14 (tt) | 0.27 | 1.35 (slow) | extracted, CI run (ac) |
+| centre error, with mismatch | at most 2% | 0.41 (tt) | 0.41 | 1.48 (slow) | extracted, CI run (ac) |
+| lock range, 1.8 and 2.2 MHz | at most 2% | 0.14 (tt) | 0.27 | 1.37 (slow) | extracted, CI run (ac) |
 | -3 dB bandwidth | 320 to 500 kHz | 409 (fast) | 415 | 448 (slow) | extracted, CI run (ac, core_ac) |
 | in-band output noise, 1.8 to 2.2 MHz | at most 300 uV | 134 (slow) | 148 | 148 (tt) | extracted, CI run (ac) |
-| IM3, two tones of 20 mV peak differential each | at most -40 dBc | **-24.3** (fast) | -45.2 | -47.5 (slow) | extracted, CI run (im3) |
-| PSRR at 2 MHz, with mismatch | at least 35 dB | 47.7 (slow) | 51.7 | 53.5 (fast) | extracted, CI run (ac) |
+| IM3, two tones of 20 mV peak differential each, read 65 to 85 us with the lock held | at most -40 dBc | **-24.3** (fast) | -45.5 | -54.6 (slow) | extracted, CI run (im3) |
+| PSRR at 2 MHz, with mismatch | at least 35 dB | 47.7 (slow) | 51.7 | 53.4 (fast) | extracted, CI run (ac) |
 | power | at most 1.4 mW | | 0.758 mW | | extracted, CI run (function, tt) |
-| gain at 2.1 MHz, locked from power-up | -3 to 3 dB | **-4.83** (slow) | -1.99 | -0.32 (slow_cold) | extracted, CI run (function) |
-| acquisition from the floor, from pd release until the replica's high-pass output stays within 8 degrees of 90 degrees (about 1% of frequency) | at most 40 us | 20.0 (fast) | 20.5 | 37.0 (slow_cold) | extracted, CI run (acquire) |
-| acquisition from the top, from the release of vtune preset to vdd - 0.3 V until the replica's high-pass output stays within 8 degrees of 90 degrees (about 1% of frequency) | at most 40 us | 6.5 (slow) | 14.0 | 19.0 (slow_cold) | extracted, CI run (acquire) |
-| overshoot of vtune after a 1% reference step | at most 30% | 0.29 (tt) | 0.30 | 7.4 (fast) | extracted, CI run (acquire) |
+| gain at 2.1 MHz, locked from power-up, read 65 to 75 us | -3 to 3 dB | **-4.79** (slow) | -1.98 | -0.28 (slow_cold) | extracted, CI run (function) |
+| gain at 2.1 MHz at 85 C, tt at 1.8 V and ff at 1.98 V | -3 to 3 dB | **-8.13** (ff) | **-6.18** | | extracted, CI run (function_hot) |
+| acquisition from the floor, from pd release until the replica's high-pass output stays within 8 degrees of 90 degrees (about 1% of frequency) | at most 40 us | 12.0 (fast) | 17.0 | 28.0 (slow_cold) | extracted, CI run (acquire) |
+| acquisition from the floor after pd is held 20 us past the supply ramp, timed as above | at most 40 us | 17.5 (tt) | 17.5 | 36.0 (slow_cold) | extracted, CI run (acquire, row acquisition_settled_pd) |
+| acquisition from the top, from the release of vtune preset to vdd - 0.3 V until the replica's high-pass output stays within 8 degrees of 90 degrees (about 1% of frequency) | at most 40 us | 13.0 (fast) | 17.5 | 26.0 (slow) | extracted, CI run (acquire) |
+| overshoot of vtune after a 1% reference step | at most 30% | 0.25 (tt) | 0.27 | 7.7 (fast) | extracted, CI run (acquire) |
 | common-mode overshoot, the V-to-I's floor and ceiling current | at most 30% | 0 | 0 | 0 | schematic, CI run (cmfb) |
 | bias start-up | at most 10 us | 1.93 (fast) | 2.10 | 2.10 (tt) | schematic, CI run (startup) |
-| reference feedthrough at the output (stretch) | at most 50 uV | 0.32 (fast) | 2.8 | **105.5** (slow_cold) | extracted, CI run (function) |
-| model bandwidth error | at most 5% | 0.04 (tt) | 0.04 | 0.90 (slow_cold) | model against extracted, CI run (model) |
+| reference feedthrough at the output (stretch), read 65 to 75 us | at most 50 uV | 0.04 (fast) | 0.19 | 1.50 (slow_cold) | extracted, CI run (function) |
+| model bandwidth error | at most 5% | 0.05 (tt) | 0.05 | 0.98 (slow_cold) | model against extracted, CI run (model) |
 | dynamic range (stretch) | at least 50 dB | **31.4** (fast) | **40.6** | **47.7** (slow) | model, CI run (model) |
 
-IM3 at fast and the passband gain at slow come from one cause: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain near 21 at the slow lock, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage (design review, finding R8). IM3 at slow_cold is -39.2 dBc, 0.8 dB short. The model bench's figures are from the CI run (model parameters from schematic block runs and the extracted core's capacitors); the model's dynamic range at slow is optimistic, since it misses the extra distortion that the transistors show there (see IM3 below).
+IM3 at fast and the passband gain at slow come from one cause: the native pair's saturation margin is only its threshold, which caps the integrators' dc gain near 21 at the slow lock, and the overdrive that IM3 needs at fast does not fit one pair together with the slow corner's gate voltage (design review, finding R8). The model bench's figures are from the CI run (model parameters from schematic block runs and the extracted core's capacitors); the model's dynamic range is optimistic at slow and pessimistic at slow_cold, where its IM3 is 8.3 dB below and 6.7 dB above the transistors' (see IM3 below).
+
+The same cause fails the locked gain at 85 C with typical and fast transistors, which the four corners leave out: at 2.1 MHz it is -6.18 dB at tt, 1.8 V, 85 C and -8.13 dB at ff, 1.98 V, 85 C, against -3 to 3 dB (extracted, row function_hot, `runs/function_settled_window.txt`). Those conditions fail; they stand in `signoff/pending`.
+
+Acquisition from the floor after pd has been held 20 us past the supply ramp takes 36.0 us at slow_cold, 17.5 us at tt, 28.0 us at slow and 20.0 us at fast (extracted, row acquisition_settled_pd, `runs/acquire_pd_clamp.txt`). In power-down the loop amplifier holds its first stage near the output device's threshold, so the time does not grow with the length of power-down. With 8 mismatch samples at slow_cold it takes 30.5 to 43.5 us, and one sample has not locked 46 us after release (`runs/acquire_settled_pd_slow_cold_samples.txt`); that spread is open in `signoff/pending`.
 
 ## Error budgets
 
@@ -64,7 +70,7 @@ The locked centre follows the replica, so its error is the offset between the ma
 | main filter against the replica, mismatch (sigma) | tails 0.074%, loads 0.069%, natives 0.009%, MIM 0.005% | schematic, filter_mismatch one group at a time, tt (`runs/filter_mismatch_groups_tt.txt`) |
 | detector phase error with mismatch (sigma) | 0.044 degrees | schematic, pdetmm, 8 samples, tt (`runs/pdetmm_samples_tt.txt`) |
 | loop-amplifier offset (sigma) | 6.5 mV, 14.8 mrad at the detector's 0.44 V/rad; with each corner's replica Q (6.20 tt, 4.85 slow, 7.00 fast, 6.95 slow_cold) that is 0.12%, 0.15%, 0.11% and 0.11% of centre; the worst of 8 samples at slow, -13.3 mV, is 0.31% | schematic, loopamp_ac, 8 samples, slow (`runs/loopamp_ac_samples_slow.txt`); replica Q from the phase slope at lock, extracted, filterac (`runs/filterac_extracted_*.txt`); centre error = phase error / 2Q |
-| whole, worst of 8 samples | 0.40% tt, 1.45% slow, 0.74% fast, 0.67% slow_cold | extracted, CI run (ac) |
+| whole, worst of 8 samples | 0.41% tt, 1.48% slow, 0.74% fast, 0.77% slow_cold | extracted, CI run (ac) |
 
 ### Bandwidth
 
