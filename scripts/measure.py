@@ -184,6 +184,15 @@ LOCK_BAND_DEG = 8.0
 LOCK_HOLD = 2e-6
 
 
+def window_leads(time, reference, signal, frequency, start, stop):
+    """phase_lead over the record from one period before start to stop; fails if that lies outside the run."""
+    time = np.asarray(time)
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
+        raise MeasureError(f"lock window {start:g} to {stop:g} s lies outside the run")
+    keep = (time >= start - 1.0 / frequency) & (time <= stop)
+    return phase_lead(time[keep], np.asarray(reference)[keep], np.asarray(signal)[keep], frequency)
+
+
 def lock_time(time, reference, signal, frequency, start, stop=None, band=LOCK_BAND_DEG, hold=LOCK_HOLD):
     """Time from start until the signal leads the reference by 90 degrees within band, and stays so.
 
@@ -193,10 +202,7 @@ def lock_time(time, reference, signal, frequency, start, stop=None, band=LOCK_BA
     time = np.asarray(time)
     if stop is None:
         stop = float(time[-1])
-    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
-        raise MeasureError(f"lock window {start:g} to {stop:g} s lies outside the run")
-    keep = (time >= start - 1.0 / frequency) & (time <= stop)
-    times, leads = phase_lead(time[keep], np.asarray(reference)[keep], np.asarray(signal)[keep], frequency)
+    times, leads = window_leads(time, reference, signal, frequency, start, stop)
     inside = times <= stop
     times, leads = times[inside], leads[inside]
     try:
@@ -214,11 +220,7 @@ def require_locked(time, reference, signal, frequency, start, stop, band=LOCK_BA
     A bench that measures the locked filter calls it over its window, so a window that opens
     before the lock has settled fails rather than reading a drifting centre.
     """
-    time = np.asarray(time)
-    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
-        raise MeasureError(f"lock window {start:g} to {stop:g} s lies outside the run")
-    keep = (time >= start - 1.0 / frequency) & (time <= stop)
-    times, leads = phase_lead(time[keep], np.asarray(reference)[keep], np.asarray(signal)[keep], frequency)
+    times, leads = window_leads(time, reference, signal, frequency, start, stop)
     inside = (times >= start) & (times <= stop)
     if not np.any(inside):
         raise MeasureError("no reference period inside the lock window")
