@@ -88,11 +88,11 @@ while code < 32
   let cmain[code] = imag(ymain)/omega
   if code = 0
     let cbase = imag(-i(vbase))/omega
-    let plate[0] = real(v(xrep.xgroups.xg0.bottom))
-    let plate[1] = real(v(xrep.xgroups.xg1a.bottom))
-    let plate[2] = real(v(xrep.xgroups.xg2a.bottom))
-    let plate[3] = real(v(xrep.xgroups.xg3a.bottom))
-    let plate[4] = real(v(xrep.xgroups.xg4a.bottom))
+    let plate[0] = real(v(xrep.xgroups.plate0))
+    let plate[1] = real(v(xrep.xgroups.plate1))
+    let plate[2] = real(v(xrep.xgroups.plate2))
+    let plate[3] = real(v(xrep.xgroups.plate3))
+    let plate[4] = real(v(xrep.xgroups.plate4))
   end
   let code = code + 1
 end
@@ -168,10 +168,10 @@ end
 
 * off state in a transient
 tran 1n 12u
-meas tran plate_first0 min v(xoff.xgroups.xg0.bottom) from=2.2u to=3.2u
-meas tran plate_first4 min v(xoff.xgroups.xg4a.bottom) from=2.2u to=3.2u
-meas tran plate_late4 min v(xoff.xgroups.xg4a.bottom) from=10u to=12u
-meas tran plate_high4 max v(xoff.xgroups.xg4a.bottom) from=10u to=12u
+meas tran plate_first0 min v(xoff.xgroups.plate0) from=2.2u to=3.2u
+meas tran plate_first4 min v(xoff.xgroups.plate4) from=2.2u to=3.2u
+meas tran plate_late4 min v(xoff.xgroups.plate4) from=10u to=12u
+meas tran plate_high4 max v(xoff.xgroups.plate4) from=10u to=12u
 meas tran edge_fall trig v(boff4) val={0.9*$supply} fall=1 targ v(boff4) val={0.1*$supply} fall=1
 let first = min(plate_first0, plate_first4)
 echo "off_plate_first_low_v = $&first"

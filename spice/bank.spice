@@ -8,55 +8,56 @@ xc5 top bottom sky130_fd_pr__cap_mim_m3_1 w={w} l={l}
 xc6 top bottom sky130_fd_pr__cap_mim_m3_1 w={w} l={l}
 .ends bankunits
 
-* least step: six units and their switch; every group is a number of these
-* The switch is 8/0.15, about 130 ohm at ss, 1.62 V, 85 C, for a loss angle near 0.66 mrad at
-* 2.2 MHz with the six units at cap high. Off, its drain has no dc path but the switch's own
-* junction and channel leakage to vss, and the cell then loads the node with about 8 fF: the
-* drain junction (ad, pd) and the gate overlap in series with the units. The metal3 plate's own
-* capacitance to substrate adds to that and is not in the kit's mim model, so it comes from
-* extraction.
-.subckt bankcell top gate vss w=5 l=5
-xunits top bottom bankunits w={w} l={l}
-xswitch bottom gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends bankcell
-
-* the binary groups of one node and one side, top plates on the node
+* binary groups of one node and one side, top plates on the node
+* A group of n least steps is 6n units on one bottom plate and one switch of 8n/0.15, so every
+* group has the same Ron x C as the least step: about 130 ohm and 0.66 mrad at 2.2 MHz for the
+* six units at ss, 1.62 V, 85 C with cap high. One switch a group rather than one a least step
+* keeps the whole-IP transient to a fifth of the devices. Off, a switch's drain has no dc path but
+* its own junction and channel leakage to vss, and the group then loads the node with its drain
+* junction and gate overlap in series with the units. The metal3 plate's own capacitance to
+* substrate is not in the kit's mim model, so it comes from extraction.
 .subckt bankgroups node b0 b1 b2 b3 b4 vss w=5 l=5
-xg0 node b0 vss bankcell w={w} l={l}
 
-xg1a node b1 vss bankcell w={w} l={l}
-xg1b node b1 vss bankcell w={w} l={l}
+xu0a node plate0 bankunits w={w} l={l}
+xswitch0 plate0 b0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-xg2a node b2 vss bankcell w={w} l={l}
-xg2b node b2 vss bankcell w={w} l={l}
-xg2c node b2 vss bankcell w={w} l={l}
-xg2d node b2 vss bankcell w={w} l={l}
+xu1a node plate1 bankunits w={w} l={l}
+xu1b node plate1 bankunits w={w} l={l}
+xswitch1 plate1 b1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-xg3a node b3 vss bankcell w={w} l={l}
-xg3b node b3 vss bankcell w={w} l={l}
-xg3c node b3 vss bankcell w={w} l={l}
-xg3d node b3 vss bankcell w={w} l={l}
-xg3e node b3 vss bankcell w={w} l={l}
-xg3f node b3 vss bankcell w={w} l={l}
-xg3g node b3 vss bankcell w={w} l={l}
-xg3h node b3 vss bankcell w={w} l={l}
+xu2a node plate2 bankunits w={w} l={l}
+xu2b node plate2 bankunits w={w} l={l}
+xu2c node plate2 bankunits w={w} l={l}
+xu2d node plate2 bankunits w={w} l={l}
+xswitch2 plate2 b2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-xg4a node b4 vss bankcell w={w} l={l}
-xg4b node b4 vss bankcell w={w} l={l}
-xg4c node b4 vss bankcell w={w} l={l}
-xg4d node b4 vss bankcell w={w} l={l}
-xg4e node b4 vss bankcell w={w} l={l}
-xg4f node b4 vss bankcell w={w} l={l}
-xg4g node b4 vss bankcell w={w} l={l}
-xg4h node b4 vss bankcell w={w} l={l}
-xg4i node b4 vss bankcell w={w} l={l}
-xg4j node b4 vss bankcell w={w} l={l}
-xg4k node b4 vss bankcell w={w} l={l}
-xg4l node b4 vss bankcell w={w} l={l}
-xg4m node b4 vss bankcell w={w} l={l}
-xg4n node b4 vss bankcell w={w} l={l}
-xg4o node b4 vss bankcell w={w} l={l}
-xg4p node b4 vss bankcell w={w} l={l}
+xu3a node plate3 bankunits w={w} l={l}
+xu3b node plate3 bankunits w={w} l={l}
+xu3c node plate3 bankunits w={w} l={l}
+xu3d node plate3 bankunits w={w} l={l}
+xu3e node plate3 bankunits w={w} l={l}
+xu3f node plate3 bankunits w={w} l={l}
+xu3g node plate3 bankunits w={w} l={l}
+xu3h node plate3 bankunits w={w} l={l}
+xswitch3 plate3 b3 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6
+
+xu4a node plate4 bankunits w={w} l={l}
+xu4b node plate4 bankunits w={w} l={l}
+xu4c node plate4 bankunits w={w} l={l}
+xu4d node plate4 bankunits w={w} l={l}
+xu4e node plate4 bankunits w={w} l={l}
+xu4f node plate4 bankunits w={w} l={l}
+xu4g node plate4 bankunits w={w} l={l}
+xu4h node plate4 bankunits w={w} l={l}
+xu4i node plate4 bankunits w={w} l={l}
+xu4j node plate4 bankunits w={w} l={l}
+xu4k node plate4 bankunits w={w} l={l}
+xu4l node plate4 bankunits w={w} l={l}
+xu4m node plate4 bankunits w={w} l={l}
+xu4n node plate4 bankunits w={w} l={l}
+xu4o node plate4 bankunits w={w} l={l}
+xu4p node plate4 bankunits w={w} l={l}
+xswitch4 plate4 b4 vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 ad=37.12 as=37.12 pd=256.6 ps=256.6
 .ends bankgroups
 
 * replica node: base of 20 units and 31 cells
@@ -94,7 +95,7 @@ xbase2a node vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.595
 xbase2b node vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.595
 xbase2c node vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.595
 xbase2d node vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.595
-xbase3 node vss sky130_fd_pr__cap_mim_m3_1 w=4.355 l=4.355
+xbase3 node vss sky130_fd_pr__cap_mim_m3_1 w=4.785 l=4.785
 xgroups node b0 b1 b2 b3 b4 vss bankgroups w=4.6 l=4.595
 .ends bank_mainx
 

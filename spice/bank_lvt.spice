@@ -16,7 +16,7 @@ xgroups node b0 b1 b2 b3 b4 vss bankgroups w=5.03 l=5.035
 .ends bank_main_lvt
 
 * x nodes, with the coupling bank's share taken out as in bank_mainx
-* Each cell and the base grow by 0.33% of the replica's, so 4.61 x 4.6 um units and a 4.47 um
+* Each cell and the base grow by 0.33% of the replica's, so 4.61 x 4.6 um units and a 4.89 um
 * odd base unit.
 .subckt bank_mainx_lvt node b0 b1 b2 b3 b4 vdd vss
 xbase1 node vss bankunits w=4.61 l=4.6
@@ -24,6 +24,6 @@ xbase2a node vss sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.6
 xbase2b node vss sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.6
 xbase2c node vss sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.6
 xbase2d node vss sky130_fd_pr__cap_mim_m3_1 w=4.61 l=4.6
-xbase3 node vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+xbase3 node vss sky130_fd_pr__cap_mim_m3_1 w=4.89 l=4.89
 xgroups node b0 b1 b2 b3 b4 vss bankgroups w=4.61 l=4.6
 .ends bank_mainx_lvt
