@@ -18,12 +18,12 @@ ain [tune_test1 tune_test0 outside cmp ref_ok pd clk]
 .model input_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 
 abandcal [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d]
-+ [done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d] bandcal
++ [awake_d done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d] bandcal
 .model bandcal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bandcal_cosim.vvp"]
 
 * outputs
-aout [done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d]
-+ [done az preset1 preset0 hold code4 code3 code2 code1 code0] output_bridge
+aout [awake_d done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d]
++ [awake done az preset1 preset0 hold code4 code3 code2 code1 code0] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * replica stand-in: its frequency follows the code with a 300 ns lag, and the comparator

@@ -9,13 +9,13 @@ module bandcal_reset_tb;
   logic outside;
   logic [1:0] tune_test;
   logic [4:0] code;
-  logic hold, az, done;
+  logic hold, az, done, awake;
   logic [1:0] preset;
   bit clock_on = 1;
 
   bandcal dut (
     .clk(clk), .pd(pd), .ref_ok(ref_ok), .cmp(cmp), .outside(outside), .tune_test(tune_test),
-    .code(code), .hold(hold), .preset(preset), .az(az), .done(done)
+    .code(code), .hold(hold), .preset(preset), .az(az), .done(done), .awake(awake)
   );
 
   always
@@ -25,12 +25,12 @@ module bandcal_reset_tb;
       #10;
 
   // every output bit that is ever unknown once pd has been asserted
-  logic [9:0] unknown = '0;
+  logic [10:0] unknown = '0;
   bit checking = 0;
 
   task automatic sample();
-    logic [9:0] outputs = {done, az, preset, hold, code};
-    for (int i = 0; i < 10; i++)
+    logic [10:0] outputs = {awake, done, az, preset, hold, code};
+    for (int i = 0; i < 11; i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz)
         unknown[i] = 1'b1;
   endtask

@@ -17,12 +17,12 @@ module bandcal_tb;
   logic outside = 0;
   logic [1:0] tune_test = 0;
   logic [4:0] code;
-  logic hold, az, done;
+  logic hold, az, done, awake;
   logic [1:0] preset;
 
   bandcal dut (
     .clk(clk), .pd(pd), .ref_ok(ref_ok), .cmp(cmp), .outside(outside), .tune_test(tune_test),
-    .code(code), .hold(hold), .preset(preset), .az(az), .done(done)
+    .code(code), .hold(hold), .preset(preset), .az(az), .done(done), .awake(awake)
   );
 
   real fref = 2.0e6;
@@ -179,6 +179,8 @@ module bandcal_tb;
     cycles(20);
     if (gated_edges != start)
       fail($sformatf("%s: clock still running after calibration (%0d edges)", name, gated_edges - start));
+    if (awake !== 1'b0)
+      fail($sformatf("%s: reference squarer still on after calibration", name));
   endtask
 
   initial begin
@@ -322,6 +324,10 @@ module bandcal_tb;
     // vtune outside briefly, twice, with a gap
     edges = gated_edges;
     outside_forced = 1;
+    @(negedge clk);
+    #1;
+    if (awake !== 1'b1)
+      fail("brief outside: reference squarer not woken");
     cycles(40);
     outside_forced = 0;
     cycles(5);

@@ -32,7 +32,8 @@ xrref_p refc_p vcm 0 sky130_fd_pr__res_high_po_0p35 l=700
 xrref_n refc_n vcm 0 sky130_fd_pr__res_high_po_0p35 l=700
 vcommon vcm 0 {vcm}
 
-xrefclock refc_p refc_n clk ref_ok pd ib_refclock vdd 0 refclock
+xsquarer_off pd awake refclock_pd vdd 0 squarer_off
+xrefclock refc_p refc_n clk ref_ok refclock_pd ib_refclock vdd 0 refclock
 
 * detector stand-in
 * The replica frequency follows the code lines with a 300 ns lag. The output is positive while the
@@ -73,15 +74,16 @@ ain [tune_test1 tune_test0 outside cmp ref_ok pd clk]
 .model input_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 
 abandcal [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d]
-+ [done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d] bandcal
++ [awake_d done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d] bandcal
 .model bandcal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bandcal_cosim.vvp"]
 
-aout [done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d]
-+ [done_logic az_logic preset1_logic preset0_logic hold_logic code4_logic code3_logic code2_logic code1_logic code0_logic]
+aout [awake_d done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d]
++ [awake_logic done_logic az_logic preset1_logic preset0_logic hold_logic code4_logic code3_logic code2_logic code1_logic code0_logic]
 + output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * every bridge output reaches the analog side through transistor buffers
+xbuf_awake awake_logic awake vdd 0 logicbuf
 xbuf_done done_logic done vdd 0 logicbuf
 xbuf_az az_logic az vdd 0 logicbuf
 xbuf_preset1 preset1_logic preset1 vdd 0 logicbuf

@@ -27,7 +27,8 @@ module bandcal #(
   output logic       hold,
   output logic [1:0] preset,
   output logic       az,
-  output logic       done
+  output logic       done,
+  output logic       awake
 );
 
   function automatic int larger(int a, int b);
@@ -60,6 +61,10 @@ module bandcal #(
       enable_latched <= enable;
 
   assign gclk = clk & enable_latched;
+
+  // The reference squarer, which makes clk, runs only while the gate is open, because once locked
+  // its edges reach the output and the comparator. outside starts it again, since it opens the gate.
+  assign awake = enable;
 
   // synchronisers
   always_ff @(posedge gclk or posedge pd)

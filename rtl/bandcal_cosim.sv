@@ -2,7 +2,7 @@
 
 module bandcal_cosim (
   input  logic [6:0] din,
-  output logic [9:0] dout
+  output logic [10:0] dout
 );
 
   bandcal dut (
@@ -16,7 +16,8 @@ module bandcal_cosim (
     .hold(dout[5]),
     .preset(dout[7:6]),
     .az(dout[8]),
-    .done(dout[9])
+    .done(dout[9]),
+    .awake(dout[10])
   );
 
 endmodule

@@ -32,7 +32,10 @@ xvtoi vtune vctl vbp vcal ical pd vdd vss vtoi_lvt
 * The window's ladder is centred at the V-to-I's 4/9 of vdd and shares its vcal, so the window,
 * the hold and the V-to-I all refer to one node. The half-width sits inside the vtune of 1/1.27 and
 * 1.27 Ical at tt, slow and slow_cold, where the V-to-I runs put it 0.17 to 0.20 V from vcal.
-xrefclock refc_p refc_n clk ref_ok pd ib_refclock vdd vss refclock
+* The squarer runs only while the logic needs its clock. Once locked its edges would reach the
+* output and cost the transient half its time points.
+xsquarer_off pd awake refclock_pd vdd vss squarer_off
+xrefclock refc_p refc_n clk ref_ok refclock_pd ib_refclock vdd vss refclock
 xclock_inv clk clk_comparator vdd vss logicinv
 xcalcomp err_n err_p clk_comparator az cmp ib_calcomp vdd vss calcomp
 xwindow vtune vcal outside pd ib_window vdd vss window halfwidth=0.18 centre=0.4444
@@ -45,16 +48,17 @@ ain [tune_test1 tune_test0 outside cmp ref_ok pd clk]
 .model input_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 
 abandcal [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d]
-+ [done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d] bandcal
++ [awake_d done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d] bandcal
 .model bandcal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bandcal_cosim.vvp"]
 
-aout [done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d]
-+ [done_logic az_logic preset1_logic preset0_logic hold_logic code4_logic code3_logic code2_logic
+aout [awake_d done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d]
++ [awake_logic done_logic az_logic preset1_logic preset0_logic hold_logic code4_logic code3_logic code2_logic
 + code1_logic code0_logic] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * logic outputs through transistor buffers
 * preset has no load yet, because the hold's floor and ceiling are not built
+xbuf_awake awake_logic awake vdd vss logicbuf
 xbuf_done done_logic done vdd vss logicbuf
 xbuf_az az_logic az vdd vss logicbuf
 xbuf_preset1 preset1_logic preset1 vdd vss logicbuf
@@ -87,6 +91,8 @@ cwire_outside outside vss 5f
 cwire_az az vss 10f
 cwire_hold hold vss 10f
 cwire_done done vss 5f
+cwire_awake awake vss 5f
+cwire_refclock_pd refclock_pd vss 5f
 cwire_preset1 preset1 vss 5f
 cwire_preset0 preset0 vss 5f
 cwire_code4 code4 vss 30f
