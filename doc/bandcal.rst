@@ -56,10 +56,13 @@ Ports
    * - ``done``
      - out
      - calibration finished and fine loop released
+   * - ``awake``
+     - out
+     - the clock gate's enable; the reference squarer is powered down while it is low
 
 ``rtl/bandcal_cosim.sv`` wraps the block for ngspice's d_cosim with one input vector,
 ``din[6:0] = {tune_test, outside, cmp, ref_ok, pd, clk}``, and one output vector,
-``dout[9:0] = {done, az, preset, hold, code}``, because Verilator's vlnggen reorders ports. The
+``dout[10:0] = {awake, done, az, preset, hold, code}``, because Verilator's vlnggen reorders ports. The
 d_cosim instance lists each vector's bits from the most significant down.
 
 Sequence
@@ -94,6 +97,11 @@ is not yet clear. ``outside`` drives the enable directly, so it wakes a stopped 
 rising edge of ``clk`` without any clocked element. An edge of ``outside`` close to a rising
 ``clk`` edge can make the latch resolve late and shorten that one gated pulse. The flops see
 ``outside`` only through its synchroniser.
+
+``awake`` is the gate's enable itself. In the whole IP the reference squarer, which makes
+``clk``, is powered down while pd is high or ``awake`` is low, so the squarer and the comparator
+it clocks stop switching once the search ends, and ``outside`` starts them again. Locked, their
+edges would otherwise reach the output and double the time points of a whole-IP transient.
 
 In the idle state the synchronised ``outside`` is counted. If it stays high for the window time a
 new calibration starts from the first trial, through the start wait, which lets the replica settle
@@ -164,10 +172,10 @@ both high, and that ``preset`` stays at vcal in normal operation.
    * - pd during the third bit, then another target
      - reset outputs at once; the new target's code
    * - reference stepped from 1.8 to 2.2 MHz while locked at code 20
-     - clock gated before the step; recalibration after 64 to 68 cycles of ``outside``, starting
+     - clock gated and ``awake`` low before the step; recalibration after 64 to 68 cycles of ``outside``, starting
        from the reset outputs; the new code (15); back in the window with the clock gated
    * - ``outside`` forced high for 40 cycles twice, 5 cycles apart
-     - the clock wakes; no recalibration; the clock gated again
+     - ``awake`` high within one cycle; the clock wakes; no recalibration; the clock gated again
    * - ``tune_test`` 1 and 2
      - exact code; ``preset`` at the floor or ceiling for ``PRESET_CYCLES`` with ``hold`` high;
        vtune outside the window at release, inside and no recalibration 150 cycles later
