@@ -7,7 +7,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 # review runs: make -k review
-.PHONY: layout function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
+.PHONY: layout layout-lvt function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
 	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime \
 	integrator-review filter-mismatch loopgain pdpulse loopgain-runs pdpulse-runs acquire-ceiling-mismatch crossings fault-corners loopamp-mismatch \
 	model model-records datasheet rtl logic
@@ -23,6 +23,12 @@ layout:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "layout: no python with the klayout module among: $(LAYOUT_PYTHONS); set PYTHON_EXE" >&2; exit 1; }
 	@mkdir -p build/layout doc
 	$(LAYOUT_PYTHON) layout/core.py build/layout/core.gds doc/core_layout.png
+
+# the held-overdrive core (core_lvt) and its picture, not yet simulated by any configuration
+layout-lvt:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "layout-lvt: no python with the klayout module among: $(LAYOUT_PYTHONS); set PYTHON_EXE" >&2; exit 1; }
+	@mkdir -p build/layout doc
+	$(LAYOUT_PYTHON) layout/core_lvt.py build/layout/core_lvt.gds doc/core_lvt_layout.png
 
 check: test signoff
 

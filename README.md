@@ -96,7 +96,7 @@ The model bench (`signoff sim signoff/hadvane.toml model`, the command `scripts/
 
 ## Blocks
 
-One block a file in `spice/`, each a hand-written subcircuit with the reason for each size beside the device. The leaf cells judged by `signoff` are `core`, `pdet`, `loopamp`, `vtoi` and `bias`; `hadvane.spice` and `inputs.spice` are included by the benches. The core is drawn by `layout/core.py` (see `doc/core_layout.rst`), and `signoff/hadvane.toml` simulates its extraction in place of `core.spice`.
+One block a file in `spice/`, each a hand-written subcircuit with the reason for each size beside the device. The leaf cells judged by `signoff` are `core`, `pdet`, `loopamp`, `vtoi` and `bias`; `hadvane.spice` and `inputs.spice` are included by the benches. The core is drawn by `layout/core.py` (see `doc/core_layout.rst`), and `signoff/hadvane.toml` simulates its extraction in place of `core.spice`. The held-overdrive core `core_lvt` is drawn by `layout/core_lvt.py` (`make layout-lvt`, see `doc/core_lvt_layout.rst`), which no configuration uses yet.
 
 | Block | File | Function |
 |---|---|---|
@@ -159,6 +159,7 @@ make check
 - `doc/input_pair_length.rst`: the input-pair length from eq. (14) for the native unit, with the kit's parameters.
 - `doc/noise.rst`: in-band noise by device group at tt and slow.
 - `doc/core_layout.rst`: the drawn core, its floorplan, matching, symmetry and extracted figures.
+- `doc/core_lvt_layout.rst`: the drawn held-overdrive core, its banks, coupling banks, checks and extracted node wiring.
 - `doc/bandcal.rst`: the band calibration's ports, sequence, parameters and benches.
 - `doc/calibration_blocks.rst`: the analog blocks around the band calibration.
 - `doc/hadvane_lvt.rst`: the held-overdrive whole IP, its connections, function bench and CPU time.
