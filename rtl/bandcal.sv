@@ -3,13 +3,15 @@
 module bandcal #(
   // bias start-up, about 2 us even at 2.2 MHz
   parameter int START_CYCLES = 5,
-  // settling per trial, longest at the top bits whose trials can sit far below the reference
-  // (Q/(pi f0) reaches 3.4 us at 0.65 MHz); 24 cycles, 12 us at 2 MHz, in all
+  // settling per trial; 37 cycles, 18.5 us at 2 MHz, in all
+  // The first trial settles through the start wait. A later trial next to the answer starts from
+  // the detector's opposite full scale, and at tt, 85 C its output had not crossed zero 2.5 us into
+  // the trial (function_lvt), which left the code one step low.
   parameter int WAIT_BIT4 = 5,
-  parameter int WAIT_BIT3 = 6,
-  parameter int WAIT_BIT2 = 5,
-  parameter int WAIT_BIT1 = 4,
-  parameter int WAIT_BIT0 = 4,
+  parameter int WAIT_BIT3 = 8,
+  parameter int WAIT_BIT2 = 8,
+  parameter int WAIT_BIT1 = 8,
+  parameter int WAIT_BIT0 = 8,
   // comparator evaluation after auto-zero, one reference period
   parameter int DECIDE_CYCLES = 1,
   // vtune held at the floor or ceiling in tune_test, long enough for the loop filter to reach it

@@ -30,15 +30,16 @@ xvtoi vtune vctl vbp vcal ical pd vdd vss vtoi_lvt
 
 * calibration blocks
 * The window's ladder is centred at the V-to-I's 4/9 of vdd and shares its vcal, so the window,
-* the hold and the V-to-I all refer to one node. The half-width sits inside the vtune of 1/1.27 and
-* 1.27 Ical at tt, slow and slow_cold, where the V-to-I runs put it 0.17 to 0.20 V from vcal.
+* the hold and the V-to-I all refer to one node. The search leaves the lock up to one code step
+* below Ical, 1/1.27 of it at the lowest codes, which the V-to-I runs put 0.17 to 0.20 V below
+* vcal, so the half-width is 0.26 V at 1.8 V; at 0.18 V a lock at code 0 or 1 woke the logic.
 * The squarer runs only while the logic needs its clock. Once locked its edges would reach the
 * output and cost the transient half its time points.
 xsquarer_off pd awake refclock_pd vdd vss squarer_off
 xrefclock refc_p refc_n clk ref_ok refclock_pd ib_refclock vdd vss refclock
 xclock_inv clk clk_comparator vdd vss logicinv
 xcalcomp err_n err_p clk_comparator az cmp ib_calcomp vdd vss calcomp
-xwindow vtune vcal outside pd ib_window vdd vss window halfwidth=0.18 centre=0.4444
+xwindow vtune vcal outside pd ib_window vdd vss window halfwidth=0.26 centre=0.4444
 xvhold vtune vcal hold pd vdd vss vhold
 
 * band calibration logic
