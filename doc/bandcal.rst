@@ -75,7 +75,7 @@ passed its own synchroniser, the start wait is counted, and the search begins wi
 already set. For each bit the wait of that bit position is counted, ``az`` falls for the last
 cycle, and the edge that ends the wait writes ``cmp`` into the trial bit and sets the next bit
 down. After the last bit ``hold`` falls and ``done`` rises on the same edge. From ``ref_ok``
-seen to ``done`` the search takes 2 + 5 + 24 = 31 reference cycles, 15.5 us at 2 MHz.
+seen to ``done`` the search takes 2 + 5 + 37 = 44 reference cycles, 22 us at 2 MHz.
 
 With ``tune_test`` at 1 or 2, ``preset`` selects the floor or the ceiling at the last decision,
 vtune is held there for the preset time, and then ``hold`` falls and ``done`` rises. ``preset``
@@ -121,10 +121,12 @@ Parameters
      - 5
      - bias start-up of about 2 us: 2.3 us at 2.2 MHz, 2.8 us at 1.8 MHz
    * - ``WAIT_BIT4`` to ``WAIT_BIT0``
-     - 5, 6, 5, 4, 4
-     - replica settling, Q/(pi f0), longest for the top bits whose trials can sit far below the
-       reference (3.4 us at 0.65 MHz); 24 cycles in all, 12 us at 2 MHz and 13.3 us at 1.8 MHz.
-       The first trial has also settled through the start wait.
+     - 5, 8, 8, 8, 8
+     - replica and detector settling. A trial next to the answer starts from the detector's
+       opposite full scale, and at tt, 85 C its output had not crossed zero 2.5 us into the trial,
+       so the search came out one step low with waits of 5, 6, 5, 4 and 4 (whole IP,
+       function_lvt). 37 cycles in all, 18.5 us at 2 MHz and 20.6 us at 1.8 MHz. The first trial
+       has also settled through the start wait.
    * - ``DECIDE_CYCLES``
      - 1
      - comparator evaluation after auto-zero
@@ -199,8 +201,8 @@ between two thresholds would show the RTL a rising edge from 0 to x and a second
 outputs leave through dac_bridge outputs with 2 ns edges. A behavioural stand-in turns the code
 into a replica frequency with a 300 ns lag and compares it with the reference while ``az`` is low.
 The recorded run (``make runs/bandcal_cosim_tt.txt``) found code 13, the stand-in's target, with
-``done`` at 17.11 us (1.02 us pd release, 31 cycles, phase of the clock). ngspice took 0.27 s of
-analysis time, and the whole ``signoff sim`` took 1.5 s.
+``done`` at 23.61 us (1.02 us pd release, 44 cycles, phase of the clock). ngspice took 0.36 s of
+analysis time, and the whole ``signoff sim`` took 3.0 s.
 
 Planted fault
 -------------

@@ -569,22 +569,22 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
        run (1,785 and 1,759 s of user time), so the whole-IP benches at their present size
        cannot fit CI's 30 minutes on 8 cores.
      - serious
-     - Not fixed. The run costs about 30 s a microsecond after start-up: a cheaper transient
-       (fewer time points through the calibration, a coarser step while the logic's clock
-       runs, or the banks' switches modelled at the bench's code) must come before the
-       whole-IP rows move to this design.
-     - function_lvt at four corners (``runs/function_lvt_*.txt``).
-     - Open.
+     - One switch a bank group instead of one a least step (1,786 MOSFETs to about 1,060), and
+       the reference squarer powered down while the logic sleeps, which halves the time points
+       after calibration.
+     - function_lvt at tt (``runs/cputime_function_lvt_tt.txt``).
+     - 301 s of analysis time for the 75 us transient at tt (schematic), against 1,603 s for
+       55 us. With the longer search of N19, 397 to 601 s at the corners and crossings, run
+       eight at a time on eight cores.
    * - N16
      - At tt the calibration picked code 7 where an ideal search at Ical gives 8; code 8's
        90-degree point is only 0.35% above the reference, so one decision near the threshold
        went the other way. The fine loop absorbed it (lock at about 0.83 Ical, inside the
        window).
      - moderate
-     - Not traced: the candidates are the detector's offset, the held vtune's error and the
-       replica's settling at the decision.
-     - function_lvt at tt.
-     - Locked, gain -0.58 dB at 2.1 MHz (schematic).
+     - The replica's and detector's settling at the decision (N19): waits of 8 cycles.
+     - function_lvt at every corner and crossing (``runs/function_lvt_crossings.txt``).
+     - Code 8 at tt, gain -0.74 dB at 2.1 MHz (schematic).
    * - N17
      - At slow, lock took 44.3 us from pd release against 40: on release vtune jumped from
        0.72 to 1.39 V and took about 10 us to return, because the loop amplifier's first stage
@@ -599,10 +599,21 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
        (13.6 uV at tt), against a stretch row of 50 uV; the reference squarer and the comparator
        keep switching at the reference rate after the logic's clock stops.
      - moderate
-     - Not traced. Stopping those blocks after calibration (the window comparator can wake
-       them) is the first candidate.
-     - function_lvt at tt and slow.
-     - Open.
+     - The squarer is powered down while the logic's clock gate is closed (its ``awake``
+       output), so it and the comparator it clocks stop after calibration; the window wakes them.
+     - function_lvt at every corner and crossing (``runs/function_lvt_crossings.txt``).
+     - 0.19 uV at tt and 11.8 uV at slow (schematic).
+   * - N19
+     - The search read a trial next to the answer before the detector had left the previous
+       trial's full scale, so at tt, 85 C and at slow the code came out one step low, and the
+       window (0.18 V, 1/1.24 of Ical) did not even span the search's own quantization at the
+       lowest codes (1.27 in current). The lock woke the logic into a recalibration that had not
+       ended by 75 us.
+     - serious
+     - Waits of 8 cycles for bits 3 to 0 and a half-width of 0.26 V at 1.8 V. The search now
+       takes 22 us at 2 MHz against the plan's 12 us.
+     - function_lvt at every corner and crossing (``runs/function_lvt_crossings.txt``).
+     - Codes 4 and 1 at tt, 85 C and slow, the ideal search's; locked.
 
 
 Findings from runs beyond the corners

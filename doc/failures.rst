@@ -500,6 +500,26 @@ Hold switch against the loop amplifier
    0.90 mA once its first stage rails. Fix: a hold amplifier closing its loop on vtune (design
    review N12).
 
+Coupling bank after one switch a group
+   With the coupling bank's least steps merged into one switch set a group, each group's
+   switches have fewer diffusion ends, and the coupling bank's fixed capacitance to ground fell by
+   8 fF a node, so the x nodes fell from 1.0099 to 1.0036 times the replica's at code 0
+   (ckbank_ac at tt, design run). Fix: the main x banks' odd base unit grows by the same 8 fF
+   (1.0100 at code 0, ``runs/ckbank_ac_tt.txt``).
+
+Band calibration read before the detector settled
+   At tt, 85 C and at slow the whole IP's search came out one step low (code 3 where the ideal
+   search at Ical gives 4, and 0 for 1), because a trial next to the answer starts from the
+   detector's opposite full scale, and its output was still crossing zero at the decision, 2.5 us
+   (bit 2) or 2 us (bit 0) into the trial. The lock then needed 0.78 and 0.66 of Ical, beyond the
+   window's 0.18 V half-width, which covered only 1/1.24 of Ical and so not even the search's own
+   one-step quantization at the lowest codes (1.27 in current). The window woke the logic, and
+   the recalibration had not ended by 75 us, so function_lvt read vtune moving by 430 and 489 mV
+   (design runs on 5d40a08, not kept). Fix: waits of 8 cycles for bits 3 to 0 and a half-width of
+   0.26 V at 1.8 V; the same conditions then pick codes 4 and 1 and lock
+   (``runs/function_lvt_crossings.txt``). The search now takes 22 us at 2 MHz against the plan's
+   12 us (design review N19).
+
 Supply, temperature and power-down defects
 ==========================================
 

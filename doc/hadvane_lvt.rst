@@ -63,7 +63,7 @@ Blocks and connections
      - ``err_n`` on ``inp`` and ``err_p`` on ``inn``, clocked by the inverted ``clk``
    * - ``xwindow``
      - ``window``
-     - ``vtune`` against ``vcal``, ``halfwidth=0.18``, ``centre=0.4444``
+     - ``vtune`` against ``vcal``, ``halfwidth=0.26``, ``centre=0.4444``
    * - ``xvhold``
      - ``vhold``
      - holds ``vtune`` at ``vcal`` while ``hold`` is high
@@ -78,9 +78,12 @@ Blocks and connections
 The window's ladder is centred at 4/9 of vdd and shares ``vcal`` with the V-to-I's divider. The
 two dividers then agree at every corner, and the window, the hold and the V-to-I refer to one
 node. The V-to-I runs (``vtoisweep_lvt``) put the vtune of 1/1.27 and 1.27 Ical 0.19 and 0.20 V
-from vcal at tt, 0.20 V at slow, 0.17 V at slow_cold and 0.18 to 0.19 V at fast. The half-width
-of 0.18 V at 1.8 V (0.162 V at 1.62 V, 0.198 V at 1.98 V) sits inside that span at tt, slow and
-slow_cold and just outside it at fast.
+from vcal at tt, 0.20 V at slow, 0.17 V at slow_cold and 0.18 to 0.19 V at fast. The search
+leaves the lock up to one code step below Ical, and the step is 1.27 in current at the lowest
+codes, so the half-width of 0.26 V at 1.8 V (0.234 V at 1.62 V, 0.286 V at 1.98 V) holds that
+whole step with margin. At 0.18 V, a search one step low at slow (code 0 for 1) and at tt, 85 C
+(3 for 4) put the lock outside the window, and the recalibration it started had not ended 75 us
+into the run.
 
 The hold's floor and ceiling presets are not built, so ``preset1`` and ``preset0`` end at their
 buffers, and ``tune_test`` at 1 or 2 holds vtune at vcal. The loop amplifier's integrating
@@ -103,80 +106,123 @@ earlier 55 us deck, whose window was 45 to 55 us, and were not rerun on this one
 Results
 -------
 
-Schematic runs, recorded in ``runs/function_lvt_*.txt``. Lock is the time from pd release until
-vtune stays within 5 mV of its final value, read from the run's waveform.
+Schematic runs of the netlist at b54f761, recorded in ``runs/function_lvt_crossings.txt``: the
+four corners and every crossing of 1.62 and 1.98 V with -40 and 85 C that the corners leave out,
+with typical, slow and fast transistors and each corner's resistors and capacitors. Lock is the
+time from pd release until vtune stays within 5 mV of its mean over 70 to 75 us, read from the
+run's waveform. Every run locked with the replica's lead within 0.9 degrees of 90 over the
+window.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Condition
      - Code
-     - ref_ok (us)
-     - done (us)
-     - Lock (us)
-     - vtune swing, 45 to 55 us (mV)
-     - vtune - vcal at the end (mV)
      - Gain at 2.1 MHz (dB)
+     - Lock (us)
      - Power (mW)
      - Feedthrough (uV)
-   * - tt
-     - 7
-     - 8.02
-     - 23.51
-     - 34.1
-     - 1.1
-     - -127
-     - -0.58
-     - 0.841
-     - 13.6
-   * - slow
+   * - tt, 1.8 V, 27 C
+     - 8
+     - -0.74
+     - 50.6
+     - 0.902
+     - 7.3
+   * - slow (ss, 1.62 V, 85 C)
      - 1
-     - 8.11
-     - 23.52
-     - 44.3
-     - 6.9
-     - -109
-     - +0.38
-     - 0.519
-     - 200
+     - +0.43
+     - 51.8
+     - 0.503
+     - 11.8
+   * - fast (ff, 1.98 V, -40 C)
+     - 24
+     - -1.60
+     - 38.6
+     - 1.694
+     - 0.07
+   * - slow_cold (ss, 1.62 V, -40 C)
+     - 9
+     - -0.86
+     - 52.4
+     - 0.761
+     - 23.0
+   * - tt, 1.8 V, 85 C
+     - 4
+     - -0.20
+     - 48.3
+     - 0.759
+     - 2.6
+   * - tt, 1.62 V, 85 C
+     - 3
+     - -0.07
+     - 43.0
+     - 0.598
+     - 0.68
+   * - tt, 1.98 V, 85 C
+     - 5
+     - -0.34
+     - 45.6
+     - 0.949
+     - 0.49
+   * - tt, 1.62 V, -40 C
+     - 13
+     - -1.17
+     - 42.7
+     - 0.862
+     - 2.2
+   * - tt, 1.98 V, -40 C
+     - 17
+     - -1.30
+     - 41.1
+     - 1.449
+     - 1.1
+   * - ss, 1.98 V, 85 C
+     - 3
+     - +0.01
+     - 53.1
+     - 0.852
+     - 15.7
+   * - ss, 1.98 V, -40 C
+     - 12
+     - -1.02
+     - 34.6
+     - 1.267
+     - 1.3
+   * - ff, 1.62 V, 85 C
+     - 5
+     - -0.48
+     - 36.8
+     - 0.689
+     - 0.09
+   * - ff, 1.98 V, 85 C
+     - 8
+     - -0.77
+     - 41.3
+     - 1.126
+     - 1.0
+   * - ff, 1.62 V, -40 C
+     - 18
+     - -1.46
+     - 26.6
+     - 0.972
+     - 0.05
 
-At tt the search found code 7 where the ideal search of ``filterac_lvt`` at Ical finds 8, whose
-f90 at Ical is only 0.35% above the reference. The fine loop absorbed the step: vtune settled
-127 mV below vcal, inside the window, near 0.83 Ical by the V-to-I's sweep. Which of the
-detector's offset, the held vtune's error and the replica's settling decided the last bit was not
-traced. While held, vtune stayed within 4 mV of vcal.
+The locked gain holds -1.60 to +0.43 dB at every condition, against -6.18 dB (tt, 85 C) and
+-8.13 dB (ff, 1.98 V, 85 C) for the landed native design on its extracted core. The run at tt,
+1.62 V, -40 C was voided by signoff for a d_cosim message (ngspice stepped back 0.24 ns before
+pd release after Icarus had advanced); its transient ran to the end, and its figures above come
+from ``scripts/post_function.py`` run by hand on its records.
 
-At slow the search found code 1, the ideal search's code. On release vtune rose from vcal to
-1.39 V within 0.5 us and came back down over about 10 us, so the lock took 44.3 us from pd
-release against the specification's 40 us, and vtune still drifted 6.6 mV (one way) over 45 to
-55 us. The release transient is the one seen in the hold amplifier's own runs, where the loop
-amplifier's first stage is left where the held loop drove it, and it calls for the loop filter's
-preset that the architecture describes. The reference feedthrough at the output was 200 uV at
-slow against 13.6 uV at tt. Its path was not traced. Candidates are the reference squarer and
-the comparator, which keep switching at the reference rate after the logic's clock has stopped.
-
-``ref_ok`` rose 6.0 us after pd release, against 1.5 to 2.0 us in the calibration's d_cosim
-runs (``calif_cosim``), where the reference's common mode came from an ideal source. The calibration still ended 31 reference cycles later, as the
-logic intends. In a 4 us run at tt the squared clock had not started by 4 us, while the
-loop amplifier still held vtune at ground. The cause of the late ``ref_ok`` was not traced
-further.
-
-The loop amplifier holds vtune at ground for about 3 us after pd falls, its own release delay,
-so the hold amplifier only brings vtune to vcal about 5 us into the run, before the first
-decision.
+Lock takes 26.6 to 53.1 us from pd release, over the specification's 40 us at ten of the
+fourteen conditions. The search ends 26 to 28.5 us after pd release (``ref_ok`` 3.1 to 6.1 us
+after release, then 44 cycles), and on release vtune jumps towards the rail and takes about
+10 us to come back, because the loop amplifier's first stage is left where the held loop drove
+it (design review N12, N17); its preset is not built.
 
 CPU time
 --------
 
-The tt transient took 1,603 s of ngspice analysis time (124,100 iterations) and 1,609 s of user
-time for the whole ``signoff sim`` on one thread (``runs/cputime_function_lvt_tt.txt``). The
-landed native function bench takes 180 s (``runs/cputime_function_tt.txt``), so one held-overdrive
-whole-IP transient costs about nine times as much. A first 4 us run cost 15 s of analysis a
-microsecond through the supply ramp and bias start-up, so the calibration and lock, with the
-logic's clock running, cost about 30 s a microsecond. The slow transient took 1,530 s of
-analysis time. The fast and slow_cold transients did not end within the sign-off tool's 30-minute
-time-out of a run (1,785 s and 1,759 s of user time, ``runs/function_lvt_fast.txt`` and
-``runs/function_lvt_slow_cold.txt``), so those corners have no figures. One whole-IP
-transient of this design therefore takes 25 to over 30 minutes of one core, against a CI budget
-of 30 minutes on 8 cores for every bench, and its cost must come down before the other whole-IP
-benches are rebuilt on it.
+The tt transient took 301 s of ngspice analysis time on a lightly loaded machine with one
+switch a bank group and the squarer asleep after calibration, against 1,603 s for a 55 us run
+before both changes (``runs/cputime_function_lvt_tt.txt``). With the longer search, the runs
+above took 397 to 601 s each, eight sharing eight cores.
