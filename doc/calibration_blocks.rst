@@ -317,32 +317,32 @@ and vtune leaves vcal.
      - vtune - vcal at the first decision (mV)
      - done and hold released (us)
      - vtune - vcal before release (mV)
-     - CPU time (s)
+     - CPU time with the earlier, shorter waits (s)
    * - tt
      - 13
      - 1.13
      - -3.7
-     - 17.01
+     - 23.51
      - -3.8
      - 157
    * - slow_cold
      - 13
      - 1.17
-     - 16.7
-     - 17.02
+     - 18.1
+     - 23.52
      - -0.4
      - 175
    * - fast
      - 13
      - 1.08
      - -4.5
-     - 17.01
+     - 23.51
      - -4.6
      - 280
 
 At slow_cold vtune is still settling at the first decision (7.0 us). The loop amplifier holds
 vtune at vss for its delayed release after pd, and the hold then brings it up. Through the landed
-V-to-I, whose exponent sees 0.136 of vtune, 16.7 mV is about 8% of current at -40 C by hand
+V-to-I, whose exponent sees 0.136 of vtune, 18.1 mV is about 9% of current at -40 C by hand
 estimate, most of a code step, so the first decision can fall a step wrong near its threshold. A stronger pull-up in the hold, or a
 longer start wait in the logic, would remove it.
 

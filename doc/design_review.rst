@@ -549,7 +549,7 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
      - Hold met; the release glitch is open until the loop amplifier has its preset.
    * - N13
      - At slow_cold the loop amplifier holds vtune at vss until its own delayed release, so the
-       hold has not brought vtune to vcal by the first decision (16.7 mV off, about 8% of
+       hold has not brought vtune to vcal by the first decision (18.1 mV off, about 9% of
        current).
      - moderate
      - Not fixed: a stronger pull-up in the hold or a longer start wait in the logic.
