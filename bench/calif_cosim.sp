@@ -56,11 +56,11 @@ xclock_inv clk clk_comparator vdd 0 logicinv
 xcalcomp err_n err_p clk_comparator az cmp ib_calcomp vdd 0 calcomp
 
 * loop amplifier, window and hold on vtune
-xloopamp err_p err_n vtune pd ib_loop vdd 0 loopamp
+xloopamp err_p err_n vtune pd hold preset0 ib_loop vdd 0 loopamp
 cpin vtune 0 10p
 xload_gate 0 vtune 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwindow vtune vcal outside pd ib_window vdd 0 window
-xvhold vtune vcal hold pd vdd 0 vhold
+xvhold vtune vcal hold preset0 preset1 pd vdd 0 vhold
 
 vtest1 tune_test1 0 dc 0
 vtest0 tune_test0 0 dc 0

@@ -12,7 +12,7 @@ xload_pdet ib_pdet ib_pdet 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 p
 
 * amplifier on its own supply, so its current is read alone
 vsupply vdd 0 {vdd}
-xamp inp inn out pd vbias vdd 0 loopamp
+xamp inp inn out pd 0 0 vbias vdd 0 loopamp
 
 * vtune load: observation pin and the v-to-i gate
 cload out 0 10p

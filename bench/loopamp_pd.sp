@@ -7,7 +7,7 @@ vpd pd 0 pwl(0 0 1u {vdd})
 ib vdd ib dc 0
 vinp inp 0 dc 0.9
 vinn inn 0 dc 0.9
-xla inp inn out pd ib vdd 0 loopamp
+xla inp inn out pd 0 0 ib vdd 0 loopamp
 cout out 0 10p
 
 .options method=gear

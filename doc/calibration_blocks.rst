@@ -25,7 +25,7 @@ in ``runs/``.
      - ``window vtune vcal outside pd vbias vdd vss halfwidth=0.06 centre=0.5``
      - 5 uA into ``vbias``, 1 uA units
    * - hold amplifier
-     - ``vhold vtune vcal hold pd vdd vss``
+     - ``vhold vtune vcal hold floor ceiling pd vdd vss``
      - own, 540 um of res_high_po from vdd while holding
    * - logic buffers
      - ``logicbuf in out vdd vss``, ``logicinv in out vdd vss``
@@ -91,17 +91,24 @@ and-or-invert gate gives ``outside``, which is low in power-down.
 Hold amplifier
 --------------
 
-The loop amplifier's output PMOS sources 0.21 to 0.90 mA once its first stage reaches the rail,
-so no switch from a divider can hold vtune within 10 mV. The hold is an amplifier that closes its
-loop on vtune: an LVT pair (2/2) with long PMOS loads (4/8) drives four 5/0.5 NMOS sinks on vtune,
-and ten PMOS units source about 35 uA at tt against the amplifier's 10 uA sink. A 1.9 pF Miller
-capacitor with an 11 kOhm zero resistor compensates the loop against the 10 pF pin load. When
-``hold`` falls, a transmission gate cuts the capacitor from vtune first, and two long inverters later the
-sink gate is grounded and the bias, loads and pull-up are switched off, so the block draws no
-current after release.
+While ``hold`` is high the loop amplifier presets itself (its ``hold`` input), so its output
+stage carries its own sink current and neither sources nor sinks against the hold. The hold is an
+amplifier that closes its loop on vtune: an LVT pair (2/2) with long PMOS loads (4/8) drives four
+5/0.5 NMOS sinks on vtune, and ten PMOS units source about 35 uA at tt against them. A 1.9 pF
+Miller capacitor with an 11 kOhm zero resistor compensates the loop against the 10 pF pin load.
+When ``hold`` falls, a transmission gate cuts the capacitor from vtune first, and two long
+inverters later the sink gate is grounded and the bias, loads and pull-up are switched off, so the
+block draws no current after release. The amplifier runs only while ``hold`` is high and ``pd`` is
+low. It is off in power-down, where ``hold`` is high from the logic's reset.
 
-The floor and ceiling presets for ``tune_test`` are not built. The LVT pair needs about 0.75 V of
-input common mode, which the ceiling (vdd - 0.3 V) meets and the floor (0.1 V) does not.
+``floor`` and ``ceiling`` (``preset[0]`` and ``preset[1]``) select the level for ``tune_test``.
+The LVT pair needs about 0.75 V of input common mode, which the floor does not give, so either
+preset turns the amplifier off and closes a rail switch on vtune instead: an NMOS (2/0.15) to vss
+for the floor and a PMOS (4/0.15) to vdd for the ceiling. vtune at vss gives the V-to-I's floor,
+and anything above about vcal + 0.25 V gives its ceiling. Both inputs high hold at vcal, so the
+two switches never conduct together. The loop amplifier's own preset follows ``preset[0]``: at
+the ceiling it is the same as at vcal, and at the floor its first stage rests at its power-down
+clamp, where the output sits at vss.
 
 Logic buffers
 -------------
@@ -256,51 +263,115 @@ The thresholds sit about 4 mV inside the ladder's taps (60 mV x vdd/1.8) because
 is finite. At ff, 85 C, 1.62 V they were 48.6 and 48.7 mV with 4.9 and 4.6 mV of hysteresis and
 5.4 uA.
 
-Hold amplifier (``vhold_tran``, landed loop amplifier at full scale up for 38 us, then down for
-20 us, then balanced, 10 pF on vtune). Errors are taken from 15 us on, once the start-up has passed.
+Hold amplifier (``vhold_tran``, loop amplifier with its hold preset, its input at full scale up
+for 38 us, then down for 20 us, then balanced 2 us before release, 10 pF on vtune). Held errors
+are taken from 15 us on, once the start-up has passed. The release step is the largest move of
+vtune itself within 5 us of release. The error against vcal is not used for it, because the
+hold's release also kicks the window's vcal by up to 13 mV for about 1 us (fast).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Amplifier source (uA)
-     - Held error, source / sink (mV)
+     - Amplifier source while held (uA)
+     - Held error, input up / down (mV)
      - Hold supply (uA)
      - Kick on a quiet 10 pF node (mV)
-     - vtune 1 us after release (mV)
+     - Release step (mV)
+     - vtune 5 us after release, from its value at release (mV)
    * - tt
-     - 457
-     - 2.5 / 5.2
+     - 2.4
+     - 3.6 / 3.6
      - 40
-     - 3.8
-     - -335
+     - 0.3
+     - 8.3
+     - +2.8
    * - slow
-     - 212
-     - 2.9 / 4.7
+     - 1.9
+     - 2.6 / 2.7
      - 30
-     - -2.8
-     - -292
+     - 2.9
+     - 6.8
+     - +2.6
    * - fast
-     - 902
-     - 2.3 / 5.8
+     - 3.1
+     - 4.4 / 4.5
      - 53
-     - 1.8
-     - -546
+     - 3.5
+     - 5.6
+     - +2.8
    * - slow_cold
-     - 387
-     - 2.9 / 3.1
+     - 2.3
+     - 0.2 / 0.3
      - 30
-     - -4.3
-     - -565
+     - -1.6
+     - 6.6
+     - -0.6
 
-At ff, 85 C, 1.62 V the held error was 1.8 mV (source, 364 uA) and 5.6 mV (sink), the kick
-6.9 mV and the released leakage 104 nA.
+At ff, 85 C, 1.62 V the held error was 3.9 / 4.0 mV and the released leakage 167 nA. vtune
+stepped 7.4 mV within 0.5 us of release and then drifted 0.6 mV/us, with about 11 nA through rz
+into cc (stage1 1 mV below the plate, read from the same deck run by hand). The source of that
+current was not traced. With 8 mismatch samples the release step was 5.2 to 9.5 mV at slow_cold
+and 6.2 to 12.7 mV at fast (``runs/vhold_tran_samples_*.txt``).
 
-The current that the loop amplifier sources while held flows through the hold's sinks, so the
-calibration draws up to 0.9 mA more for its 15 us at fast. After release the hold draws 0.03 to
-3.2 nA. The last column is not a switch glitch: the loop amplifier's first stage is left where the
-held loop drove it, and vtune slews at the amplifier's 10 uA until that stage recovers. The
-architecture's preset of the loop filter needs a hold input on the loop amplifier itself.
+Without the preset (same bench on the design before it), vtune moved -332 mV (tt), -292 mV
+(slow), -576 mV (fast) and -459 mV (slow_cold) within 1 us of release, and the hold sank 0.21 to
+0.73 mA from the loop amplifier while held. The tt and slow figures are ``signoff sim`` runs, fast
+and slow_cold hand runs of the same deck under signoff's corner header. The release step left
+with the preset comes from the hold's own kick, the charge of the preset's switches and the first
+stage settling, which were not separated further. With the detector away from balance at release
+vtune moves at once by the loop filter's proportional part, 87.5 kOhm times the first stage's
+current, as in any lag-lead loop.
+
+Floor and ceiling (``hold_release``). Two copies, each with its own bias, window, loop amplifier
+and hold, are held at vcal, preset to the floor or the ceiling at 20 us for 2 us (the logic's four
+reference cycles at 2 MHz), and released into a stand-in detector closed around vtune (0.45 V full
+scale, 15 V/V at vcal, behind 1 MOhm and 40 fF a side), so that each loop then locks at vcal.
+Lock is the last time vtune is more than 10 mV from vcal, from release. The stand-in has none of
+the replica's delay, so the lock times describe the loop amplifier's slew and not the whole IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Floor at release (mV above vss)
+     - vtune 1 us later (mV)
+     - Lock from the floor (us)
+     - Ceiling at release (mV below vdd)
+     - vtune 1 us later (mV below vdd)
+     - Lock from the ceiling (us)
+   * - tt
+     - 1.3
+     - 105
+     - 16.2
+     - 13
+     - 334
+     - 13.5
+   * - slow
+     - 2.3
+     - 89
+     - 20.8
+     - 16
+     - 330
+     - 16.2
+   * - fast
+     - 0.8
+     - 178
+     - 11.5
+     - 11
+     - 379
+     - 10.1
+   * - slow_cold
+     - 1.4
+     - 196
+     - 14.7
+     - 12
+     - 470
+     - 8.4
+
+From the ceiling vtune falls about 0.1 to 0.17 V within 200 ns, to where the output device leaves
+triode, which is still above the V-to-I's ceiling. From the floor the acquisition path raises
+vtune from the first microsecond.
 
 Logic in d_cosim (``calif_cosim``). The RTL ran through d_cosim with these blocks, the landed loop
 amplifier and a detector stand-in whose sign follows the code. The reference enters at 2 MHz
@@ -345,6 +416,11 @@ vtune at vss for its delayed release after pd, and the hold then brings it up. T
 V-to-I, whose exponent sees 0.136 of vtune, 16.7 mV is about 8% of current at -40 C by hand
 estimate, most of a code step, so the first decision can fall a step wrong near its threshold. A stronger pull-up in the hold, or a
 longer start wait in the logic, would remove it.
+
+The table comes from runs before the loop amplifier had its hold preset. Rerun at tt with the
+preset, the search again found code 13 with vtune held 3.6 mV below vcal, and ``outside`` rose
+4.6 us after release instead of 0.1 us, since vtune no longer jumps when the hold lets go; the
+run took 73 s (``runs/calif_cosim_preset_tt.txt``). fast and slow_cold were not rerun.
 
 CPU time is the user time of the whole ``signoff sim`` run for 26 us of simulated time, against
 0.27 s of analysis for the logic alone with a behavioural stand-in. It must be counted in the

@@ -541,12 +541,13 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
        rail, and after release its first stage starts from wherever it drifted, so vtune slews
        0.25 to 0.57 V within 1 us.
      - serious
-     - The hold is an amplifier that closes its loop on vtune (held error 1.8 to 6.3 mV); the
-       loop amplifier still needs a hold input that presets its first stage and integrating
-       capacitor, as the architecture says.
-     - vhold_tran at four corners and ff 85 C 1.62 V; calif_cosim at tt, fast and slow_cold
-       (``runs/vhold_tran_*.txt``, ``runs/calif_cosim_*.txt``).
-     - Hold met; the release glitch is open until the loop amplifier has its preset.
+     - The hold is an amplifier that closes its loop on vtune. The loop amplifier's hold input
+       presets it: a diode-connected copy of the output device on a copy of the output sink
+       sets the first stage, and rz is shorted, so the integrating capacitor follows it.
+     - vhold_tran at four corners and ff 85 C 1.62 V (``runs/vhold_tran_*.txt``); hold_release
+       at four corners (``runs/hold_release_*.txt``).
+     - Met in the block bench: held error 0.3 to 4.5 mV, release step 5.6 to 8.3 mV at the
+       four corners and 9.1 mV at ff 85 C 1.62 V (schematic).
    * - N13
      - At slow_cold the loop amplifier holds vtune at vss until its own delayed release, so the
        hold has not brought vtune to vcal by the first decision (16.7 mV off, about 8% of
@@ -574,7 +575,9 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
        runs, or the banks' switches modelled at the bench's code) must come before the
        whole-IP rows move to this design.
      - function_lvt at four corners (``runs/function_lvt_*.txt``).
-     - Open.
+     - Open. With the loop amplifier's hold preset the 75 us transient took 723 to 1,128 s of
+       analysis time and ended at all four corners (``runs/function_lvt_preset_*.txt``). The
+       cause of the saving was not traced.
    * - N16
      - At tt the calibration picked code 7 where an ideal search at Ical gives 8; code 8's
        90-degree point is only 0.35% above the reference, so one decision near the threshold
@@ -584,16 +587,21 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
      - Not traced: the candidates are the detector's offset, the held vtune's error and the
        replica's settling at the decision.
      - function_lvt at tt.
-     - Locked, gain -0.58 dB at 2.1 MHz (schematic).
+     - Locked, gain -0.58 dB at 2.1 MHz (schematic). With the hold preset the search found
+       code 8 at tt (``runs/function_lvt_preset_tt.txt``); the decision was not traced there
+       either.
    * - N17
      - At slow, lock took 44.3 us from pd release against 40: on release vtune jumped from
        0.72 to 1.39 V and took about 10 us to return, because the loop amplifier's first stage
        is left where the held loop drove it (N12).
      - serious
-     - The loop amplifier's preset input, which the architecture asks for, is the fix; not
-       built yet.
-     - function_lvt at slow.
-     - Open.
+     - The loop amplifier's hold input presets its first stage and integrating capacitor
+       (N12).
+     - function_lvt at four corners with the preset (``runs/function_lvt_preset_*.txt``).
+     - At slow vtune never rose above its held value after release, and lock took 32.6 us.
+       Lock took 30.8 us at tt and 25.5 us at fast, but 40.35 us at slow_cold, where the fine
+       loop settles 118 mV below vcal and the last 5 mV take until 42.4 us (schematic). Open
+       at slow_cold.
    * - N18
      - With the whole IP assembled, reference feedthrough at the output is 200 uV at slow
        (13.6 uV at tt), against a stretch row of 50 uV; the reference squarer and the comparator
@@ -603,6 +611,16 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
        them) is the first candidate.
      - function_lvt at tt and slow.
      - Open.
+   * - N19
+     - The hold's enable was hold or pd, so in power-down, where the logic's reset holds
+       ``hold`` high, the hold ran from its own bias and sourced its pull-up against the loop
+       amplifier's power-down pull-down: 38.5 uA at tt over vhold_tran's power-down (hand run
+       of that deck on the design before the fix).
+     - serious
+     - The enable is hold and not pd, decoded with the floor and ceiling presets.
+     - vhold_tran, which now prints the hold's supply in power-down with ``hold`` high.
+     - Fixed: 2.4 nA at tt (schematic). The power-down current of the whole held-overdrive IP
+       has not been run.
 
 
 Findings from runs beyond the corners

@@ -500,6 +500,26 @@ Hold switch against the loop amplifier
    0.90 mA once its first stage rails. Fix: a hold amplifier closing its loop on vtune (design
    review N12).
 
+Loop amplifier preset offset by its switches
+   The first preset ran a copy of the output sink through the power-down clamp's diode and its
+   1/0.5 source switch. The switch dropped enough at 10 uA to leave stage1 low, the output stage
+   sourced about 26 uA into the hold, and vtune stepped +112 mV at release (vhold_tran, tt). A
+   separate copy with its switches in the drain and the gate needed a pass device at stage1's
+   level, and a pfet_01v8 there did not conduct at slow_cold, where stage1 sits near 0.8 V: the
+   hold sank 394 uA and vtune stepped -204 mV. With an LVT transmission gate the step was still
+   -49 mV at slow_cold, because cc settled through rz (2.1 us) behind stage1 after the stand-in
+   detector balanced 2 us before release. A 20/0.15 source switch then leaked 36 pA into stage1
+   through the clamp at 27 C and moved the native loop amplifier's offset from 0.626 to
+   0.603 mV (loopamp_ac, tt). All design runs, not kept. Fix: the clamp's diode on a 40/0.5
+   source switch and rz shorted by an LVT transmission gate while held. The release step is 5.6
+   to 8.3 mV at the four corners (``runs/vhold_tran_*.txt``).
+
+Hold enabled in power-down
+   The hold's enable was decoded as hold or pd, although it was meant as hold and not pd. The
+   logic's reset holds ``hold`` high in power-down, so the hold ran from its own bias and sourced
+   its pull-up against the loop amplifier's power-down pull-down, 38.5 uA at tt (vhold_tran's
+   deck on the design before the fix, by hand). Fix: hold and not pd, 2.4 nA (design review N19).
+
 Supply, temperature and power-down defects
 ==========================================
 

@@ -16,7 +16,7 @@ xbias pd ib_vtoi ib_pdet ib_loop vdd vss bias
 xinputs in_p in_n ref_p ref_n inb_p inb_n refc_p refc_n vcm vctl vbp vdd vss inputs
 xcore inb_p inb_n out_p out_n refc_p refc_n hp_p hp_n vcm vctl vbp vdd vss core
 xpdet refc_p refc_n hp_p hp_n err_p err_n ib_pdet vdd vss pdet
-xloopamp err_p err_n amp pd ib_loop vdd vss loopamp
+xloopamp err_p err_n amp pd vss vss ib_loop vdd vss loopamp
 xvtoi ctl vctl vbp ib_vtoi pd vdd vss vtoi
 
 cwire_hp_p hp_p vss 10f

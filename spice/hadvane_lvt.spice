@@ -25,7 +25,7 @@ xcore inb_p inb_n out_p out_n refc_p refc_n hp_p hp_n vcm vctl vbp code0 code1 c
 
 * fine loop
 xpdet refc_p refc_n hp_p hp_n err_p err_n ib_pdet vdd vss pdet
-xloopamp err_p err_n vtune pd ib_loop vdd vss loopamp
+xloopamp err_p err_n vtune pd hold preset0 ib_loop vdd vss loopamp
 xvtoi vtune vctl vbp vcal ical pd vdd vss vtoi_lvt
 
 * calibration blocks
@@ -36,7 +36,7 @@ xrefclock refc_p refc_n clk ref_ok pd ib_refclock vdd vss refclock
 xclock_inv clk clk_comparator vdd vss logicinv
 xcalcomp err_n err_p clk_comparator az cmp ib_calcomp vdd vss calcomp
 xwindow vtune vcal outside pd ib_window vdd vss window halfwidth=0.18 centre=0.4444
-xvhold vtune vcal hold pd vdd vss vhold
+xvhold vtune vcal hold preset0 preset1 pd vdd vss vhold
 
 * band calibration logic
 ain [tune_test1 tune_test0 outside cmp ref_ok pd clk]
@@ -54,7 +54,6 @@ aout [done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d cod
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * logic outputs through transistor buffers
-* preset has no load yet, because the hold's floor and ceiling are not built
 xbuf_done done_logic done vdd vss logicbuf
 xbuf_az az_logic az vdd vss logicbuf
 xbuf_preset1 preset1_logic preset1 vdd vss logicbuf

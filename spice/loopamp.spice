@@ -1,4 +1,4 @@
-.subckt loopamp inp inn out pd vbias vdd vss
+.subckt loopamp inp inn out pd hold floor vbias vdd vss
 
 * loop filter
 * input gm near 0.9 uS from 1.10 MOhm between the sources (1.25 MOhm res high); with cc and rz it keeps the gain above
@@ -136,6 +136,46 @@ xpclamp stage1 stage1 clamp vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=2 ad=6.09 as=
 * pulls vtune and its 10 pF to vss within tens of ns
 xnoutoff out pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* hold preset
+* While hold is high the clamp's diode, a copy of the output device, carries a copy of the output
+* sink's current. stage1 then sits where the output stage neither sources nor sinks against the
+* hold, cc charges to the held vtune, and at release the loop integrates on from there. With floor
+* high the sink copy stays off and stage1 rests at the clamp as in power-down, with the output at vss.
+xihold_p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xihold_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcopyon_p1 copyon_mid holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopyon_p2 copyon floor copyon_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopyon_n1 copyon holdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcopyon_n2 copyon floor vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* wide, since its drop at the copy's current offsets stage1, and long, since at minimum length
+* it leaks tens of pA into stage1 through the clamp at 27 C
+xpclamphold clamp holdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* sink copy, sixteen units
+xncopyswitch stage1 copyon copy_top vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy1 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy2 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy3 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy4 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy5 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy6 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy7 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy8 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy9 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy10 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy11 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy12 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy13 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy14 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy15 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncopy16 copy_top vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* rz shorted while held, so cc follows stage1 well within a microsecond rather than over rz cc.
+* The gate is lvt because stage1 sits 0.8 V (slow_cold) to 1.3 V (fast) above vss. Off, each gate
+* is beyond the range of the nodes it switches, so neither device leaks onto stage1.
+xpzeroshort stage1 holdb zero vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnzeroshort stage1 hold zero vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * delayed release
 * the amplifier is released about 2 us after pd falls, once the bias block's start-up
 * surge has passed and the detector output is valid; pd rising still acts at once
@@ -167,5 +207,8 @@ cwire_delayed delayed vss 3f
 cwire_pdi pdi vss 3f
 cwire_pdbi pdbi vss 3f
 cwire_clamp clamp vss 3f
+cwire_holdb holdb vss 3f
+cwire_copyon copyon vss 3f
+cwire_copy_top copy_top vss 3f
 
 .ends loopamp

@@ -107,7 +107,7 @@ One block a file in `spice/`, each a hand-written subcircuit with the reason for
 | core | core.spice | filter, output buffer, replica and twin buffer: the drawn block |
 | input network | inputs.spice | MIM coupling and res_high_po bias for the IF input and the reference; vcm from a one-unit copy of the integrator's input side |
 | phase detector | pdet.spice | two identical five-stage AC-coupled limiters, two Gilbert cells sharing poly loads, RC poles near 550 kHz and 1.1 MHz |
-| loop amplifier | loopamp.spice | two-stage Miller amplifier, 24 pF with an 87.5 kOhm zero resistor (zero near 75 kHz), 1.10 MOhm between the input sources fed by half-unit tails (1.25 uA a side), a W/L 4 PMOS mirror, an acquisition pair that drives the first stage only above about a third of the detector's full scale (three units push, three pull), a 10 uA output sink, power-down released 2 us after pd, with stage1 held near the output device's threshold in power-down by a diode-connected copy of it, so the Miller capacitor never charges to the full supply |
+| loop amplifier | loopamp.spice | two-stage Miller amplifier, 24 pF with an 87.5 kOhm zero resistor (zero near 75 kHz), 1.10 MOhm between the input sources fed by half-unit tails (1.25 uA a side), a W/L 4 PMOS mirror, an acquisition pair that drives the first stage only above about a third of the detector's full scale (three units push, three pull), a 10 uA output sink, power-down released 2 us after pd, with stage1 held near the output device's threshold in power-down by a diode-connected copy of it, so the Miller capacitor never charges to the full supply; a hold input (tied off in `hadvane`) that sets stage1 through that copy on a copy of the output sink while the held-overdrive design holds vtune, so the loop continues from the held vtune at release |
 | V-to-I | vtoi.spice | weak-inversion PMOS pair, so the tail current per unit pair is exponential in vtune from about 0.2 to 16.7 uA; six tail-unit diodes on vctl, twelve load-unit diodes on vbp, a one-unit headroom replica that clamps vctl |
 | bias | bias.spice | beta multiplier on res_high_po with start-up; pd stops it |
 
