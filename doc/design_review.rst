@@ -546,7 +546,7 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
        sets the first stage, and rz is shorted, so the integrating capacitor follows it.
      - vhold_tran at four corners and ff 85 C 1.62 V (``runs/vhold_tran_*.txt``); hold_release
        at four corners (``runs/hold_release_*.txt``).
-     - Met in the block bench: held error 0.3 to 4.5 mV, release step 5.6 to 8.3 mV at the
+     - Met in the block bench: held error 0.2 to 4.5 mV, release step 5.6 to 8.3 mV at the
        four corners and 9.1 mV at ff 85 C 1.62 V (schematic).
    * - N13
      - At slow_cold the loop amplifier holds vtune at vss until its own delayed release, so the
