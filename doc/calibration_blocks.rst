@@ -110,6 +110,13 @@ two switches never conduct together. The loop amplifier's own preset follows ``p
 the ceiling it is the same as at vcal, and at the floor its first stage rests at its power-down
 clamp, where the output sits at vss.
 
+The native whole IP ties the loop amplifier's ``hold`` and ``floor`` to vss. At tt
+loopamp_ac's offset moved from 0.626 to 0.627 mV, its dc gain from 74.265 to 74.263 dB, its phase
+peak from 223.84 to 223.78 kHz and its power-down supply from 62.30 to 62.51 nA, loopamp_pd's
+current from 0.38197 to 0.38223 uA, and the function bench's gain from -1.9845 to -1.9842 dB,
+with its reference feedthrough from 0.187 to 0.161 uV (``runs/loopamp_hold_input_tt.txt``,
+``runs/function_native_hold_input_tt.txt``; function on the extracted core).
+
 Logic buffers
 -------------
 
