@@ -48,7 +48,7 @@ Blocks and connections
        (``hp_p``/``hp_n``); output ``err_p``/``err_n``
    * - ``xloopamp``
      - ``loopamp``
-     - ``err_p``/``err_n`` to ``vtune``
+     - ``err_p``/``err_n`` to ``vtune``; preset by ``hold`` and ``preset0``
    * - ``xvtoi``
      - ``vtoi_lvt``
      - ``vtune`` to ``vctl`` and ``vbp``; makes ``vcal`` at 4/9 of vdd; Ical from ``xovref``
@@ -66,7 +66,8 @@ Blocks and connections
      - ``vtune`` against ``vcal``, ``halfwidth=0.26``, ``centre=0.4444``
    * - ``xvhold``
      - ``vhold``
-     - holds ``vtune`` at ``vcal`` while ``hold`` is high
+     - holds ``vtune`` at ``vcal`` while ``hold`` is high, or at vss (``preset0``) or vdd
+       (``preset1``)
    * - ``abandcal``
      - ``rtl/bandcal_cosim.sv`` in d_cosim
      - inputs through one adc_bridge, outputs through one dac_bridge and a ``logicbuf`` each
@@ -85,10 +86,13 @@ whole step with margin. At 0.18 V, a search one step low at slow (code 0 for 1) 
 (3 for 4) put the lock outside the window, and the recalibration it started had not ended 75 us
 into the run.
 
-The hold's floor and ceiling presets are not built, so ``preset1`` and ``preset0`` end at their
-buffers, and ``tune_test`` at 1 or 2 holds vtune at vcal. The loop amplifier's integrating
-capacitor has no preset input, so the fine loop starts from the state that the held loop left.
-Wire loads are estimates in the manner of ``hadvane.spice``.
+While ``hold`` is high the loop amplifier is preset: its first stage sits where the output stage
+carries exactly its own sink current, and its integrating capacitor charges to the held vtune, so
+at release the fine loop continues from vcal. With ``tune_test`` at 1 or 2 the logic then raises
+``preset0`` (floor) or ``preset1`` (ceiling) for four reference cycles. The hold switches vtune to
+vss or vdd, and at the floor the loop amplifier's first stage rests at its power-down clamp, so
+the fine loop is released from either end of the V-to-I's range. Wire loads are estimates in the
+manner of ``hadvane.spice``.
 
 Function bench
 --------------
@@ -100,8 +104,7 @@ and vtune 10 pF, and the transient runs 75 us with KLU and the gear method. The 
 code found, the time ``done`` rises, vtune's swing over 65 to 75 us and its distance from vcal at
 the end. ``scripts/post_function.py`` then prints the gain at 2.1 MHz, power and reference
 feedthrough over 65 to 75 us, and fails when vtune moves by more than 10 mV there or the
-replica's lead leaves 90 degrees by more than 8 degrees. The runs below were made with the
-earlier 55 us deck, whose window was 45 to 55 us, and were not rerun on this one.
+replica's lead leaves 90 degrees by more than 8 degrees.
 
 Results
 -------
