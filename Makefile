@@ -24,7 +24,7 @@ layout:
 	@mkdir -p build/layout doc
 	$(LAYOUT_PYTHON) layout/core.py build/layout/core.gds doc/core_layout.png
 
-# the held-overdrive core (core_lvt) and its picture, not yet simulated by any configuration
+# the held-overdrive core (core_lvt) and its picture; the benches on core_lvt simulate its extraction
 layout-lvt:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "layout-lvt: no python with the klayout module among: $(LAYOUT_PYTHONS); set PYTHON_EXE" >&2; exit 1; }
 	@mkdir -p build/layout doc

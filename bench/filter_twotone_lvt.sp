@@ -70,6 +70,14 @@ cloadn out_n 0 2p
 chpp hp_p 0 44f
 chpn hp_n 0 44f
 
+* overdrive probe
+* The extraction renumbers its devices, so the replica input unit's 2Id/gm is read from a copy
+* of that device held at its terminal voltages (gate yp, drain hpp, source the x integrator's tail).
+eprobe_gate probe_gate 0 xcore.xreplica.yp 0 1
+eprobe_drain probe_drain 0 hp_p 0 1
+eprobe_source probe_source 0 xcore.xreplica.xint_x.src 0 1
+xprobe probe_drain probe_gate probe_source 0 sky130_fd_pr__nfet_01v8_lvt w=0.72 l=7 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
+
 * settings read back in the control block
 vfref fref 0 dc {fref}
 rfref fref 0 1meg
@@ -92,7 +100,7 @@ foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   set middle = $&mid
   alter iunit dc = $middle
   op
-  let vov = 2*@m.xcore.xreplica.xint_x.xinn0.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xcore.xreplica.xint_x.xinn0.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let vov = 2*@m.xprobe.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xprobe.msky130_fd_pr__nfet_01v8_lvt[gm]
   if vov > $target
     set high = $middle
   else

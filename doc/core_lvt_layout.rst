@@ -5,8 +5,10 @@ The held-overdrive core (cell ``core_lvt`` of ``spice/core_lvt.spice``) is drawn
 ``layout/core_lvt.py`` with klayout.db alone. The script imports the drawing class, the device
 rows, the strap channel, the finger patterns and the output buffer cell from ``layout/core.py``,
 which is unchanged and still draws the native core. ``make layout-lvt`` writes
-``build/layout/core_lvt.gds`` and the picture ``doc/core_lvt_layout.png``. No configuration
-simulates this layout yet. ``signoff/hadvane.toml`` and ``signoff/core.toml`` still use the native core.
+``build/layout/core_lvt.gds`` and the picture ``doc/core_lvt_layout.png``. ``signoff/hadvane.toml``
+gives ``core_lvt`` a layout key, so the benches that instantiate it simulate its extraction, and the
+schematics of the drawn blocks carry no estimated wire loads. ``signoff/core.toml`` still judges
+the native core alone.
 
 .. image:: core_lvt_layout.png
 
@@ -101,21 +103,26 @@ columns, joined by one met4 comb.
      - 5 x 5
      - 20 units
      - Cin 5.15 x 5.15 on its own plate to refp or refn
-   * - ``bank_y``
-     - y1p, y1n, y2p, y2n
+   * - ``bank_y1``
+     - y1p, y1n
      - 5.03 x 5.035
      - 20 units
-     - trim 1.37 x 1.37
+     - trim 2.62 x 2.62
+   * - ``bank_y2``
+     - y2p, y2n
+     - 5.03 x 5.035
+     - 20 units
+     - trim 2.3 x 2.3
    * - ``bank_x1``
      - x1p, x1n
-     - 4.61 x 4.6
-     - 10 units and one of 4.89 x 4.89
-     - trim 6.28 x 6.28
+     - 4.63 x 4.615
+     - 6 units and one of 4.89 x 4.89
+     - trim 6.155 x 6.155
    * - ``bank_x2``
      - x2p, x2n
-     - 4.61 x 4.6
-     - 10 units and one of 4.89 x 4.89
-     - trim 7.14 x 7.14
+     - 4.63 x 4.615
+     - 6 units and one of 4.89 x 4.89
+     - trim 7.63 x 7.63
 
 Every bank cell places its columns, plates, switches and comb at the same positions, so the
 cells differ only in their unit sizes.
@@ -123,9 +130,9 @@ cells differ only in their unit sizes.
 Coupling banks
 --------------
 
-One coupling bank cell a side joins x1 (a) and x2 (b). Its 3.175 um units stand in columns: the
-two base columns (forward units with top plates on a and the plate on b, reverse units the other
-way), then for each group a reverse column left of a forward column, with the group's cell
+One coupling bank cell a side joins x1 (a) and x2 (b). Its units stand in columns: the
+two base columns of 2.833 um units (forward units with top plates on a and the plate on b, reverse
+units the other way), then for each group a reverse column of 3.175 um units left of a forward column, with the group's cell
 (complement inverter, pass pair and hold device each way) underneath. Forward top plates join a
 met4 comb on a, and reverse top plates join a higher comb on b through met3 jumpers. The jumpers
 start 1.34 um above the capm, because met3 of another net must keep that distance. Below the
@@ -135,7 +142,9 @@ Every fixed capacitance from a to b adds to Ck at every code, so a and b never r
 Their bottom lines are 4 um apart, and the group cells keep a vss strap or an internal track
 between them. An extraction of one coupling bank alone gives 38.0 fF from a to b, against 58.6 fF
 with adjacent tracks and lines. Of the 38.0 fF, about 20 fF is the base units' own met4 straps over the
-opposite plate (1.24 fF a unit, from the forward group of 16 in the same extraction).
+opposite plate (1.24 fF a unit, from the forward group of 16 in the same extraction). The base
+units keep the right edge of a 3.175 um unit, so the reverse jumpers stay as far from the plate
+stubs as before.
 
 Code lines
 ----------
@@ -175,12 +184,11 @@ The pins are met4 pin shapes and labels at the left end of each bus, in the top 
 Verification
 ------------
 
-The layout was checked with a configuration that equals ``signoff/core.toml`` except for
-``cells = ["core_lvt"]`` and ``layout = "build/layout/core_lvt.gds"``. Its schematic is a copy of
-the netlists from which only the estimated wire loads (``cwire_*``) are removed, since lvs refuses
-ideal elements. Each check ran alone (``signoff run ... --only drc``, then lvs, then pex,
-``-j 1``) on the layout as committed with this page. The core_ac bench was not run, and no bench has
-simulated this extraction.
+DRC and LVS were run with a configuration that equals ``signoff/core.toml`` except for
+``cells = ["core_lvt"]`` and ``layout = "build/layout/core_lvt.gds"``, with the schematics as
+committed, which no longer hold estimated wire loads (``signoff run ... --only drc,lvs -j 1``,
+``runs/core_lvt_drc_lvs.txt``). The capacitance-only extraction is the one that ``signoff sim``
+writes for every bench on ``core_lvt``. The core_ac bench was not run on this core.
 
 .. list-table::
    :header-rows: 1
@@ -190,21 +198,22 @@ simulated this extraction.
      - Time
    * - drc (the kit's KLayout deck and Magic's full rules)
      - no violation
-     - 45 s
+     - 51 s
    * - lvs (Magic extraction, netgen)
-     - 3,101 devices (499 MOSFETs, 2,602 MIMs) and 18 ports match
-     - 14 s
-   * - pex
-     - extracted, capacitance only, 2,104 MOSFET fingers with dummies and 2,602 MIMs
-     - 15 s
+     - 3,085 devices (499 MOSFETs, 2,586 MIMs) and 18 ports match
+     - 32 s
+   * - extraction
+     - capacitance only, 2,104 MOSFET fingers with dummies and 2,586 MIMs
+     -
    * - area (bounding box)
      - 649,530 um2 (2,067 x 314 um)
      -
-   * - core_lvt.wiring_fF
-     - 21,687 fF, every net
+   * - wiring capacitance
+     - 21,665 fF, every net
      -
 
-Extracted wiring capacitance of each node to every other net, in fF, from that pex netlist.
+Extracted wiring capacitance of each node to every other net, in fF, from the extraction of the
+filterac_lvt run at tt.
 
 .. list-table::
    :header-rows: 1
@@ -215,25 +224,25 @@ Extracted wiring capacitance of each node to every other net, in fF, from that p
      - p over replica
      - n over replica
    * - x1
-     - 832.3
-     - 839.4
-     - 1.323 (hp)
-     - 1.327 (hp)
+     - 826.1
+     - 833.2
+     - 1.313 (hp)
+     - 1.317 (hp)
    * - y1
-     - 577.5
-     - 577.0
-     - 0.994 (y)
+     - 577.8
+     - 577.4
+     - 0.995 (y)
      - 0.995 (y)
    * - x2
-     - 815.2
-     - 819.5
-     - 1.296 (hp)
-     - 1.295 (hp)
+     - 809.1
+     - 813.4
+     - 1.286 (hp)
+     - 1.285 (hp)
    * - y2
-     - 580.8
-     - 580.3
-     - 1.000 (y)
-     - 1.000 (y)
+     - 581.1
+     - 580.6
+     - 1.001 (y)
+     - 1.001 (y)
    * - hp (replica)
      - 629.1
      - 632.8
@@ -245,11 +254,135 @@ Extracted wiring capacitance of each node to every other net, in fF, from that p
      -
      -
 
-The main nodes' wiring should stand at 1.013 times the replica's, as their units and trims do. The
-y nodes fall 1.3 to 1.9% short of that, about 8 to 11 fF a side. With the drawn MIMs at the kit's
-typical area and perimeter terms, base, trim and wiring of y1 and y2 come to 1.009 and 1.011 times
-the replica's at code 0, and 1.012 at code 31. Device loads and off-group junctions are not
-counted there. The x nodes carry 186 to 207 fF more than hp: the coupling bank's wiring
-(38 fF from x1 to x2, its plates, combs and lines, and the bus over it) and on x1 the input
-transconductor's tracks. The x bank units deduct only the coupling share that the schematic gives,
-so they must be re-trimmed on this extraction before the main filter follows the replica.
+The x nodes carry about 170 to 190 fF more than 1.013 times hp: the coupling bank's wiring
+(38 fF from x1 to x2, its plates, combs and lines, and the longer p/n buses over it) and on x1 the
+input transconductor's tracks. The y nodes fall 7 to 11 fF short of 1.013 times the replica's y.
+The node-to-plate wiring of the switched groups is part of each code's step and stands at about
+0.99 of the replica's in every bank.
+
+Trim on the extraction
+----------------------
+
+The main nodes are trimmed so that the main filter's centre follows the replica's 90-degree point
+on this extraction at tt. Each x node loses four base units and its trim changes, each y trim grows,
+and the coupling bank's base units shrink, because the drawn core adds about 52 fF of fixed x1 to
+x2 coupling (38 fF of wiring and the off reverse plates) and its x nodes are lighter than the
+810 fF estimate that set the coupling base. The x units grow by 0.75% in capacitance, because the
+extracted x steps were 0.65% light (two filterac_lvt trials at tt on one extraction with hand-set
+sizes gave about 2 fF per code).
+
+.. list-table::
+   :header-rows: 1
+
+   * - MIM
+     - Before (um)
+     - Now (um)
+   * - x bank unit (base and groups)
+     - 4.61 x 4.6
+     - 4.63 x 4.615
+   * - x base
+     - 10 units and one of 4.89
+     - 6 units and one of 4.89
+   * - x1 trim
+     - 6.28 x 6.28
+     - 6.155 x 6.155
+   * - x2 trim
+     - 7.14 x 7.14
+     - 7.63 x 7.63
+   * - y1 trim
+     - 1.37 x 1.37
+     - 2.62 x 2.62
+   * - y2 trim
+     - 1.37 x 1.37
+     - 2.3 x 2.3
+   * - coupling base unit (16 a side)
+     - 3.175 x 3.175
+     - 2.833 x 2.833
+
+filterac_lvt on the extraction (``runs/filterac_lvt_extracted_*.txt``), against the schematic with
+estimated wire loads (``runs/filterac_lvt_*.txt``). Codes whose lock lies outside 0.25 to 4 times
+Ical are left out by the bench. The limit on the main-to-replica offset is 0.3%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Offset, extraction (%)
+     - Offset, schematic (%)
+     - Bandwidth, extraction (kHz)
+     - Peak, extraction (dB)
+   * - tt
+     - 8 (picked)
+     - -0.093
+     - -0.009
+     - 427.9
+     - -0.35
+   * - tt
+     - 15
+     - -0.071
+     - +0.021
+     - 433.3
+     - -2.50
+   * - slow
+     - 2 (picked; schematic 1)
+     - +1.051
+     - +0.093
+     - 469.5
+     - +0.28
+   * - slow
+     - 0
+     - +1.734
+     - +0.186
+     - 480.8
+     - +1.15
+   * - fast
+     - 25 (picked; schematic 24)
+     - -0.533
+     - +0.035
+     - 408.3
+     - -1.04
+   * - fast
+     - 15
+     - -0.607
+     - +0.053
+     - 415.2
+     - -0.56
+   * - fast
+     - 31
+     - -0.547
+     - not printed
+     - 411.0
+     - -1.37
+   * - slow_cold
+     - 10 (picked; schematic 9)
+     - +0.300
+     - +0.165
+     - 445.8
+     - -1.18
+   * - slow_cold
+     - 15
+     - +1.602
+     - +0.194
+     - 501.6
+     - -6.92
+
+The offset holds at tt only. The trims take out wiring with MIM, and the extracted wiring does not
+follow the kit's cap corner while the MIMs do (about 17% more at cap high for the x units, less at
+cap low), so the main x nodes end light at slow and slow_cold and heavy at fast. With the slow
+corner's transistors and the typical MIM model, the same extraction gave -0.02% at the picked
+code and +0.54% at code 0, against +1.06% and +1.75% at cap high. A trim that holds every corner
+needs the x nodes' excess wiring taken out of the layout rather than out of the MIMs.
+
+At slow_cold and code 15 the replica's Q falls to 3.9 (6.2 on the schematic) and the main filter's
+peak to -6.9 dB. The extracted integrators sit at an output common mode 117 to 140 mV above the
+schematic's (1,160 mV at tt, 1,096 mV at slow and 1,222 mV at slow_cold), which leaves the loads
+little margin at 1.62 V and the lock current of code 15. A likely cause is the tails' 6.67 um
+fingers, which carry 2.3% less than one 40 um device at the same bias in the kit's models (op at
+tt, 0.6 V gate, 0.3 V drain), while the loads' 5.33 um fingers match the 32 um device within 0.2%.
+This is not mended here.
+
+The replica input unit's overdrive, which sets Ical, is read in filterac_lvt and
+filter_twotone_lvt from a bench copy of that device held at the unit's terminal voltages, because
+the extraction renumbers its devices. On the schematic this gives the Ical of the device itself
+(4.2072 uA at tt).

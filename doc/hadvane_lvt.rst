@@ -85,7 +85,8 @@ slow_cold and just outside it at fast.
 The hold's floor and ceiling presets are not built, so ``preset1`` and ``preset0`` end at their
 buffers, and ``tune_test`` at 1 or 2 holds vtune at vcal. The loop amplifier's integrating
 capacitor has no preset input, so the fine loop starts from the state that the held loop left.
-Wire loads are estimates in the manner of ``hadvane.spice``.
+Wire loads outside the core are estimates in the manner of ``hadvane.spice``. The core is simulated
+as the extraction of its layout (Drawn held-overdrive core).
 
 Function bench
 --------------

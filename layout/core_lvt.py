@@ -35,16 +35,19 @@ PASS_L = 0.35
 BANK_ROWS = 12
 BANK_GROUPS = 5
 SLOT_PITCH = 8.8
+# the main trims, x base and x unit are set against the extracted wiring, as in bank_lvt and filter_lvt
 BANKS = {
-    "bank_y": {"unit": (5.03, 5.035), "base": [(5.03, 5.035)] * 20, "slot": (1.37, 1.37), "slot_net": "vss"},
-    "bank_x1": {"unit": (4.61, 4.6), "base": [(4.61, 4.6)] * 10 + [(4.89, 4.89)], "slot": (6.28, 6.28), "slot_net": "vss"},
-    "bank_x2": {"unit": (4.61, 4.6), "base": [(4.61, 4.6)] * 10 + [(4.89, 4.89)], "slot": (7.14, 7.14), "slot_net": "vss"},
+    "bank_y1": {"unit": (5.03, 5.035), "base": [(5.03, 5.035)] * 20, "slot": (2.62, 2.62), "slot_net": "vss"},
+    "bank_y2": {"unit": (5.03, 5.035), "base": [(5.03, 5.035)] * 20, "slot": (2.3, 2.3), "slot_net": "vss"},
+    "bank_x1": {"unit": (4.63, 4.615), "base": [(4.63, 4.615)] * 6 + [(4.89, 4.89)], "slot": (6.155, 6.155), "slot_net": "vss"},
+    "bank_x2": {"unit": (4.63, 4.615), "base": [(4.63, 4.615)] * 6 + [(4.89, 4.89)], "slot": (7.63, 7.63), "slot_net": "vss"},
     "bank_hp": {"unit": (5.0, 5.0), "base": [(5.0, 5.0)] * 20, "slot": (5.15, 5.15), "slot_net": "ref"},
     "bank_yr": {"unit": (5.0, 5.0), "base": [(5.0, 5.0)] * 20, "slot": None, "slot_net": "vss"},
 }
 
-# coupling bank: 3.175 um units, eight a direction in the base
+# coupling bank: 3.175 um units, and eight of 2.833 um a direction in the base
 CK_UNIT = 3.175
+CK_BASE_UNIT = 2.833
 CK_BASE = 8
 CK_UNIT_PITCH = 4.4
 CK_COLUMN_PITCH = 4.8
@@ -292,13 +295,13 @@ def ck_bank(layout, groups):
     a_line = y_lines
     b_line = y_lines - 5.0
 
-    def ck_column(x, count, top):
-        box = column(draw, x, [(CK_UNIT, CK_UNIT)] * count, CK_UNIT_PITCH, a_comb if top == "a" else 1.9)
+    def ck_column(x, count, top, unit=CK_UNIT):
+        box = column(draw, x, [(unit, unit)] * count, CK_UNIT_PITCH, a_comb if top == "a" else 1.9)
         if top == "a":
             columns_a.append(box)
         else:
             # the jumper is kept 1.34 um off the capm, as met3 of another net must be
-            center = snap(x + CK_UNIT / 2)
+            center = snap(x + unit / 2)
             draw.via3(center, 1.7)
             draw.box("m3", center - STRAP / 2, 1.5, center + STRAP / 2, b_comb - 0.3)
             draw.via3(center, b_comb - 0.5)
@@ -306,17 +309,19 @@ def ck_bank(layout, groups):
         return box
 
     # base: forward units on a b plate, reverse units on an a plate, each plate tied to its comb and line
-    forward = ck_column(0.0, CK_BASE, "a")
-    reverse = ck_column(CK_COLUMN_PITCH, CK_BASE, "b")
+    # The smaller base units keep the right edge of a full unit, so the reverse jumper stays clear of the stub.
+    inset = CK_UNIT - CK_BASE_UNIT
+    forward = ck_column(inset, CK_BASE, "a", CK_BASE_UNIT)
+    reverse = ck_column(CK_COLUMN_PITCH + inset, CK_BASE, "b", CK_BASE_UNIT)
     for box, net, comb, line in ((forward, "b", b_comb, b_line), (reverse, "a", a_comb, a_line)):
-        x1, y1, x2 = sheet(draw, [box])
+        x1, y1, x2 = sheet(draw, [(box[0] - inset, box[1], box[2])])
         stub = x1 + 0.35
         draw.box("m3", stub - STRAP / 2, 0.0, stub + STRAP / 2, comb - 0.3)
         draw.via3(stub, comb - 0.5)
         draw.box("m3", stub - STRAP / 2, line - 0.2, stub + STRAP / 2, y1 + 0.5)
         draw.via3(stub, line)
-    risers.append(("b", [snap(reverse[0] + CK_UNIT / 2)], b_comb - 0.5, True))
-    risers.append(("a", [snap(forward[0] + CK_UNIT / 2) + 0.2 * i for i in range(-3, 4)], a_comb - 0.5, True))
+    risers.append(("b", [snap(reverse[0] + CK_BASE_UNIT / 2)], b_comb - 0.5, True))
+    risers.append(("a", [snap(forward[0] - inset + CK_UNIT / 2) + 0.2 * i for i in range(-3, 4)], a_comb - 0.5, True))
 
     # groups, reverse column left of forward, cells under them
     x = 2 * CK_COLUMN_PITCH + 0.5
@@ -369,8 +374,8 @@ def core_lvt(layout):
     # resonator 1 a translated copy of the replica
     axis = 0.0
     replica = [("code", "rb"), ("bank_yr", "yn"), ("bank_yr", "yp"), ("bank_hp", "hpn"), ("bank_hp", "hpp")]
-    copies = {"r2": {"bank_yr": "bank_y", "bank_hp": "bank_x2", "yn": "y2n", "yp": "y2p", "hpn": "x2n", "hpp": "x2p", "rb": "r2"},
-              "r1": {"bank_yr": "bank_y", "bank_hp": "bank_x1", "yn": "y1n", "yp": "y1p", "hpn": "x1n", "hpp": "x1p", "rb": "r1"}}
+    copies = {"r2": {"bank_yr": "bank_y2", "bank_hp": "bank_x2", "yn": "y2n", "yp": "y2p", "hpn": "x2n", "hpp": "x2p", "rb": "r2"},
+              "r1": {"bank_yr": "bank_y1", "bank_hp": "bank_x1", "yn": "y1n", "yp": "y1p", "hpn": "x1n", "hpp": "x1p", "rb": "r1"}}
     code_pitch = code.dbbox().width() + 1.0
     widths = {"code": BANK_GROUPS * code_pitch + 1.0, "ck": ck[1]}
     widths.update({name: bank[1] for name, bank in banks.items()})

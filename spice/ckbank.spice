@@ -28,24 +28,26 @@ xreverse b mid_reverse a bit nbit vdd vss ckswitch n={n}
 
 * base of 16 half units, k times the x node's total at code 0, and 31 least steps in five groups
 * A half unit is 3.175 um square, so that a least step with its switches is 0.141 of the x node's step
-* (ckbank_ac at tt and slow_cold).
+* (ckbank_ac at tt and slow_cold). The base units are 2.833 um square because the drawn core adds
+* about 52 fF of fixed x1 to x2 coupling (38 fF of wiring and the off reverse plates) and carries
+* less wiring on its x nodes than the 810 fF that set the base.
 .subckt ckbank a b b0 b1 b2 b3 b4 vdd vss
-xbasef1 a b sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbasef2 a b sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbasef3 a b sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbasef4 a b sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbasef5 a b sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbasef6 a b sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbasef7 a b sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbasef8 a b sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbaser1 b a sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbaser2 b a sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbaser3 b a sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbaser4 b a sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbaser5 b a sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbaser6 b a sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbaser7 b a sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
-xbaser8 b a sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175
+xbasef1 a b sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833  $ was 3.175, for k of 0.141 at code 0 with the extracted coupling
+xbasef2 a b sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbasef3 a b sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbasef4 a b sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbasef5 a b sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbasef6 a b sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbasef7 a b sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbasef8 a b sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbaser1 b a sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833  $ was 3.175, for k of 0.141 at code 0 with the extracted coupling
+xbaser2 b a sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbaser3 b a sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbaser4 b a sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbaser5 b a sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbaser6 b a sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbaser7 b a sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
+xbaser8 b a sky130_fd_pr__cap_mim_m3_1 w=2.833 l=2.833
 
 xg0 a b forward0 reverse0 b0 vdd vss ckgroup n=1
 xcf0a a forward0 sky130_fd_pr__cap_mim_m3_1 w=3.175 l=3.175

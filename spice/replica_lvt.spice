@@ -19,10 +19,5 @@ xbank_hpn hpn rb0 rb1 rb2 rb3 rb4 vdd vss bank
 xbank_yp yp rb0 rb1 rb2 rb3 rb4 vdd vss bank
 xbank_yn yn rb0 rb1 rb2 rb3 rb4 vdd vss bank
 
-* estimated wire loads
-cwire_hpp hpp vss 800f
-cwire_hpn hpn vss 800f
-cwire_yp yp vss 800f
-cwire_yn yn vss 800f
 
 .ends replica_lvt

@@ -124,7 +124,7 @@ Each integrator unit becomes one nfet_01v8_lvt device, and every resonator node 
 | coupling bank | ckbank.spice | ckbank_ac (`runs/ckbank_ac_*.txt`) | k = 0.141 at tt at every code, 0.146 to 0.157 at slow_cold (open) |
 | constant-overdrive reference | ovref.spice | ovref_dc, ovref_psrr (`runs/ovref_*.txt`) | overdrive within -1.4% to +1.9% of 0.247 vdd at seven corners, settled within 2.5 us, 291 ppm/mV of 2 MHz supply ripple, 3.4% sigma with mismatch |
 | V-to-I | vtoi_lvt.spice | vtoisweep_lvt, vtoi_lvt_psrr (`runs/vtoisweep_lvt_*.txt`, `runs/vtoi_lvt_psrr_*.txt`) | Ical at vcal (4/9 vdd) within 3% at six corners, floor 0.33 to 0.48 Ical, ceiling 1.47 to 1.55 Ical, d(ln f0)/d(vtune) 0.51 to 0.78 per volt |
-| main filter, replica and core | filter_lvt.spice, replica_lvt.spice, core_lvt.spice, bank_lvt.spice | filterac_lvt, filter_twotone_lvt (`runs/filterac_lvt_*.txt`, `runs/filter_twotone_lvt_*.txt`) | at the code a truncating search picks and the current that locks the replica: IM3 -48.1 / -45.9 / -49.9 / -46.1 dBc, bandwidth 395 / 420 / 386 / 417 kHz, main-to-replica offset +0.005 / +0.093 / +0.039 / +0.167% at tt / slow / fast / slow_cold, with estimated wire loads and ideal bias |
+| main filter, replica and core | filter_lvt.spice, replica_lvt.spice, core_lvt.spice, bank_lvt.spice | filterac_lvt, filter_twotone_lvt (`runs/filterac_lvt_*.txt`, `runs/filter_twotone_lvt_*.txt`) | at the code a truncating search picks and the current that locks the replica: IM3 -48.1 / -45.9 / -49.9 / -46.1 dBc, bandwidth 395 / 420 / 386 / 417 kHz, main-to-replica offset +0.005 / +0.093 / +0.039 / +0.167% at tt / slow / fast / slow_cold, with estimated wire loads and ideal bias; on the drawn core's extraction -0.093 / +1.051 / -0.533 / +0.300% (`runs/filterac_lvt_extracted_*.txt`) |
 | calibration interface | refclock.spice, calcomp.spice, window.spice, vhold.spice, logicbuf.spice | refclock_tran, calcomp_tran, window_dc, vhold_tran, calif_cosim (`runs/*`, see `doc/calibration_blocks.rst`) | clock duty 49.7 to 50.2%, comparator offset within 0.75 mV over 8 samples after auto-zero, hold error 1.8 to 6.3 mV; the RTL in d_cosim with these blocks finds its target code at tt, fast and slow_cold |
 | band calibration | rtl/bandcal.sv | logic (Icarus), bandcal_cosim (d_cosim in ngspice) | see `doc/bandcal.rst` |
 | whole IP | hadvane_lvt.spice, inputs_lvt.spice | function_lvt (`runs/function_lvt_*.txt`, `runs/cputime_function_lvt_tt.txt`) | tt: code 7 (the ideal search finds 8), lock 34.1 us after pd release, gain -0.58 dB at 2.1 MHz, 0.84 mW, 1,603 s of analysis time; slow: code 1, lock 44.3 us (release transient), +0.38 dB, 0.52 mW, feedthrough 200 uV; fast and slow_cold did not end within the 30-minute time-out |
