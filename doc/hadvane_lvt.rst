@@ -91,8 +91,9 @@ carries exactly its own sink current, and its integrating capacitor charges to t
 at release the fine loop continues from vcal. With ``tune_test`` at 1 or 2 the logic then raises
 ``preset0`` (floor) or ``preset1`` (ceiling) for four reference cycles. The hold switches vtune to
 vss or vdd, and at the floor the loop amplifier's first stage rests at its power-down clamp, so
-the fine loop is released from either end of the V-to-I's range. Wire loads are estimates in the
-manner of ``hadvane.spice``.
+the fine loop is released from either end of the V-to-I's range. Wire loads outside the core are
+estimates in the manner of ``hadvane.spice``. The core is simulated as the extraction of its
+layout (Drawn held-overdrive core).
 
 Function bench
 --------------
