@@ -36,7 +36,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the whole IP on the extracted core, then the drawn core judged alone
-signoff: pending layout rtl
+signoff: pending layout layout-lvt rtl
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
