@@ -514,7 +514,12 @@ def core(layout):
         draw.via3(sx, by)
         low, high = reach.get(net, (sx, sx))
         reach[net] = (min(low, sx), max(high, sx))
-    for net, (low, high) in reach.items():
+    bus_tracks(draw, reach, track, shields, risers)
+    return top
+
+
+def bus_tracks(draw, reach, track, shields, risers, pins=PINS):
+    for net, (low, high) in list(reach.items()):
         # a pair's buses run the same length, so both see the same stretch of shield
         partner = reach.get(net[:-1] + "n") if net.endswith("p") else None
         if partner:
@@ -524,7 +529,7 @@ def core(layout):
     for net, (low, high) in reach.items():
         by = track[net]
         draw.box("m4", low - BUS / 2, by - BUS / 2, high + BUS / 2, by + BUS / 2)
-        if net in PINS:
+        if net in pins:
             draw.box("m4_pin", low - BUS / 2, by - BUS / 2, low + 1.5, by + BUS / 2)
             draw.label("m4_label", low + 0.5, by, net)
 
@@ -532,10 +537,9 @@ def core(layout):
     for net, by in shields:
         low, high = reach[net]
         draw.box("m4", low - BUS / 2, by - BUS / 2, high + BUS / 2, by + BUS / 2)
-        for riser, sx, sy in risers:
-            if riser == net and sy < by < track[net]:
-                draw.via3(sx, by)
-    return top
+        for riser in risers:
+            if riser[0] == net and riser[2] < by < track[net]:
+                draw.via3(riser[1], by)
 
 
 def picture(gds, png):
@@ -551,10 +555,10 @@ def picture(gds, png):
     view.save_image(png, 1200, int(1200 * box.height() / box.width()) + 60)
 
 
-def main(gds, png=None):
+def main(gds, png=None, top=None):
     layout = db.Layout()
     layout.dbu = 0.001
-    core(layout)
+    (top or core)(layout)
     layout.write(gds)
     if png:
         picture(gds, png)

@@ -4,7 +4,7 @@ import klayout.db as db
 
 import core
 from core import (BUS, BUS_PITCH, COLUMN_PITCH, KINDS, MIM_STRAP, PAIR_PATTERN, STRAP, UNIT_PITCH,
-                  Drawing, fingers, integrator_ports, paired, picture, shared, stack, with_dummies)
+                  Drawing, fingers, integrator_ports, paired, shared, stack, with_dummies)
 
 KINDS["nlvt"] = {"implant": "nsdm", "tap": "psdm", "extra": ["lvtn"]}
 KINDS["pfet"] = {"implant": "psdm", "tap": "nsdm", "extra": [], "well": True}
@@ -534,22 +534,7 @@ def core_lvt(layout):
         risers.append((net, ex, bottom_track[net], False))
         reach[net] = (min(reach[net][0], ex), reach[net][1])
 
-    for net, (low, high) in list(reach.items()):
-        partner = reach.get(net[:-1] + "n") if net.endswith("p") else None
-        if partner:
-            reach[net] = reach[net[:-1] + "n"] = (min(low, partner[0]), max(high, partner[1]))
-    for net, (low, high) in reach.items():
-        by = track[net]
-        draw.box("m4", low - BUS / 2, by - BUS / 2, high + BUS / 2, by + BUS / 2)
-        if net in PINS:
-            draw.box("m4_pin", low - BUS / 2, by - BUS / 2, low + 1.5, by + BUS / 2)
-            draw.label("m4_label", low + 0.5, by, net)
-    for net, by in shields:
-        low, high = reach[net]
-        draw.box("m4", low - BUS / 2, by - BUS / 2, high + BUS / 2, by + BUS / 2)
-        for riser, sx, sy, _ in risers:
-            if riser == net and sy < by < track[net]:
-                draw.via3(sx, by)
+    core.bus_tracks(draw, reach, track, shields, risers, PINS)
 
     # bottom buses: code lines within their region, supplies and the code inputs along the whole core
     bottom_reach = {}
@@ -573,14 +558,5 @@ def core_lvt(layout):
     return top
 
 
-def main(gds, png=None):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    core_lvt(layout)
-    layout.write(gds)
-    if png:
-        picture(gds, png)
-
-
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    core.main(*sys.argv[1:], top=core_lvt)
