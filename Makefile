@@ -48,11 +48,19 @@ pending:
 logic:
 	$(SIM) logic
 
-rtl: build/rtl/bandcal_cosim.vvp
+rtl: build/rtl/bandcal_cosim.so
 
-build/rtl/bandcal_cosim.vvp: rtl/bandcal_cosim.sv rtl/bandcal.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+# d_cosim library by ngspice's vlnggen and Verilator
+# "--" keeps ngspice from reading Verilator's options as its own. vlnggen names its output after a
+# .v source, so .sv sources leave ".so" in its folder. Verilator stops on any warning, so the width
+# and latch warnings are waived. --x-initial-edge makes the first low of reset_n a falling edge as
+# in Icarus, or the flops would keep zero until the first clock edge.
+build/rtl/bandcal_cosim.so: rtl/bandcal_cosim.sv rtl/bandcal.sv
+	@rm -rf build/rtl/vlnggen && mkdir -p build/rtl/vlnggen
+	cd build/rtl/vlnggen && ngspice -- vlnggen --build-jobs 2 -Wno-WIDTHEXPAND -Wno-COMBDLY --x-initial-edge \
+	  --top-module bandcal_cosim $(abspath $^) > build.log 2>&1 || { cat build.log; exit 1; }
+	@test -f build/rtl/vlnggen/.so || { cat build/rtl/vlnggen/build.log; echo "rtl: vlnggen wrote no library" >&2; exit 1; }
+	mv build/rtl/vlnggen/.so $@
 
 runs/bandcal_cosim_tt.txt: rtl FORCE
 	@mkdir -p runs

@@ -194,15 +194,60 @@ warning; mapped to the sky130hd typical library it gives 30 flops and one latch,
 cells before placement. Timing and layout come from the flow script, which is not built yet.
 
 The d_cosim deck ``bench/bandcal_cosim.sp`` (bench ``bandcal_cosim``, no row) loads the wrapper
-compiled by ``make rtl`` into ``build/rtl/bandcal_cosim.vvp`` through Icarus (``ivlng``). A 2 MHz
-clock with 10 ns edges, a pd release at 1 us and ``ref_ok`` at 1.5 us enter through adc_bridge
-inputs with their threshold at half the supply. A single threshold is used because an unknown band
-between two thresholds would show the RTL a rising edge from 0 to x and a second from x to 1. The
-outputs leave through dac_bridge outputs with 2 ns edges. A behavioural stand-in turns the code
-into a replica frequency with a 300 ns lag and compares it with the reference while ``az`` is low.
-The recorded run (``make runs/bandcal_cosim_tt.txt``) found code 13, the stand-in's target, with
-``done`` at 23.61 us (1.02 us pd release, 44 cycles, phase of the clock). ngspice took 0.36 s of
-analysis time, and the whole ``signoff sim`` took 3.0 s.
+built by ``make rtl`` into ``build/rtl/bandcal_cosim.so``. Verilator compiles it through ngspice's
+vlnggen script, and d_cosim loads the library by its path, here as in ``calif_cosim`` and the whole
+IP (``spice/hadvane_lvt.spice``). The wrapper first ran through Icarus (``ivlng``), which was
+dropped for two faults. Its shim runs only once in an ngspice process, so a deck that follows its
+transient with .op, .ac or .noise fails on mismatched input counts, and the held-overdrive ac deck
+needs that sequence. It also voided function_lvt at tt, 1.62 V, -40 C with a time-reversal error
+when ngspice stepped back 0.24 ns.
+
+Verilator starts every flop at zero, so the first low of ``reset_n`` would be no falling edge and
+the outputs would stay at zero until the first clock edge. The build therefore uses
+``--x-initial-edge``, which makes it a falling edge as in Icarus. Hand runs of this deck with both
+builds printed the same values of every output and of the stand-in's code at every time point of
+the 30 us transient. Verilator is two-state and keeps an input's last value when a bridge reports
+it unknown, but the single-threshold bridges below never report one.
+
+A 2 MHz clock with 10 ns edges, a pd release at 1 us and ``ref_ok`` at 1.5 us enter through
+adc_bridge inputs with their threshold at half the supply. A single threshold is used because an
+unknown band between two thresholds would show the RTL a rising edge from 0 to x and a second from x
+to 1. The outputs leave through dac_bridge outputs with 2 ns edges. A behavioural stand-in turns the
+code into a replica frequency with a 300 ns lag and compares it with the reference while ``az`` is
+low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Icarus build
+     - Verilator build
+   * - bandcal_cosim: code, ``done``
+     - 13, 23.61 us
+     - 13, 23.61 us
+   * - bandcal_cosim: analysis time, whole ``signoff sim``
+     - 0.36 s, 3.0 s
+     - 0.10 s, 1.2 s
+   * - calif_cosim (schematic blocks): code, ``done``, first decision error, held error
+     - 13, 23.514 us, -3.70 mV, -3.82 mV
+     - 13, 23.514 us, -3.70 mV, -3.82 mV
+   * - calif_cosim: CPU time
+     - 73 s
+     - 62 s
+
+The Icarus column is the record of ``make runs/bandcal_cosim_tt.txt`` and
+``make runs/calif_cosim_tt.txt``. The Verilator column comes from ``signoff sim
+signoff/hadvane.toml BENCH --corner tt`` on the same RTL. Every other figure of calif_cosim was
+also the same to the last printed digit. The code 13 is the stand-in's target, and ``done``
+follows 1.02 us of pd release, 44 cycles and the phase of the clock.
+
+A transient followed by .op and .ac was run by hand, outside signoff, on this deck and on the whole
+IP (function_lvt's netlist at tt, schematic core, 32 us transient with the supply given a dc value
+of 1.8 V). With the Verilator build both ran to the end with no d_cosim message, and the whole IP
+found code 8 with ``done`` at 29.01 us, as in function_lvt. On this deck the Icarus build printed
+the mismatched input and output counts (7/0, 11/0) at the .op. In .op and .ac the d_cosim outputs
+stay at zero with either build, also in a deck that runs .op alone, so a deck that follows its
+transient with them must hold the code lines and vtune itself.
 
 Planted fault
 -------------

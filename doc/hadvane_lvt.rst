@@ -211,7 +211,9 @@ The locked gain holds -1.60 to +0.43 dB at every condition, against -6.18 dB (tt
 -8.13 dB (ff, 1.98 V, 85 C) for the landed native design on its extracted core. The run at tt,
 1.62 V, -40 C was voided by signoff for a d_cosim message (ngspice stepped back 0.24 ns before
 pd release after Icarus had advanced); its transient ran to the end, and its figures above come
-from ``scripts/post_function.py`` run by hand on its records.
+from ``scripts/post_function.py`` run by hand on its records. The logic now runs as a Verilator
+build (see the band calibration's document). Rerun with it through ``signoff sim``, the same
+crossing printed no error and gave code 13, -1.17 dB, done at 29.02 us and 0.862 mW, as above.
 
 Lock takes 26.6 to 53.1 us from pd release, over the specification's 40 us at ten of the
 fourteen conditions. The search ends 26 to 28.5 us after pd release (``ref_ok`` 3.1 to 6.1 us
@@ -222,7 +224,10 @@ it (design review N12, N17); its preset is not built.
 CPU time
 --------
 
-The tt transient took 301 s of ngspice analysis time on a lightly loaded machine with one
-switch a bank group and the squarer asleep after calibration, against 1,603 s for a 55 us run
-before both changes (``runs/cputime_function_lvt_tt.txt``). With the longer search, the runs
-above took 397 to 601 s each, eight sharing eight cores.
+The tt transient took 301 s of ngspice analysis time on a lightly loaded machine with one switch a
+bank group and the squarer asleep after calibration, against 1,603 s for a 55 us run before both
+changes (``runs/cputime_function_lvt_tt.txt``). With the longer search, the runs above took 397 to
+601 s each, eight sharing eight cores. With the Verilator build of the logic the tt run (schematic
+core) took 480 s in 117,287 iterations (code 8, -0.735 dB). The same netlist with the Icarus build,
+run by hand on the same machine minutes later, took 471 s in 117,006 iterations. Both ran beside
+other simulations, so the logic's simulator makes no measurable difference.

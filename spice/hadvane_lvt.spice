@@ -50,7 +50,7 @@ ain [tune_test1 tune_test0 outside cmp ref_ok pd clk]
 
 abandcal [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d]
 + [awake_d done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d] bandcal
-.model bandcal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bandcal_cosim.vvp"]
+.model bandcal d_cosim simulation="$ROOT/build/rtl/bandcal_cosim.so"
 
 aout [awake_d done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d]
 + [awake_logic done_logic az_logic preset1_logic preset0_logic hold_logic code4_logic code3_logic code2_logic

@@ -126,7 +126,7 @@ Each integrator unit becomes one nfet_01v8_lvt device, and every resonator node 
 | V-to-I | vtoi_lvt.spice | vtoisweep_lvt, vtoi_lvt_psrr (`runs/vtoisweep_lvt_*.txt`, `runs/vtoi_lvt_psrr_*.txt`) | Ical at vcal (4/9 vdd) within 3% at six corners, floor 0.33 to 0.48 Ical, ceiling 1.47 to 1.55 Ical, d(ln f0)/d(vtune) 0.51 to 0.78 per volt |
 | main filter, replica and core | filter_lvt.spice, replica_lvt.spice, core_lvt.spice, bank_lvt.spice | filterac_lvt, filter_twotone_lvt (`runs/filterac_lvt_*.txt`, `runs/filter_twotone_lvt_*.txt`) | at the code a truncating search picks and the current that locks the replica: IM3 -48.1 / -45.9 / -49.9 / -46.1 dBc, bandwidth 395 / 420 / 386 / 417 kHz, main-to-replica offset +0.005 / +0.093 / +0.039 / +0.167% at tt / slow / fast / slow_cold, with estimated wire loads and ideal bias |
 | calibration interface | refclock.spice, calcomp.spice, window.spice, vhold.spice, logicbuf.spice | refclock_tran, calcomp_tran, window_dc, vhold_tran, calif_cosim (`runs/*`, see `doc/calibration_blocks.rst`) | clock duty 49.7 to 50.2%, comparator offset within 0.75 mV over 8 samples after auto-zero, hold error 1.8 to 6.3 mV; the RTL in d_cosim with these blocks finds its target code at tt, fast and slow_cold |
-| band calibration | rtl/bandcal.sv | logic (Icarus), bandcal_cosim (d_cosim in ngspice) | see `doc/bandcal.rst` |
+| band calibration | rtl/bandcal.sv | logic (Icarus), bandcal_cosim (Verilator build in ngspice's d_cosim) | see `doc/bandcal.rst` |
 | whole IP | hadvane_lvt.spice, inputs_lvt.spice | function_lvt at the four corners and the ten other crossings of 1.62 / 1.98 V and -40 / 85 C (`runs/function_lvt_crossings.txt`, `runs/cputime_function_lvt_tt.txt`) | locked everywhere with the ideal search's code where checked (tt 8, slow 1, tt 85 C 4); gain at 2.1 MHz -1.60 to +0.43 dB; lock 26.6 to 53.1 us after pd release, over 40 us at ten conditions (release transient, no loop-amplifier preset); 0.90 mW at tt; feedthrough at most 23 uV; 301 s of analysis time at tt |
 
 The logic rows logic_bench and logic_reset are judged by `signoff run` on the RTL; its OpenROAD flow rows are not built yet and stand in `signoff/pending`.
@@ -149,7 +149,8 @@ make check
 - KLayout's Python module (`$PYTHON_EXE`, or `/opt/eda/bin/python3`) for `layout/core.py`; Magic and Netgen, which `signoff` runs for extraction and lvs.
 - Python 3 with numpy for the measurement scripts, pytest for their tests and matplotlib for the plots.
 - OpenVAF, which compiles the Verilog-A model for ngspice (`osdi` in a `.spiceinit` of each model run).
-- Icarus Verilog (iverilog, vvp) for the band calibration's benches and, through ngspice's d_cosim, for the RTL in an analog bench.
+- Icarus Verilog (iverilog, vvp) for the band calibration's benches.
+- Verilator and g++, which ngspice's vlnggen script uses to build the RTL into the library that d_cosim loads in an analog bench (`make rtl`).
 
 ## Documents
 
