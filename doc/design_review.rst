@@ -576,7 +576,9 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
      - function_lvt at tt (``runs/cputime_function_lvt_tt.txt``).
      - 301 s of analysis time for the 75 us transient at tt (schematic), against 1,603 s for
        55 us. With the longer search of N19, 397 to 601 s at the corners and crossings, run
-       eight at a time on eight cores.
+       eight at a time on eight cores. Open again on the drawn core: its extraction has 2,104
+       MOSFET fingers against 499 devices, and a run took 1,321 to 1,531 s on a loaded machine,
+       while five runs did not end within 30 minutes (``runs/function_lvt_extracted.txt``).
    * - N16
      - At tt the calibration picked code 7 where an ideal search at Ical gives 8; code 8's
        90-degree point is only 0.35% above the reference, so one decision near the threshold
@@ -594,10 +596,11 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
      - The loop amplifier's hold input presets its first stage and integrating capacitor
        (N12).
      - function_lvt at four corners with the preset (``runs/function_lvt_preset_*.txt``).
-     - At slow vtune never rose above its held value after release, and lock took 32.6 us.
-       Lock took 30.8 us at tt and 25.5 us at fast, but 40.35 us at slow_cold, where the fine
-       loop settles 118 mV below vcal and the last 5 mV take until 42.4 us (schematic). Open
-       at slow_cold.
+     - At slow vtune never rose above its held value after release, and lock took 32.6 us
+       with the earlier, shorter search waits (schematic). With the 8-cycle waits of N19 and the
+       drawn core, lock took 33.0 us at tt, 85 C, 41.8 us at slow and 43.8 us at slow_cold
+       (``runs/function_lvt_extracted.txt``), because the search now ends 27.5 us after pd
+       release. Open.
    * - N18
      - With the whole IP assembled, reference feedthrough at the output is 200 uV at slow
        (13.6 uV at tt), against a stretch row of 50 uV; the reference squarer and the comparator
@@ -628,6 +631,16 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
      - vhold_tran, which now prints the hold's supply in power-down with ``hold`` high.
      - Fixed: 2.4 nA at tt (schematic). The power-down current of the whole held-overdrive IP
        has not been run.
+   * - N21
+     - On the drawn core's extraction the x nodes carry 170 to 190 fF more wiring than 1.013
+       times the replica's node, mostly the coupling bank's. Trimmed out with MIM it holds only
+       at tt: the main filter sits +1.05% from the replica at slow, -0.53% at fast and +1.60%
+       at slow_cold code 15, against 0.3%.
+     - serious
+     - Not fixed: the excess wiring must leave the layout, since MIM follows the cap corner and
+       wiring does not.
+     - filterac_lvt on the extraction at four corners (``runs/filterac_lvt_extracted_*.txt``).
+     - Open.
 
 
 Findings from runs beyond the corners

@@ -540,6 +540,17 @@ Hold enabled in power-down
    its pull-up against the loop amplifier's power-down pull-down, 38.5 uA at tt (vhold_tran's
    deck on the design before the fix, by hand). Fix: hold and not pd, 2.4 nA (design review N20).
 
+Main filter against the replica on the drawn core
+   On the extraction of the drawn held-overdrive core the x nodes carry 170 to 190 fF more wiring
+   than 1.013 times the replica's high-pass node, most of it the coupling bank's, with 38 fF
+   straight from x1 to x2. Trimmed out with MIM at tt, the offset holds there (-0.093%) but not at
+   slow (+1.05% at the picked code, +1.73% at code 0), fast (-0.53 to -0.61%) or slow_cold
+   (+1.60% at code 15, where the replica's Q falls to 3.9), against 0.3%
+   (``runs/filterac_lvt_extracted_*.txt``). Cause: the MIM that replaces the wiring follows the
+   cap corner and the wiring does not; the same slow deck with the typical MIM model gives
+   -0.02%. The extracted integrators also sit 117 to 140 mV higher in output common mode than the
+   schematic's. Not mended: the excess wiring must leave the layout itself.
+
 Supply, temperature and power-down defects
 ==========================================
 

@@ -219,11 +219,53 @@ from ``scripts/post_function.py`` run by hand on its records. The logic now runs
 build (see the band calibration's document). Rerun with it through ``signoff sim``, the same
 crossing printed no error and gave code 13, -1.17 dB, done at 29.02 us and 0.862 mW, as above.
 
-Lock takes 26.6 to 53.1 us from pd release, over the specification's 40 us at ten of the
-fourteen conditions. The search ends 26 to 28.5 us after pd release (``ref_ok`` 3.1 to 6.1 us
-after release, then 44 cycles), and on release vtune jumps towards the rail and takes about
-10 us to come back, because the loop amplifier's first stage is left where the held loop drove
-it (design review N12, N17); its preset is not built.
+Lock took 26.6 to 53.1 us from pd release in those runs, over the specification's 40 us at ten
+of the fourteen conditions. The search ends 26 to 28.5 us after pd release (``ref_ok`` 3.1 to
+6.1 us after release, then 44 cycles), and on release vtune jumped towards the rail and took
+about 10 us to come back, because the loop amplifier's first stage was left where the held loop
+drove it (design review N12, N17).
+
+The loop amplifier's hold preset has since been added (above), and the drawn core now replaces
+the schematic core with its wire estimates. On that netlist (drawn core as its extraction,
+``runs/function_lvt_extracted.txt``) three conditions were run to the end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Code
+     - Gain at 2.1 MHz (dB)
+     - Lock (us)
+     - vtune - vcal (mV)
+     - Power (mW)
+     - Feedthrough (uV)
+   * - tt, 1.8 V, 85 C
+     - 5
+     - -0.17
+     - 33.0
+     - -54
+     - 0.792
+     - 0.95
+   * - slow
+     - 2
+     - +0.14
+     - 41.8
+     - -51
+     - 0.536
+     - 1.5
+   * - slow_cold
+     - 9
+     - -1.04
+     - 43.8
+     - -72
+     - 0.747
+     - 5.3
+
+The release no longer jumps, but lock still takes over 40 us at slow and slow_cold, because the
+search itself ends 27.5 us after pd release. The runs at fast, ff 1.98 V 85 C, tt 1.62 and 1.98 V
+85 C and ff 1.62 V 85 C did not end within signoff's 30-minute limit of a run, five of them
+sharing eight cores with a full CI run, and the rest of the crossings were not run on the
+extraction.
 
 CPU time
 --------
@@ -234,4 +276,6 @@ changes (``runs/cputime_function_lvt_tt.txt``). With the longer search, the runs
 601 s each, eight sharing eight cores. With the Verilator build of the logic the tt run (schematic
 core) took 480 s in 117,287 iterations (code 8, -0.735 dB). The same netlist with the Icarus build,
 run by hand on the same machine minutes later, took 471 s in 117,006 iterations. Both ran beside
-other simulations, so the logic's simulator makes no measurable difference.
+other simulations, so the logic's simulator makes no measurable difference. With the drawn core
+as its extraction (2,104 MOSFET fingers in the core against 499 devices in its schematic) the runs
+above took 1,321 to 1,531 s each on a fully loaded machine.
