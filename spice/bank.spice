@@ -12,7 +12,7 @@ xc6 top bottom sky130_fd_pr__cap_mim_m3_1 w={w} l={l}
 * A group of n least steps is 6n units on one bottom plate and one switch of 8n/0.15, so every
 * group has the same Ron x C as the least step: about 130 ohm and 0.66 mrad at 2.2 MHz for the
 * six units at ss, 1.62 V, 85 C with cap high. One switch a group rather than one a least step
-* keeps the whole-IP transient to a fifth of the devices. Off, a switch's drain has no dc path but
+* leaves a fifth of the switches in the whole-IP transient. Off, a switch's drain has no dc path but
 * its own junction and channel leakage to vss, and the group then loads the node with its drain
 * junction and gate overlap in series with the units. The metal3 plate's own capacitance to
 * substrate is not in the kit's mim model, so it comes from extraction.
