@@ -24,11 +24,15 @@ layout:
 	@mkdir -p build/layout doc
 	$(LAYOUT_PYTHON) layout/core.py build/layout/core.gds doc/core_layout.png
 
-# the held-overdrive core (core_lvt) and its picture; the benches on core_lvt simulate its extraction
+# the held-overdrive core (core_lvt), its picture and its extraction with parallel fingers merged,
+# which the benches on core_lvt simulate
 layout-lvt:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "layout-lvt: no python with the klayout module among: $(LAYOUT_PYTHONS); set PYTHON_EXE" >&2; exit 1; }
 	@mkdir -p build/layout doc
 	$(LAYOUT_PYTHON) layout/core_lvt.py build/layout/core_lvt.gds doc/core_lvt_layout.png
+	@rm -rf build/layout/core_lvt_magic
+	signoff extract signoff/core_lvt_magic.toml core_lvt --to build/layout/core_lvt_magic
+	$(PYTHON) scripts/merge_fingers.py build/layout/core_lvt_magic/core_lvt.spice build/layout/core_lvt_merged.spice
 
 check: test signoff
 
