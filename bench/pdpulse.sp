@@ -1,10 +1,16 @@
 hadvane pdpulse: a power-down pulse while locked, then relock
-.param fref=2e6 tpulse=45u width=2u tstop=90u
-* the pulse comes after the 40 us that acquisition from power-up may take
-.include spice/hadvane.spice
+.param fref=2e6 tpulse=60u width=2u tstop=125u
+* the pulse comes after the lock from power-up, which ends about 46 us after pd falls at slow
+.include spice/hadvane_lvt.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})
-vpd pd 0 pwl(0 0 1u {vdd} 2u {vdd} 2.02u 0 {tpulse} 0 {tpulse + 20n} {vdd} {tpulse + width} {vdd} {tpulse + width + 20n} 0)
+vpd pd_source 0 pwl(0 0 1u {vdd} 2u {vdd} 2.02u 0 {tpulse} 0 {tpulse + 20n} {vdd} {tpulse + width} {vdd} {tpulse + width + 20n} 0)
+rpd pd_source pd 1k
+
+* normal operation
+vtest pd_test 0 dc 0
+rtest0 pd_test tune_test0 1k
+rtest1 pd_test tune_test1 1k
 
 vrefp refs_p 0 sin(0.9 0.1 {fref})
 vrefn refs_n 0 sin(0.9 -0.1 {fref})
@@ -16,7 +22,7 @@ vsign sigs_n 0 dc 0.9
 rsigp sigs_p in_p 1k
 rsign sigs_n in_n 1k
 
-xdut in_p in_n ref_p ref_n out_p out_n vtune pd vdd 0 hadvane
+xdut in_p in_n ref_p ref_n out_p out_n vtune pd tune_test0 tune_test1 vdd 0 hadvane_lvt
 
 cloadp out_p 0 2p
 cloadn out_n 0 2p

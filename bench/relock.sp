@@ -1,9 +1,15 @@
 hadvane relock: reference held off from power-up, then restored
-.param fref=2e6 tref_on=25u tstop=65u
-.include spice/hadvane.spice
+.param fref=2e6 tref_on=25u tstop=85u
+.include spice/hadvane_lvt.spice
 
 vdd vdd 0 pwl(0 0 1u {vdd})
-vpd pd 0 pwl(0 0 1u {vdd} 2u {vdd} 2.02u 0)
+vpd pd_source 0 pwl(0 0 1u {vdd} 2u {vdd} 2.02u 0)
+rpd pd_source pd 1k
+
+* normal operation
+vtest pd_test 0 dc 0
+rtest0 pd_test tune_test0 1k
+rtest1 pd_test tune_test1 1k
 
 * the reference is absent until tref_on, then rises over 100 ns
 venv env 0 pwl(0 0 {tref_on} 0 {tref_on + 100n} 1)
@@ -22,7 +28,7 @@ vfref fref 0 dc {fref}
 vrestore restore 0 dc {tref_on + 100n}
 vevent event 0 dc 1n
 
-xdut in_p in_n ref_p ref_n out_p out_n vtune pd vdd 0 hadvane
+xdut in_p in_n ref_p ref_n out_p out_n vtune pd tune_test0 tune_test1 vdd 0 hadvane_lvt
 
 cloadp out_p 0 2p
 cloadn out_n 0 2p

@@ -7,10 +7,10 @@ AVERAGE = 250e-9
 
 def main():
     data = measure.read_wrdata(measure.env_path("acquire.dat"),
-                               ["hp", "refc", "v(vtune)", "v(fref)", "v(release)", "v(tstep)", "v(tstop)"])
+                               ["hp", "refc", "v(vtune)", "v(fref)", "released", "v(tstep)", "v(tstop)"])
     time = data["time"]
     reference = measure.constant(data["v(fref)"], "reference frequency")
-    release = measure.constant(data["v(release)"], "release time")
+    release = measure.constant(data["released"], "release time")
     step = measure.constant(data["v(tstep)"], "step time")
     stop = measure.constant(data["v(tstop)"], "stop time")
     if not release < step < stop <= time[-1] * (1 + 1e-9):

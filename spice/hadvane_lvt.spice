@@ -9,6 +9,12 @@
 .include logicbuf.spice
 
 .subckt hadvane_lvt in_p in_n ref_p ref_n out_p out_n vtune pd tune_test0 tune_test1 vdd vss
+xloop in_p in_n ref_p ref_n out_p out_n vtune vtune pd tune_test0 tune_test1 vdd vss hadvane_lvt_open
+.ends hadvane_lvt
+
+* the whole ip with the fine loop open at vtune: amp is the loop amplifier's output, with the hold,
+* the window and the pin, and ctl the V-to-I input; the loop-gain bench injects between them
+.subckt hadvane_lvt_open in_p in_n ref_p ref_n out_p out_n amp ctl pd tune_test0 tune_test1 vdd vss
 
 * bias
 * The first block's V-to-I output, unused by vtoi_lvt, feeds the reference squarer. A second block
@@ -25,8 +31,8 @@ xcore inb_p inb_n out_p out_n refc_p refc_n hp_p hp_n vcm vctl vbp code0 code1 c
 
 * fine loop
 xpdet refc_p refc_n hp_p hp_n err_p err_n ib_pdet vdd vss pdet
-xloopamp err_p err_n vtune pd hold preset0 ib_loop vdd vss loopamp
-xvtoi vtune vctl vbp vcal ical pd vdd vss vtoi_lvt
+xloopamp err_p err_n amp pd hold preset0 ib_loop vdd vss loopamp
+xvtoi ctl vctl vbp vcal ical pd vdd vss vtoi_lvt
 
 * calibration blocks
 * The window's ladder is centred at the V-to-I's 4/9 of vdd and shares its vcal, so the window,
@@ -39,8 +45,8 @@ xsquarer_off pd awake refclock_pd vdd vss squarer_off
 xrefclock refc_p refc_n clk ref_ok refclock_pd ib_refclock vdd vss refclock
 xclock_inv clk clk_comparator vdd vss logicinv
 xcalcomp err_n err_p clk_comparator az cmp ib_calcomp vdd vss calcomp
-xwindow vtune vcal outside pd ib_window vdd vss window halfwidth=0.26 centre=0.4444
-xvhold vtune vcal hold preset0 preset1 pd vdd vss vhold
+xwindow amp vcal outside pd ib_window vdd vss window halfwidth=0.26 centre=0.4444
+xvhold amp vcal hold preset0 preset1 pd vdd vss vhold
 
 * band calibration logic
 ain [tune_test1 tune_test0 outside cmp ref_ok pd clk]
@@ -75,7 +81,7 @@ cwire_hp_p hp_p vss 10f
 cwire_hp_n hp_n vss 10f
 cwire_err_p err_p vss 15f
 cwire_err_n err_n vss 15f
-cwire_vtune vtune vss 20f
+cwire_amp amp vss 20f
 cwire_vcal vcal vss 20f
 cwire_ical ical vss 10f
 cwire_vctl vctl vss 100f
@@ -103,4 +109,4 @@ cwire_code0 code0 vss 30f
 cwire_tune_test0 tune_test0 vss 5f
 cwire_tune_test1 tune_test1 vss 5f
 cwire_pd pd vss 20f
-.ends hadvane_lvt
+.ends hadvane_lvt_open

@@ -68,7 +68,7 @@ def acquire_record(release, step, stop, lock_at):
     refc, hp = leading(time, lead)
     vtune = np.where(time < step, 0.5, 0.6)
     return {"time": time, "hp": hp, "refc": refc, "v(vtune)": vtune,
-            "v(fref)": np.full_like(time, FREF), "v(release)": np.full_like(time, release),
+            "v(fref)": np.full_like(time, FREF), "released": np.full_like(time, release),
             "v(tstep)": np.full_like(time, step), "v(tstop)": np.full_like(time, stop)}
 
 
@@ -106,7 +106,7 @@ def test_acquire_post_exits_non_zero_without_lock(monkeypatch, tmp_path):
     assert stop.value.code == 1
 
 
-@pytest.mark.parametrize("column", ["v(release)", "v(tstep)", "v(fref)"])
+@pytest.mark.parametrize("column", ["released", "v(tstep)", "v(fref)"])
 def test_acquire_fails_on_a_missing_or_garbled_constant(column, monkeypatch, tmp_path):
     import post_acquire
 
