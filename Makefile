@@ -31,7 +31,7 @@ layout-lvt:
 	@mkdir -p build/layout doc
 	$(LAYOUT_PYTHON) layout/core_lvt.py build/layout/core_lvt.gds doc/core_lvt_layout.png
 	@rm -rf build/layout/core_lvt_magic
-	signoff extract signoff/core_lvt_magic.toml core_lvt --to build/layout/core_lvt_magic
+	signoff extract signoff/core_lvt.toml core_lvt --to build/layout/core_lvt_magic
 	$(PYTHON) scripts/merge_fingers.py build/layout/core_lvt_magic/core_lvt.spice build/layout/core_lvt_merged.spice
 
 check: test signoff

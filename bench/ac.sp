@@ -134,6 +134,7 @@ if off_rail > 0.1
   echo "measurement failed: a code line is between the rails at the end of the transient"
   quit 1
 end
+set code_value = $&code
 
 * small-signal runs at the locked state, on Sparse, because KLU has no noise analysis
 option sparse
@@ -157,7 +158,7 @@ alter @vsign[acphase] = 180
 save all
 op
 echo "vtune_v = $locked"
-echo "code = $&code"
+echo "code = $code_value"
 
 ac dec 1000 0.3e6 12e6
 let gain = mag(v(out_p) - v(out_n))
