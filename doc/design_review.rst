@@ -632,15 +632,19 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
      - Fixed: 2.4 nA at tt (schematic). The power-down current of the whole held-overdrive IP
        has not been run.
    * - N21
-     - On the drawn core's extraction the x nodes carry 170 to 190 fF more wiring than 1.013
-       times the replica's node, mostly the coupling bank's. Trimmed out with MIM it holds only
-       at tt: the main filter sits +1.05% from the replica at slow, -0.53% at fast and +1.60%
-       at slow_cold code 15, against 0.3%.
+     - On the drawn core's extraction x1 and x2 carried 170 to 190 fF more wiring than 1.013
+       times hp, mostly the coupling bank's. Trimmed out with MIM, the offset held only at tt
+       (+1.05% at slow, -0.53% at fast).
      - serious
-     - Not fixed: the excess wiring must leave the layout, since MIM follows the cap corner and
-       wiring does not.
-     - filterac_lvt on the extraction at four corners (``runs/filterac_lvt_extracted_*.txt``).
-     - Open.
+     - The x buses over the coupling banks and the banks' a and b lines are 0.4 um wide and x2
+       rises from the far end of each bank (5 fF out of x1, 18 fF out of x2). What removal cannot
+       reach, with the coupling switches' device capacitance, is matched by a 422 fF metal load
+       on each hp node in place of eight hp base units, and the x trims are set again at tt.
+     - filterac_lvt on the extraction at four corners (``runs/filterac_lvt_extracted_*.txt``); a
+       load of the wiring excess alone (``runs/filterac_lvt_extracted_wiring_*.txt``).
+     - Offset at the picked code +0.089% at tt, +0.144% at slow, -0.119% at fast and -0.147% at
+       slow_cold (met). With the wiring-only load slow stood at +0.538%. Slow's code 0 (+0.55%)
+       and slow_cold's code 15 (+1.16%, replica Q 4.0) are still outside 0.3%.
 
 
 Findings from runs beyond the corners

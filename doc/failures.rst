@@ -541,15 +541,30 @@ Hold enabled in power-down
    deck on the design before the fix, by hand). Fix: hold and not pd, 2.4 nA (design review N20).
 
 Main filter against the replica on the drawn core
-   On the extraction of the drawn held-overdrive core the x nodes carry 170 to 190 fF more wiring
-   than 1.013 times the replica's high-pass node, most of it the coupling bank's, with 38 fF
-   straight from x1 to x2. Trimmed out with MIM at tt, the offset holds there (-0.093%) but not at
+   On the extraction of the drawn held-overdrive core the x nodes carried 170 to 190 fF more
+   wiring than 1.013 times the replica's high-pass node, most of it the coupling bank's, with 38 fF
+   straight from x1 to x2. Trimmed out with MIM at tt, the offset held there (-0.093%) but not at
    slow (+1.05% at the picked code, +1.73% at code 0), fast (-0.53 to -0.61%) or slow_cold
-   (+1.60% at code 15, where the replica's Q falls to 3.9), against 0.3%
-   (``runs/filterac_lvt_extracted_*.txt``). Cause: the MIM that replaces the wiring follows the
-   cap corner and the wiring does not; the same slow deck with the typical MIM model gives
-   -0.02%. The extracted integrators also sit 117 to 140 mV higher in output common mode than the
-   schematic's. Not mended: the excess wiring must leave the layout itself.
+   (+1.60% at code 15, where the replica's Q falls to 3.9), against 0.3% (filterac_lvt on the
+   extraction before the fix, whose records the present runs replace). Cause: the MIM that
+   replaces the wiring follows the cap corner and the wiring does not; the same slow deck with the
+   typical MIM model gave -0.02%. Fix: narrower x buses and coupling-bank lines and x2's risers at the far end of each
+   bank take 5 fF out of x1 and 18 fF out of x2. A metal load on each replica high-pass node in
+   place of eight hp base units matches the rest. A load of the wiring excess alone (220 fF) still
+   left slow at +0.54% and fast at -0.31% (``runs/filterac_lvt_extracted_wiring_*.txt``), since the
+   coupling switches' device capacitance does not follow the MIM corner either. With 422 fF the
+   offset at the picked code is -0.147 to +0.144% at the four corners
+   (``runs/filterac_lvt_extracted_*.txt``).
+
+Drawn tail and load fingers off their bias diodes
+   On the extraction the integrators' output common mode sits 117 to 140 mV above the
+   schematic's, and at slow_cold and code 15 the replica's Q falls to 4.0 and the main filter's
+   peak to -6.7 dB (``runs/filterac_lvt_extracted_slow_cold.txt``). At the 0.56 V gate that the
+   40 um tail diode sets at tt, the tails' six 6.67 um fingers carry 18% less than one 40 um
+   device (25% less at slow_cold), and the loads' six 5.33 um fingers 5% more than one 32 um
+   device, so the excess that the common-mode devices sink grows from a tenth to about a third of
+   the half-tail (ngspice operating points by hand, not kept). Not mended: the bias diodes must be
+   drawn from the same fingers as the tails and loads they feed.
 
 Supply, temperature and power-down defects
 ==========================================

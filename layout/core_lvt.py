@@ -39,9 +39,9 @@ SLOT_PITCH = 8.8
 BANKS = {
     "bank_y1": {"unit": (5.03, 5.035), "base": [(5.03, 5.035)] * 20, "slot": (2.62, 2.62), "slot_net": "vss"},
     "bank_y2": {"unit": (5.03, 5.035), "base": [(5.03, 5.035)] * 20, "slot": (2.3, 2.3), "slot_net": "vss"},
-    "bank_x1": {"unit": (4.63, 4.615), "base": [(4.63, 4.615)] * 6 + [(4.89, 4.89)], "slot": (6.155, 6.155), "slot_net": "vss"},
-    "bank_x2": {"unit": (4.63, 4.615), "base": [(4.63, 4.615)] * 6 + [(4.89, 4.89)], "slot": (7.63, 7.63), "slot_net": "vss"},
-    "bank_hp": {"unit": (5.0, 5.0), "base": [(5.0, 5.0)] * 20, "slot": (5.15, 5.15), "slot_net": "ref"},
+    "bank_x1": {"unit": (4.63, 4.615), "base": [(4.63, 4.615)] * 7 + [(4.89, 4.89)], "slot": (3.66, 3.66), "slot_net": "vss"},
+    "bank_x2": {"unit": (4.63, 4.615), "base": [(4.63, 4.615)] * 7 + [(4.89, 4.89)], "slot": (6.32, 6.32), "slot_net": "vss"},
+    "bank_hp": {"unit": (5.0, 5.0), "base": [(5.0, 5.0)] * 12, "slot": (5.15, 5.15), "slot_net": "ref"},
     "bank_yr": {"unit": (5.0, 5.0), "base": [(5.0, 5.0)] * 20, "slot": None, "slot_net": "vss"},
 }
 
@@ -53,10 +53,21 @@ CK_UNIT_PITCH = 4.4
 CK_COLUMN_PITCH = 4.8
 
 TOP_BUSES = core.BUSES
+# lines that only the x nodes carry, over and inside the coupling banks, are drawn narrow
+NARROW = 0.4
 BOTTOM_BUSES = ["vss", "vdd", "code0", "code1", "code2", "code3", "code4", "b0", "b1", "b2", "b3", "b4"]
 PINS = core.PINS + ["b0", "b1", "b2", "b3", "b4"]
 BANK_GAP = 4.0
 CAP_TOP = -7.0
+
+# metal load on each replica high-pass node, in place of eight hp base units
+# Beyond 1.013 times hp, x1 and x2 carry about this much capacitance that does not follow the MIM
+# corner (the coupling banks' wiring and switch devices, and on x1 the input transconductor), so
+# hp carries it too and the main and replica MIMs keep one ratio.
+WIRE_LOAD_FINGERS = 17
+WIRE_LOAD_LENGTH = 90.0
+WIRE_LOAD_PITCH = 0.7
+WIRE_LOAD_WIDTH = 0.35
 
 
 def snap(value, grid=0.01):
@@ -165,6 +176,38 @@ def ckgroup(layout, steps):
     ]
     # a and b never run side by side, since their coupling adds to Ck at every code
     return stack(cell, draw, rows, ["fwd", "a", "vss", "b", "rev", "bit", "vdd"], ["nbit"])
+
+
+def wire_load(layout):
+    """interdigitated met4 fingers of p and of n against vss fingers, over a met3 vss sheet"""
+    cell = layout.create_cell("wire_load")
+    draw = Drawing(layout, cell)
+    spine = 2.5
+    bottom = spine + 0.5 + WIRE_LOAD_WIDTH
+    top = bottom + WIRE_LOAD_LENGTH
+    width = (2 * WIRE_LOAD_FINGERS + 1) * WIRE_LOAD_PITCH
+    straps = []
+    for index, net in enumerate(("p", "n")):
+        left = 1.0 + index * (width + 2.0)
+        right = left + width
+        draw.box("m4", left, spine - 0.5, right, spine + 0.5)
+        draw.box("m4", left, top - 0.5, right, top + 0.5)
+        for finger in range(2 * WIRE_LOAD_FINGERS + 1):
+            x = left + (finger + 0.5) * WIRE_LOAD_PITCH
+            if finger % 2:
+                draw.box("m4", x - WIRE_LOAD_WIDTH / 2, spine, x + WIRE_LOAD_WIDTH / 2, top - 0.5 - WIRE_LOAD_WIDTH)
+            else:
+                draw.box("m4", x - WIRE_LOAD_WIDTH / 2, spine + 0.5 + WIRE_LOAD_WIDTH, x + WIRE_LOAD_WIDTH / 2, top)
+                draw.via3(x, top - 0.1)
+        sx = snap(left + 0.4)
+        draw.box("m3", sx - STRAP / 2, 0.0, sx + STRAP / 2, spine + 0.2)
+        draw.via3(sx, spine)
+        straps.append((net, sx))
+    sheet_right = 1.0 + 2 * width + 2.0
+    draw.box("m3", 0.0, bottom, sheet_right, top + 0.5)
+    straps.append(("vss", 0.2 + STRAP / 2))
+    draw.box("m3", 0.2, 0.0, 0.2 + STRAP, bottom + 0.5)
+    return cell, straps
 
 
 def mim(draw, x, y, width, height):
@@ -320,7 +363,6 @@ def ck_bank(layout, groups):
         draw.via3(stub, comb - 0.5)
         draw.box("m3", stub - STRAP / 2, line - 0.2, stub + STRAP / 2, y1 + 0.5)
         draw.via3(stub, line)
-    risers.append(("b", [snap(reverse[0] + CK_BASE_UNIT / 2)], b_comb - 0.5, True))
     risers.append(("a", [snap(forward[0] - inset + CK_UNIT / 2) + 0.2 * i for i in range(-3, 4)], a_comb - 0.5, True))
 
     # groups, reverse column left of forward, cells under them
@@ -348,11 +390,14 @@ def ck_bank(layout, groups):
         x = max(forward[2] + (CK_COLUMN_PITCH - CK_UNIT), right + 1.0)
 
     # combs and the bottom lines
+    # a rises at the combs' left end and b at their right end, so the x1 and x2 buses each cross
+    # about one bank rather than x2's crossing both
     end = max(item[2] for item in columns_a + columns_b)
+    risers.append(("b", [snap(end + 0.2) - 0.2 * i for i in range(10)], b_comb - 0.5, True))
     draw.box("m4", -0.5, a_comb - 1.0, end + 0.5, a_comb)
     draw.box("m4", -0.5, b_comb - 1.0, end + 0.5, b_comb)
     for line in (a_line, b_line):
-        draw.box("m4", -0.5, line - BUS / 2, max(end, right) + 0.5, line + BUS / 2)
+        draw.box("m4", -0.5, line - NARROW / 2, max(end, right) + 0.5, line + NARROW / 2)
     return cell, max(end, right) + 1.0, risers, drops
 
 
@@ -367,6 +412,7 @@ def core_lvt(layout):
     groups = {2 ** group: ckgroup(layout, 2 ** group) for group in range(BANK_GROUPS)}
     banks = {name: node_bank(layout, name, switches) for name in BANKS}
     ck = ck_bank(layout, groups)
+    load, load_straps = wire_load(layout)
     main_buffer = {"inp": "x2p", "inn": "x2n", "outp": "outp", "outn": "outn", "bias": "vctl", "vdd": "vdd", "vss": "vss"}
     twin = dict(main_buffer, inp="hpp", inn="hpn", outp=None, outn=None)
 
@@ -418,6 +464,8 @@ def core_lvt(layout):
             placed_blocks.append((cell, straps, nets1, "r1", left + shift, True))
     gm_right = min(left for _, _, _, region, left, _ in placed_blocks if region == "r1") - 4.0
     placed_blocks.append((gm, gm_straps, {net: net for net, _ in gm_straps}, "r1", gm_right - gm.dbbox().width(), True))
+    load_left = max(left + cell.dbbox().width() for cell, _, _, region, left, _ in placed_blocks if region == "rb") + 3.0
+    placed_blocks.append((load, load_straps, {"p": "hpp", "n": "hpn", "vss": "vss"}, "rb", load_left, False))
     drops = []
     block_spans = []
     for cell, straps, nets, region, left, mirrored in placed_blocks:
@@ -444,6 +492,7 @@ def core_lvt(layout):
     real = [sx for _, sx, _, _ in drops]
     drops = [drop[:3] for drop in drops]
     risers = []
+    coupling_risers = []
     bottom_drops = []
     code_origins = []
     for kind, net, region, left, width, mirrored in placements:
@@ -474,6 +523,8 @@ def core_lvt(layout):
                 raise ValueError("no clear riser for " + nets[riser_net])
             real.append(gx)
             risers.append((nets[riser_net], gx, CAP_TOP + ry, via))
+            if kind == "ck":
+                coupling_risers.append((nets[riser_net], gx))
         for drop_net, lx, ly in cell_drops:
             bottom_drops.append((nets[drop_net], globalx(lx), CAP_TOP + ly))
 
@@ -521,6 +572,8 @@ def core_lvt(layout):
         draw.via3(sx, by)
         if via:
             draw.via3(sx, sy)
+        if (net, sx) in coupling_risers:
+            continue
         low, high = reach.get(net, (sx, sx))
         reach[net] = (min(low, sx), max(high, sx))
 
@@ -535,6 +588,15 @@ def core_lvt(layout):
         reach[net] = (min(reach[net][0], ex), reach[net][1])
 
     core.bus_tracks(draw, reach, track, shields, risers, PINS)
+
+    # x buses beyond their resonator's own span reach the coupling banks as narrow lines, the same
+    # length for p and n
+    for node in ("x1", "x2"):
+        points = [sx for net, sx in coupling_risers if net[:2] == node]
+        low, high = reach[node + "p"]
+        start, stop = (high, max(points)) if max(points) > high else (low, min(points))
+        for net in (node + "p", node + "n"):
+            draw.box("m4", min(start, stop), track[net] - NARROW / 2, max(start, stop), track[net] + NARROW / 2)
 
     # bottom buses: code lines within their region, supplies and the code inputs along the whole core
     bottom_reach = {}

@@ -53,14 +53,15 @@ xbank_y2n y2n r2b0 r2b1 r2b2 r2b3 r2b4 vdd vss bank_main_lvt
 
 * fixed loads
 * x2 takes 1.013 times the replica's Cin and detector input, x1 the same and the follower's gate
-* less the input transconductor's loads, and every node 1.3% of its own devices. Each trim also
-* takes out what the node's extracted wiring stands above or below 1.013 times the replica's.
-xtrim_x1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=6.155 l=6.155  $ was 6.28, less the extracted excess wiring on x1, plus the coupling base taken out
-xtrim_x1n x1n vss sky130_fd_pr__cap_mim_m3_1 w=6.155 l=6.155  $ as x1p
+* less the input transconductor's loads, and every node 1.3% of its own devices. The x trims are
+* set on the extraction at tt, with the replica's high-pass nodes carrying their metal load. The y
+* trims add what the extracted y wiring falls short of 1.013 times the replica's.
+xtrim_x1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66  $ was 6.28 before the drawn core
+xtrim_x1n x1n vss sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66  $ as x1p
 xtrim_y1p y1p vss sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62  $ was 1.37, for the 11 fF by which extracted y1 wiring falls short
 xtrim_y1n y1n vss sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62  $ as y1p
-xtrim_x2p outp vss sky130_fd_pr__cap_mim_m3_1 w=7.63 l=7.63  $ was 7.14, less the extracted excess wiring on x2, plus the coupling base taken out
-xtrim_x2n outn vss sky130_fd_pr__cap_mim_m3_1 w=7.63 l=7.63  $ as x2p
+xtrim_x2p outp vss sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32  $ was 7.14 before the drawn core
+xtrim_x2n outn vss sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32  $ as x2p
 xtrim_y2p y2p vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ was 1.37, for the 8 fF by which extracted y2 wiring falls short
 xtrim_y2n y2n vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ as y2p
 

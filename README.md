@@ -124,7 +124,7 @@ Each integrator unit becomes one nfet_01v8_lvt device, and every resonator node 
 | coupling bank | ckbank.spice | ckbank_ac (`runs/ckbank_ac_*.txt`) | k = 0.141 at tt at every code, 0.146 to 0.157 at slow_cold (open) |
 | constant-overdrive reference | ovref.spice | ovref_dc, ovref_psrr (`runs/ovref_*.txt`) | overdrive within -1.4% to +1.9% of 0.247 vdd at seven corners, settled within 2.5 us, 291 ppm/mV of 2 MHz supply ripple, 3.4% sigma with mismatch |
 | V-to-I | vtoi_lvt.spice | vtoisweep_lvt, vtoi_lvt_psrr (`runs/vtoisweep_lvt_*.txt`, `runs/vtoi_lvt_psrr_*.txt`) | Ical at vcal (4/9 vdd) within 3% at six corners, floor 0.33 to 0.48 Ical, ceiling 1.47 to 1.55 Ical, d(ln f0)/d(vtune) 0.51 to 0.78 per volt |
-| main filter, replica and core | filter_lvt.spice, replica_lvt.spice, core_lvt.spice, bank_lvt.spice | filterac_lvt, filter_twotone_lvt (`runs/filterac_lvt_*.txt`, `runs/filter_twotone_lvt_*.txt`) | at the code a truncating search picks and the current that locks the replica: IM3 -48.1 / -45.9 / -49.9 / -46.1 dBc, bandwidth 395 / 420 / 386 / 417 kHz, main-to-replica offset +0.005 / +0.093 / +0.039 / +0.167% at tt / slow / fast / slow_cold, with estimated wire loads and ideal bias; on the drawn core's extraction -0.093 / +1.051 / -0.533 / +0.300% (`runs/filterac_lvt_extracted_*.txt`) |
+| main filter, replica and core | filter_lvt.spice, replica_lvt.spice, core_lvt.spice, bank_lvt.spice | filterac_lvt, filter_twotone_lvt (`runs/filterac_lvt_*.txt`, `runs/filter_twotone_lvt_*.txt`) | at the code a truncating search picks and the current that locks the replica: IM3 -48.1 / -45.9 / -49.9 / -46.1 dBc, bandwidth 395 / 420 / 386 / 417 kHz, main-to-replica offset +0.005 / +0.093 / +0.039 / +0.167% at tt / slow / fast / slow_cold, with estimated wire loads and ideal bias; on the drawn core's extraction +0.089 / +0.144 / -0.119 / -0.147% (`runs/filterac_lvt_extracted_*.txt`) |
 | calibration interface | refclock.spice, calcomp.spice, window.spice, vhold.spice, logicbuf.spice | refclock_tran, calcomp_tran, window_dc, vhold_tran, calif_cosim (`runs/*`, see `doc/calibration_blocks.rst`) | clock duty 49.7 to 50.2%, comparator offset within 0.75 mV over 8 samples after auto-zero, hold error 1.8 to 6.3 mV; the RTL in d_cosim with these blocks finds its target code at tt, fast and slow_cold |
 | band calibration | rtl/bandcal.sv | logic (Icarus), bandcal_cosim (Verilator build in ngspice's d_cosim) | see `doc/bandcal.rst` |
 | whole IP | hadvane_lvt.spice, inputs_lvt.spice | function_lvt at the four corners and the ten other crossings of 1.62 / 1.98 V and -40 / 85 C (`runs/function_lvt_crossings.txt`, `runs/cputime_function_lvt_tt.txt`) | schematic core, before the loop amplifier's preset: locked everywhere with the ideal search's code where checked (tt 8, slow 1, tt 85 C 4); gain at 2.1 MHz -1.60 to +0.43 dB; lock 26.6 to 53.1 us after pd release; 0.90 mW at tt; 301 s of analysis time at tt. With the preset and the drawn core's extraction (`runs/function_lvt_extracted.txt`): -0.17 / +0.14 / -1.04 dB and lock 33.0 / 41.8 / 43.8 us at tt 85 C / slow / slow_cold; the other conditions did not end within 30 minutes on a loaded machine |
