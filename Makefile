@@ -181,7 +181,7 @@ fault-corners:
 # the model bench at every corner, then the long model records and the model's IM3 plot
 MODEL_CORNERS := tt slow fast slow_cold
 
-model: layout
+model: layout-lvt rtl
 	$(SIM) model
 	$(MAKE) model-records
 

@@ -1,7 +1,7 @@
 * Hadvane behavioural model
 * Needs the OSDI of hadvane.va loaded, the .param values of one tail current and a passive subcircuit
-* (the extracted MIM and wiring) with the port order of xpassive below. Every node sits at 0 V, which
-* stands for the common mode.
+* (the extracted MIM, wiring and bank switches at one band code) with the port order of xpassive
+* below. Every node sits at 0 V, which stands for the common mode.
 
 .model gmcell transconductor iu_ref={pair_iu_ref} gu_ref={pair_gu_ref} gu_exp={pair_gu_exp}
 + fp_ref={pair_fp_ref} fp_exp={pair_fp_exp} vod_ref={pair_vod_ref} vod_exp={pair_vod_exp}

@@ -11,7 +11,7 @@ from pathlib import Path
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL_FILES = {"core.spice", "pdet.spice", "loopamp.spice", "vtoi.spice", "bias.spice"}
+LOCK_INCLUDE = ".include spice/hadvane_lvt.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -45,21 +45,73 @@ def run(command, folder, environment=None, log=None):
     return result.stdout
 
 
-def transistor_lock(folder, header, netlist):
-    """The ac deck on the whole IP at this corner: the transistors' locked bandwidth."""
-    folder.mkdir(parents=True, exist_ok=True)
+def subckt_names(text):
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def inline(path, seen):
+    """A file with its includes written out, each file once, includes relative to the file."""
+    path = path.resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".include":
+            lines += inline(path.parent / tokens[1].strip("'\""), seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def without_subckts(lines, names):
+    kept = []
+    skipping = False
+    for line in lines:
+        tokens = line.lower().split()
+        if not skipping and tokens[:1] == [".subckt"] and len(tokens) > 1 and tokens[1] in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and tokens[:1] == [".ends"]:
+            skipping = False
+    return kept
+
+
+def lock_deck(header, netlist):
+    """bench/ac.sp on the netlist's cells, the rest of hadvane_lvt from the schematic."""
     deck = (ROOT / "bench" / "ac.sp").read_text().splitlines()
     title, body = deck[0], deck[1:]
-    body = [line for line in body if line.strip() != ".include spice/hadvane.spice"]
-    if len(body) != len(deck) - 2:
-        raise measure.MeasureError("bench/ac.sp no longer includes spice/hadvane.spice alone")
-    # the cells come from the netlist; the wrappers around them from the schematic
-    wrapper = [f".include {ROOT}/spice/{line.split()[1]}" if line.startswith(".include") else line
-               for line in (ROOT / "spice" / "hadvane.spice").read_text().splitlines()
-               if not line.startswith(".include") or line.split()[1] not in CELL_FILES]
-    body = wrapper + body
-    text = "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
-    (folder / "ac.sp").write_text(text)
+    includes = [index for index, line in enumerate(body) if line.strip() == LOCK_INCLUDE]
+    if len(includes) != 1:
+        raise measure.MeasureError(f"bench/ac.sp no longer holds {LOCK_INCLUDE} once")
+    # the cells come from the netlist, so their schematic copies are dropped
+    cells = subckt_names(Path(netlist).read_text())
+    wrapper = without_subckts(inline(ROOT / "spice" / "hadvane_lvt.spice", set()), cells)
+    wrapper = [line.replace("$ROOT", str(ROOT)) for line in wrapper]
+    body = body[:includes[0]] + wrapper + body[includes[0] + 1:]
+
+    # The deck's own code vector lives in the transient's plot, so after op its echo prints
+    # nothing. The code is taken from the bits held for the small-signal runs instead, with the
+    # common mode that model_caps biases the open switches at.
+    codes = [index for index, line in enumerate(body) if line.strip() == 'echo "code = $&code"']
+    if len(codes) != 1:
+        raise measure.MeasureError("bench/ac.sp no longer prints the code once")
+    body[codes[0] + 1:codes[0] + 1] = [
+        "let held_code = 16 * $bit4 + 8 * $bit3 + 4 * $bit2 + 2 * $bit1 + $bit0",
+        'echo "held_code = $&held_code"',
+        "let common_mode = v(xdut.xloop.vcm)",
+        'echo "vcm_v = $&common_mode"',
+    ]
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def transistor_lock(folder, header, netlist):
+    """The ac deck on the whole IP at this corner: the transistors' locked bandwidth and code."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ac.sp").write_text(lock_deck(header, netlist))
 
     # the kit's models need ngspice's hsa behaviour
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -67,8 +119,9 @@ def transistor_lock(folder, header, netlist):
     output = run(["ngspice", "-b", "ac.sp"], folder, environment, folder / "run.log")
     output += run([sys.executable, str(ROOT / "scripts" / "post_ac.py")], folder, environment, folder / "post.log")
     found = figures(output)
-    if "bw_khz" not in found:
-        raise measure.MeasureError("the transistor lock printed no bw_khz")
+    for name in ("bw_khz", "held_code", "vcm_v"):
+        if name not in found:
+            raise measure.MeasureError(f"the transistor lock printed no {name}")
     return found
 
 
@@ -85,9 +138,15 @@ def main():
         parameters.unlink()
 
     run([sys.executable, str(ROOT / "scripts" / "model_blocks.py"), str(parameters)], ROOT, log=folder / "blocks.log")
-    run([sys.executable, str(ROOT / "scripts" / "model_caps.py"), str(parameters)], ROOT, log=folder / "caps.log")
 
+    # the banks' capacitance depends on the code that the transistors lock at
     transistors = transistor_lock(folder / "transistors", header, netlist)
+    code = transistors["held_code"]
+    if code != int(code):
+        raise measure.MeasureError(f"the transistor lock printed code {code}")
+    run([sys.executable, str(ROOT / "scripts" / "model_caps.py"), str(parameters), "--code", str(int(code)),
+         "--level", f"{transistors['vcm_v']:.6g}"], ROOT, log=folder / "caps.log")
+
     model = figures(run([sys.executable, str(ROOT / "scripts" / "model_run.py"), str(parameters),
                          "--dir", str(folder / "model")], ROOT, log=folder / "model.log"))
     for name in ("model_bw_khz", "dr_db"):
@@ -95,6 +154,7 @@ def main():
             raise measure.MeasureError(f"the model printed no {name}")
 
     measure.emit("transistor_bw_khz", transistors["bw_khz"])
+    measure.emit("code", int(code))
     for name in ("model_bw_khz", "model_centre_mhz", "model_iu_ua", "model_noise_uv"):
         if name in model:
             measure.emit(name, model[name])

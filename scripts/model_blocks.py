@@ -33,14 +33,14 @@ vsupply vdd 0 {vdd}
 * tail current per unit pair into a tail-unit diode, 0.55 of it into a load-unit diode
 iunit vdd isense dc 1u
 vsense isense vctl 0
-xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xctl vctl vctl 0 0 sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 fload vbp 0 vsense 0.55
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * common mode
 * An integrator with every pin on one node sits at the output common mode of an integrator whose
 * inputs are at that level, because outp and outn are equal by symmetry.
-xref cm cm cm cm cm cm vctl vbp vdd 0 integrator
+xref cm cm cm cm cm cm vctl vbp vdd 0 integrator_lvt
 """
 
 AC_CIRCUIT = """\
@@ -49,12 +49,12 @@ vinp inp cm dc 0 ac 0.5
 vinn inn cm dc 0 ac 0.5 180
 vholdp holdp cm dc 0
 vholdn holdn cm dc 0
-xforward inp inn holdp holdn cm cm vctl vbp vdd 0 integrator
+xforward inp inn holdp holdn cm cm vctl vbp vdd 0 integrator_lvt
 
 * outputs driven, inputs at the common mode
 vdrivep drivep cm dc 0 ac 0.5
 vdriven driven cm dc 0 ac 0.5 180
-xoutput cm cm drivep driven cm cm vctl vbp vdd 0 integrator
+xoutput cm cm drivep driven cm cm vctl vbp vdd 0 integrator_lvt
 """
 
 SWEEP_CIRCUIT = """\
@@ -64,7 +64,7 @@ einp inp cm vid 0 0.5
 einn inn cm vid 0 -0.5
 vholdp holdp cm dc 0
 vholdn holdn cm dc 0
-xpair inp inn holdp holdn cm cm vctl vbp vdd 0 integrator
+xpair inp inn holdp holdn cm cm vctl vbp vdd 0 integrator_lvt
 """
 
 # outputs open, so the noise is referred through the integrator's own conductance and capacitance
@@ -72,7 +72,7 @@ NOISE_CIRCUIT = """\
 vid vid 0 dc 0 ac 1
 einp inp cm vid 0 0.5
 einn inn cm vid 0 -0.5
-xnoisy inp inn outp outn cm cm vctl vbp vdd 0 integrator
+xnoisy inp inn outp outn cm cm vctl vbp vdd 0 integrator_lvt
 """
 
 BUFFER_CIRCUIT = """\
@@ -106,7 +106,7 @@ def corner_settings(environ):
             "folder": os.path.abspath(environ["SIGNOFF_DIR"])}
 
 
-def deck(title, header, circuit, control, schematics=("integrator",)):
+def deck(title, header, circuit, control, schematics=("integrator_lvt",)):
     lines = [title, f".include {header}"]
     lines += [f".include {os.path.abspath(os.path.join('spice', name + '.spice'))}" for name in schematics]
     lines += [".option itl1=300 itl2=200 itl6=100", "", BIAS, circuit, ".control", "set num_threads=1",
@@ -152,7 +152,7 @@ def buffer_deck(header, currents):
             control += [f"ac lin 1 {frequency:g} {frequency:g}",
                         f"wrdata buffer_{index}_{label}.dat v(outp,outn) i(vinp)"]
     return deck("output buffer", header, BUFFER_CIRCUIT.format(load=LOAD), control,
-                schematics=("integrator", "buffer"))
+                schematics=("integrator_lvt", "buffer"))
 
 
 def run_decks(folder, decks):

@@ -29,6 +29,14 @@ RAILS = ("vss", "vdd", "vcm", "vctl", "vbp")
 
 MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 TRANSISTOR_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+FOLLOWER_MODEL = "sky130_fd_pr__nfet_05v0_nvt"
+PAIR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+PAIR_LENGTHS = ("7", "14")
+
+# code lines, least significant first
+CODE_LINES = ("b0", "b1", "b2", "b3", "b4")
+RAIL_LEVELS = {"vss": 0, "vdd": 1}
+RAIL_NAMES = {0: "vss", 1: "vdd"}
 
 # the detector's hp and reference pins see only capacitors, so this level sets no bias
 PIN_LEVEL = 1.0
@@ -84,10 +92,9 @@ def subckt(text, name):
     raise CapsError(f"subckt {name} has no .ends")
 
 
-def passive_elements(body):
-    kept = []
-    nets = set()
-    transistors = 0
+def parse_devices(body):
+    """Capacitor and instance lines as (line, kind, model, terminals), with every value checked."""
+    parsed = []
     for line in body:
         tokens = line.lower().split()
         kind = tokens[0][0]
@@ -96,8 +103,7 @@ def passive_elements(body):
             if len(tokens) != 4:
                 raise CapsError(f"garbled capacitor: {line}")
             spice_number(tokens[3])
-            kept.append(line)
-            nets.update(tokens[1:3])
+            parsed.append((line, "c", None, tokens[1:3]))
             continue
 
         if kind != "x":
@@ -118,17 +124,90 @@ def passive_elements(body):
         if model in MIM_MODELS:
             if len(terminals) != 2:
                 raise CapsError(f"capacitor with {len(terminals)} terminals: {line}")
-            kept.append(line)
-            nets.update(terminals)
+            parsed.append((line, "mim", model, terminals))
         elif TRANSISTOR_MODEL.match(model):
             if len(terminals) != 4:
                 raise CapsError(f"transistor with {len(terminals)} terminals: {line}")
-            transistors += 1
+            parsed.append((line, "fet", model, terminals))
         else:
             raise CapsError(f"unknown model {model}: {line}")
-    if not kept:
+    return parsed
+
+
+def logic_levels(parsed, fixed):
+    """Static levels of the nets that inverters drive, starting from the rails and the code lines.
+
+    A net is an inverter's output when an nfet pulls it to vss and a pfet to vdd from one gate.
+    """
+    levels = dict(fixed)
+    pulls = {}
+    for line, kind, model, terminals in parsed:
+        if kind != "fet":
+            continue
+        drain, gate, source, _ = terminals
+        polarity = "n" if "nfet" in model else "p"
+        rail = "vss" if polarity == "n" else "vdd"
+        for output, other in ((drain, source), (source, drain)):
+            if other == rail and output not in RAIL_LEVELS:
+                pulls.setdefault(output, {"n": set(), "p": set()})[polarity].add(gate)
+
+    changed = True
+    while changed:
+        changed = False
+        for net, gates in pulls.items():
+            if net in levels:
+                continue
+            inputs = {levels[gate] for gate in gates["n"] & gates["p"] if gate in levels}
+            if len(inputs) == 1:
+                levels[net] = 1 - inputs.pop()
+                changed = True
+    return levels
+
+
+def passive_elements(body, fixed=None):
+    """The capacitors and the bank switches, with every logic net on the rail it sits at.
+
+    fixed gives the levels of the rails and the code lines. A switch (a transistor whose gate has
+    a static level, on a net that is not logic) is kept with its gate on that rail, so the
+    operating point closes or opens it: an on switch ties its plate to the far net, and an off
+    one leaves the plate on its own junction and overlap capacitance. Every other transistor is
+    dropped.
+    """
+    parsed = parse_devices(body)
+    levels = logic_levels(parsed, fixed) if fixed else {}
+
+    def net(name):
+        return RAIL_NAMES[levels[name]] if name in levels else name
+
+    kept = []
+    nets = set()
+    dropped = 0
+    for line, kind, model, terminals in parsed:
+        tokens = line.split()
+        if kind in ("c", "mim"):
+            ends = [net(name) for name in terminals]
+            if ends[0] != ends[1]:
+                kept.append(" ".join([tokens[0]] + ends + tokens[3:]))
+                nets.update(ends)
+            continue
+        drain, gate, source, bulk = terminals
+        if gate in levels and not (drain in levels and source in levels):
+            wired = [net(name) for name in terminals]
+            kept.append(" ".join([tokens[0]] + wired + tokens[5:]))
+            nets.update((wired[0], wired[2]))
+        else:
+            dropped += 1
+    if not any(item[1] in ("c", "mim") for item in parsed):
         raise CapsError("no capacitors in the subckt")
-    return kept, nets, transistors
+    return kept, nets, dropped
+
+
+def code_levels(code, lines=CODE_LINES):
+    if not 0 <= code < 2 ** len(lines):
+        raise CapsError(f"code {code} is outside 0 to {2 ** len(lines) - 1}")
+    levels = dict(RAIL_LEVELS)
+    levels.update({line: (code >> bit) & 1 for bit, line in enumerate(lines)})
+    return levels
 
 
 def _devices(body):
@@ -155,11 +234,13 @@ def find_nodes(body):
     """The model's differential nodes in the extracted core, found from its devices.
 
     Internal nets keep their schematic names only where lvs matched the layout, so each node is
-    found by what it connects: the followers from out and twin back to x2 and hp, the pairs' drains
-    from their gates, and x1 through the coupling MIM from x2.
+    found by what it connects: the followers from out and twin back to x2 and hp, and the lvt
+    pairs' drains from their gates, x1 from the input transconductor's.
     """
     devices = _devices(body)
-    native = [(terminals, sizes) for model, terminals, sizes in devices if model == "sky130_fd_pr__nfet_05v0_nvt"]
+    native = [(terminals, sizes) for model, terminals, sizes in devices if model == FOLLOWER_MODEL]
+    pairs = [(terminals, sizes) for model, terminals, sizes in devices
+             if model == PAIR_MODEL and sizes.get("l") in PAIR_LENGTHS]
 
     # extraction may swap drain and source, and tails (gated by vctl) sit on the pairs' sources
     tails = {net for model, terminals, sizes in devices if terminals[1] == "vctl" for net in (terminals[0], terminals[2])}
@@ -175,21 +256,15 @@ def find_nodes(body):
                     f"follower source of {gate}")
 
     def pair_drain(gate, exclude):
-        return _one([net for t, z in native if t[1] == gate and z.get("l") == "8"
-                     for net in ends(t) - exclude - tails], f"pair drain gated by {gate}")
+        return _one([net for t, z in pairs if t[1] == gate for net in ends(t) - exclude - tails],
+                    f"pair drain gated by {gate}")
 
     x2 = (follower_gate("outp"), follower_gate("outn"))
     twin = (follower_source("hpp"), follower_source("hpn"))
+    x1 = (pair_drain("inn", {"inp", "inn", "vdd"}), pair_drain("inp", {"inp", "inn", "vdd"}))
+    y1 = (pair_drain(x1[1], set(x1) | {"vdd"}), pair_drain(x1[0], set(x1) | {"vdd"}))
     y2 = (pair_drain(x2[1], set(x2) | {"vdd"}), pair_drain(x2[0], set(x2) | {"vdd"}))
     yr = (pair_drain("hpn", {"hpp", "hpn", "vdd"}), pair_drain("hpp", {"hpp", "hpn", "vdd"}))
-    mims = [terminals for model, terminals, sizes in devices if model in MIM_MODELS]
-
-    def coupled(net):
-        return _one([b if a == net else a for a, b in mims if net in (a, b) and "vss" not in (a, b)],
-                    f"coupling capacitor of {net}")
-
-    x1 = (coupled(x2[0]), coupled(x2[1]))
-    y1 = (pair_drain(x1[1], set(x1) | {"vdd"}), pair_drain(x1[0], set(x1) | {"vdd"}))
     return {"x1": x1, "y1": y1, "x2": x2, "y2": y2, "hp": ("hpp", "hpn"), "yr": yr, "in": ("inp", "inn"),
             "ref": ("refp", "refn"), "out": ("outp", "outn"), "twin": twin}
 
@@ -234,12 +309,19 @@ def read_currents(data_path, columns):
     return values[0::2] + 1j * values[1::2]
 
 
-def passive_deck(header, cells, folder, nodes=NODES, order=ORDER, name="core", rails=RAILS):
+def passive_deck(header, cells, folder, nodes=NODES, order=ORDER, name="core_lvt", rails=RAILS, code=None,
+                 level=0.0):
     with open(cells) as handle:
         ports, body = subckt(handle.read(), name)
-    kept, nets, transistors = passive_elements(body)
-
     listed = node_nets(nodes, order)
+    levels = None
+    if code is not None:
+        absent = [line for line in CODE_LINES if line not in ports]
+        if absent:
+            raise CapsError(f"code lines not among the ports of {name}: {' '.join(absent)}")
+        levels = code_levels(code)
+    kept, nets, transistors = passive_elements(body, levels)
+
     missing = [net for net in listed if net not in nets]
     if missing:
         raise CapsError(f"nets not in the capacitors of {name}: {' '.join(missing)}")
@@ -253,25 +335,31 @@ def passive_deck(header, cells, folder, nodes=NODES, order=ORDER, name="core", r
     lines += kept
     lines += [".ends passive", ""]
 
-    # one copy a driven node, rails tied to ground as in the circuit and every other net floating
+    # One copy a driven node, rails at ac ground as in the circuit and every other net floating.
+    # The nodes sit at the common mode and vdd at the supply, so the open switches are biased as
+    # in the circuit.
     sources = []
+    supply = ["supply" if rail == "vdd" else "0" for rail in rails]
+    if "vdd" in rails:
+        lines += ["vsupply supply 0 dc {vdd}", ""]
     for drive, driven in enumerate(order):
         lines.append(f"* drive {driven}")
-        wired = [f"d{drive}_{net}" for net in listed] + ["0"] * len(rails)
+        wired = [f"d{drive}_{net}" for net in listed] + supply
         lines.append(f"xcopy{drive} {' '.join(wired)} passive")
         for node in order:
             positive, negative = nodes[node]
             if node == driven:
-                lines.append(f"vd{drive}_{positive} d{drive}_{positive} 0 dc 0 ac 0.5")
-                lines.append(f"vd{drive}_{negative} d{drive}_{negative} 0 dc 0 ac 0.5 180")
+                lines.append(f"vd{drive}_{positive} d{drive}_{positive} 0 dc {level:.6g} ac 0.5")
+                lines.append(f"vd{drive}_{negative} d{drive}_{negative} 0 dc {level:.6g} ac 0.5 180")
             else:
-                lines.append(f"vd{drive}_{positive} d{drive}_{positive} 0 dc 0 ac 0")
-                lines.append(f"vd{drive}_{negative} d{drive}_{negative} 0 dc 0 ac 0")
+                lines.append(f"vd{drive}_{positive} d{drive}_{positive} 0 dc {level:.6g} ac 0")
+                lines.append(f"vd{drive}_{negative} d{drive}_{negative} 0 dc {level:.6g} ac 0")
             sources += [f"vd{drive}_{positive}", f"vd{drive}_{negative}"]
         lines.append("")
 
-    # Floating nets hold only capacitors, so every node gets 1 Tohm to ground for the
-    # operating point. At 2 MHz that is 1e-4 of the admittance of a single femtofarad.
+    # Floating nets hold only capacitors and open switches, so every node gets 1 Tohm to ground
+    # for the operating point. At 2 MHz that is 1e-4 of the admittance of a single femtofarad, and
+    # it leaves an open switch's plate at vss, where the switch's leakage takes it.
     data_path = os.path.join(folder, "passive.txt")
     currents = " ".join(f"i({source})" for source in sources)
     lines += [".option rshunt=1e12", "", ".control", "set wr_singlescale", f"save {currents}",
@@ -347,13 +435,14 @@ def detector_capacitance(currents):
     return float(capacitance)
 
 
-def passive(header, cells, folder, nodes=None, order=ORDER, rails=RAILS):
+def passive(header, cells, folder, nodes=None, order=ORDER, rails=RAILS, name="core_lvt", code=None, level=0.0):
     check_files(header, cells)
     if nodes is None:
         with open(cells) as handle:
-            nodes = find_nodes(subckt(handle.read(), "core")[1])
+            nodes = find_nodes(subckt(handle.read(), name)[1])
     os.makedirs(folder, exist_ok=True)
-    deck_path, data_path, columns, transistors = passive_deck(header, cells, folder, nodes, order, "core", rails)
+    deck_path, data_path, columns, transistors = passive_deck(header, cells, folder, nodes, order, name, rails,
+                                                              code, level)
     return passive_matrix(run_ngspice(deck_path, data_path, columns), order), transistors
 
 
@@ -370,7 +459,7 @@ def check_files(*paths):
             raise CapsError(f"missing file {path}")
 
 
-def write_parameters(path, matrix, detector_cin, corner=None, vdd=None, temp=None, order=ORDER):
+def write_parameters(path, matrix, detector_cin, corner=None, vdd=None, temp=None, order=ORDER, code=None):
     matrix = np.asarray(matrix, dtype=float)
     if matrix.shape != (len(order), len(order)) or not np.all(np.isfinite(matrix)):
         raise CapsError("passive matrix is incomplete")
@@ -393,6 +482,8 @@ def write_parameters(path, matrix, detector_cin, corner=None, vdd=None, temp=Non
         parameters[key] = value
 
     parameters["passive"] = {"nodes": list(order), "c": matrix.tolist()}
+    if code is not None:
+        parameters["passive"]["code"] = int(code)
     parameters["detector_cin"] = float(detector_cin)
 
     temporary = path + ".tmp"
@@ -412,6 +503,8 @@ def environment(name):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("parameters", help="parameter file (JSON), merged")
+    parser.add_argument("--code", type=int, required=True, help="band code that the transistor lock reached")
+    parser.add_argument("--level", type=float, required=True, help="common mode of the nodes at that lock (V)")
     arguments = parser.parse_args()
 
     try:
@@ -422,14 +515,15 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
         temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None
 
-        matrix, transistors = passive(header, cells, folder)
+        matrix, transistors = passive(header, cells, folder, code=arguments.code, level=arguments.level)
         detector_cin = detector(header, cells, folder)
-        write_parameters(arguments.parameters, matrix, detector_cin, corner, vdd, temp)
+        write_parameters(arguments.parameters, matrix, detector_cin, corner, vdd, temp, code=arguments.code)
     except (CapsError, OSError, ValueError) as error:
         print(f"model_caps: {error}", file=sys.stderr)
         return 1
 
-    print(f"corner {corner}, {transistors} transistors dropped, capacitance per side (fF)")
+    print(f"corner {corner}, code {arguments.code}, nodes at {arguments.level:.4g} V")
+    print(f"{transistors} transistors dropped, capacitance per side (fF)")
     print("      " + "".join(f"{name:>9}" for name in ORDER))
     for name, row in zip(ORDER, matrix):
         print(f"{name:<6}" + "".join(f"{value * 1e15:9.2f}" for value in row))

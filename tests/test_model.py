@@ -120,7 +120,7 @@ def test_typical_case_loads():
     parameters = model_run.load_parameters(TYPICAL)
     hp = model_run.NODES.index("hp")
     ref = model_run.NODES.index("ref")
-    assert parameters["passive"]["coupling"][hp][ref] == pytest.approx(60e-15)
+    assert parameters["passive"]["coupling"][hp][ref] == pytest.approx(-57.52e-15, abs=0.01e-15)
 
 
 @pytest.mark.parametrize("section, key", [("integrator", "vod"), ("buffer", "gain"), (None, "detector_cin"), (None, "passive")])

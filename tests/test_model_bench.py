@@ -32,3 +32,42 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(measure.MeasureError):
         model_bench.main()
+
+
+# transistor lock
+
+def lock_deck(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core_lvt a b\n.ends core_lvt\n.subckt pdet a b\n.ends pdet\n")
+    return model_bench.lock_deck(str(tmp_path / "header.spice"), str(netlist)).splitlines()
+
+
+def test_lock_deck_takes_the_cells_from_the_netlist(tmp_path):
+    deck = lock_deck(tmp_path)
+    assert deck[0].startswith("hadvane ac")
+    assert deck[1] == f".include {tmp_path / 'header.spice'}"
+    assert deck[2] == f".include {tmp_path / 'cells.spice'}"
+    subckts = [line.split()[1] for line in deck if line.lower().startswith(".subckt")]
+    assert "core_lvt" not in subckts
+    for name in ("hadvane_lvt", "hadvane_lvt_open", "vtoi_lvt", "ovref", "inputs_lvt", "filter_lvt"):
+        assert subckts.count(name) == 1
+    assert not any(line.lower().startswith(".include") for line in deck[3:])
+
+
+def test_lock_deck_prints_the_held_code_and_common_mode(tmp_path):
+    deck = lock_deck(tmp_path)
+    for line in ('echo "held_code = $&held_code"', 'echo "vcm_v = $&common_mode"'):
+        assert deck.count(line) == 1
+        assert deck.index(line) > deck.index('echo "code = $&code"')
+    assert not any("$ROOT" in line for line in deck)
+    assert any(str(model_bench.ROOT / "build" / "rtl" / "bandcal_cosim.so") in line for line in deck)
+
+
+def test_lock_deck_needs_the_include(tmp_path, monkeypatch):
+    bench = tmp_path / "root" / "bench"
+    bench.mkdir(parents=True)
+    (bench / "ac.sp").write_text("title\n.include spice/hadvane.spice\n.end\n")
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path / "root")
+    (tmp_path / "cells.spice").write_text("")
+    with pytest.raises(measure.MeasureError):
+        model_bench.lock_deck("header.spice", str(tmp_path / "cells.spice"))

@@ -155,3 +155,14 @@ def test_merge_refuses_nan(tmp_path):
     with pytest.raises(model_blocks.BlockError):
         model_blocks.merge_parameters(str(tmp_path / "parameters.json"), settings(), values)
     assert not (tmp_path / "parameters.json").exists()
+
+
+# decks
+
+@pytest.mark.parametrize("make", [model_blocks.ac_deck, model_blocks.sweep_deck, model_blocks.noise_deck,
+                                  model_blocks.buffer_deck])
+def test_decks_run_the_lvt_integrator(make):
+    text = make("header.spice", model_blocks.CURRENTS[:2])
+    assert "integrator_lvt.spice" in text
+    instances = [line for line in text.splitlines() if line.startswith("x") and line.split()[-1].startswith("integrator")]
+    assert instances and all(line.split()[-1] == "integrator_lvt" for line in instances)

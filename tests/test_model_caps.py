@@ -20,7 +20,7 @@ RAILS = ("vss", "vdd")
 
 
 def synthetic(folder, cells=CELLS, nodes=NODES):
-    return model_caps.passive(HEADER, cells, str(folder), nodes, ORDER, RAILS)
+    return model_caps.passive(HEADER, cells, str(folder), nodes, ORDER, RAILS, name="core")
 
 
 def garbled(tmp_path, old, new):
@@ -68,15 +68,16 @@ def test_failed_run_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no mim model\n.param vdd=1.8\n")
     with pytest.raises(model_caps.CapsError):
-        model_caps.passive(str(header), CELLS, str(tmp_path), NODES, ORDER, RAILS)
+        model_caps.passive(str(header), CELLS, str(tmp_path), NODES, ORDER, RAILS, name="core")
 
 
 def test_missing_cells_file_exits_nonzero(tmp_path):
     environment = dict(os.environ, SIGNOFF_HEADER=HEADER, SIGNOFF_NETLIST=str(tmp_path / "none.spice"),
                        SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt")
-    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "parameters.json")], env=environment,
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "parameters.json"), "--code", "13",
+                             "--level", "0.95"], env=environment, capture_output=True, text=True)
     assert result.returncode != 0
+    assert "none.spice" in result.stderr
     assert not (tmp_path / "parameters.json").exists()
 
 
@@ -121,19 +122,22 @@ def test_nan_in_simulator_output_fails(tmp_path):
 
 def _core_body(swap=False):
     nvt = "sky130_fd_pr__nfet_05v0_nvt"
+    lvt = "sky130_fd_pr__nfet_01v8_lvt"
     lines = []
     for side, other in (("p", "n"), ("n", "p")):
         follower = f"vdd a{side} out{side}" if not swap else f"out{side} a{side} vdd"
         lines += [f"X1{side} {follower} vss {nvt} w=10 l=2",
                   f"X2{side} twin{side} hp{side} vdd vss {nvt} w=10 l=2",
-                  f"X3{side} b{side} a{other} s1 vss {nvt} w=1 l=8",
-                  f"X4{side} a{side} a{side} s2 vss {nvt} w=1 l=8",
-                  f"X5{side} a{side} a{other} vss vss {nvt} w=1 l=25",
-                  f"X6{side} c{side} hp{other} s3 vss {nvt} w=1 l=8",
+                  f"X3{side} b{side} a{other} s1 vss {lvt} w=0.72 l=7",
+                  f"X4{side} a{side} a{side} s2 vss {lvt} w=0.72 l=7",
+                  f"X5{side} a{side} a{other} vss vss {lvt} w=0.42 l=12",
+                  f"X6{side} c{side} hp{other} s3 vss {lvt} w=0.72 l=7",
                   f"X7{side} d{side} a{side} sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
-                  f"X8{side} e{side} d{other} s4 vss {nvt} w=1 l=8"]
-    for index, net in enumerate(("s1", "s2", "s3", "s4")):
-        lines.append(f"X9{index} {net} vctl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4")
+                  f"X8{side} e{side} d{other} s4 vss {lvt} w=0.72 l=7",
+                  f"X9{side} d{side} in{other} s5 vss {lvt} w=0.72 l=7",
+                  f"X10{side} d{side} in{other} s5 vss {lvt} w=0.72 l=14"]
+    for index, net in enumerate(("s1", "s2", "s3", "s4", "s5")):
+        lines.append(f"X9{index} {net} vctl vss vss sky130_fd_pr__nfet_01v8 w=40 l=4")
     return lines
 
 
@@ -149,6 +153,68 @@ def test_nodes_found_from_devices_with_either_drain_order():
 
 
 def test_a_node_found_twice_fails():
-    body = _core_body() + ["X99 zz an s1 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=8"]
+    body = _core_body() + ["X99 zz an s1 vss sky130_fd_pr__nfet_01v8_lvt w=0.72 l=7"]
     with pytest.raises(model_caps.CapsError):
         model_caps.find_nodes(body)
+
+
+def test_nodes_of_the_drawn_core():
+    netlist = os.path.join(os.path.dirname(__file__), "..", "build", "layout", "core_lvt_merged.spice")
+    with open(netlist) as handle:
+        body = model_caps.subckt(handle.read(), "core_lvt")[1]
+    assert model_caps.find_nodes(body) == model_caps.NODES
+
+
+# banks
+
+INVERTER = ["X{name}n {out} {inp} vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+            "X{name}p {out} {inp} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15"]
+
+
+def inverter(name, inp, out):
+    return [line.format(name=name, inp=inp, out=out) for line in INVERTER]
+
+
+# a node bank group and a coupling half on code line b0, buffered twice as in the core
+BANK = (inverter("buf1", "b0", "mid") + inverter("buf2", "mid", "r0") + inverter("inv", "r0", "nbit") + [
+    "Xunit ap plate sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+    "Xswitch plate r0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15",
+    "Xcouple ap forward sky130_fd_pr__cap_mim_m3_1 w=3 l=3",
+    "Xpass forward nbit bp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35",
+    "Xpassn forward r0 bp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+    "Xhold forward r0 ap vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35",
+    "Cwire r0 ap 1f",
+])
+
+
+def test_levels_follow_the_buffers():
+    parsed = model_caps.parse_devices(BANK)
+    for code in (0, 1):
+        levels = model_caps.logic_levels(parsed, model_caps.code_levels(code))
+        assert (levels["mid"], levels["r0"], levels["nbit"]) == (1 - code, code, 1 - code)
+        assert "plate" not in levels and "forward" not in levels
+
+
+def test_switches_kept_with_their_gates_on_the_rails():
+    kept, nets, dropped = model_caps.passive_elements(BANK, model_caps.code_levels(1))
+    text = "\n".join(kept)
+    assert "Xswitch plate vdd vss vss" in text
+    assert "Xpass forward vss bp vdd" in text
+    assert "Xpassn forward vdd bp vss" in text
+    assert "Xhold forward vdd ap vdd" in text
+    assert "Xunit ap plate" in text and "Xcouple ap forward" in text
+    assert "Cwire vdd ap 1f" in text
+    assert dropped == 6
+
+    kept, nets, dropped = model_caps.passive_elements(BANK, model_caps.code_levels(0))
+    text = "\n".join(kept)
+    assert "Xswitch plate vss vss vss" in text
+    assert "Xpass forward vdd bp vdd" in text
+    assert "Xhold forward vss ap vdd" in text
+    assert "Cwire vss ap 1f" in text
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_out_of_range_fails(code):
+    with pytest.raises(model_caps.CapsError):
+        model_caps.code_levels(code)
