@@ -77,9 +77,24 @@ The three plots are written by `scripts/plots.py` from the waveforms of that CI 
 
 ## Model
 
-`model/hadvane.va` is the behavioural model for system simulation, compiled by OpenVAF. Its transconductor module gives each unit gm(iu), an excess-phase pole, the compression of eq. (17) of Khorramabadi and Gray, "High-frequency CMOS continuous-time filters" (held flat beyond its peak) and input-referred white noise, each a local power law of iu, the tail current per unit pair; a follower module gives the output buffer's gain and pole. `model/hadvane_model.spice` builds the integrators (seven units, one termination unit, output conductance, input and output capacitance), the main filter, the replica and the buffers from them as the circuit is, with the extracted core's capacitance matrix between its nodes.
+`model/hadvane.va` is the behavioural model for system simulation, compiled by OpenVAF. Its transconductor module gives each unit gm(iu), an excess-phase pole, the compression of eq. (17) of Khorramabadi and Gray, "High-frequency CMOS continuous-time filters" (held flat beyond its peak) and input-referred white noise, each a local power law of iu, the tail current per unit pair; a follower module gives the output buffer's gain and pole. `model/hadvane_model.spice` builds the integrators (seven units, one termination unit, output conductance, input and output capacitance), the main filter, the replica and the buffers from them as the circuit is, with the extracted core's capacitance matrix between its nodes. The held-overdrive design needed no change to the equations or to this topology, because its integrators and buffers keep the structure of the native ones and its banks are passive at a held code.
 
-The model bench (`signoff sim signoff/hadvane.toml model`, the command `scripts/model_bench.py`) takes every parameter at the corner it runs at: `scripts/model_blocks.py` sweeps one schematic integrator and buffer from 1 to 16 uA per unit pair (gm, pole, output conductance, capacitances, compression, noise), `scripts/model_caps.py` reads the MIM and wiring capacitors of the extracted core (its nodes found from the devices) and the detector's input load, and the ac deck locks the whole IP on transistors for the reference bandwidth. `scripts/model_run.py` then locks the model's replica at 90 degrees, and prints its bandwidth, noise and IM3 against tone amplitude; bw_error_pct is the magnitude of the difference from the transistors' bandwidth, and dr_db the output at -40 dBc IM3 over the in-band noise. `make model` runs it at every corner and writes the long records (`runs/model_records.txt`: the lock at 1.8, 2.0 and 2.2 MHz, IM3 over 16 amplitudes, the noise density) and `doc/model_im3.png`. The figures in the results table are from the CI run; the model's IM3 at 20 mV tones, interpolated in the record, is -44.3, -23.4, -39.7 and -62.9 dBc at tt, fast, slow_cold and slow, against the transistors' -45.5, -24.3, -46.4 and -54.6 dBc with the lock settled (im3 bench, `runs/im3_settled_window.txt`, extracted core): within 1.2 dB at tt and fast, 6.7 dB high at slow_cold and 8.3 dB low at slow. The model carries only the pair's compression; what else sets IM3 on the transistors at slow and slow_cold was not isolated, so dr_db is pessimistic at slow_cold and optimistic at slow.
+The model bench (`signoff sim signoff/hadvane.toml model`, the command `scripts/model_bench.py`) runs on the held-overdrive design and takes every parameter at the corner it runs at. `scripts/model_blocks.py` sweeps one schematic integrator_lvt and the output buffer from 1 to 16 uA per unit pair (gm, pole, output conductance, capacitances, compression, noise), biased by a tail-unit diode and a load-unit diode at 0.55 of the unit current as in the V-to-I. The transistor lock is `bench/ac.sp` on hadvane_lvt, with core_lvt as its extraction and the rest of the IP as schematics. It gives the reference bandwidth, together with the band code and the common mode at which the small-signal runs were held. `scripts/model_caps.py` then reads the extracted core_lvt at that code, with its nodes found from the devices. Its MIM and wiring capacitors are kept, and so is every bank switch, with its gate on the rail that its code line sits at and the nodes at the locked common mode. An on switch therefore ties its group's plate to vss (a coupling group's plate to the far node), and an off switch leaves the plate on its own junction and overlap capacitance. Every other transistor is dropped, since the block runs carry it. The detector's input load is read from the pdet schematic. `scripts/model_run.py` then locks the model's replica at 90 degrees, and prints its bandwidth, noise and IM3 against tone amplitude. bw_error_pct is the magnitude of the difference from the transistors' bandwidth, and dr_db the output at -40 dBc IM3 over the in-band noise. Note that the ac deck's own `code` line prints no number, because its code vector belongs to the transient's plot and the line comes after the operating point, so the bench reads the held bits instead.
+
+On the held-overdrive design the bench gives the figures below (`runs/model_lvt_<corner>.txt`). The transistor bandwidth is the whole IP on the extracted core_lvt, and the model bandwidth and dr_db come from the model. signoff labels these rows "on the schematic", as it does the whole-IP rows.
+
+| Corner | Locked code | Transistors, bw_khz | Model, model_bw_khz | bw_error_pct (at most 5) | dr_db (stretch, at least 50) |
+|---|---|---|---|---|---|
+| tt | 8 | 427.10 | 425.56 | 0.36 | **40.3** |
+| slow | 2 | 466.63 | 464.83 | 0.39 | **37.2** |
+| fast | 24 | 406.13 | 405.18 | 0.23 | **44.8** |
+| slow_cold | 9 | 448.61 | 446.79 | 0.41 | **41.3** |
+
+The model's centre lies within 0.17% of the transistors' at every corner, and its in-band noise within 2%. dr_db misses the stretch goal at every corner.
+
+The planted fault `tests/faults/sense_gates_swapped.patch` gates the cross-gated common-mode devices of integrator_lvt by their own output. On a patched copy, signoff refuses the given core_lvt extraction at every corner because it no longer matches the schematic, so model_agreement is not measured rather than missed (`runs/fault_sense_gates_swapped_lvt.txt`). Run outside signoff on the same copy, against the clean transistor lock (which simulates the extracted core and so does not see the patch), the model's bandwidth is 663 to 694 kHz, 42 to 71% above the transistors'. Whether the fault check of a whole sign-off run counts that refusal as a catch has not been established, because that check was not run.
+
+The model_agreement and dynamic_range figures in the results table, the long records that `make model` writes (`runs/model_records.txt`: the lock at 1.8, 2.0 and 2.2 MHz, IM3 over 16 amplitudes, the noise density) and `doc/model_im3.png` are from the native design and were not rerun on the held-overdrive one. On the native design the model's IM3 at 20 mV tones, interpolated in the record, is -44.3, -23.4, -39.7 and -62.9 dBc at tt, fast, slow_cold and slow, against the transistors' -45.5, -24.3, -46.4 and -54.6 dBc with the lock settled (im3 bench, `runs/im3_settled_window.txt`, extracted native core): within 1.2 dB at tt and fast, 6.7 dB high at slow_cold and 8.3 dB low at slow. The model carries only the pair's compression. What else sets IM3 on the transistors at slow and slow_cold was not isolated, so the native dr_db is pessimistic at slow_cold and optimistic at slow. The model's IM3 has not been compared with the held-overdrive transistors.
 
 ![IM3 against tone amplitude, model](doc/model_im3.png)
 
