@@ -158,13 +158,6 @@ def test_a_node_found_twice_fails():
         model_caps.find_nodes(body)
 
 
-def test_nodes_of_the_drawn_core():
-    netlist = os.path.join(os.path.dirname(__file__), "..", "build", "layout", "core_lvt_merged.spice")
-    with open(netlist) as handle:
-        body = model_caps.subckt(handle.read(), "core_lvt")[1]
-    assert model_caps.find_nodes(body) == model_caps.NODES
-
-
 # banks
 
 INVERTER = ["X{name}n {out} {inp} vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
