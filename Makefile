@@ -39,9 +39,10 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the whole IP on the extracted core, then the drawn core judged alone
+# the whole IP on the extracted core, then the drawn cores judged alone
 signoff: pending layout layout-lvt rtl
 	signoff run $(CONFIG)
+	signoff run signoff/core_lvt.toml
 	signoff run signoff/core.toml
 
 pending:

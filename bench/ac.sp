@@ -159,6 +159,8 @@ save all
 op
 echo "vtune_v = $locked"
 echo "code = $code_value"
+let common_mode = v(xdut.xloop.vcm)
+echo "vcm_v = $&common_mode"
 
 ac dec 1000 0.3e6 12e6
 let gain = mag(v(out_p) - v(out_n))

@@ -93,18 +93,6 @@ def lock_deck(header, netlist):
     wrapper = [line.replace("$ROOT", str(ROOT)) for line in wrapper]
     body = body[:includes[0]] + wrapper + body[includes[0] + 1:]
 
-    # The deck's own code vector lives in the transient's plot, so after op its echo prints
-    # nothing. The code is taken from the bits held for the small-signal runs instead, with the
-    # common mode that model_caps biases the open switches at.
-    codes = [index for index, line in enumerate(body) if line.strip() == 'echo "code = $&code"']
-    if len(codes) != 1:
-        raise measure.MeasureError("bench/ac.sp no longer prints the code once")
-    body[codes[0] + 1:codes[0] + 1] = [
-        "let held_code = 16 * $bit4 + 8 * $bit3 + 4 * $bit2 + 2 * $bit1 + $bit0",
-        'echo "held_code = $&held_code"',
-        "let common_mode = v(xdut.xloop.vcm)",
-        'echo "vcm_v = $&common_mode"',
-    ]
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
@@ -119,7 +107,7 @@ def transistor_lock(folder, header, netlist):
     output = run(["ngspice", "-b", "ac.sp"], folder, environment, folder / "run.log")
     output += run([sys.executable, str(ROOT / "scripts" / "post_ac.py")], folder, environment, folder / "post.log")
     found = figures(output)
-    for name in ("bw_khz", "held_code", "vcm_v"):
+    for name in ("bw_khz", "code", "vcm_v"):
         if name not in found:
             raise measure.MeasureError(f"the transistor lock printed no {name}")
     return found
@@ -141,7 +129,7 @@ def main():
 
     # the banks' capacitance depends on the code that the transistors lock at
     transistors = transistor_lock(folder / "transistors", header, netlist)
-    code = transistors["held_code"]
+    code = transistors["code"]
     if code != int(code):
         raise measure.MeasureError(f"the transistor lock printed code {code}")
     run([sys.executable, str(ROOT / "scripts" / "model_caps.py"), str(parameters), "--code", str(int(code)),

@@ -54,11 +54,11 @@ def test_lock_deck_takes_the_cells_from_the_netlist(tmp_path):
     assert not any(line.lower().startswith(".include") for line in deck[3:])
 
 
-def test_lock_deck_prints_the_held_code_and_common_mode(tmp_path):
+def test_lock_deck_keeps_the_code_and_common_mode_prints(tmp_path):
     deck = lock_deck(tmp_path)
-    for line in ('echo "held_code = $&held_code"', 'echo "vcm_v = $&common_mode"'):
+    for line in ('echo "code = $code_value"', 'echo "vcm_v = $&common_mode"'):
         assert deck.count(line) == 1
-        assert deck.index(line) > deck.index('echo "code = $&code"')
+    assert deck.index('echo "vcm_v = $&common_mode"') > deck.index("op")
     assert not any("$ROOT" in line for line in deck)
     assert any(str(model_bench.ROOT / "build" / "rtl" / "bandcal_cosim.so") in line for line in deck)
 

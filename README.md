@@ -1,17 +1,18 @@
 # Hadvane
 
-Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip of a low-IF receiver, on SKY130 at transistor level. It is centred at 2 MHz with a 400 kHz bandwidth and 0 dB passband gain. A replica resonator built from the same integrators is driven by a 2 MHz reference, and a phase-locked loop moves the integrators' tail current until the replica resonates at the reference frequency, which locks the main filter's centre as well (Khorramabadi and Gray, "High-Frequency CMOS Continuous-Time Filters", Section IV). Every integrator is a source-coupled pair of thick-oxide native NMOS devices. A native follower drives each output pin, and an identical unloaded follower hangs on the replica's high-pass node, so every resonator node carries on-chip capacitance only. The core (filter, buffers and replica) is drawn and extracted, and every whole-IP bench simulates the extraction.
+Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip of a low-IF receiver, on SKY130 at transistor level. It is centred at 2 MHz with a 400 kHz bandwidth and 0 dB passband gain. A replica resonator built from the same integrators and capacitor banks is driven by a 2 MHz reference, and a phase-locked loop moves the integrators' tail current until the replica resonates at the reference frequency, which locks the main filter's centre as well (Khorramabadi and Gray, "High-Frequency CMOS Continuous-Time Filters", Section IV). Every integrator is a source-coupled pair of nfet_01v8_lvt unit devices with triode common-mode loads. At power-down release a band calibration in synthesisable SystemVerilog holds the tail current at a calibration current Ical, which a constant-overdrive reference sets so that the unit's 2Id/gm is 0.247 vdd, and searches the five-bit code of the switched MIM banks on every resonator node and on the coupling capacitor until the replica resonates at the reference. The fine loop then trims the current by at most about one code step, so the pair's overdrive, and with it the integrators' dc gain and IM3, hardly moves with process, supply and temperature. Native followers drive the output pins, and an identical unloaded follower hangs on the replica's high-pass node. The core (filter, banks, buffers and replica) is drawn and extracted, and every whole-IP bench simulates the extraction.
 
 ```
- in_p/in_n --Cc--+--[gm_in, 2.5 units]--> X1 ==[resonator 1]== X1 --Ck-- X2 ==[resonator 2]== X2 --[buffer]--> out_p/out_n
-                 vcm                                                                   main filter
- ref_p/ref_n --Cc--+--Cin--> Xr ==[replica resonator]== Xr --[twin buffer, unloaded]
-                   |                                    |
-                   +--[limiter]--+        +--[limiter]--+
-                                 [Gilbert phase detector]--RC, RC--[loop amplifier, lag-lead, acquisition pair]--> vtune
- pd --> [bias: beta multiplier, start-up]                                                                        |
-                 vctl, vbp <-- [V-to-I: exponential, floor, ceiling, headroom clamp] <--------------------------+
-                 vctl and vbp drive every integrator, gm_in, both buffers and the replica
+ in_p/in_n --Cc--+--[gm_in]--> X1 ==[res 1]== X1 --Ck[code]-- X2 ==[res 2]== X2 --[buffer]--> out_p/out_n (2 pF)
+                 vcm          (every resonator node: C0 + bank[code])                   main filter
+ ref_p/ref_n --Cc--+--Cin--> Xr ==[replica res]== Xr --[twin buffer, unloaded]
+                   |                             |
+                   +--[limiter]--+   +--[limiter]+
+                                 [Gilbert PD] --RC--> [loop amp, lag-lead, acquisition, hold preset] --> vtune
+                                      | sign                         ^ held at vcal during calibration  |
+       [squarer] clk, ref_ok -------> +--> [bandcal, SAR, d_cosim] -- code --> every bank            |
+                                            ^ outside   [window on vtune against vcal] <------------+
+ pd --> [bias, start-up, Vov reference: Ical]   vctl, vbp <-- [V-to-I: exponential, Ical at vcal] <--+
 ```
 
 ## Results
@@ -79,7 +80,7 @@ The three plots are written by `scripts/plots.py` from the waveforms of that CI 
 
 `model/hadvane.va` is the behavioural model for system simulation, compiled by OpenVAF. Its transconductor module gives each unit gm(iu), an excess-phase pole, the compression of eq. (17) of Khorramabadi and Gray, "High-frequency CMOS continuous-time filters" (held flat beyond its peak) and input-referred white noise, each a local power law of iu, the tail current per unit pair; a follower module gives the output buffer's gain and pole. `model/hadvane_model.spice` builds the integrators (seven units, one termination unit, output conductance, input and output capacitance), the main filter, the replica and the buffers from them as the circuit is, with the extracted core's capacitance matrix between its nodes. The held-overdrive design needed no change to the equations or to this topology, because its integrators and buffers keep the structure of the native ones and its banks are passive at a held code.
 
-The model bench (`signoff sim signoff/hadvane.toml model`, the command `scripts/model_bench.py`) runs on the held-overdrive design and takes every parameter at the corner it runs at. `scripts/model_blocks.py` sweeps one schematic integrator_lvt and the output buffer from 1 to 16 uA per unit pair (gm, pole, output conductance, capacitances, compression, noise), biased by a tail-unit diode and a load-unit diode at 0.55 of the unit current as in the V-to-I. The transistor lock is `bench/ac.sp` on hadvane_lvt, with core_lvt as its extraction and the rest of the IP as schematics. It gives the reference bandwidth, together with the band code and the common mode at which the small-signal runs were held. `scripts/model_caps.py` then reads the extracted core_lvt at that code, with its nodes found from the devices. Its MIM and wiring capacitors are kept, and so is every bank switch, with its gate on the rail that its code line sits at and the nodes at the locked common mode. An on switch therefore ties its group's plate to vss (a coupling group's plate to the far node), and an off switch leaves the plate on its own junction and overlap capacitance. Every other transistor is dropped, since the block runs carry it. The detector's input load is read from the pdet schematic. `scripts/model_run.py` then locks the model's replica at 90 degrees, and prints its bandwidth, noise and IM3 against tone amplitude. bw_error_pct is the magnitude of the difference from the transistors' bandwidth, and dr_db the output at -40 dBc IM3 over the in-band noise. Note that the ac deck's own `code` line prints no number, because its code vector belongs to the transient's plot and the line comes after the operating point, so the bench reads the held bits instead.
+The model bench (`signoff sim signoff/hadvane.toml model`, the command `scripts/model_bench.py`) runs on the held-overdrive design and takes every parameter at the corner it runs at. `scripts/model_blocks.py` sweeps one schematic integrator_lvt and the output buffer from 1 to 16 uA per unit pair (gm, pole, output conductance, capacitances, compression, noise), biased by a tail-unit diode and a load-unit diode at 0.55 of the unit current as in the V-to-I. The transistor lock is `bench/ac.sp` on hadvane_lvt, with core_lvt as its extraction and the rest of the IP as schematics. It gives the reference bandwidth, together with the band code and the common mode at which the small-signal runs were held. `scripts/model_caps.py` then reads the extracted core_lvt at that code, with its nodes found from the devices. Its MIM and wiring capacitors are kept, and so is every bank switch, with its gate on the rail that its code line sits at and the nodes at the locked common mode. An on switch therefore ties its group's plate to vss (a coupling group's plate to the far node), and an off switch leaves the plate on its own junction and overlap capacitance. Every other transistor is dropped, since the block runs carry it. The detector's input load is read from the pdet schematic. `scripts/model_run.py` then locks the model's replica at 90 degrees, and prints its bandwidth, noise and IM3 against tone amplitude. bw_error_pct is the magnitude of the difference from the transistors' bandwidth, and dr_db the output at -40 dBc IM3 over the in-band noise.
 
 On the held-overdrive design the bench gives the figures below (`runs/model_lvt_<corner>.txt`). The transistor bandwidth is the whole IP on the extracted core_lvt, and the model bandwidth and dr_db come from the model. signoff labels these rows "on the schematic", as it does the whole-IP rows.
 
@@ -105,46 +106,34 @@ The model_agreement and dynamic_range figures in the results table, the long rec
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 | in_p, in_n | input | IF input, differential, through 1 kOhm per side; AC-coupled on chip (5.0 pF against 697 kOhm, 45 kHz corner at tt) |
 | ref_p, ref_n | input | sine reference, 1.8 to 2.2 MHz, 200 mV peak differential through 1 kOhm per side; AC-coupled |
-| pd | input | power-down, active high, CMOS levels |
+| pd | input | power-down, active high, CMOS levels; its falling edge starts a calibration |
+| tune_test0, tune_test1 | input | test only, both low in operation; tune_test0 high releases the fine loop from the floor of its range after calibration, tune_test1 high from the ceiling |
 | out_p, out_n | output | bandpass output from the native followers, loaded by 2 pF per side by the next IF stage |
 | vtune | output | loop-amplifier output, for observation; the benches load it with 10 pF |
 
 ## Blocks
 
-One block a file in `spice/`, each a hand-written subcircuit with the reason for each size beside the device. The leaf cells judged by `signoff` are `core`, `pdet`, `loopamp`, `vtoi` and `bias`; `hadvane.spice` and `inputs.spice` are included by the benches. The core is drawn by `layout/core.py` (see `doc/core_layout.rst`), and `signoff/hadvane.toml` simulates its extraction in place of `core.spice`. The held-overdrive core `core_lvt` is drawn by `layout/core_lvt.py` (`make layout-lvt`, see `doc/core_lvt_layout.rst`), which no configuration uses yet.
+One block a file in `spice/`, each a hand-written subcircuit with the reason for each size beside the device, and the band calibration in `rtl/`. `spice/hadvane_lvt.spice` assembles the whole IP (`doc/hadvane_lvt.rst`) with the logic inside through ngspice's d_cosim, built by Verilator (`make rtl`). The core `core_lvt` is drawn by `layout/core_lvt.py` (`make layout-lvt`, see `doc/core_lvt_layout.rst`). `make layout-lvt` also writes Magic's extraction of it and merges its parallel fingers and MIM units into one instance each (`scripts/merge_fingers.py`, with the kit's mult and mf set so that a mismatch sample keeps the spread of the sum), and `signoff/hadvane.toml` simulates that netlist in place of `core_lvt.spice`. The figures are from schematic runs of one block with ideal bias, recorded in `runs/`.
 
-| Block | File | Function |
-|---|---|---|
-| integrator | integrator.spice | source-coupled pair of 7 units a side, a unit two nfet_05v0_nvt of 1/8 in parallel (L from eq. (14), see `doc/input_pair_length.rst`), one termination unit a side, 32/4 tail units on vctl, 24/8 PMOS loads on vbp without cascodes, native common-mode sinks gated by both outputs |
-| output buffer | buffer.spice | one native follower a side (10/2) into 2 pF, sinks of tail units on vctl; its twin on the replica's high-pass node is unloaded |
-| main filter | filter.spice | 2.5-unit input transconductor into X1, two resonators, capacitive coupling Ck (k = 0.141), node capacitors in 5 x 5 um MIM units trimmed against the extracted core |
-| replica | replica.spice | one resonator like resonator 2; the reference enters the high-pass node through Cin |
-| core | core.spice | filter, output buffer, replica and twin buffer: the drawn block |
-| input network | inputs.spice | MIM coupling and res_high_po bias for the IF input and the reference; vcm from a one-unit copy of the integrator's input side |
-| phase detector | pdet.spice | two identical five-stage AC-coupled limiters, two Gilbert cells sharing poly loads, RC poles near 550 kHz and 1.1 MHz |
-| loop amplifier | loopamp.spice | two-stage Miller amplifier, 24 pF with an 87.5 kOhm zero resistor (zero near 75 kHz), 1.10 MOhm between the input sources fed by half-unit tails (1.25 uA a side), a W/L 4 PMOS mirror, an acquisition pair that drives the first stage only above about a third of the detector's full scale (three units push, three pull), a 10 uA output sink, power-down released 2 us after pd, with stage1 held near the output device's threshold in power-down by a diode-connected copy of it, so the Miller capacitor never charges to the full supply; a hold input (tied off in `hadvane`) that sets stage1 through that copy on a copy of the output sink while the held-overdrive design holds vtune, so the loop continues from the held vtune at release |
-| V-to-I | vtoi.spice | weak-inversion PMOS pair, so the tail current per unit pair is exponential in vtune from about 0.2 to 16.7 uA; six tail-unit diodes on vctl, twelve load-unit diodes on vbp, a one-unit headroom replica that clamps vctl |
-| bias | bias.spice | beta multiplier on res_high_po with start-up; pd stops it |
-
-The circuit above is the landed design, which every whole-IP bench runs. Its successor holds the input pair's overdrive at every corner (see the held-overdrive section below); its blocks are built and run alone, and the whole circuit is not yet assembled from them.
-
-## Held-overdrive design (blocks)
-
-Each integrator unit becomes one nfet_01v8_lvt device, and every resonator node and the coupling capacitor carry a five-bit switched MIM bank. A constant-overdrive reference sets the calibration current Ical so that the unit's 2Id/gm is 0.247 vdd, and a band calibration in synthesisable SystemVerilog searches the bank code at power-down release; the fine loop then trims the current. The blocks below are schematic runs of one block with ideal bias in its bench, recorded in `runs/`. `spice/hadvane_lvt.spice` assembles them into the whole IP, with the logic inside through d_cosim, and the bench function_lvt runs it from power-up (`doc/hadvane_lvt.rst`).
-
-| Block | File | Bench and record | Result |
+| Block | File | Function | Bench and record |
 |---|---|---|---|
-| LVT integrator | integrator_lvt.spice | intsweep_lvt, cmfb_lvt, lvt_device (`runs/intsweep_lvt_*.txt`, `runs/cmfb_lvt_*.txt`, `runs/lvt_device_*.txt`) | pair 0.72/7 um (L from eq. (14), see `doc/input_pair_length.rst`), Ical 4.21 / 2.42 / 8.22 / 4.74 uA a unit pair at tt / slow / fast / slow_cold; every device saturated from 0.7 to 1.4 Ical; dc gain 60.3 to 72.4 except 53.5 at the slow_cold ceiling (open); common-mode step 0% overshoot |
-| capacitor bank | bank.spice | bank_ac (`runs/bank_ac_*.txt`) | 6-unit least group, range 4.88 (tt) with 1.2 pF fixed, first step 1.125, switch loss 0.66 mrad at slow, main over replica 1.008 to 1.0097 |
-| coupling bank | ckbank.spice | ckbank_ac (`runs/ckbank_ac_*.txt`) | k = 0.141 at tt at every code, 0.146 to 0.157 at slow_cold (open) |
-| constant-overdrive reference | ovref.spice | ovref_dc, ovref_psrr (`runs/ovref_*.txt`) | overdrive within -1.4% to +1.9% of 0.247 vdd at seven corners, settled within 2.5 us, 291 ppm/mV of 2 MHz supply ripple, 3.4% sigma with mismatch |
-| V-to-I | vtoi_lvt.spice | vtoisweep_lvt, vtoi_lvt_psrr (`runs/vtoisweep_lvt_*.txt`, `runs/vtoi_lvt_psrr_*.txt`) | Ical at vcal (4/9 vdd) within 3% at six corners, floor 0.33 to 0.48 Ical, ceiling 1.47 to 1.55 Ical, d(ln f0)/d(vtune) 0.51 to 0.78 per volt |
-| main filter, replica and core | filter_lvt.spice, replica_lvt.spice, core_lvt.spice, bank_lvt.spice | filterac_lvt, filter_twotone_lvt (`runs/filterac_lvt_*.txt`, `runs/filter_twotone_lvt_*.txt`) | at the code a truncating search picks and the current that locks the replica: IM3 -48.1 / -45.9 / -49.9 / -46.1 dBc, bandwidth 395 / 420 / 386 / 417 kHz, main-to-replica offset +0.005 / +0.093 / +0.039 / +0.167% at tt / slow / fast / slow_cold, with estimated wire loads and ideal bias; on the drawn core's extraction +0.089 / +0.144 / -0.119 / -0.147% (`runs/filterac_lvt_extracted_*.txt`) |
-| calibration interface | refclock.spice, calcomp.spice, window.spice, vhold.spice, logicbuf.spice | refclock_tran, calcomp_tran, window_dc, vhold_tran, calif_cosim (`runs/*`, see `doc/calibration_blocks.rst`) | clock duty 49.7 to 50.2%, comparator offset within 0.75 mV over 8 samples after auto-zero, hold error 1.8 to 6.3 mV; the RTL in d_cosim with these blocks finds its target code at tt, fast and slow_cold |
-| band calibration | rtl/bandcal.sv | logic (Icarus), bandcal_cosim (Verilator build in ngspice's d_cosim) | see `doc/bandcal.rst` |
-| whole IP | hadvane_lvt.spice, inputs_lvt.spice | function_lvt at the four corners and the ten other crossings of 1.62 / 1.98 V and -40 / 85 C (`runs/function_lvt_crossings.txt`, `runs/cputime_function_lvt_tt.txt`) | schematic core, before the loop amplifier's preset: locked everywhere with the ideal search's code where checked (tt 8, slow 1, tt 85 C 4); gain at 2.1 MHz -1.60 to +0.43 dB; lock 26.6 to 53.1 us after pd release; 0.90 mW at tt; 301 s of analysis time at tt. With the preset and the drawn core's extraction (`runs/function_lvt_extracted.txt`): -0.17 / +0.14 / -1.04 dB and lock 33.0 / 41.8 / 43.8 us at tt 85 C / slow / slow_cold; the other conditions did not end within 30 minutes on a loaded machine |
+| integrator | integrator_lvt.spice | 7 units a side and one termination unit, a unit one nfet_01v8_lvt of 0.72/7 um (L from eq. (14), see `doc/input_pair_length.rst`), 40/4 tail units on vctl, 32/8 PMOS loads on vbp, cross-gated LVT common-mode sinks. Every device saturated from 0.7 to 1.4 Ical at every corner, dc gain 60.3 to 72.4 except 53.5 at the slow_cold ceiling | intsweep_lvt, cmfb, lvt_device (`runs/intsweep_lvt_*.txt`, `runs/cmfb_lvt_*.txt`, `runs/lvt_device_*.txt`) |
+| capacitor bank | bank.spice, bank_lvt.spice | base MIM and five binary groups of 6 to 96 units a node and side, one nfet switch a group to vss; main banks 1.013 times the replica's. Range 4.88 at tt with 1.2 pF fixed, first step 1.125 | bank_ac (`runs/bank_ac_*.txt`) |
+| coupling bank | ckbank.spice | Ck banked on resonator 1's code lines through CMOS pass pairs, so k = 0.141 at every code at tt (0.146 to 0.157 at slow_cold) | ckbank_ac (`runs/ckbank_ac_*.txt`) |
+| main filter | filter_lvt.spice | 2.5-unit input transconductor into X1, two resonators, banked Ck, every node's base and bank a copy of the replica's | filterac_lvt, filter_twotone_lvt (`runs/filterac_lvt_*.txt`, `runs/filter_twotone_lvt_*.txt`) |
+| replica | replica_lvt.spice | one resonator like resonator 2 with the same banks; the reference enters the high-pass node through Cin, which also carries a metal load for the capacitance outside the MIMs that the main x nodes carry (`doc/core_lvt_layout.rst`) | filterac_lvt |
+| output buffer | buffer.spice | one native follower a side (10/2) into 2 pF, sinks of tail units on vctl; its twin on the replica's high-pass node is unloaded | filterac_lvt |
+| core | core_lvt.spice | filter, output buffer, replica, twin buffer and the code-line buffers: the drawn block | core_lvt_offset (`signoff/core_lvt.toml`) |
+| input network | inputs_lvt.spice | MIM coupling and res_high_po bias for the IF input and the reference; vcm from one LVT unit of the input side | passives |
+| constant-overdrive reference | ovref.spice | Ical from two LVT unit replicas at densities 1 and 4 on a vdd divider: overdrive within -1.4% to +1.9% of 0.247 vdd at seven corners, settled within 2.5 us, 291 ppm/mV of 2 MHz supply ripple | ovref_dc, ovref_psrr (`runs/ovref_*.txt`) |
+| V-to-I | vtoi_lvt.spice | exponential in vtune with Ical at vcal (4/9 vdd) within 3% at six corners, floor 0.33 to 0.48 Ical, ceiling 1.47 to 1.55 Ical | vtoisweep_lvt, vtoi_lvt_psrr (`runs/vtoisweep_lvt_*.txt`, `runs/vtoi_lvt_psrr_*.txt`) |
+| phase detector | pdet.spice | two identical five-stage AC-coupled limiters, two Gilbert cells sharing poly loads, RC poles near 550 kHz and 1.1 MHz | pdetmm (`runs/pdetmm_*.txt`) |
+| loop amplifier | loopamp.spice | two-stage Miller amplifier, 24 pF with an 87.5 kOhm zero resistor, an acquisition pair that drives the first stage only above about a third of the detector's full scale, a 10 uA output sink, power-down released 2 us after pd; while the calibration holds vtune, its first stage is preset so that the loop continues from the held vtune at release | loopamp_ac, loopamp_pd, vhold_tran (`runs/loopamp_*.txt`, `runs/vhold_tran_*.txt`) |
+| calibration interface | refclock.spice, calcomp.spice, window.spice, vhold.spice, logicbuf.spice | reference squarer and reference-present detector, auto-zeroed clocked comparator on the detector output, window comparator of vtune against vcal (half-width 0.26 V at 1.8 V), hold of vtune at vcal, the floor or the ceiling, logic output buffers | refclock_tran, calcomp_tran, window_dc, vhold_tran, hold_release, calif_cosim (`doc/calibration_blocks.rst`) |
+| band calibration | rtl/bandcal.sv | successive-approximation search of the code, clocked by the squared reference, 44 cycles from reference present to release; clock gated off after the search and woken by the window | logic (Icarus), bandcal_cosim (`doc/bandcal.rst`) |
+| bias | bias.spice | beta multiplier on res_high_po with start-up; pd stops it | startup |
 
-The logic rows logic_bench and logic_reset are judged by `signoff run` on the RTL; its OpenROAD flow rows are not built yet and stand in `signoff/pending`.
+The native design that preceded this one, with a thick-oxide native pair and fixed capacitors, is still in `spice/hadvane.spice` and its blocks, and its drawn core (`layout/core.py`, `doc/core_layout.rst`) is the cell that `signoff/core.toml` judges alone. No whole-IP row runs it. Why it was replaced is recorded in `doc/design_review.rst` (R8, D1) and `doc/failures.rst`.
 
 ## Set-up
 
