@@ -300,15 +300,16 @@ before the core was drawn).
        integrator at fast, no 2.2 MHz lock at slow). The W/L 1/4 design is kept.
      - im3 and function at every corner (run); filter_twotone (``runs/filter_twotone_*.txt``,
        schematic); intsweep at slow; crossings (``runs/crossings.txt``).
-     - Open. IM3 at fast -24.3 dBc (limit -40) and gain at slow -4.79 dB (limit -3) (extracted,
+     - On the native design IM3 at fast was -24.3 dBc (limit -40) and gain at slow -4.79 dB (limit -3) (extracted,
        ``runs/im3_settled_window.txt``, ``runs/function_settled_window.txt``); tt, slow and
        slow_cold meet IM3 (-45.5, -54.6, -46.4 dBc). The gain fails at 85 C with typical and
        fast transistors too (D1). At slow
        the main filter also sits 0.91% above the replica (filterac, extracted); the centre
        error with mismatch is at most 1.48% at slow and 0.77% elsewhere (met, CI run on 33f8977). Revision 3 below
        replaces the pair; its filter alone gives -45.9 dBc or better at every corner and a
-       slow-corner peak of +0.58 dB (filter_twotone_lvt and filterac_lvt, schematic). R8 stays
-       open until the whole IP runs that design.
+       slow-corner peak of +0.58 dB (filter_twotone_lvt and filterac_lvt, schematic). The whole
+       IP now runs that design: IM3 -46.8 to -50.2 dBc and gain -1.50 to +0.14 dB at the four
+       corners (extracted, ``runs/im3_<corner>.txt``, ``runs/function_<corner>.txt``). Closed.
 
 Revision 3: held overdrive, capacitor banks and band calibration
 ----------------------------------------------------------------
@@ -322,8 +323,8 @@ calibration in synthesisable SystemVerilog. Two readers worked cases through the
 (W1 to W4 on a first version with a width code, B1 to B8 on the capacitor-bank version). The
 blocks were then built and run alone; N1 to N8 are what those block runs showed against the
 plan's numbers. Every result here is from the schematic of one block with ideal bias in its
-bench unless it says otherwise. The whole circuit was assembled from them once, on schematics
-(``doc/hadvane_lvt.rst``, function_lvt), and the signoff rows still run the native design.
+bench unless it says otherwise. The whole circuit was then assembled from them (``doc/hadvane_lvt.rst``), and every whole-IP
+row now runs it with the drawn core as its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -575,10 +576,9 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
        after calibration.
      - function_lvt at tt (``runs/cputime_function_lvt_tt.txt``).
      - 301 s of analysis time for the 75 us transient at tt (schematic), against 1,603 s for
-       55 us. With the longer search of N19, 397 to 601 s at the corners and crossings, run
-       eight at a time on eight cores. Open again on the drawn core: its extraction has 2,104
-       MOSFET fingers against 499 devices, and a run took 1,321 to 1,531 s on a loaded machine,
-       while five runs did not end within 30 minutes (``runs/function_lvt_extracted.txt``).
+       55 us. The drawn core's extraction (2,104 MOSFET fingers against 499 devices) took 1,321
+       to 1,531 s on a loaded machine (``runs/function_lvt_extracted.txt``); with its parallel
+       fingers and MIM units merged (4,690 devices into 411) the tt run takes 330 s.
    * - N16
      - At tt the calibration picked code 7 where an ideal search at Ical gives 8; code 8's
        90-degree point is only 0.35% above the reference, so one decision near the threshold
@@ -600,7 +600,9 @@ bench unless it says otherwise. The whole circuit was assembled from them once, 
        with the earlier, shorter search waits (schematic). With the 8-cycle waits of N19 and the
        drawn core, lock took 33.0 us at tt, 85 C, 41.8 us at slow and 43.8 us at slow_cold
        (``runs/function_lvt_extracted.txt``), because the search now ends 27.5 us after pd
-       release. Open.
+       release. The acquisition rows time the lock from the fine loop's release at either end
+       of its range (17.0 to 27.0 us, ``runs/acquire_<corner>.txt``); from pd release the filter
+       is locked 45.5 to 56.5 us later, which no row limits (pending, acquisition_from_reset).
    * - N18
      - With the whole IP assembled, reference feedthrough at the output is 200 uV at slow
        (13.6 uV at tt), against a stretch row of 50 uV; the reference squarer and the comparator
@@ -667,9 +669,9 @@ Whole-IP runs use the extracted core with the other blocks as schematics.
      - Locked gain -6.18 dB at tt, 85 C and -8.13 dB at ff, 1.98 V, 85 C: the native pair's
        margin is its threshold, which falls with temperature (R8).
      - serious
-     - The held-overdrive LVT pair; not yet in the whole IP.
-     - function_hot (run).
-     - Open.
+     - The whole IP runs the held-overdrive design, with its drawn core.
+     - function_hot and function (run); the crossings (``runs/function_crossings.txt``).
+     - -0.15 and -0.52 dB; -1.64 to +0.14 dB at every crossing (extracted).
    * - D2
      - Lock from the floor after a settled power-down took 43.0 us at slow_cold: cc charged to
        vdd in power-down.

@@ -556,6 +556,25 @@ Main filter against the replica on the drawn core
    offset at the picked code is -0.147 to +0.144% at the four corners
    (``runs/filterac_lvt_extracted_*.txt``).
 
+Extraction four times slower than the schematic
+   A whole-IP function transient on the drawn core's extraction took 1,321 to 1,531 s of
+   analysis time against 301 s on the schematic core, and five runs did not end within signoff's
+   30 minutes (``runs/function_lvt_extracted.txt``), so the rows could not move to the design.
+   Cause: Magic writes every finger and every MIM unit as its own instance (2,104 MOSFETs and
+   2,586 MIMs, each MIM a subcircuit with two internal nodes), where the schematic has 499
+   MOSFETs. Fix: ``make layout-lvt`` merges parallel fingers and units with the same nets, model
+   and size into one instance, with m and the kit's mult or mf at the count, and signoff
+   simulates that netlist (4,690 devices into 411, 330 s at tt,
+   ``runs/cputime_function_lvt_tt.txt``).
+
+Schematic-only fault refused under a given extraction
+   Re-made for integrator_lvt, the planted sense-gate fault changed the schematic alone. With
+   the merged extraction given to signoff, the patched schematic no longer matched it, so signoff
+   refused to run the model row at every corner and the fault was not measured
+   (``runs/fault_sense_gates_swapped_lvt.txt`` replaces that record). Fix: the fault is drawn
+   in both views, the copy is rebuilt with ``make layout-lvt rtl``, and the bandwidth row catches
+   it (768 kHz at tt against 500).
+
 Drawn tail and load fingers off their bias diodes
    On the extraction the integrators' output common mode sits 117 to 140 mV above the
    schematic's, and at slow_cold and code 15 the replica's Q falls to 4.0 and the main filter's
@@ -580,10 +599,13 @@ Passband sag at 85 C with typical and fast transistors
    saturation margin is its threshold, which falls by about 1 mV/K; at 85 C the integrators'
    dc gain falls and the resonators lose Q (design review R8, which had named only ss and the
    1.62 V crossings). The corners never held typical or fast transistors at 85 C, so no row
-   showed it. The row function_hot now runs both conditions and fails. Not mended: the native
-   pair's margin stays near its threshold whatever its size, and the held-overdrive LVT unit
-   that replaces it keeps 464 and 449 mV of drain margin and a dc gain of at least 62.6 at
-   these conditions (``runs/intsweep_lvt_hot.txt``, schematic) but is not yet in the whole IP.
+   showed it. The row function_hot now runs both conditions. The native pair's margin stays
+   near its threshold whatever its size, so the fix is the held-overdrive design, whose LVT unit
+   keeps 464 and 449 mV of drain margin and a dc gain of at least 62.6 at these conditions
+   (``runs/intsweep_lvt_hot.txt``, schematic). With the whole IP on it the locked gain is -0.15
+   and -0.52 dB at these conditions and -1.64 to +0.14 dB at every crossing of supply and
+   temperature with typical, slow and fast transistors (``runs/function_tt.txt``,
+   ``runs/function_fast.txt``, ``runs/function_crossings.txt``, extracted).
 
 Acquisition slowed by a settled power-down
    With pd held 20 us past the supply ramp, lock from the floor at slow_cold took 43.0 us

@@ -2,9 +2,11 @@ Whole IP, held-overdrive design
 ===============================
 
 ``spice/hadvane_lvt.spice`` assembles the held-overdrive design from its blocks as the
-architecture's diagram shows. The landed ``hadvane`` and ``hadvane_open`` (native design) are
-unchanged beside it. The band calibration logic runs inside the subcircuit through ngspice's
-d_cosim, so the subcircuit has only analog pins.
+architecture's diagram shows, and every whole-IP bench runs it. ``hadvane_lvt`` ties vtune to
+``hadvane_lvt_open``, in which the loop amplifier's output (``amp``, with the hold, the window and
+the pin) and the V-to-I input (``ctl``) are separate pins for the loop-gain bench. The band
+calibration logic runs inside the subcircuit through ngspice's d_cosim, so the subcircuit has
+only analog pins. The native design's ``hadvane`` and ``hadvane_open`` are unchanged beside it.
 
 .. list-table::
    :header-rows: 1
@@ -95,27 +97,52 @@ the fine loop is released from either end of the V-to-I's range. Wire loads outs
 estimates in the manner of ``hadvane.spice``. The core is simulated as the extraction of its
 layout (Drawn held-overdrive core).
 
-Function bench
---------------
+Benches
+-------
 
-``bench/function_lvt.sp`` (bench ``function_lvt``) follows the function bench: vdd ramps in
-1 us, pd falls at 2 us through 1 kOhm, the 2 MHz reference (200 mV peak differential) and a
-2.1 MHz tone (20 mV peak differential) enter through 1 kOhm a side, the outputs carry 2 pF a side
-and vtune 10 pF, and the transient runs 75 us with KLU and the gear method. The deck prints the
-code found, the time ``done`` rises, vtune's swing over 65 to 75 us and its distance from vcal at
-the end. ``scripts/post_function.py`` then prints the gain at 2.1 MHz, power and reference
-feedthrough over 65 to 75 us, and fails when vtune moves by more than 10 mV there or the
-replica's lead leaves 90 degrees by more than 8 degrees.
+Every whole-IP deck ramps vdd in 1 us and releases pd at 2 us through 1 kOhm, drives the 2 MHz
+reference (200 mV peak differential) through 1 kOhm a side, loads the outputs with 2 pF a side
+and vtune with 10 pF, and runs with KLU and the gear method. The logic finds the code in the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Figures
+   * - ``function``
+     - a 2.1 MHz tone of 20 mV peak differential, 75 us
+     - code, the time ``done`` rises, vtune's swing over 65 to 75 us and its distance from vcal;
+       ``scripts/post_function.py`` gives gain, power and feedthrough over 65 to 75 us and fails
+       when vtune moves by more than 10 mV there or the replica's lead leaves 90 degrees by more
+       than 8 degrees
+   * - ``ac``
+     - 60 us to lock, then vtune and the five code lines held at what the run reached, because
+       the logic's outputs read zero in .op and .ac; a held bit follows vdd through a behavioural
+       source, as its buffer's output does
+     - code, the locked common mode, centre, bandwidth, noise and supply rejection; fails when
+       the calibration has not finished, vtune moves by more than 10 mV over the last 4 us, or a
+       code line sits between the rails
+   * - ``im3``
+     - two tones at 1.95 and 2.05 MHz, 85 us
+     - IM3 over 65 to 85 us with the lock checked through the window
+   * - ``acquire``
+     - tune_test releases the fine loop at the floor (tune_start 0) or the ceiling (1); the
+       reference steps by 1% 76 us after pd release
+     - lock time from the release (``done``), overshoot of vtune after the step
+   * - ``relock``, ``pdpulse``, ``loopgain``
+     - reference absent until 25 us; a 2 us pd pulse at 60 us; tones injected between ``amp``
+       and ``ctl`` from 40 us and read over 80 to 160 us
+     - converted to this design and not yet run
 
 Results
 -------
 
-Schematic runs of the netlist at b54f761, recorded in ``runs/function_lvt_crossings.txt``: the
-four corners and every crossing of 1.62 and 1.98 V with -40 and 85 C that the corners leave out,
-with typical, slow and fast transistors and each corner's resistors and capacitors. Lock is the
-time from pd release until vtune stays within 5 mV of its mean over 70 to 75 us, read from the
-run's waveform. Every run locked with the replica's lead within 0.9 degrees of 90 over the
-window.
+Runs of the whole IP with the drawn core as its merged extraction, one run a condition
+(``runs/function_<corner>.txt``, ``runs/function_crossings.txt``): the four corners and every
+crossing of 1.62 and 1.98 V with -40 and 85 C that the corners leave out, with typical, slow and
+fast transistors and each corner's resistors and capacitors. Every run locked, with the replica's
+lead within 1.1 degrees of 90 over the window.
 
 .. list-table::
    :header-rows: 1
@@ -123,159 +150,96 @@ window.
    * - Condition
      - Code
      - Gain at 2.1 MHz (dB)
-     - Lock (us)
      - Power (mW)
      - Feedthrough (uV)
    * - tt, 1.8 V, 27 C
      - 8
-     - -0.74
-     - 50.6
-     - 0.902
-     - 7.3
+     - -0.58
+     - 0.869
+     - 0.44
    * - slow (ss, 1.62 V, 85 C)
-     - 1
-     - +0.43
-     - 51.8
-     - 0.503
-     - 11.8
+     - 2
+     - +0.14
+     - 0.530
+     - 1.43
    * - fast (ff, 1.98 V, -40 C)
      - 24
-     - -1.60
-     - 38.6
-     - 1.694
+     - -1.50
+     - 1.702
      - 0.07
    * - slow_cold (ss, 1.62 V, -40 C)
      - 9
-     - -0.86
-     - 52.4
-     - 0.761
-     - 23.0
+     - -1.10
+     - 0.741
+     - 5.72
    * - tt, 1.8 V, 85 C
-     - 4
-     - -0.20
-     - 48.3
-     - 0.759
-     - 2.6
-   * - tt, 1.62 V, 85 C
-     - 3
-     - -0.07
-     - 43.0
-     - 0.598
-     - 0.68
-   * - tt, 1.98 V, 85 C
      - 5
-     - -0.34
-     - 45.6
-     - 0.949
+     - -0.15
+     - 0.793
+     - 0.38
+   * - tt, 1.62 V, 85 C
+     - 4
+     - -0.18
+     - 0.625
+     - 0.58
+   * - tt, 1.98 V, 85 C
+     - 6
+     - -0.22
+     - 0.992
      - 0.49
    * - tt, 1.62 V, -40 C
      - 13
-     - -1.17
-     - 42.7
-     - 0.862
-     - 2.2
-   * - tt, 1.98 V, -40 C
-     - 17
      - -1.30
-     - 41.1
-     - 1.449
-     - 1.1
-   * - ss, 1.98 V, 85 C
-     - 3
-     - +0.01
-     - 53.1
-     - 0.852
-     - 15.7
-   * - ss, 1.98 V, -40 C
-     - 12
-     - -1.02
-     - 34.6
-     - 1.267
-     - 1.3
-   * - ff, 1.62 V, 85 C
-     - 5
-     - -0.48
-     - 36.8
-     - 0.689
-     - 0.09
-   * - ff, 1.98 V, 85 C
-     - 8
-     - -0.77
-     - 41.3
-     - 1.126
-     - 1.0
-   * - ff, 1.62 V, -40 C
+     - 0.850
+     - 1.12
+   * - tt, 1.98 V, -40 C
      - 18
-     - -1.46
-     - 26.6
-     - 0.972
-     - 0.05
-
-The locked gain holds -1.60 to +0.43 dB at every condition, against -6.18 dB (tt, 85 C) and
--8.13 dB (ff, 1.98 V, 85 C) for the landed native design on its extracted core. The run at tt,
-1.62 V, -40 C was voided by signoff for a d_cosim message (ngspice stepped back 0.24 ns before
-pd release after Icarus had advanced); its transient ran to the end, and its figures above come
-from ``scripts/post_function.py`` run by hand on its records. The logic now runs as a Verilator
-build (see the band calibration's document). Rerun with it through ``signoff sim``, the same
-crossing printed no error and gave code 13, -1.17 dB, done at 29.02 us and 0.862 mW, as above.
-
-Lock took 26.6 to 53.1 us from pd release in those runs, over the specification's 40 us at ten
-of the fourteen conditions. The search ends 26 to 28.5 us after pd release (``ref_ok`` 3.1 to
-6.1 us after release, then 44 cycles), and on release vtune jumped towards the rail and took
-about 10 us to come back, because the loop amplifier's first stage was left where the held loop
-drove it (design review N12, N17).
-
-The loop amplifier's hold preset has since been added (above), and the drawn core now replaces
-the schematic core with its wire estimates. On that netlist (drawn core as its extraction,
-``runs/function_lvt_extracted.txt``) three conditions were run to the end:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Condition
-     - Code
-     - Gain at 2.1 MHz (dB)
-     - Lock (us)
-     - vtune - vcal (mV)
-     - Power (mW)
-     - Feedthrough (uV)
-   * - tt, 1.8 V, 85 C
-     - 5
-     - -0.17
-     - 33.0
-     - -54
-     - 0.792
-     - 0.95
-   * - slow
-     - 2
-     - +0.14
-     - 41.8
-     - -51
-     - 0.536
-     - 1.5
-   * - slow_cold
+     - -1.31
+     - 1.538
+     - 0.67
+   * - ss, 1.98 V, 85 C
+     - 4
+     - -0.06
+     - 0.900
+     - 3.06
+   * - ss, 1.98 V, -40 C
+     - 13
+     - -1.09
+     - 1.353
+     - 2.63
+   * - ff, 1.62 V, 85 C
+     - 6
+     - -0.29
+     - 0.715
+     - 0.14
+   * - ff, 1.98 V, 85 C
      - 9
-     - -1.04
-     - 43.8
-     - -72
-     - 0.747
-     - 5.3
+     - -0.52
+     - 1.171
+     - 0.15
+   * - ff, 1.62 V, -40 C
+     - 19
+     - -1.64
+     - 1.021
+     - 0.07
 
-The release no longer jumps, but lock still takes over 40 us at slow and slow_cold, because the
-search itself ends 27.5 us after pd release. The runs at fast, ff 1.98 V 85 C, tt 1.62 and 1.98 V
-85 C and ff 1.62 V 85 C did not end within signoff's 30-minute limit of a run, five of them
-sharing eight cores with a full CI run, and the rest of the crossings were not run on the
-extraction.
+The locked gain holds -1.64 to +0.14 dB at every condition. The search releases the fine loop
+25.5 to 28.5 us after pd release (``done`` at 27.5 to 30.5 us), and vtune then settles 5 to 93 mV
+below vcal.
 
 CPU time
 --------
 
-The tt transient took 301 s of ngspice analysis time on a lightly loaded machine with one switch a
-bank group and the squarer asleep after calibration, against 1,603 s for a 55 us run before both
-changes (``runs/cputime_function_lvt_tt.txt``). With the longer search, the runs above took 397 to
-601 s each, eight sharing eight cores. With the Verilator build of the logic the tt run (schematic
-core) took 480 s in 117,287 iterations (code 8, -0.735 dB). The same netlist with the Icarus build,
-run by hand on the same machine minutes later, took 471 s in 117,006 iterations. Both ran beside
-other simulations, so the logic's simulator makes no measurable difference. With the drawn core
-as its extraction (2,104 MOSFET fingers in the core against 499 devices in its schematic) the runs
-above took 1,321 to 1,531 s each on a fully loaded machine.
+Magic's extraction of the drawn core has 2,104 MOSFET fingers with dummies and 2,586 MIM units,
+each unit a subcircuit with two internal nodes, against 499 MOSFETs in the schematic, and a
+function transient on it took 1,321 to 1,531 s of analysis time on a loaded machine
+(``runs/function_lvt_extracted.txt``). ``make layout-lvt`` therefore merges the extraction's
+parallel fingers and MIM units (same nets, model and size) into one instance each, with m and the
+kit's mult or mf set to the count, so a mismatch sample draws once for the sum with the sum's
+spread, and averages the junction areas, which m multiplies again. The 4,690 devices become 411,
+and signoff checks that the netlist still matches the schematic. The tt transient then took 330 s
+(``runs/cputime_function_lvt_tt.txt``), against 301 s on the schematic core. At tt, 85 C and at
+slow the merged netlist gave -0.15 and +0.14 dB against -0.17 and +0.14 dB on the unmerged one,
+with the same codes (``runs/function_tt.txt``, ``runs/function_slow.txt``,
+``runs/function_lvt_extracted.txt``; the layout changed between the two, see the drawn core's
+document).
