@@ -5,10 +5,14 @@ The held-overdrive core (cell ``core_lvt`` of ``spice/core_lvt.spice``) is drawn
 ``layout/core_lvt.py`` with klayout.db alone. The script imports the drawing class, the device
 rows, the strap channel, the finger patterns and the output buffer cell from ``layout/core.py``,
 which is unchanged and still draws the native core. ``make layout-lvt`` writes
-``build/layout/core_lvt.gds`` and the picture ``doc/core_lvt_layout.png``. ``signoff/hadvane.toml``
-gives ``core_lvt`` a layout key, so the benches that instantiate it simulate its extraction, and the
-schematics of the drawn blocks carry no estimated wire loads. ``signoff/core.toml`` still judges
-the native core alone.
+``build/layout/core_lvt.gds``, the picture ``doc/core_lvt_layout.png``, Magic's extraction
+through ``signoff/core_lvt.toml`` and that extraction with its parallel fingers and MIM units
+merged (``scripts/merge_fingers.py``). ``signoff/hadvane.toml`` gives ``core_lvt`` the merged
+netlist as its extraction, so the benches that instantiate it simulate the drawn core, and the
+schematics of the drawn blocks carry no estimated wire loads. ``signoff/core_lvt.toml`` judges
+the core alone: drc, lvs, pex and the row core_lvt_offset (filterac_lvt on Magic's extraction,
+main-to-replica offset within 0.3% at the picked code). ``signoff/core.toml`` still judges the
+native core.
 
 .. image:: core_lvt_layout.png
 
@@ -200,11 +204,10 @@ The pins are met4 pin shapes and labels at the left end of each bus, in the top 
 Verification
 ------------
 
-DRC and LVS were run with a configuration that equals ``signoff/core.toml`` except for
-``cells = ["core_lvt"]`` and ``layout = "build/layout/core_lvt.gds"``, with the schematics as
-committed, which no longer hold estimated wire loads (``signoff run ... --only drc,lvs -j 1``,
-``runs/core_lvt_drc_lvs.txt``). The capacitance-only extraction is the one that ``signoff sim``
-writes for every bench on ``core_lvt``. The core_ac bench was not run on this core.
+The table is from a configuration that equals ``signoff/core.toml`` except for
+``cells = ["core_lvt"]`` and ``layout = "build/layout/core_lvt.gds"``
+(``signoff run ... --only drc,lvs -j 1``, ``runs/core_lvt_drc_lvs.txt``); ``signoff run
+signoff/core_lvt.toml`` runs the same checks in CI.
 
 .. list-table::
    :header-rows: 1
