@@ -17,7 +17,7 @@ Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip
 
 ## Results
 
-The figures below are from `signoff sim signoff/hadvane.toml BENCH --corner C`, one run a condition, on commit-ready sources of this design, recorded in `runs/` (`runs/ac_<corner>.txt`, `runs/im3_<corner>.txt`, `runs/function_<corner>.txt`, `runs/acquire_<corner>.txt`, `runs/model_<corner>.txt`, `runs/function_crossings.txt`, `runs/cmfb_lvt_<corner>.txt`). Every whole-IP figure comes from the extracted core (Magic's capacitance-only extraction of the drawn core_lvt with its parallel fingers merged) with the other blocks as schematics; signoff's own table labels these rows "on the schematic", although the decks' netlists hold the extracted core. The integrator-only row (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. The rows with mismatch (centre_error, psrr) are judged by `signoff run` on 8 fixed-seed samples; the table gives the nominal run. The open rows are in `signoff/pending`.
+The figures below are from `signoff sim signoff/hadvane.toml BENCH --corner C`, one run a condition, on commit-ready sources of this design, recorded in `runs/` (`runs/ac_<corner>.txt`, `runs/im3_<corner>.txt`, `runs/function_<corner>.txt`, `runs/acquire_<corner>.txt`, `runs/model_<corner>.txt`, `runs/function_crossings.txt`, `runs/cmfb_lvt_<corner>.txt`). Every whole-IP figure comes from the extracted core (Magic's capacitance-only extraction of the drawn core_lvt with its parallel fingers merged) with the other blocks as schematics; signoff's own table labels these rows "on the schematic", although the decks' netlists hold the extracted core. The integrator-only row (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. The rows with mismatch (centre_error, psrr) are judged by `signoff run` on 8 fixed-seed samples; the table gives the nominal run. At slow the 8 samples give at most 0.35% of centre error and at least 42.6 dB of PSRR, and the one that locks at code 1 has 294 uV of in-band noise, against 273 uV nominal (`runs/ac_slow_samples.txt`; the noise row is read without mismatch). The open rows are in `signoff/pending`.
 
 | Row | Specification | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures below are from `signoff sim signoff/hadvane.toml BENCH --corner C`, 
 | feedthrough (stretch) | at most 50 uV | 0.44 | 1.43 | 0.07 | 5.72 |
 | model_agreement, model bandwidth against the transistors | at most 5% | 0.36 | 0.37 | 0.23 | 0.40 |
 | dynamic_range (stretch), from the model | at least 50 dB | **40.3** | **37.2** | **44.9** | **41.3** |
-| core_lvt_offset, `signoff/core_lvt.toml` (extracted core, ideal bias) | -0.3 to 0.3% | +0.089 | +0.144 | -0.119 | -0.147 |
+| core_lvt_offset, `signoff/core_lvt.toml` (Magic's extraction of the core, ideal bias, `runs/core_lvt_signoff.txt`) | -0.3 to 0.3% | +0.042 | +0.199 | -0.118 | -0.149 |
 
 Bold figures miss the specification. dynamic_range is a stretch row, which signoff reports as a note. Acquisition is timed from the moment the band calibration releases the fine loop at the floor or the ceiling of its range (tune_test), 28.5 to 29.5 us after pd release, because the search comes first; from pd release the filter is locked 45.5 to 56.5 us later in those runs (`signoff/pending`, acquisition_from_reset). At fast the whole IP draws 1.70 mW, which no row limits, since the specification gives power at the typical corner only. At slow with a 2.2 MHz reference the bandwidth is 517 kHz, since the bandwidth is a fixed fraction of the reference (`runs/ac_slow.txt`); the bandwidth row is read at 2 MHz.
 

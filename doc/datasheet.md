@@ -78,7 +78,7 @@ The bandwidth is set by the coupling capacitor against the node totals and by th
 
 ### Noise
 
-The in-band output noise is 126 to 273 uV over the corners (extracted, `runs/ac_<corner>.txt`). It is highest at slow, where the code, and with it the node capacitance, is lowest. A breakdown by device group has been run on the native design only (`doc/noise.rst`).
+The in-band output noise is 126 to 273 uV over the corners (extracted, `runs/ac_<corner>.txt`). With mismatch at slow, one of 8 samples locks at code 1 and gives 294 uV (`runs/ac_slow_samples.txt`). It is highest at slow, where the code, and with it the node capacitance, is lowest. A breakdown by device group has been run on the native design only (`doc/noise.rst`).
 
 ### IM3
 
