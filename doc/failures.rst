@@ -556,6 +556,12 @@ Main filter against the replica on the drawn core
    offset at the picked code is -0.147 to +0.144% at the four corners
    (``runs/filterac_lvt_extracted_*.txt``).
 
+Drawn-core row left on the converted deck
+   The first CI run with the whole IP on the held-overdrive design failed in
+   ``signoff/core.toml``: its bench core_ac ran ``bench/ac.sp``, which now instantiates core_lvt,
+   so the row core_bandwidth found no instance of the native core it judges. Fix: core_ac runs
+   ``bench/core_ac.sp``, the native whole IP's ac deck as it was.
+
 Extraction four times slower than the schematic
    A whole-IP function transient on the drawn core's extraction took 1,321 to 1,531 s of
    analysis time against 301 s on the schematic core, and five runs did not end within signoff's

@@ -54,7 +54,7 @@ def noise(folder, target):
 
 def acquisition(folder, target):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
-    for start, label in ((0, "from the floor"), (1, "from the top")):
+    for start, label in ((0, "from the floor"), (1, "from the ceiling")):
         data = measure.read_wrdata(os.path.join(folder, "acquire", f"tt_tune_start_{start}", "acquire.dat"),
                                    ["hp", "refc", "v(vtune)", "v(fref)"])
         time = data["time"]
@@ -64,7 +64,7 @@ def acquisition(folder, target):
         top.plot(averaged_time * 1e6, averaged, label=label)
         bottom.plot(times * 1e6, leads, ".", markersize=2)
     top.set_ylabel("vtune, 250 ns mean (V)")
-    top.set_title("Lock and 1% reference step, tt, extracted core (acquire)")
+    top.set_title("Lock after calibration, 1% reference step, tt (acquire)")
     top.legend(fontsize=8)
     bottom.axhspan(82, 98, alpha=0.2)
     bottom.set_ylim(-10, 190)

@@ -17,16 +17,16 @@ Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip
 
 ## Results
 
-The figures below are from `signoff sim signoff/hadvane.toml BENCH --corner C`, one run a condition, on commit-ready sources of this design, recorded in `runs/` (`runs/ac_<corner>.txt`, `runs/im3_<corner>.txt`, `runs/function_<corner>.txt`, `runs/acquire_<corner>.txt`, `runs/model_<corner>.txt`, `runs/function_crossings.txt`, `runs/cmfb_lvt_<corner>.txt`). Every whole-IP figure comes from the extracted core (Magic's capacitance-only extraction of the drawn core_lvt with its parallel fingers merged) with the other blocks as schematics; signoff's own table labels these rows "on the schematic", although the decks' netlists hold the extracted core. The integrator-only row (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. The rows with mismatch (centre_error, psrr) are judged by `signoff run` on 8 fixed-seed samples; the table gives the nominal run. At slow the 8 samples give at most 0.35% of centre error and at least 42.6 dB of PSRR, and the one that locks at code 1 has 294 uV of in-band noise, against 273 uV nominal (`runs/ac_slow_samples.txt`; the noise row is read without mismatch). The open rows are in `signoff/pending`.
+The figures below are from the CI run of this design (`.ci/run`, which calls `make check`, in a clean clone with an empty HOME: `signoff run signoff/hadvane.toml`, `signoff run signoff/core_lvt.toml`, then `signoff run signoff/core.toml`). That run had hadvane SIGNOFF OPEN with only the three pending flow rows failing and faults 3 of 3 caught, and core_lvt SIGNOFF PASS. The same figures were first taken by `signoff sim` one bench at a time and are recorded in `runs/` (`runs/ac_<corner>.txt`, `runs/ac_slow_samples.txt`, `runs/im3_<corner>.txt`, `runs/function_<corner>.txt`, `runs/acquire_<corner>.txt`, `runs/model_<corner>.txt`, `runs/core_lvt_signoff.txt`, `runs/cmfb_lvt_<corner>.txt`). Every whole-IP figure comes from the extracted core (Magic's capacitance-only extraction of the drawn core_lvt with its parallel fingers merged) with the other blocks as schematics; signoff's own table labels these rows "on the schematic", although the decks' netlists hold the extracted core. The integrator-only row (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. Rows with mismatch give the worst of 8 fixed-seed samples. At slow the sample that locks at code 1 has 294 uV of in-band noise, against 273 uV nominal (`runs/ac_slow_samples.txt`; the noise row is read without mismatch). A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
 
 | Row | Specification | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| centre_error, nominal | at most 2% | 0.04 | 0.02 | 0.17 | 0.05 |
+| centre_error, with mismatch | at most 2% | 0.21 | 0.35 | 0.36 | 0.28 |
 | lock_range, 1.8 / 2.2 MHz | at most 2% | 0.08 / 0.15 | 0.11 / 0.05 | 0.32 / 0.12 | 0.03 / 0.07 |
 | bandwidth | 320 to 500 kHz | 428 | 463 | 408 | 447 |
 | noise, 1.8 to 2.2 MHz | at most 300 uV | 200 | 273 | 126 | 153 |
 | im3, two tones of 20 mV peak differential each, window 65 to 85 us | at most -40 dBc | -47.8 | -46.8 | -50.2 | -47.1 |
-| psrr, nominal | at least 35 dB | 47.6 | 43.7 | 51.3 | 50.0 |
+| psrr, with mismatch | at least 35 dB | 46.8 | 42.6 | 48.4 | 47.8 |
 | power | at most 1.4 mW | 0.87 | | | |
 | function_typical, gain at 2.1 MHz locked from power-up | -3 to 3 dB | -0.58 | | | |
 | function, window 65 to 75 us | -3 to 3 dB | -0.58 | +0.14 | -1.50 | -1.10 |
@@ -35,7 +35,7 @@ The figures below are from `signoff sim signoff/hadvane.toml BENCH --corner C`, 
 | acquisition_settled_pd, from the floor with pd held 20 us | at most 40 us | 18.0 | 20.0 | 18.5 | 27.0 |
 | loop_stability, 1% reference step | at most 30% | 0.32 | 0.35 | 0.10 | 0.89 |
 | cmfb_stability, 0.7 and 1.4 Ical | at most 30% | 0 | 0 | 0 | 0 |
-| startup (bias, unchanged block; CI run on 33f8977) | at most 10 us | 2.10 | 2.08 | 1.93 | 1.93 |
+| startup | at most 10 us | 2.10 | 2.08 | 1.93 | 1.93 |
 | feedthrough (stretch) | at most 50 uV | 0.44 | 1.43 | 0.07 | 5.72 |
 | model_agreement, model bandwidth against the transistors | at most 5% | 0.36 | 0.37 | 0.23 | 0.40 |
 | dynamic_range (stretch), from the model | at least 50 dB | **40.3** | **37.2** | **44.9** | **41.3** |
@@ -69,7 +69,7 @@ The drawn core passes drc (kit KLayout deck and Magic), lvs (netgen) and pex in 
 ![Lock and reference step](doc/acquire_tt.png)
 ![Drawn core](doc/core_lvt_layout.png)
 
-The three plots are written by `scripts/plots.py` from the waveforms of a whole sign-off run, and the layout picture by `make layout-lvt`.
+The three plots are written by `scripts/plots.py` from the waveforms of the CI run (extracted core), and the layout picture by `make layout-lvt`.
 
 ## Model
 

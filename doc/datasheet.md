@@ -2,7 +2,7 @@
 
 Hadvane is a fourth-order gm-C bandpass filter for the IF strip of a low-IF receiver, on SKY130 at transistor level. Two coupled resonators of source-coupled LVT-pair integrators give a 2 MHz centre, a 400 kHz bandwidth and about 0 dB of passband gain. At power-down release a band calibration sets the five-bit code of the switched MIM banks on every resonator node, with the tail current held at a calibration current that keeps the pair at a fixed overdrive. A replica resonator, a Gilbert phase detector, a two-stage loop amplifier and an exponential V-to-I converter then lock the filter's centre to a 1.8 to 2.2 MHz reference, so the centre tracks the reference over process, supply and temperature while the pair's overdrive stays near its design value.
 
-Every figure below names the run that made it and whether it comes from the extracted core (Magic extraction of the drawn filter, banks, replica and buffers, capacitance only, parallel fingers merged, with the other blocks as schematics), the schematic or the Verilog-A model. Runs are `signoff sim` of one bench, one run a condition, recorded in `runs/`.
+Every figure below names the run that made it and whether it comes from the extracted core (Magic extraction of the drawn filter, banks, replica and buffers, capacitance only, parallel fingers merged, with the other blocks as schematics), the schematic or the Verilog-A model. "CI run" is `.ci/run` in a clean clone, which runs `signoff run` on `signoff/hadvane.toml`, `signoff/core_lvt.toml` and `signoff/core.toml`; the other runs are `signoff sim` of one bench, one run a condition, recorded in `runs/`, and gave the same figures as the CI run where both exist.
 
 ## Pins
 
@@ -26,7 +26,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | reference amplitude | | 200 mV peak differential | |
 | output load | | 2 pF per side | |
 
-The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 85 C, resistors and capacitors high), fast (ff, 1.98 V, -40 C, resistors and capacitors low) and slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high). The rows with mismatch are judged on 8 fixed-seed samples by `signoff run`; the figures below are the nominal runs.
+The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 85 C, resistors and capacitors high), fast (ff, 1.98 V, -40 C, resistors and capacitors low) and slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high). Rows with mismatch give the worst of 8 fixed-seed samples.
 
 ## Performance
 
@@ -34,12 +34,12 @@ Minimum and maximum are over the four corners. Bold figures miss the specificati
 
 | Row | Specification | Min | tt | Max | Source |
 |---|---|---|---|---|---|
-| centre error, nominal | at most 2% | 0.02 (slow) | 0.04 | 0.17 (fast) | extracted, `runs/ac_<corner>.txt` |
+| centre error, with mismatch | at most 2% | 0.21 (tt) | 0.21 | 0.36 (fast) | extracted, CI run (ac, worst of 8 samples) |
 | lock range, 1.8 and 2.2 MHz | at most 2% | 0.03 (slow_cold) | 0.15 | 0.32 (fast) | extracted, `runs/ac_<corner>.txt` |
 | -3 dB bandwidth | 320 to 500 kHz | 408 (fast) | 428 | 463 (slow) | extracted, `runs/ac_<corner>.txt` |
 | in-band output noise, 1.8 to 2.2 MHz | at most 300 uV | 126 (fast) | 200 | 273 (slow) | extracted, `runs/ac_<corner>.txt` |
 | IM3, two tones of 20 mV peak differential each, read 65 to 85 us with the lock held | at most -40 dBc | -50.2 (fast) | -47.8 | -46.8 (slow) | extracted, `runs/im3_<corner>.txt` |
-| PSRR at 2 MHz, nominal | at least 35 dB | 43.7 (slow) | 47.6 | 51.3 (fast) | extracted, `runs/ac_<corner>.txt` |
+| PSRR at 2 MHz, with mismatch | at least 35 dB | 42.6 (slow) | 46.8 | 48.4 (fast) | extracted, CI run (ac, worst of 8 samples) |
 | power | at most 1.4 mW | | 0.869 mW | | extracted, `runs/function_tt.txt` |
 | gain at 2.1 MHz, locked from power-up, read 65 to 75 us | -3 to 3 dB | -1.50 (fast) | -0.58 | +0.14 (slow) | extracted, `runs/function_<corner>.txt` |
 | gain at 2.1 MHz at 85 C, tt at 1.8 V and ff at 1.98 V | -3 to 3 dB | -0.52 (ff) | -0.15 | | extracted, `runs/function_tt.txt`, `runs/function_fast.txt` |
@@ -48,7 +48,7 @@ Minimum and maximum are over the four corners. Bold figures miss the specificati
 | acquisition from the ceiling, timed as above | at most 40 us | 17.0 (fast) | 19.5 | 25.5 (slow_cold) | extracted, `runs/acquire_<corner>.txt` |
 | overshoot of vtune after a 1% reference step | at most 30% | 0.08 (fast) | 0.32 | 0.89 (slow_cold) | extracted, `runs/acquire_<corner>.txt` |
 | common-mode overshoot at 0.7 and 1.4 Ical | at most 30% | 0 | 0 | 0 | schematic, `runs/cmfb_lvt_<corner>.txt` |
-| bias start-up | at most 10 us | 1.93 (fast) | 2.10 | 2.10 (tt) | schematic, CI run on 33f8977 (startup; the bias block is unchanged) |
+| bias start-up | at most 10 us | 1.93 (fast) | 2.10 | 2.10 (tt) | schematic, CI run (startup) |
 | reference feedthrough at the output (stretch), read 65 to 75 us | at most 50 uV | 0.07 (fast) | 0.44 | 5.72 (slow_cold) | extracted, `runs/function_<corner>.txt` |
 | model bandwidth error | at most 5% | 0.23 (fast) | 0.36 | 0.40 (slow_cold) | model against extracted, `runs/model_<corner>.txt` |
 | dynamic range (stretch) | at least 50 dB | **37.2** (slow) | **40.3** | **44.9** (fast) | model, `runs/model_<corner>.txt` |
@@ -71,6 +71,7 @@ The locked centre follows the replica, so its error is the offset between the ma
 | detector phase error with mismatch (sigma) | 0.044 degrees | schematic, pdetmm, 8 samples, tt (`runs/pdetmm_samples_tt.txt`) |
 | loop-amplifier offset (sigma) | 6.5 mV, 14.8 mrad at the detector's 0.44 V/rad | schematic, loopamp_ac, 8 samples, slow (`runs/loopamp_ac_samples_slow.txt`) |
 | whole, nominal | 0.02% slow to 0.17% fast | extracted, `runs/ac_<corner>.txt` |
+| whole, worst of 8 samples | 0.21% tt, 0.35% slow, 0.36% fast, 0.28% slow_cold | extracted, CI run (ac) |
 
 ### Bandwidth
 
@@ -99,6 +100,9 @@ The drawn core (filter, banks, coupling banks, replica, output buffer, twin buff
 
 ## Plots
 
+![Locked response at the four corners](response.png)
+![Output noise density](noise.png)
+![Lock after calibration from both ends of the range, and a 1% reference step](acquire_tt.png)
 ![Drawn core](core_lvt_layout.png)
 
-The layout picture is written by `make layout-lvt`. The response, noise and acquisition plots of the native design (`response.png`, `noise.png`, `acquire_tt.png`) have not been redrawn for this design.
+The first three are written by `scripts/plots.py` from the waveforms of the CI run (extracted core), and the layout picture by `make layout-lvt`.
