@@ -17,7 +17,7 @@ Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip
 
 ## Results
 
-The figures below are from the CI run of this design (`.ci/run`, which calls `make check`, in a clean clone with an empty HOME: `signoff run signoff/hadvane.toml`, `signoff run signoff/core_lvt.toml`, then `signoff run signoff/core.toml`). That run had hadvane SIGNOFF OPEN with only the three pending flow rows failing and faults 3 of 3 caught, and core_lvt SIGNOFF PASS. The same figures were first taken by `signoff sim` one bench at a time and are recorded in `runs/` (`runs/ac_<corner>.txt`, `runs/ac_slow_samples.txt`, `runs/im3_<corner>.txt`, `runs/function_<corner>.txt`, `runs/acquire_<corner>.txt`, `runs/model_<corner>.txt`, `runs/core_lvt_signoff.txt`, `runs/cmfb_lvt_<corner>.txt`). Every whole-IP figure comes from the extracted core (Magic's capacitance-only extraction of the drawn core_lvt with its parallel fingers merged) with the other blocks as schematics; signoff's own table labels these rows "on the schematic", although the decks' netlists hold the extracted core. The integrator-only row (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. Rows with mismatch give the worst of 8 fixed-seed samples. At slow the sample that locks at code 1 has 294 uV of in-band noise, against 273 uV nominal (`runs/ac_slow_samples.txt`; the noise row is read without mismatch). A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
+The figures below are from the CI run of this design (`.ci/run`, which calls `make check`, in a clean clone with an empty HOME on commit c66deb9: `signoff run signoff/hadvane.toml`, `signoff run signoff/core_lvt.toml`, then `signoff run signoff/core.toml`). That run had hadvane SIGNOFF OPEN with only the three pending flow rows failing and faults 3 of 3 caught, core_lvt SIGNOFF PASS and core SIGNOFF PASS, and took 79 minutes 43 seconds of wall time on 8 cores. The same figures were first taken by `signoff sim` one bench at a time and are recorded in `runs/` (`runs/ac_<corner>.txt`, `runs/ac_slow_samples.txt`, `runs/im3_<corner>.txt`, `runs/function_<corner>.txt`, `runs/acquire_<corner>.txt`, `runs/model_<corner>.txt`, `runs/core_lvt_signoff.txt`, `runs/cmfb_lvt_<corner>.txt`). Every whole-IP figure comes from the extracted core (Magic's capacitance-only extraction of the drawn core_lvt with its parallel fingers merged) with the other blocks as schematics; signoff's own table labels these rows "on the schematic", although the decks' netlists hold the extracted core. The integrator-only row (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. Rows with mismatch give the worst of 8 fixed-seed samples. At slow the sample that locks at code 1 has 294 uV of in-band noise, against 273 uV nominal (`runs/ac_slow_samples.txt`; the noise row is read without mismatch). A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
 
 | Row | Specification | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The figures below are from the CI run of this design (`.ci/run`, which calls `ma
 
 Bold figures miss the specification. dynamic_range is a stretch row, which signoff reports as a note. Acquisition is timed from the moment the band calibration releases the fine loop at the floor or the ceiling of its range (tune_test), 28.5 to 29.5 us after pd release, because the search comes first; from pd release the filter is locked 45.5 to 56.5 us later in those runs (`signoff/pending`, acquisition_from_reset). At fast the whole IP draws 1.70 mW, which no row limits, since the specification gives power at the typical corner only. At slow with a 2.2 MHz reference the bandwidth is 517 kHz, since the bandwidth is a fixed fraction of the reference (`runs/ac_slow.txt`); the bandwidth row is read at 2 MHz.
 
-The locked gain at 2.1 MHz holds -1.64 to +0.14 dB at the four corners and at every crossing of 1.62 / 1.98 V and -40 / 85 C with typical, slow and fast transistors (`runs/function_<corner>.txt`, `runs/function_crossings.txt`, extracted). The native design that this one replaced gave -6.18 dB at tt, 85 C and -8.13 dB at ff, 1.98 V, 85 C (design review D1).
+The locked gain at 2.1 MHz holds -1.64 to +0.14 dB at the four corners and at every crossing of 1.62 / 1.98 V and -40 / 85 C with typical, slow and fast transistors (`runs/function_<corner>.txt`, `runs/function_crossings.txt`, extracted).
 
 | Condition | Code | Gain at 2.1 MHz (dB) | Power (mW) |
 |---|---|---|---|
