@@ -92,7 +92,6 @@ def lock_deck(header, netlist):
     wrapper = without_subckts(inline(ROOT / "spice" / "hadvane_lvt.spice", set()), cells)
     wrapper = [line.replace("$ROOT", str(ROOT)) for line in wrapper]
     body = body[:includes[0]] + wrapper + body[includes[0] + 1:]
-
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
