@@ -7,7 +7,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 # review runs: make -k review
-.PHONY: layout layout-lvt function check test signoff pending ac im3 acquire cmfb startup intsweep vtoisweep pdetmm \
+.PHONY: layout layout-lvt function check test signoff pending ac im3 acquire overrange cmfb startup intsweep vtoisweep pdetmm \
 	filterac relock twotone loopamp_ac review sweeps pdet-mismatch acquire-range cputime \
 	integrator-review filter-mismatch loopgain pdpulse loopgain-runs pdpulse-runs acquire-ceiling-mismatch crossings fault-corners loopamp-mismatch \
 	model model-records datasheet rtl logic
@@ -77,7 +77,7 @@ runs/calif_cosim_tt.txt: rtl FORCE
 	@mkdir -p runs
 	( time -p $(SIM) calif_cosim --corner tt ) 2>&1 | tee $@
 
-ac im3 acquire cmfb startup intsweep vtoisweep pdetmm filterac relock twotone loopamp_ac loopgain pdpulse:
+ac im3 acquire overrange cmfb startup intsweep vtoisweep pdetmm filterac relock twotone loopamp_ac loopgain pdpulse:
 	$(SIM) $@ --corner $(CORNER)
 
 # review runs, recorded in runs/ (pass or fail)

@@ -7,17 +7,18 @@ vclk clk 0 pulse(0 {vdd} 100n 10n 10n {0.5 / fref - 10n} {1 / fref})
 vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.02u 0)
 vrefok ref_ok 0 pwl(0 0 1.5u 0 1.52u {vdd})
 voutside outside 0 dc 0
+vabove above 0 dc 0
 vtest1 tune_test1 0 dc 0
 vtest0 tune_test0 0 dc 0
 
 * inputs
-ain [tune_test1 tune_test0 outside cmp ref_ok pd clk]
-+ [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d] input_bridge
+ain [above tune_test1 tune_test0 outside cmp ref_ok pd clk]
++ [above_d tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d] input_bridge
 * one threshold, because a band between in_low and in_high gives the RTL an unknown state, and
 * 0 to x then x to 1 are two rising clock edges
 .model input_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 
-abandcal [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d]
+abandcal [above_d tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d]
 + [awake_d done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d] bandcal
 .model bandcal d_cosim simulation="$ROOT/build/rtl/bandcal_cosim.so"
 

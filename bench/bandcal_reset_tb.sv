@@ -7,6 +7,7 @@ module bandcal_reset_tb;
   logic ref_ok;
   logic cmp;
   logic outside;
+  logic above;
   logic [1:0] tune_test;
   logic [4:0] code;
   logic hold, az, done, awake;
@@ -14,7 +15,8 @@ module bandcal_reset_tb;
   bit clock_on = 1;
 
   bandcal dut (
-    .clk(clk), .pd(pd), .ref_ok(ref_ok), .cmp(cmp), .outside(outside), .tune_test(tune_test),
+    .clk(clk), .pd(pd), .ref_ok(ref_ok), .cmp(cmp), .outside(outside), .above(above),
+    .tune_test(tune_test),
     .code(code), .hold(hold), .preset(preset), .az(az), .done(done), .awake(awake)
   );
 
@@ -50,6 +52,7 @@ module bandcal_reset_tb;
     ref_ok = 1'bz;
     cmp = 1'bz;
     outside = 1'bz;
+    above = 1'bz;
     tune_test = 2'bzz;
     #2000;
 
@@ -58,6 +61,7 @@ module bandcal_reset_tb;
     ref_ok = 1'bx;
     cmp = 1'bx;
     outside = 1'bx;
+    above = 1'bx;
     #1;
     checking = 1;
     sample();
@@ -66,6 +70,7 @@ module bandcal_reset_tb;
     // release and calibrate
     ref_ok = 1;
     outside = 0;
+    above = 0;
     tune_test = 0;
     #300 pd = 0;
     wait (done === 1'b1);
@@ -75,6 +80,7 @@ module bandcal_reset_tb;
     pd = 1;
     ref_ok = 1'bx;
     outside = 1'bx;
+    above = 1'bx;
     #1 sample();
     #1000;
     clock_on = 0;

@@ -15,13 +15,15 @@ module bandcal_tb;
   logic ref_ok = 0;
   logic cmp = 0;
   logic outside = 0;
+  logic above = 0;
   logic [1:0] tune_test = 0;
   logic [4:0] code;
   logic hold, az, done, awake;
   logic [1:0] preset;
 
   bandcal dut (
-    .clk(clk), .pd(pd), .ref_ok(ref_ok), .cmp(cmp), .outside(outside), .tune_test(tune_test),
+    .clk(clk), .pd(pd), .ref_ok(ref_ok), .cmp(cmp), .outside(outside), .above(above),
+    .tune_test(tune_test),
     .code(code), .hold(hold), .preset(preset), .az(az), .done(done), .awake(awake)
   );
 
@@ -81,8 +83,8 @@ module bandcal_tb;
 
     if (done && hold)
       fail("done with vtune still held");
-    if (!az && (!hold || done))
-      fail("comparator evaluating outside the search");
+    if (!az && (!hold || done) && !(done && (code == 0 || code == 31) && outside))
+      fail("comparator evaluating outside the search or a rest beyond an end code");
     if (hold && preset != 0 && tune_test == 0)
       fail("vtune preset away from vcal in normal operation");
     if (code !== code_last && hold && hold_last && !pd_seen && az_last)
@@ -107,6 +109,7 @@ module bandcal_tb;
       current += (wanted - current) * (1.0e9 / fref) / LOOP_TAU;
     end
     outside <= outside_forced || current > window(code) || current < 1.0 / window(code);
+    above <= current > window(code);
 
     // while auto-zeroing, or with no reference, the comparator gives the wrong answer
     sign = resonance(code, current) > fref;
@@ -181,6 +184,28 @@ module bandcal_tb;
       fail($sformatf("%s: clock still running after calibration (%0d edges)", name, gated_edges - start));
     if (awake !== 1'b0)
       fail($sformatf("%s: reference squarer still on after calibration", name));
+  endtask
+
+  // no calibration for a number of cycles
+  task automatic check_settled(string name, int length);
+    int count = 0;
+    repeat (length) begin
+      @(negedge clk);
+      if (!done || hold)
+        count++;
+    end
+    if (count)
+      fail($sformatf("%s: recalibrated (%0d cycles out of lock)", name, count));
+  endtask
+
+  task automatic wait_rest(string name, int target);
+    int count = 0;
+    while (!(done && code == target && outside) && count < 2000) begin
+      @(negedge clk);
+      count++;
+    end
+    if (count >= 2000)
+      fail($sformatf("%s: code %0d, not resting beyond code %0d", name, code, target));
   endtask
 
   initial begin
@@ -363,19 +388,46 @@ module bandcal_tb;
       #1;
       if (!outside)
         fail($sformatf("tune_test %0d: vtune not at the end of its range at release", mode));
-      count = 0;
-      repeat (150) begin
-        @(negedge clk);
-        if (!done || hold)
-          count++;
-      end
-      if (count)
-        fail($sformatf("tune_test %0d: recalibrated after release", mode));
+      check_settled($sformatf("tune_test %0d, after release", mode), 150);
       if (outside)
         fail($sformatf("tune_test %0d: fine loop not in the window", mode));
       check_gated($sformatf("tune_test %0d", mode));
       tune_test = 0;
     end
+
+    // reference beyond either end of the range, then back
+    for (int side = 0; side < 2; side++) begin
+      place(12, 2.0e6);
+      power_up();
+      wait_done($sformatf("end %0d, locked", side));
+      check_code($sformatf("end %0d, locked", side), 12);
+      target = side == 0 ? 0 : 31;
+      fref = side == 0 ? resonance(0, CEILING) * 1.5 : resonance(31, FLOOR) / 1.5;
+      wait_rest($sformatf("end %0d", side), target);
+      check_settled($sformatf("end %0d, beyond the end code", side), 300);
+      fref = 2.0e6;
+      count = 0;
+      while (done && count < 200) begin
+        @(posedge clk);
+        count++;
+      end
+      if (count > dut.POLL_CYCLES + 1)
+        fail($sformatf("end %0d: recalibration %0d cycles after the reference's return", side, count));
+      wait_done($sformatf("end %0d, back", side));
+      check_code($sformatf("end %0d, back", side), 12);
+    end
+
+    // resting at the top code, then a reference within its window
+    fref = resonance(0, CEILING) * 1.5;
+    wait_rest("end, back within", 0);
+    fref = resonance(0, 1.0);
+    wait (!done);
+    wait_done("end, back within");
+    check_code("end, back within", ideal_code());
+    check_settled("end, back within, after the calibration", 300);
+    if (outside)
+      fail("end, back within: fine loop not in the window");
+    check_gated("end, back within");
 
     $display("failures = %0d", failures);
     $finish(0);

@@ -4,7 +4,7 @@ hadvane calif_cosim: band calibration RTL in d_cosim with the reference squarer,
 .include spice/window.spice
 .include spice/vhold.spice
 .include spice/logicbuf.spice
-.param fref=2e6 amplitude=0.2 vcm=0.9 target=13 unit=0.1194 tstop=26u
+.param fref=2e6 amplitude=0.2 vcm=0.9 target=13 unit=0.1194 tstop=32u
 * the stand-in resonates at strength / (1 + unit x code) MHz, half a step above the reference at the target
 .param strength={fref / 1e6 * sqrt((1 + unit * target) * (1 + unit * (target + 1)))}
 
@@ -60,20 +60,20 @@ xcalcomp err_n err_p clk_comparator az cmp ib_calcomp vdd 0 calcomp
 xloopamp err_p err_n vtune pd hold preset0 ib_loop vdd 0 loopamp
 cpin vtune 0 10p
 xload_gate 0 vtune 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwindow vtune vcal outside pd ib_window vdd 0 window
+xwindow vtune vcal outside above pd ib_window vdd 0 window
 xvhold vtune vcal hold preset0 preset1 pd vdd 0 vhold
 
 vtest1 tune_test1 0 dc 0
 vtest0 tune_test0 0 dc 0
 
 * logic
-ain [tune_test1 tune_test0 outside cmp ref_ok pd clk]
-+ [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d] input_bridge
+ain [above tune_test1 tune_test0 outside cmp ref_ok pd clk]
++ [above_d tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d] input_bridge
 * one threshold, because a band between in_low and in_high gives the RTL an unknown state, and
 * 0 to x then x to 1 are two rising clock edges
 .model input_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 
-abandcal [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d]
+abandcal [above_d tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d]
 + [awake_d done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d] bandcal
 .model bandcal d_cosim simulation="$ROOT/build/rtl/bandcal_cosim.so"
 

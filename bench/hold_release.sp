@@ -24,7 +24,7 @@ rdet_floor_n det_floor_n err_floor_n 1meg
 cdet_floor_p err_floor_p 0 40f
 cdet_floor_n err_floor_n 0 40f
 xamp_floor err_floor_p err_floor_n vtune_floor pd hold to_floor ib_loop_floor vdd 0 loopamp
-xwindow_floor vtune_floor vcal_floor outside_floor pd ib_window_floor vdd 0 window
+xwindow_floor vtune_floor vcal_floor outside_floor above_floor pd ib_window_floor vdd 0 window
 xhold_floor vtune_floor vcal_floor hold to_floor 0 pd vdd 0 vhold
 cpin_floor vtune_floor 0 10p
 xgate_floor 0 vtune_floor 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,7 +38,7 @@ rdet_ceiling_n det_ceiling_n err_ceiling_n 1meg
 cdet_ceiling_p err_ceiling_p 0 40f
 cdet_ceiling_n err_ceiling_n 0 40f
 xamp_ceiling err_ceiling_p err_ceiling_n vtune_ceiling pd hold 0 ib_loop_ceiling vdd 0 loopamp
-xwindow_ceiling vtune_ceiling vcal_ceiling outside_ceiling pd ib_window_ceiling vdd 0 window
+xwindow_ceiling vtune_ceiling vcal_ceiling outside_ceiling above_ceiling pd ib_window_ceiling vdd 0 window
 xhold_ceiling vtune_ceiling vcal_ceiling hold 0 to_ceiling pd vdd 0 vhold
 cpin_ceiling vtune_ceiling 0 10p
 xgate_ceiling 0 vtune_ceiling 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -8,7 +8,8 @@ the top down. The trial waits a counted number of reference cycles for the repli
 is kept or cleared by a clocked comparator on the phase detector's output. The loop amplifier is
 then released to the fine loop, and the logic gates its own clock off. A window comparator on
 vtune wakes the clock when the lock drifts more than one code step from vcal, and a new
-calibration starts if vtune stays outside.
+calibration starts if vtune stays outside. Beyond the top or bottom code vtune rests at the end of
+its range until the reference comes back.
 
 Ports
 -----
@@ -31,11 +32,15 @@ Ports
      - reference present, from the analog detector; synchronised inside
    * - ``cmp``
      - in
-     - comparator decision at the rising edge that ends a bit's wait: 1 when the replica
-       resonates above the reference (the trial bit is kept), 0 when below (cleared)
+     - comparator decision at the rising edge that ends a bit's wait or a read at an end code:
+       1 when the replica resonates above the reference (the trial bit is kept), 0 when below
+       (cleared)
    * - ``outside``
      - in
      - vtune more than one code step from vcal, asynchronous; wakes the gated clock
+   * - ``above``
+     - in
+     - vtune more than one code step above vcal; synchronised inside
    * - ``tune_test[1:0]``
      - in
      - test only: 0 normal, 1 and 2 release the fine loop from the floor or the ceiling of its
@@ -61,7 +66,7 @@ Ports
      - the clock gate's enable; the reference squarer is powered down while it is low
 
 ``rtl/bandcal_cosim.sv`` wraps the block for ngspice's d_cosim with one input vector,
-``din[6:0] = {tune_test, outside, cmp, ref_ok, pd, clk}``, and one output vector,
+``din[7:0] = {above, tune_test, outside, cmp, ref_ok, pd, clk}``, and one output vector,
 ``dout[10:0] = {awake, done, az, preset, hold, code}``, because Verilator's vlnggen reorders ports. The
 d_cosim instance lists each vector's bits from the most significant down.
 
@@ -108,6 +113,27 @@ new calibration starts from the first trial, through the start wait, which lets 
 at 10000. If it falls first, the count clears, and the clock stops again after three more edges.
 pd restarts the calibration at any time, with or without a running clock.
 
+A reference above the tuning range ends the search at code 0 with vtune above the window, and one
+below it ends at code 31 with vtune below. No other code comes nearer, so in those two places the
+window count does not run and the logic rests with its clock running. While it rests, ``az`` falls
+for the last of every ``POLL_CYCLES`` cycles and ``cmp`` is read as in a search. When the
+replica reads on the other side of the reference (above it at code 0, below it at code 31), or
+vtune leaves that place, the reference has come back into the range and a new calibration starts on
+the next edge. Waiting for the window time instead would add 32 us at 2 MHz, and vtune on its way
+down from the ceiling passes through the window, which clears the count. vtune alone takes 6 to 8
+us to come down from the rail to the window at tt and slow, and the comparator reads the return
+2.0 to 3.5 us after it (``runs/overrange_<corner>.txt``).
+
+A lock between an end code's window edge and its ceiling or floor would rest there, and a
+comparator read on the other side would start a calibration that finds the same code. By the
+codes that the ac runs pick (2 at slow, 24 at fast) and the bank's 0.1194 per code, that needs a
+reference above 2.8 MHz for code 0 or below 1.5 MHz for code 31 at every corner, outside the
+reference's 1.8 to 2.2 MHz.
+
+A reference that comes back while a search runs at the excursion's frequency leaves the upper
+bits cleared. The code is then too low, vtune runs to the floor at a code that is not an end, and
+the next calibration waits for the window time.
+
 Parameters
 ----------
 
@@ -137,6 +163,10 @@ Parameters
      - 64
      - longer than the fine loop's 20 us acquisition from either end of its range: 29 us at
        2.2 MHz
+   * - ``POLL_CYCLES``
+     - 5
+     - comparator reads while resting beyond an end code; auto-zero as long as in the shortest
+       bit's wait
 
 Verification
 ------------
@@ -152,7 +182,8 @@ comparator flags a current more than one code step from Ical. The comparator giv
 replica against the reference while ``az`` is low, and the wrong sign while ``az`` is high or
 ``ref_ok`` is low, so a decision read at the wrong time gives a wrong code. On every cycle the
 bench checks that the code only moves after ``az`` was low, that ``done`` and ``hold`` are never
-both high, and that ``preset`` stays at vcal in normal operation.
+both high, that ``az`` falls only in a search or a rest beyond an end code, and that ``preset``
+stays at vcal in normal operation.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +212,13 @@ both high, and that ``preset`` stays at vcal in normal operation.
    * - ``tune_test`` 1 and 2
      - exact code; ``preset`` at the floor or ceiling for ``PRESET_CYCLES`` with ``hold`` high;
        vtune outside the window at release, inside and no recalibration 150 cycles later
+   * - locked at code 12, then the reference 1.5 times above the top code's ceiling, then 2 MHz;
+       the same below the bottom code's floor
+     - code 0 (31) reached; no recalibration in 300 cycles beyond it; a new calibration at most
+       ``POLL_CYCLES`` + 1 cycles after the reference's return; code 12
+   * - resting beyond code 0, then the reference at code 0's own resonance at Ical
+     - one calibration, to the ideal code; no other in the next 300 cycles; in the window with the
+       clock gated
 
 The reset test ``bench/bandcal_reset_tb.sv`` runs the clock with every input undriven, then asserts
 pd with ``ref_ok``, ``cmp`` and ``outside`` unknown and ``tune_test`` undriven. After release the
@@ -190,8 +228,8 @@ the first assertion of pd on is counted.
 
 Both ran with Icarus 13 (``signoff sim signoff/hadvane.toml logic``): failures = 0 and
 unknown_outputs = 0. ``yosys -p "read_slang rtl/bandcal.sv; synth -top bandcal"`` runs with no Yosys
-warning; mapped to the sky130hd typical library it gives 30 flops and one latch, 1,511 um2 of
-cells before placement. Timing and layout come from the flow script, which is not built yet.
+warning. Mapped to the sky130hd typical library with ``dfflibmap`` and ``abc`` it gives 33 flops
+and one latch, 1,643 um2 of cells before placement. Timing and layout come from the flow script, which is not built yet.
 
 The d_cosim deck ``bench/bandcal_cosim.sp`` (bench ``bandcal_cosim``, no row) loads the wrapper
 built by ``make rtl`` into ``build/rtl/bandcal_cosim.so``. Verilator compiles it through ngspice's

@@ -22,7 +22,7 @@ in ``runs/``.
      - ``calcomp inp inn clk az out vbias vdd vss``
      - 5 uA into ``vbias``, 1 uA units
    * - window comparator and vcal
-     - ``window vtune vcal outside pd vbias vdd vss halfwidth=0.06 centre=0.5``
+     - ``window vtune vcal outside above pd vbias vdd vss halfwidth=0.06 centre=0.5``
      - 5 uA into ``vbias``, 1 uA units
    * - hold amplifier
      - ``vhold vtune vcal hold floor ceiling pd vdd vss``
@@ -86,7 +86,8 @@ vdd. A PMOS switch opens the ladder in power-down.
 
 Each side is an LVT pair with a PMOS mirror (1 uA tail) into a Schmitt trigger with weak feedback
 devices. The trigger's hysteresis divided by the stage gain gives a few mV at the input. An
-and-or-invert gate gives ``outside``, which is low in power-down.
+and-or-invert gate gives ``outside``, and a NOR gate on the upper trigger gives ``above``, which
+tells the logic on which side vtune has left. Both are low in power-down.
 
 Hold amplifier
 --------------
@@ -235,7 +236,9 @@ correctly, and so did ff, 85 C, 1.62 V (offset 0.25 mV, 14.5 uA). Eight mismatch
      - 3.5
 
 Window comparator (``window_dc``, vtune ramped at 1 mV/us through 1 kOhm into 10 pF). Thresholds
-are where ``outside`` rises, and hysteresis is measured to where it falls again.
+are where ``outside`` rises, and hysteresis is measured to where it falls again. At every corner
+``above`` rises and falls with the upper edges of ``outside`` to within 0.01 mV of vtune, and it
+stays under 20 uV below the upper threshold.
 
 .. list-table::
    :header-rows: 1
@@ -262,8 +265,8 @@ are where ``outside`` rises, and hysteresis is measured to where it falls again.
      - 4.9
    * - slow_cold
      - -0.38
-     - 55.0 / 55.0
-     - 9.4 / 9.1
+     - 55.1 / 55.0
+     - 9.6 / 9.1
      - 3.1
 
 The thresholds sit about 4 mV inside the ladder's taps (60 mV x vdd/1.8) because the stage gain
@@ -427,7 +430,10 @@ longer start wait in the logic, would remove it.
 The table comes from runs before the loop amplifier had its hold preset. Rerun at tt with the
 preset, the search again found code 13 with vtune held 3.6 mV below vcal, and ``outside`` rose
 4.6 us after release instead of 0.1 us, since vtune no longer jumps when the hold lets go; the
-run took 73 s (``runs/calif_cosim_preset_tt.txt``). fast and slow_cold were not rerun.
+run took 73 s (``runs/calif_cosim_preset_tt.txt``). fast and slow_cold were not rerun. The
+longer search ends at 23.5 us, so the run now stops at 32 us. With the logic's end-code rest it
+found code 13 with vtune 2.9 mV below vcal at the first decision and 3.6 mV below at release, and
+``outside`` rose 4.6 us after release (``runs/calif_cosim_rest_tt.txt``, 67 s).
 
 CPU time is the user time of the whole ``signoff sim`` run for 26 us of simulated time, against
 0.27 s of analysis for the logic alone with a behavioural stand-in. It must be counted in the

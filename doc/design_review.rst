@@ -652,7 +652,7 @@ row now runs it with the drawn core as its extraction.
 Findings from runs beyond the corners
 -------------------------------------
 
-Runs of the landed native design at conditions and times that the corners and windows left out.
+Runs of the landed designs at conditions and times that the corners and windows left out.
 Whole-IP runs use the extracted core with the other blocks as schematics.
 
 .. list-table::
@@ -685,3 +685,10 @@ Whole-IP runs use the extracted core with the other blocks as schematics.
      - Windows open at 65 us; the lock is checked through them.
      - im3, function (run).
      - IM3 -46.4 dBc, feedthrough 1.5 uV at slow_cold.
+   * - D4
+     - From the top end that the loop reaches by itself, lock took 72.0 us at slow: the window
+       time passed first.
+     - serious
+     - Rest beyond an end code; a comparator read recalibrates.
+     - acquisition_from_top (run).
+     - 29.0 to 37.0 us (extracted).

@@ -591,6 +591,25 @@ Drawn tail and load fingers off their bias diodes
    the half-tail (ngspice operating points by hand, not kept). Not mended: the bias diodes must be
    drawn from the same fingers as the tails and loads they feed.
 
+Lock from the top end that the loop reaches by itself
+   The acquire bench starts from the ceiling that the calibration presets at the code it found, not
+   from the top end of the whole range. Locked at 2 MHz, then with the reference at 12 MHz (above
+   the range at every corner) from 50 to 75 us and at 2 MHz again, the loop locked 66.5, 72.0, 63.5
+   and 75.5 us after the return at tt, slow, fast and slow_cold
+   (``runs/overrange_before_<corner>.txt``, extracted; at slow with the return at 70 us, and 80.5
+   us with it at 75 us). Cause: at 12 MHz the window restarted a calibration every 64 cycles, each
+   ending at code 0, so a return could find a search running, which left the upper bits cleared. A
+   return that found the fine loop released at code 0 had vtune come down from the rail through the
+   window, which cleared the window count, and the next calibration started 64 cycles (32 us) after
+   vtune left the window below. A first fix rested the logic beyond an end code and started the
+   calibration as soon as vtune left that place: 40.0, 41.0, 38.0 and 37.0 us at tt, slow, fast and
+   slow_cold, because vtune took 6 to 8 us to come down from the rail to the window
+   (``runs/overrange_rest_only_<corner>.txt``, extracted). Fix: the window also tells the logic
+   which side vtune has left (``above``), the logic rests beyond code 0 or 31 and reads the
+   comparator every five cycles, and a read on the other side of the reference starts the
+   calibration 2.0 to 3.5 us after the return. The lock then takes 33.0, 37.0, 29.0 and 36.0 us
+   (``runs/overrange_<corner>.txt``, extracted).
+
 Supply, temperature and power-down defects
 ==========================================
 

@@ -130,6 +130,13 @@ and vtune with 10 pF, and runs with KLU and the gear method. The logic finds the
      - tune_test releases the fine loop at the floor (tune_start 0) or the ceiling (1); the
        reference steps by 1% 76 us after pd release
      - lock time from the release (``done``), overshoot of vtune after the step
+   * - ``overrange``
+     - locked at 2 MHz, the reference at 12 MHz from 50 to 75 us (above the range at every corner),
+       then 2 MHz with continuous phase, to 125 us
+     - code and vtune before the excursion and at the return, which must find code 0 with the
+       fine loop released and vtune above the window; lock time from the return until the
+       replica's lead stays within 8 degrees of 90 and vtune within 12 mV of its lock before
+       (``scripts/post_overrange.py``)
    * - ``relock``, ``pdpulse``, ``loopgain``
      - reference absent until 25 us; a 2 us pd pulse at 60 us; tones injected between ``amp``
        and ``ctl`` from 40 us and read over 80 to 160 us

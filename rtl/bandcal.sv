@@ -17,13 +17,16 @@ module bandcal #(
   // vtune held at the floor or ceiling in tune_test, long enough for the loop filter to reach it
   parameter int PRESET_CYCLES = 4,
   // vtune outside the window for longer than the fine loop's 20 us acquisition at 2.2 MHz
-  parameter int WINDOW_CYCLES = 64
+  parameter int WINDOW_CYCLES = 64,
+  // comparator reads while resting beyond an end code, as long as the shortest bit's wait
+  parameter int POLL_CYCLES = 5
 ) (
   input  logic       clk,
   input  logic       pd,
   input  logic       ref_ok,
   input  logic       cmp,
   input  logic       outside,
+  input  logic       above,
   input  logic [1:0] tune_test,
   output logic [4:0] code,
   output logic       hold,
@@ -37,7 +40,8 @@ module bandcal #(
     return a > b ? a : b;
   endfunction
 
-  localparam int LONGEST = larger(larger(larger(START_CYCLES, WINDOW_CYCLES), PRESET_CYCLES),
+  localparam int LONGEST = larger(
+    larger(larger(START_CYCLES, WINDOW_CYCLES), larger(PRESET_CYCLES, POLL_CYCLES)),
     larger(larger(WAIT_BIT4, WAIT_BIT3), larger(larger(WAIT_BIT2, WAIT_BIT1), WAIT_BIT0)));
   localparam int COUNT_BITS = $clog2(LONGEST + 1);
 
@@ -49,8 +53,9 @@ module bandcal #(
   logic [4:0] code_next;
   logic hold_next, done_next;
   logic [1:0] preset_next;
-  logic [1:0] reset_sync, reference_sync, outside_sync;
-  logic reset_n, reference, outside_steady, outside_seen;
+  logic [1:0] reset_sync, reference_sync, outside_sync, above_sync;
+  logic reset_n, reference, outside_steady, above_steady, outside_seen;
+  logic beyond_end, rested, rested_next, returned;
   logic enable, enable_latched, gclk;
 
   // clock gate
@@ -81,14 +86,26 @@ module bandcal #(
     if (!reset_n) begin
       reference_sync <= '0;
       outside_sync <= '0;
+      above_sync <= '0;
     end else begin
       reference_sync <= {reference_sync[0], ref_ok};
       outside_sync <= {outside_sync[0], outside};
+      above_sync <= {above_sync[0], above};
     end
 
   assign reference = reference_sync[1];
   assign outside_steady = outside_sync[1];
-  assign outside_seen = |outside_sync || count != 0;
+  assign above_steady = above_sync[1];
+  assign outside_seen = |outside_sync || count != 0 || rested;
+
+  // end codes
+  // Above the window at the top code (0), or below it at the bottom code (31), no other code comes
+  // nearer, so vtune rests there and the window count does not run. The comparator is read every
+  // POLL_CYCLES instead. When the replica turns to the other side of the reference, or vtune leaves
+  // that place, the reference has come back into the range and a new calibration starts at once.
+  // vtune alone would take 6 to 8 us to come down from the rail to the window.
+  assign beyond_end = outside_steady && (above_steady ? code == 5'd0 : code == 5'd31);
+  assign returned = !beyond_end || (count == POLL_CYCLES - 1 && cmp == (code == 5'd0));
 
   // wait of the bit on trial
   function automatic int wait_cycles(logic [2:0] bit_index);
@@ -110,6 +127,7 @@ module bandcal #(
     hold_next = hold;
     preset_next = preset;
     done_next = done;
+    rested_next = rested;
 
     case (state)
       START:
@@ -148,9 +166,7 @@ module bandcal #(
         end
 
       IDLE:
-        if (!outside_steady)
-          count_next = '0;
-        else if (count == WINDOW_CYCLES - 1) begin
+        if (rested ? returned : outside_steady && count == WINDOW_CYCLES - 1) begin
           state_next = START;
           step_next = 3'd4;
           count_next = '0;
@@ -158,7 +174,13 @@ module bandcal #(
           hold_next = 1'b1;
           preset_next = 2'd0;
           done_next = 1'b0;
-        end
+          rested_next = 1'b0;
+        end else if (beyond_end) begin
+          rested_next = 1'b1;
+          if (!rested || count >= POLL_CYCLES - 1)
+            count_next = '0;
+        end else if (!outside_steady)
+          count_next = '0;
     endcase
   end
 
@@ -172,6 +194,7 @@ module bandcal #(
       preset <= 2'd0;
       az <= 1'b1;
       done <= 1'b0;
+      rested <= 1'b0;
     end else begin
       state <= state_next;
       step <= step_next;
@@ -180,8 +203,10 @@ module bandcal #(
       hold <= hold_next;
       preset <= preset_next;
       done <= done_next;
+      rested <= rested_next;
       // az is registered so that no decoding glitch reaches the comparator's switches
-      az <= !(state_next == SEARCH && count_next >= wait_cycles(step_next) - DECIDE_CYCLES);
+      az <= !(state_next == SEARCH && count_next >= wait_cycles(step_next) - DECIDE_CYCLES ||
+              state_next == IDLE && rested_next && count_next >= POLL_CYCLES - DECIDE_CYCLES);
     end
 
 endmodule

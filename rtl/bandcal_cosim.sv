@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module bandcal_cosim (
-  input  logic [6:0] din,
+  input  logic [7:0] din,
   output logic [10:0] dout
 );
 
@@ -11,6 +11,7 @@ module bandcal_cosim (
     .ref_ok(din[2]),
     .cmp(din[3]),
     .outside(din[4]),
+    .above(din[7]),
     .tune_test(din[6:5]),
     .code(dout[4:0]),
     .hold(dout[5]),

@@ -45,16 +45,16 @@ xsquarer_off pd awake refclock_pd vdd vss squarer_off
 xrefclock refc_p refc_n clk ref_ok refclock_pd ib_refclock vdd vss refclock
 xclock_inv clk clk_comparator vdd vss logicinv
 xcalcomp err_n err_p clk_comparator az cmp ib_calcomp vdd vss calcomp
-xwindow amp vcal outside pd ib_window vdd vss window halfwidth=0.26 centre=0.4444
+xwindow amp vcal outside above pd ib_window vdd vss window halfwidth=0.26 centre=0.4444
 xvhold amp vcal hold preset0 preset1 pd vdd vss vhold
 
 * band calibration logic
-ain [tune_test1 tune_test0 outside cmp ref_ok pd clk]
-+ [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d] input_bridge
+ain [above tune_test1 tune_test0 outside cmp ref_ok pd clk]
++ [above_d tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d] input_bridge
 * one threshold, because a band between in_low and in_high gives the logic an unknown state
 .model input_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 
-abandcal [tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d]
+abandcal [above_d tune_test1_d tune_test0_d outside_d cmp_d ref_ok_d pd_d clk_d]
 + [awake_d done_d az_d preset1_d preset0_d hold_d code4_d code3_d code2_d code1_d code0_d] bandcal
 .model bandcal d_cosim simulation="$ROOT/build/rtl/bandcal_cosim.so"
 
@@ -94,6 +94,7 @@ cwire_clk_comparator clk_comparator vss 5f
 cwire_ref_ok ref_ok vss 5f
 cwire_cmp cmp vss 5f
 cwire_outside outside vss 5f
+cwire_above above vss 5f
 cwire_az az vss 10f
 cwire_hold hold vss 10f
 cwire_done done vss 5f

@@ -23,7 +23,7 @@ cwire_trip trip vss 2f
 
 * halfwidth is the window's half-width in volts at vdd = 1.8 V, and it scales with vdd
 * centre is vcal as a fraction of vdd, so the ladder can sit on a vcal made by another divider
-.subckt window vtune vcal outside pd vbias vdd vss halfwidth=0.06 centre=0.5
+.subckt window vtune vcal outside above pd vbias vdd vss halfwidth=0.06 centre=0.5
 
 * ladder, 30.1 kohm a step, 2 uA at 1.8 V with the default half-width
 * the legs are ratios of like resistors, so vcal is centre x vdd at every corner
@@ -60,10 +60,17 @@ xor_n1 outside above_b or_nmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xor_n2 or_nmid below_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xor_n3 outside pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* nor: above while the upper trip is low, never in power-down
+xabove_p1 above_mid pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xabove_p2 above above_b above_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xabove_n1 above above_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xabove_n2 above pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 cwire_vcal vcal vss 10f
 cwire_upper upper vss 5f
 cwire_lower lower vss 5f
 cwire_vtune vtune vss 5f
 cwire_vbias vbias vss 5f
 cwire_outside outside vss 5f
+cwire_above above vss 5f
 .ends window

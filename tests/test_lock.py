@@ -189,3 +189,39 @@ def test_ac_reads_the_reference_from_its_record(monkeypatch, tmp_path, capsys):
     write_record(tmp_path / "ac.dat", {"frequency": frequency, "gain": gain})
     with pytest.raises(measure.MeasureError):
         run_post(post_ac, monkeypatch, tmp_path)
+
+
+def overrange_record(lead_at, vtune_at, stop=30e-6, code_after=8, top_code=0):
+    """Locked at 2 MHz to 5 us, at the top end from 5 to 10 us, then the lead and vtune settle."""
+    time = np.arange(0.0, stop, 5e-9)
+    back = 10e-6
+    lead = np.where((time >= 5e-6) & (time < lead_at), 160.0, 90.0)
+    refc, hp = leading(time, lead)
+    vtune = np.where(time < 5e-6, 0.70, np.where(time < vtune_at, 0.75, 0.705))
+    code = np.where(time < 5e-6, 8, np.where(time < back + 2e-6, top_code, code_after))
+    above = np.where((time >= 5e-6) & (time < back + 1e-6), 0.5, -0.2)
+    return {"time": time, "hp": hp, "refc": refc, "code": code, "v(vtune)": vtune,
+            "above_window": above, "done_level": np.ones_like(time),
+            "v(fref)": np.full_like(time, FREF), "v(tabove)": np.full_like(time, 5e-6),
+            "v(treturn)": np.full_like(time, back)}
+
+
+@pytest.mark.parametrize("lead_at, vtune_at, expected", [(14e-6, 12e-6, 4.0), (12e-6, 18e-6, 8.0)])
+def test_overrange_waits_for_both_lead_and_vtune(lead_at, vtune_at, expected, monkeypatch, tmp_path, capsys):
+    import post_overrange
+
+    write_record(tmp_path / "overrange.dat", overrange_record(lead_at, vtune_at))
+    run_post(post_overrange, monkeypatch, tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["top_lock_us"]) == pytest.approx(expected, abs=0.6)
+
+
+@pytest.mark.parametrize("changes", [{"code_after": 7}, {"top_code": 3}, {"vtune_at": 29e-6}])
+def test_overrange_refuses_another_code_a_missed_top_or_no_lock(changes, monkeypatch, tmp_path):
+    import post_overrange
+
+    arguments = {"lead_at": 14e-6, "vtune_at": 12e-6}
+    arguments.update(changes)
+    write_record(tmp_path / "overrange.dat", overrange_record(**arguments))
+    with pytest.raises(measure.MeasureError):
+        run_post(post_overrange, monkeypatch, tmp_path)

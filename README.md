@@ -11,7 +11,7 @@ Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip
                                  [Gilbert PD] --RC--> [loop amp, lag-lead, acquisition, hold preset] --> vtune
                                       | sign                         ^ held at vcal during calibration  |
        [squarer] clk, ref_ok -------> +--> [bandcal, SAR, d_cosim] -- code --> every bank            |
-                                            ^ outside   [window on vtune against vcal] <------------+
+                                            ^ outside, above [window on vtune against vcal] <-------+
  pd --> [bias, start-up, Vov reference: Ical]   vctl, vbp <-- [V-to-I: exponential, Ical at vcal] <--+
 ```
 
@@ -33,6 +33,7 @@ The figures below are from the CI run of this design (`.ci/run`, which calls `ma
 | function_hot, the same at 85 C (tt at 1.8 V, fast at 1.98 V) | -3 to 3 dB | -0.15 | | -0.52 | |
 | acquisition, from floor / ceiling, timed from the fine loop's release | at most 40 us | 18.0 / 19.5 | 20.0 / 21.0 | 18.5 / 17.0 | 27.0 / 25.5 |
 | acquisition_settled_pd, from the floor with pd held 20 us | at most 40 us | 18.0 | 20.0 | 18.5 | 27.0 |
+| acquisition_from_top, from the top end that the loop reaches by itself, timed from the reference's return | at most 40 us | 33.0 | 37.0 | 29.0 | 36.0 |
 | loop_stability, 1% reference step | at most 30% | 0.32 | 0.35 | 0.10 | 0.89 |
 | cmfb_stability, 0.7 and 1.4 Ical | at most 30% | 0 | 0 | 0 | 0 |
 | startup | at most 10 us | 2.10 | 2.08 | 1.93 | 1.93 |
@@ -41,7 +42,7 @@ The figures below are from the CI run of this design (`.ci/run`, which calls `ma
 | dynamic_range (stretch), from the model | at least 50 dB | **40.3** | **37.2** | **44.9** | **41.3** |
 | core_lvt_offset, `signoff/core_lvt.toml` (Magic's extraction of the core, ideal bias, `runs/core_lvt_signoff.txt`) | -0.3 to 0.3% | +0.042 | +0.199 | -0.118 | -0.149 |
 
-Bold figures miss the specification. dynamic_range is a stretch row, which signoff reports as a note. Acquisition is timed from the moment the band calibration releases the fine loop at the floor or the ceiling of its range (tune_test), 28.5 to 29.5 us after pd release, because the search comes first; from pd release the filter is locked 45.5 to 56.5 us later in those runs (`signoff/pending`, acquisition_from_reset). At fast the whole IP draws 1.70 mW, which no row limits, since the specification gives power at the typical corner only. At slow with a 2.2 MHz reference the bandwidth is 517 kHz, since the bandwidth is a fixed fraction of the reference (`runs/ac_slow.txt`); the bandwidth row is read at 2 MHz.
+Bold figures miss the specification. dynamic_range is a stretch row, which signoff reports as a note. Acquisition from the floor and the ceiling is timed from the moment the band calibration releases the fine loop at the floor or the ceiling of the code it found (tune_test), 28.5 to 29.5 us after pd release, because the search comes first; from pd release the filter is locked 45.5 to 56.5 us later in those runs (`signoff/pending`, acquisition_from_reset). acquisition_from_top (bench overrange) starts from the top end of the whole range: the loop is locked at 2 MHz, a 12 MHz reference from 50 to 75 us leaves it resting at code 0 with vtune above the window, and the lock after the return to 2 MHz counts only once vtune also stands within 12 mV of its lock before (`runs/overrange_<corner>.txt`). At fast the whole IP draws 1.70 mW, which no row limits, since the specification gives power at the typical corner only. At slow with a 2.2 MHz reference the bandwidth is 517 kHz, since the bandwidth is a fixed fraction of the reference (`runs/ac_slow.txt`); the bandwidth row is read at 2 MHz.
 
 The locked gain at 2.1 MHz holds -1.64 to +0.14 dB at the four corners and at every crossing of 1.62 / 1.98 V and -40 / 85 C with typical, slow and fast transistors (`runs/function_<corner>.txt`, `runs/function_crossings.txt`, extracted).
 
@@ -123,7 +124,7 @@ One block a file in `spice/`, each a hand-written subcircuit with the reason for
 | phase detector | pdet.spice | two identical five-stage AC-coupled limiters, two Gilbert cells sharing poly loads, RC poles near 550 kHz and 1.1 MHz | pdetmm (`runs/pdetmm_*.txt`) |
 | loop amplifier | loopamp.spice | two-stage Miller amplifier, 24 pF with an 87.5 kOhm zero resistor, an acquisition pair that drives the first stage only above about a third of the detector's full scale, a 10 uA output sink, power-down released 2 us after pd; while the calibration holds vtune, its first stage is preset so that the loop continues from the held vtune at release | loopamp_ac, loopamp_pd, vhold_tran (`runs/loopamp_*.txt`, `runs/vhold_tran_*.txt`) |
 | calibration interface | refclock.spice, calcomp.spice, window.spice, vhold.spice, logicbuf.spice | reference squarer and reference-present detector, auto-zeroed clocked comparator on the detector output, window comparator of vtune against vcal (half-width 0.26 V at 1.8 V), hold of vtune at vcal, the floor or the ceiling, logic output buffers | refclock_tran, calcomp_tran, window_dc, vhold_tran, hold_release, calif_cosim (`doc/calibration_blocks.rst`) |
-| band calibration | rtl/bandcal.sv | successive-approximation search of the code, clocked by the squared reference, 44 cycles from reference present to release; clock gated off after the search and woken by the window | logic (Icarus), bandcal_cosim (`doc/bandcal.rst`) |
+| band calibration | rtl/bandcal.sv | successive-approximation search of the code, clocked by the squared reference, 44 cycles from reference present to release; clock gated off after the search and woken by the window; beyond code 0 or 31 it rests and reads the comparator every 5 cycles, and recalibrates when the reference returns | logic (Icarus), bandcal_cosim (`doc/bandcal.rst`) |
 | bias | bias.spice | beta multiplier on res_high_po with start-up; pd stops it | startup |
 
 The native design that preceded this one, with a thick-oxide native pair and fixed capacitors, is still in `spice/hadvane.spice` and its blocks, and its drawn core (`layout/core.py`, `doc/core_layout.rst`) is the cell that `signoff/core.toml` judges alone. No whole-IP row runs it. Why it was replaced is recorded in `doc/design_review.rst` (R8, D1) and `doc/failures.rst`.
@@ -137,7 +138,7 @@ make
 make check
 ```
 
-`make check` runs the pytest suite of the measurement scripts, prints `signoff/pending`, draws both cores (`make layout` and `make layout-lvt`, which also writes the merged extraction of core_lvt), builds the band calibration for d_cosim (`make rtl`), and then runs `signoff run signoff/hadvane.toml`, `signoff run signoff/core_lvt.toml` and `signoff run signoff/core.toml` whole. Every whole-IP bench needs `make layout-lvt rtl` once before it. Single benches run with `make BENCH CORNER=tt` (ac, im3, function, acquire, cmfb, startup, loopgain, pdpulse, relock and the review benches). `make fault-corners` runs the planted termination fault on a copy at every corner, and `make crossings` runs the native block benches at the crossings of the specification's ranges (`review/crossings.toml`, outside CI). The other review targets (`make -k review`, `make integrator-review`, `make loopgain-runs`, `make pdpulse-runs`, `make acquire-ceiling-mismatch`, `make loopamp-mismatch`) record runs of the native design or of the converted whole-IP benches in `runs/`, failures too.
+`make check` runs the pytest suite of the measurement scripts, prints `signoff/pending`, draws both cores (`make layout` and `make layout-lvt`, which also writes the merged extraction of core_lvt), builds the band calibration for d_cosim (`make rtl`), and then runs `signoff run signoff/hadvane.toml`, `signoff run signoff/core_lvt.toml` and `signoff run signoff/core.toml` whole. Every whole-IP bench needs `make layout-lvt rtl` once before it. Single benches run with `make BENCH CORNER=tt` (ac, im3, function, acquire, overrange, cmfb, startup, loopgain, pdpulse, relock and the review benches). `make fault-corners` runs the planted termination fault on a copy at every corner, and `make crossings` runs the native block benches at the crossings of the specification's ranges (`review/crossings.toml`, outside CI). The other review targets (`make -k review`, `make integrator-review`, `make loopgain-runs`, `make pdpulse-runs`, `make acquire-ceiling-mismatch`, `make loopamp-mismatch`) record runs of the native design or of the converted whole-IP benches in `runs/`, failures too.
 
 ## Tools
 

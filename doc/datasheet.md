@@ -45,7 +45,8 @@ Minimum and maximum are over the four corners. Bold figures miss the specificati
 | gain at 2.1 MHz at 85 C, tt at 1.8 V and ff at 1.98 V | -3 to 3 dB | -0.52 (ff) | -0.15 | | extracted, `runs/function_tt.txt`, `runs/function_fast.txt` |
 | acquisition from the floor, from the fine loop's release until the replica's high-pass output stays within 8 degrees of 90 degrees (about 1% of frequency) | at most 40 us | 18.0 (tt) | 18.0 | 27.0 (slow_cold) | extracted, `runs/acquire_<corner>.txt` |
 | acquisition from the floor after pd is held 20 us past the supply ramp, timed as above | at most 40 us | 18.0 (tt) | 18.0 | 27.0 (slow_cold) | extracted, `runs/acquire_<corner>.txt` |
-| acquisition from the ceiling, timed as above | at most 40 us | 17.0 (fast) | 19.5 | 25.5 (slow_cold) | extracted, `runs/acquire_<corner>.txt` |
+| acquisition from the ceiling of the code found, with vtune preset to vdd by the calibration (tune_test), timed as above; this starts at the found code and not at the top end of the whole range (next row) | at most 40 us | 17.0 (fast) | 19.5 | 25.5 (slow_cold) | extracted, `runs/acquire_<corner>.txt` |
+| acquisition from the top end that the loop reaches by itself: locked at 2 MHz, the reference at 12 MHz from 50 to 75 us, which leaves the loop resting at code 0 with vtune above the window (1.15 V at slow_cold, within 0.11 V of vdd at the other corners), then 2 MHz again; timed from the return until the replica's lead stays within 8 degrees of 90 and vtune within 12 mV (1% of frequency) of its lock before | at most 40 us | 29.0 (fast) | 33.0 | 37.0 (slow) | extracted, `runs/overrange_<corner>.txt` |
 | overshoot of vtune after a 1% reference step | at most 30% | 0.08 (fast) | 0.32 | 0.89 (slow_cold) | extracted, `runs/acquire_<corner>.txt` |
 | common-mode overshoot at 0.7 and 1.4 Ical | at most 30% | 0 | 0 | 0 | schematic, `runs/cmfb_lvt_<corner>.txt` |
 | bias start-up | at most 10 us | 1.93 (fast) | 2.10 | 2.10 (tt) | schematic, CI run (startup) |
@@ -53,7 +54,9 @@ Minimum and maximum are over the four corners. Bold figures miss the specificati
 | model bandwidth error | at most 5% | 0.23 (fast) | 0.36 | 0.40 (slow_cold) | model against extracted, `runs/model_<corner>.txt` |
 | dynamic range (stretch) | at least 50 dB | **37.2** (slow) | **40.3** | **44.9** (fast) | model, `runs/model_<corner>.txt` |
 
-The acquisition rows are timed from the release of the fine loop at the end of its range, because the band calibration searches first. In those runs the fine loop is released 28.5 to 29.5 us after pd falls, and the filter is locked 45.5 to 56.5 us after pd falls. No row limits that time.
+The acquisition rows from the floor and the ceiling are timed from the release of the fine loop at the end of its range, because the band calibration searches first. In those runs the fine loop is released 28.5 to 29.5 us after pd falls, and the filter is locked 45.5 to 56.5 us after pd falls. No row limits that time.
+
+A reference above the tuning range ends the search at code 0 with vtune at the ceiling, and one below it at code 31 with vtune at the floor. The calibration then rests there and reads its comparator every five reference cycles. When the reference returns into the range, a new calibration starts 2.0 to 3.5 us later, and the acquisition from the top end takes 29.0 to 37.0 us, of which the search is 21 us. A reference that returns while a search is running at the excursion's frequency leaves the bits decided before the return cleared. If that puts the code more than one step from the right one, vtune runs outside the window and the next calibration waits for the window time (64 cycles, 32 us at 2 MHz). No row covers that case. It was run once at tt, with the return 1.9 us into that search: the code came out one step low (7 against 8), and the replica's lead held within 8 degrees of 90 from 18.5 us after the return, with vtune inside the window (`runs/overrange_mid_search_tt.txt`).
 
 The locked gain at 2.1 MHz holds -1.64 to +0.14 dB at the four corners and at every crossing of 1.62 and 1.98 V with -40 and 85 C with typical, slow and fast transistors, each with its corner's resistors and capacitors (extracted, `runs/function_<corner>.txt`, `runs/function_crossings.txt`). The code found runs from 2 at slow to 24 at fast.
 
