@@ -130,9 +130,11 @@ codes that the ac runs pick (2 at slow, 24 at fast) and the bank's 0.1194 per co
 reference above 2.8 MHz for code 0 or below 1.5 MHz for code 31 at every corner, outside the
 reference's 1.8 to 2.2 MHz.
 
-A reference that comes back while a search runs at the excursion's frequency leaves the upper
-bits cleared. The code is then too low, vtune runs to the floor at a code that is not an end, and
-the next calibration waits for the window time.
+A reference that comes back while a search runs at the excursion's frequency leaves the bits
+decided before the return cleared. If that puts the code more than one step low, vtune runs to the
+floor at a code that is not an end, and the next calibration waits for the window time. At tt,
+with the return 1.9 us into the search, the code came out one step low (7 against 8) and the loop
+locked there inside the window (``runs/overrange_mid_search_tt.txt``).
 
 Parameters
 ----------

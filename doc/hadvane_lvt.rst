@@ -149,7 +149,10 @@ Runs of the whole IP with the drawn core as its merged extraction, one run a con
 (``runs/function_<corner>.txt``, ``runs/function_crossings.txt``): the four corners and every
 crossing of 1.62 and 1.98 V with -40 and 85 C that the corners leave out, with typical, slow and
 fast transistors and each corner's resistors and capacitors. Every run locked, with the replica's
-lead within 1.1 degrees of 90 over the window.
+lead within 1.1 degrees of 90 over the window. In the CI run on commit 3e48755, after the window
+gained its ``above`` gate, the feedthrough read 0.45, 2.27, 0.07 and 5.84 uV at tt, slow, fast and
+slow_cold, and the code, gain and power of the four corners were unchanged at the table's
+precision.
 
 .. list-table::
    :header-rows: 1

@@ -17,11 +17,11 @@ Hadvane is a frequency-locked fourth-order gm-C bandpass filter for the IF strip
 
 ## Results
 
-The figures below are from the CI run of this design (`.ci/run`, which calls `make check`, in a clean clone with an empty HOME on commit c66deb9: `signoff run signoff/hadvane.toml`, `signoff run signoff/core_lvt.toml`, then `signoff run signoff/core.toml`). That run had hadvane SIGNOFF OPEN with only the three pending flow rows failing and faults 3 of 3 caught, core_lvt SIGNOFF PASS and core SIGNOFF PASS, and took 79 minutes 43 seconds of wall time on 8 cores. The same figures were first taken by `signoff sim` one bench at a time and are recorded in `runs/` (`runs/ac_<corner>.txt`, `runs/ac_slow_samples.txt`, `runs/im3_<corner>.txt`, `runs/function_<corner>.txt`, `runs/acquire_<corner>.txt`, `runs/model_<corner>.txt`, `runs/core_lvt_signoff.txt`, `runs/cmfb_lvt_<corner>.txt`). Every whole-IP figure comes from the extracted core (Magic's capacitance-only extraction of the drawn core_lvt with its parallel fingers merged) with the other blocks as schematics; signoff's own table labels these rows "on the schematic", although the decks' netlists hold the extracted core. The integrator-only row (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. Rows with mismatch give the worst of 8 fixed-seed samples. At slow the sample that locks at code 1 has 294 uV of in-band noise, against 273 uV nominal (`runs/ac_slow_samples.txt`; the noise row is read without mismatch). A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
+The figures below are from the CI run of this design (`.ci/run`, which calls `make check`, in a clean clone with an empty HOME on commit 3e48755: `signoff run signoff/hadvane.toml`, `signoff run signoff/core_lvt.toml`, then `signoff run signoff/core.toml`). That run had hadvane SIGNOFF OPEN with only the three pending flow rows failing and faults 3 of 3 caught, core_lvt SIGNOFF PASS and core SIGNOFF PASS, and took 74 minutes of wall time on 8 cores. Most of the same figures were first taken by `signoff sim` one bench at a time and are recorded in `runs/` (`runs/ac_<corner>.txt`, `runs/ac_slow_samples.txt`, `runs/im3_<corner>.txt`, `runs/function_<corner>.txt`, `runs/acquire_<corner>.txt`, `runs/overrange_<corner>.txt`, `runs/model_<corner>.txt`, `runs/core_lvt_signoff.txt`, `runs/cmfb_lvt_<corner>.txt`). Every whole-IP figure comes from the extracted core (Magic's capacitance-only extraction of the drawn core_lvt with its parallel fingers merged) with the other blocks as schematics; signoff's own table labels these rows "on the schematic", although the decks' netlists hold the extracted core. The integrator-only row (cmfb) and the bias (startup) are schematic runs, since those benches include their blocks directly. Rows with mismatch give the worst of 8 fixed-seed samples. At slow the sample that locks at code 1 has 294 uV of in-band noise, against 273 uV nominal (`runs/ac_slow_samples.txt`; the noise row is read without mismatch). The window's added gate for `above` moved the small figures of the earlier records: the centre error with mismatch (0.35 to 0.36% at slow, 0.36 to 0.37% at fast, 0.28 to 0.27% at slow_cold), the loop_stability overshoot (0.32 to 0.18% at tt) and the feedthrough (1.43 to 2.27 uV at slow, 5.72 to 5.84 uV at slow_cold); the table gives this CI run's figures, and the `runs/` records of ac, acquire and function hold the earlier ones. A run leaves its full table in `build/signoff/hadvane/spec/table.md`, and the open rows are in `signoff/pending`.
 
 | Row | Specification | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| centre_error, with mismatch | at most 2% | 0.21 | 0.35 | 0.36 | 0.28 |
+| centre_error, with mismatch | at most 2% | 0.21 | 0.36 | 0.37 | 0.27 |
 | lock_range, 1.8 / 2.2 MHz | at most 2% | 0.08 / 0.15 | 0.11 / 0.05 | 0.32 / 0.12 | 0.03 / 0.07 |
 | bandwidth | 320 to 500 kHz | 428 | 463 | 408 | 447 |
 | noise, 1.8 to 2.2 MHz | at most 300 uV | 200 | 273 | 126 | 153 |
@@ -34,10 +34,10 @@ The figures below are from the CI run of this design (`.ci/run`, which calls `ma
 | acquisition, from floor / ceiling, timed from the fine loop's release | at most 40 us | 18.0 / 19.5 | 20.0 / 21.0 | 18.5 / 17.0 | 27.0 / 25.5 |
 | acquisition_settled_pd, from the floor with pd held 20 us | at most 40 us | 18.0 | 20.0 | 18.5 | 27.0 |
 | acquisition_from_top, from the top end that the loop reaches by itself, timed from the reference's return | at most 40 us | 33.0 | 37.0 | 29.0 | 36.0 |
-| loop_stability, 1% reference step | at most 30% | 0.32 | 0.35 | 0.10 | 0.89 |
+| loop_stability, 1% reference step | at most 30% | 0.18 | 0.34 | 0.13 | 0.85 |
 | cmfb_stability, 0.7 and 1.4 Ical | at most 30% | 0 | 0 | 0 | 0 |
 | startup | at most 10 us | 2.10 | 2.08 | 1.93 | 1.93 |
-| feedthrough (stretch) | at most 50 uV | 0.44 | 1.43 | 0.07 | 5.72 |
+| feedthrough (stretch) | at most 50 uV | 0.45 | 2.27 | 0.07 | 5.84 |
 | model_agreement, model bandwidth against the transistors | at most 5% | 0.36 | 0.37 | 0.23 | 0.40 |
 | dynamic_range (stretch), from the model | at least 50 dB | **40.3** | **37.2** | **44.9** | **41.3** |
 | core_lvt_offset, `signoff/core_lvt.toml` (Magic's extraction of the core, ideal bias, `runs/core_lvt_signoff.txt`) | -0.3 to 0.3% | +0.042 | +0.199 | -0.118 | -0.149 |

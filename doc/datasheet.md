@@ -2,7 +2,7 @@
 
 Hadvane is a fourth-order gm-C bandpass filter for the IF strip of a low-IF receiver, on SKY130 at transistor level. Two coupled resonators of source-coupled LVT-pair integrators give a 2 MHz centre, a 400 kHz bandwidth and about 0 dB of passband gain. At power-down release a band calibration sets the five-bit code of the switched MIM banks on every resonator node, with the tail current held at a calibration current that keeps the pair at a fixed overdrive. A replica resonator, a Gilbert phase detector, a two-stage loop amplifier and an exponential V-to-I converter then lock the filter's centre to a 1.8 to 2.2 MHz reference, so the centre tracks the reference over process, supply and temperature while the pair's overdrive stays near its design value.
 
-Every figure below names the run that made it and whether it comes from the extracted core (Magic extraction of the drawn filter, banks, replica and buffers, capacitance only, parallel fingers merged, with the other blocks as schematics), the schematic or the Verilog-A model. "CI run" is `.ci/run` in a clean clone, which runs `signoff run` on `signoff/hadvane.toml`, `signoff/core_lvt.toml` and `signoff/core.toml`; the other runs are `signoff sim` of one bench, one run a condition, recorded in `runs/`, and gave the same figures as the CI run where both exist.
+Every figure below names the run that made it and whether it comes from the extracted core (Magic extraction of the drawn filter, banks, replica and buffers, capacitance only, parallel fingers merged, with the other blocks as schematics), the schematic or the Verilog-A model. "CI run" is `.ci/run` in a clean clone, which runs `signoff run` on `signoff/hadvane.toml`, `signoff/core_lvt.toml` and `signoff/core.toml`; the other runs are `signoff sim` of one bench, one run a condition, recorded in `runs/`. The CI run is on commit 3e48755. Most `runs/` records predate the window's added gate for `above` and gave the same figures as the CI run, except the feedthrough (1.43 against 2.27 uV at slow), the overshoot after the reference step (0.32 against 0.18% at tt) and the centre error with mismatch (within 0.01 points), which are given from the CI run.
 
 ## Pins
 
@@ -34,7 +34,7 @@ Minimum and maximum are over the four corners. Bold figures miss the specificati
 
 | Row | Specification | Min | tt | Max | Source |
 |---|---|---|---|---|---|
-| centre error, with mismatch | at most 2% | 0.21 (tt) | 0.21 | 0.36 (fast) | extracted, CI run (ac, worst of 8 samples) |
+| centre error, with mismatch | at most 2% | 0.21 (tt) | 0.21 | 0.37 (fast) | extracted, CI run (ac, worst of 8 samples) |
 | lock range, 1.8 and 2.2 MHz | at most 2% | 0.03 (slow_cold) | 0.15 | 0.32 (fast) | extracted, `runs/ac_<corner>.txt` |
 | -3 dB bandwidth | 320 to 500 kHz | 408 (fast) | 428 | 463 (slow) | extracted, `runs/ac_<corner>.txt` |
 | in-band output noise, 1.8 to 2.2 MHz | at most 300 uV | 126 (fast) | 200 | 273 (slow) | extracted, `runs/ac_<corner>.txt` |
@@ -47,10 +47,10 @@ Minimum and maximum are over the four corners. Bold figures miss the specificati
 | acquisition from the floor after pd is held 20 us past the supply ramp, timed as above | at most 40 us | 18.0 (tt) | 18.0 | 27.0 (slow_cold) | extracted, `runs/acquire_<corner>.txt` |
 | acquisition from the ceiling of the code found, with vtune preset to vdd by the calibration (tune_test), timed as above; this starts at the found code and not at the top end of the whole range (next row) | at most 40 us | 17.0 (fast) | 19.5 | 25.5 (slow_cold) | extracted, `runs/acquire_<corner>.txt` |
 | acquisition from the top end that the loop reaches by itself: locked at 2 MHz, the reference at 12 MHz from 50 to 75 us, which leaves the loop resting at code 0 with vtune above the window (1.15 V at slow_cold, within 0.11 V of vdd at the other corners), then 2 MHz again; timed from the return until the replica's lead stays within 8 degrees of 90 and vtune within 12 mV (1% of frequency) of its lock before | at most 40 us | 29.0 (fast) | 33.0 | 37.0 (slow) | extracted, `runs/overrange_<corner>.txt` |
-| overshoot of vtune after a 1% reference step | at most 30% | 0.08 (fast) | 0.32 | 0.89 (slow_cold) | extracted, `runs/acquire_<corner>.txt` |
+| overshoot of vtune after a 1% reference step | at most 30% | 0.07 (fast) | 0.18 | 0.85 (slow_cold) | extracted, CI run (acquire) |
 | common-mode overshoot at 0.7 and 1.4 Ical | at most 30% | 0 | 0 | 0 | schematic, `runs/cmfb_lvt_<corner>.txt` |
 | bias start-up | at most 10 us | 1.93 (fast) | 2.10 | 2.10 (tt) | schematic, CI run (startup) |
-| reference feedthrough at the output (stretch), read 65 to 75 us | at most 50 uV | 0.07 (fast) | 0.44 | 5.72 (slow_cold) | extracted, `runs/function_<corner>.txt` |
+| reference feedthrough at the output (stretch), read 65 to 75 us | at most 50 uV | 0.07 (fast) | 0.45 | 5.84 (slow_cold) | extracted, CI run (function) |
 | model bandwidth error | at most 5% | 0.23 (fast) | 0.36 | 0.40 (slow_cold) | model against extracted, `runs/model_<corner>.txt` |
 | dynamic range (stretch) | at least 50 dB | **37.2** (slow) | **40.3** | **44.9** (fast) | model, `runs/model_<corner>.txt` |
 
@@ -74,7 +74,7 @@ The locked centre follows the replica, so its error is the offset between the ma
 | detector phase error with mismatch (sigma) | 0.044 degrees | schematic, pdetmm, 8 samples, tt (`runs/pdetmm_samples_tt.txt`) |
 | loop-amplifier offset (sigma) | 6.5 mV, 14.8 mrad at the detector's 0.44 V/rad | schematic, loopamp_ac, 8 samples, slow (`runs/loopamp_ac_samples_slow.txt`) |
 | whole, nominal | 0.02% slow to 0.17% fast | extracted, `runs/ac_<corner>.txt` |
-| whole, worst of 8 samples | 0.21% tt, 0.35% slow, 0.36% fast, 0.28% slow_cold | extracted, CI run (ac) |
+| whole, worst of 8 samples | 0.21% tt, 0.36% slow, 0.37% fast, 0.27% slow_cold | extracted, CI run (ac) |
 
 ### Bandwidth
 
