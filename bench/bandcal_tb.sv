@@ -186,6 +186,15 @@ module bandcal_tb;
       fail($sformatf("%s: reference squarer still on after calibration", name));
   endtask
 
+  // cycles until done falls, at most 200
+  task automatic cycles_to_recalibration(output int count);
+    count = 0;
+    while (done && count < 200) begin
+      @(posedge clk);
+      count++;
+    end
+  endtask
+
   // no calibration for a number of cycles
   task automatic check_settled(string name, int length);
     int count = 0;
@@ -331,11 +340,7 @@ module bandcal_tb;
     if (expected > 18)
       fail($sformatf("bench: 2.2 MHz target %0d is within a step", expected));
     wait (outside);
-    count = 0;
-    while (done && count < 200) begin
-      @(posedge clk);
-      count++;
-    end
+    cycles_to_recalibration(count);
     if (count < dut.WINDOW_CYCLES || count > dut.WINDOW_CYCLES + 4)
       fail($sformatf("reference step: recalibration after %0d cycles outside", count));
     #1 check_reset("reference step, recalibration");
@@ -406,11 +411,7 @@ module bandcal_tb;
       wait_rest($sformatf("end %0d", side), target);
       check_settled($sformatf("end %0d, beyond the end code", side), 300);
       fref = 2.0e6;
-      count = 0;
-      while (done && count < 200) begin
-        @(posedge clk);
-        count++;
-      end
+      cycles_to_recalibration(count);
       if (count > dut.POLL_CYCLES + 1)
         fail($sformatf("end %0d: recalibration %0d cycles after the reference's return", side, count));
       wait_done($sformatf("end %0d, back", side));
